@@ -1,0 +1,71 @@
+# ==============================================================================
+# Makefile   Build, test and sign-off of Erdis designs
+# ==============================================================================
+
+PYTHON   ?= python3
+VENV     ?= .venv
+PROFILE  ?= worst_load
+SEED     := seed/ota.yaml
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DESIGN   := designs/$(PROFILE)
+BENCH    := benches/$(PROFILE)
+GDS      := build/gds/$(PROFILE)
+ERDIS    := $(VENV)/bin/python -m erdis.cli
+
+RENDERED := $(DESIGN)/ota.spice $(DESIGN)/ota.tcl $(BENCH)/loop.sp
+
+.PHONY: all install render gds lock test signoff clean
+
+all: install render gds
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Netlists, Tcl and benches
+# ------------------------------------------------------------------------------
+
+render: $(RENDERED)
+
+$(RENDERED) &: $(SEED) $(wildcard templates/*.j2) $(wildcard erdis/*.py) | install
+	$(ERDIS) render $(SEED) --profile $(PROFILE)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+gds: $(GDS)/ota.gds
+
+$(GDS)/ota.gds: $(DESIGN)/ota.tcl
+	mkdir -p $(GDS) build/magic
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/$(DESIGN)/ota.tcl < /dev/null > ota.log 2>&1 \
+	    || { tail -20 ota.log; exit 1; }
+	test -s $@
+
+# ------------------------------------------------------------------------------
+# Lock, tests and sign-off
+# ------------------------------------------------------------------------------
+
+# Copies the locked specification; CI compares with signoff lock instead.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test: all
+	$(VENV)/bin/python -m pytest -q tests
+	signoff run signoff/integrator.toml
+
+clean:
+	rm -rf build

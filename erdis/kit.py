@@ -1,0 +1,69 @@
+# ==============================================================================
+# kit.py   Process kit names, paths and sign-off corners
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    "tt":      {"process": "tt", "temp": 27,  "res": "typ", "cap": "typ"},
+    "ss_hot":  {"process": "ss", "temp": 85,  "res": "wcs", "cap": "wcs"},
+    "ff_cold": {"process": "ff", "temp": -20, "res": "bcs", "cap": "bcs"},
+}
+
+
+class KitError(ValueError):
+    pass
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"unknown process kit '{name}': Erdis supports {KIT} only")
+    return name
+
+
+def check_device(model):
+    if model not in DEVICES:
+        raise KitError(f"device '{model}' is not one of {', '.join(DEVICES)}")
+    return model
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"{path} does not exist")
+    return path
+
+
+def spiceinit():
+    return pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def model_dir():
+    return pdk_root() / "libs.tech" / "ngspice" / "models"
+
+
+def magicrc():
+    return pdk_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
+
+
+def corner_libs(corner):
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner '{corner}'")
+    entry = CORNERS[corner]
+    return [
+        f".lib cornerMOSlv.lib mos_{entry['process']}",
+        f".lib cornerCAP.lib cap_{entry['cap']}",
+        f".lib cornerRES.lib res_{entry['res']}",
+    ]
