@@ -17,7 +17,7 @@ ERDIS    := $(VENV)/bin/python -m erdis.cli
 
 RENDERED := $(DESIGN)/ota.spice $(DESIGN)/ota.tcl $(BENCH)/loop.sp
 
-.PHONY: all install render gds lock test signoff clean
+.PHONY: all install render views gds lock test clean
 
 all: install render gds
 
@@ -36,11 +36,22 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 # ------------------------------------------------------------------------------
 # Netlists, Tcl and benches
 # ------------------------------------------------------------------------------
+# The build renders into build/render. The committed copies in designs/ and
+# benches/ are refreshed by make views, and the sign-off run compares them.
+
+BUILT    := build/render
+RENDERED := $(BUILT)/$(DESIGN)/ota.spice $(BUILT)/$(DESIGN)/ota.tcl $(BUILT)/$(BENCH)/loop.sp \
+            $(BUILT)/$(BENCH)/loop_cf8.sp
 
 render: $(RENDERED)
 
 $(RENDERED) &: $(SEED) $(wildcard templates/*.j2) $(wildcard erdis/*.py) | install
-	$(ERDIS) render $(SEED) --profile $(PROFILE)
+	$(ERDIS) render $(SEED) --profile $(PROFILE) --root $(BUILT)
+
+views: render
+	mkdir -p $(DESIGN) $(BENCH)
+	cp $(BUILT)/$(DESIGN)/* $(DESIGN)/
+	cp $(BUILT)/$(BENCH)/* $(BENCH)/
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -48,10 +59,10 @@ $(RENDERED) &: $(SEED) $(wildcard templates/*.j2) $(wildcard erdis/*.py) | insta
 
 gds: $(GDS)/ota.gds
 
-$(GDS)/ota.gds: $(DESIGN)/ota.tcl
+$(GDS)/ota.gds: $(BUILT)/$(DESIGN)/ota.tcl
 	mkdir -p $(GDS) build/magic
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/$(DESIGN)/ota.tcl < /dev/null > ota.log 2>&1 \
+	    $(CURDIR)/$< < /dev/null > ota.log 2>&1 \
 	    || { tail -20 ota.log; exit 1; }
 	test -s $@
 

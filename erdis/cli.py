@@ -15,7 +15,7 @@ def main(argv=None):
     render_command = commands.add_parser("render", help="render netlists, Tcl and benches")
     render_command.add_argument("sizing", help="sizing file, such as seed/ota.yaml")
     render_command.add_argument("--profile", default="worst_load")
-    render_command.add_argument("--root", default=".")
+    render_command.add_argument("--root", default=".", help="folder that receives designs/ and benches/")
 
     args = parser.parse_args(argv)
     try:

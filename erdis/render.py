@@ -62,8 +62,20 @@ def outputs(sizing, source, profile="worst_load"):
         bench / "loop.sp": render(
             "loop.sp.j2", sizing=sizing, network=sizing["network"],
             header=header("loop.sp", source)),
+        bench / "loop_cf8.sp": render(
+            "loop.sp.j2", sizing=sizing, network=widest(sizing["network"]),
+            header=header("loop_cf8.sp", source)),
     }
     return texts
+
+
+def widest(network):
+    """The bench network at the largest Cf, with its reset resistors in parallel."""
+    try:
+        groups = network["cf_max_pf"] / network["cf_pf"]
+        return dict(network, cf_pf=network["cf_max_pf"], rr_kohm=network["rr_kohm"] / groups)
+    except KeyError as error:
+        raise RenderError(f"network: missing {error}") from error
 
 
 def write(texts, root="."):
@@ -77,8 +89,8 @@ def write(texts, root="."):
     return sorted(texts)
 
 
-def render_design(source, root=".", profile="worst_load"):
-    sizing = sizing_file.load(Path(root) / source)
+def render_design(source, root=".", profile="worst_load", base="."):
+    sizing = sizing_file.load(Path(base) / source)
     if "network" not in sizing:
         raise RenderError(f"{source}: missing 'network'")
     return write(outputs(sizing, source, profile), root)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from erdis import kit
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|not found|singular matrix|timestep too small",
                    re.IGNORECASE)
 

@@ -1,0 +1,154 @@
+.. ============================================================================
+.. design_review.rst   Review findings and the runs that cover them
+.. ============================================================================
+
+=======================
+Erdis design review
+=======================
+
+1. Findings of the first review
+===============================
+
+The plan of the charge integrator was read before any circuit existed, with
+the specification and the plan as the only inputs. Each finding below gives the
+case that fails, its severity, the change made to the plan, and the test or
+sign-off run that covers it. Where that test does not exist yet, the entry says
+"not built yet", and the matching row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a low-resistance reset switch the OTA is a unity-gain follower
+       during reset, and its wideband noise is frozen on the 50 pF at SUM.
+       At Cc = 4 pF that is about 2.2 fF at the input, against the 1 fF row.
+     - High
+     - A reset resistor of about 450 kOhm for each 2 pF Cf group narrows the
+       reset loop to the bandwidth of the integrate loop. Cc is at least
+       4 pF (6.1 pF in the seed sizing), and every noise term is closed at
+       ss_hot.
+     - Not built yet. The noise bench, the sizer's noise terms and the
+       transient noise run come with the integrator.
+   * - R2
+     - In reset the feedback factor has a pole and a zero set by Rr. Any Rr
+       from 2 to 50 kOhm leaves 21 to 32 degrees of phase margin, whatever the
+       output stage does.
+     - High
+     - Rr lies between 250 kOhm (45 degrees) and 690 kOhm (0.1 % left after
+       9.5 us), nominally 450 kOhm. The output stage is sized for the
+       integrate load.
+     - The loop bench, with the integrate and the reset network, at tt,
+       ss_hot and ff_cold in every sign-off run (rows pm_reset and
+       pm_integrate), and again at the 8 pF setting (own rows pm_reset_cf8
+       and pm_integrate_cf8). A pytest case checks the probe against the
+       analytic loop gain of a single-pole amplifier in both networks.
+   * - R3
+     - One dropped unit out of 30 in the 2 pF Cf group moves the gain by
+       +3.45 %, and the negative clean gain error keeps it inside the ±3 %
+       band, so the fault cannot be caught.
+     - Medium
+     - 16 units of 125 fF per 2 pF group, so one dropped unit gives +6.7 %.
+       The reference Cf of the sensitivity row is taken from the sizing,
+       never from the extracted netlist (see case 2 of section 2 for its
+       exact form).
+     - Not built yet. The cf_unit_dropped faults come with the Cf bank.
+   * - R4
+     - With a cascode above the PMOS input pair, cutting its L to 0.13 um
+       lowers the first-stage gain only 1.4 to 3 times, too little to move
+       INL past 0.2 %.
+     - Medium
+     - Only the NMOS mirror load is cascoded. The seed OTA follows this, so
+       the pair's own output resistance (gm/gds near 300) sets the
+       first-stage gain.
+     - Not built yet. The input_pair_l_min fault and its predicted INL come
+       with the transfer bench and the sizer.
+   * - R5
+     - A noise comparison that reads the sign-off report fails on the clean
+       copy too, because the sign-off run empties its report folder, and
+       halving kT in one term moves the total too little.
+     - Medium
+     - The comparison command runs the sizer and its own .noise decks in the
+       copy it runs in, and compares term by term in noise power.
+     - Not built yet. The kt_halved fault comes with the sizer.
+   * - R6
+     - Two profiles write the same cell and GDS names, so LVS of one fails
+       against the other's netlist.
+     - Medium
+     - Cells of every profile but worst_load carry the profile in their name,
+       and GDS goes to ``build/gds/PROFILE/``. The OTA already follows this
+       path.
+     - Not built yet. The test that renders two profiles comes with the
+       profiles.
+   * - R7
+     - The analog-ground filter, about 45 pF with rppd, was missing from the
+       area split.
+     - Medium
+     - The filter is in the area table, the sizer chooses it last, and it
+       also evaluates a MOS pseudo-resistor.
+     - Not built yet. The area row and the sizer's filter prediction come
+       with the integrator.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan raised the cases below. Each held for the plan as
+written. The table gives the state of each and where its rule now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - State
+     - Rule and cover
+   * - 1
+     - All four profiles use Cf = 2 pF, so the 4, 6 and 8 pF settings are
+       never simulated, and a decoder or reset branch fault at those settings
+       passes every row.
+     - OTA stability at 8 pF handled. Cf bank and decoder not built yet.
+     - The loop bench runs again at 8 pF with four reset resistors in
+       parallel (bench loop_cf8, own rows pm_reset_cf8 and
+       pm_integrate_cf8). The transfer bench must also run at CFSEL 01, 10
+       and 11 at tt, with the slope checked against Vs/Cf and no charge
+       carried between cycles. That rule stands in the pending row of the
+       sensitivity row.
+   * - 2
+     - The plan's faults section put the perimeter term into the reference Cf,
+       where the locked row takes only the MIM capacitance per area. A gain
+       error of about −3.4 % would then read as −2.2 % and pass.
+     - Not built yet.
+     - The locked row governs. The reference Cf is the drawn plate area times
+       the corner's cap_carea, with no perimeter term, taken from the sizing.
+       The rule stands in the pending row of the sensitivity row.
+   * - 3
+     - At the bcs corner Cf is 1.8 pF, so worst_load's full scale drives OUT
+       to ±0.389 V, past the 0.25 V to 0.95 V that the output stage is sized
+       for, while the benches stop at ±0.35 V.
+     - Not built yet.
+     - The transfer and settle benches also run at the profile's full
+       delta-C at each corner, keeping the locked ±0.35 V figures. The rule
+       stands in the pending rows of the inl and settling rows.
+   * - 4
+     - A 100 kHz profile is accepted, but its integrate phase ends 4.5 us
+       after the edge, where a 5 us design leaves 0.11 % of error.
+     - Not built yet.
+     - The sizer and the settle bench use the lesser of 5 us and the half
+       period less the greatest non-overlap, and the Rr·Cf limit follows the
+       profile's own reset time. The rule stands in the pending rows of the
+       profiles and the sizer.
+   * - 5
+     - The noise bench adds the analog-ground noise of both phases in power,
+       although slow noise on AGND mostly cancels between the two samples.
+       The filter would then be sized by a bench error.
+     - Not built yet.
+     - Sources present in both phases are subtracted across the 10 us between
+       the samples before the spectrum is integrated, and the result is
+       compared once with the transient noise run. The rule stands in the
+       pending row of the noise row.

@@ -1,0 +1,129 @@
+# ==============================================================================
+# test_render.py   Netlist and bench rendering
+# ==============================================================================
+
+import pytest
+import yaml
+
+from erdis import kit, render, sizing
+
+
+def rendered(project):
+    paths = render.render_design("seed/ota.yaml", project, base=project)
+    return {path: (project / path).read_bytes() for path in paths}
+
+
+def test_render_twice_is_identical(project):
+    first = rendered(project)
+    second = rendered(project)
+    assert first == second
+    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "loop.sp", "loop_cf8.sp"}
+
+
+def test_committed_views_match_render(project):
+    from conftest import ROOT
+    for path, text in rendered(project).items():
+        assert (ROOT / path).read_bytes() == text, f"{path} differs from its render"
+
+
+def test_netlist_repeats_capacitor_units(project):
+    text = rendered(project)
+    netlist = next(value for path, value in text.items() if path.name == "ota.spice").decode()
+    assert netlist.count("cap_cmim") == 6
+    assert " m=" not in netlist
+    assert netlist.splitlines()[1].startswith(".subckt ota VDDA VSS IBIAS INP INN OUT")
+
+
+@pytest.mark.parametrize("group, field", [
+    ("devices", "w"), ("devices", "ng"), ("capacitors", "units"), ("resistors", "l")])
+def test_missing_value_stops_render(project, group, field):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    del data[group][0][field]
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.SizingError, match=f"has no '{field}'"):
+        render.render_design("seed/ota.yaml", project, base=project)
+    assert not (project / "designs").exists()
+    assert not (project / "benches").exists()
+
+
+def test_missing_network_stops_render(project):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    del data["network"]
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(render.RenderError, match="network"):
+        render.render_design("seed/ota.yaml", project, base=project)
+    assert not (project / "designs").exists()
+
+
+def test_template_value_missing_names_it(project):
+    with pytest.raises(render.RenderError, match="network"):
+        render.render("loop.sp.j2", project / "templates",
+                      sizing={"cell": "ota"}, header="x")
+
+
+def test_garbled_sizing_fails(project):
+    (project / "seed" / "ota.yaml").write_text("devices: [unclosed\n")
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        render.render_design("seed/ota.yaml", project, base=project)
+
+
+@pytest.mark.parametrize("value", [0, -1.0, "wide", True])
+def test_width_must_be_positive_number(project, value):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    data["devices"][0]["w"] = value
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.SizingError, match="positive number"):
+        render.render_design("seed/ota.yaml", project, base=project)
+
+
+def test_fractional_fingers_refused(project):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    data["devices"][0]["ng"] = 2.5
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.SizingError, match="whole number"):
+        render.render_design("seed/ota.yaml", project, base=project)
+
+
+def test_device_outside_the_kit_set_refused(project):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    data["devices"][0]["model"] = "sg13_hv_pmos"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.SizingError, match="sg13_hv_pmos"):
+        render.render_design("seed/ota.yaml", project, base=project)
+
+
+def test_unknown_kit_refused(project):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    data["kit"] = "nokit"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.SizingError, match="nokit"):
+        render.render_design("seed/ota.yaml", project, base=project)
+
+
+def test_kit_check_refuses_made_up_name():
+    with pytest.raises(kit.KitError, match="unknown process kit 'nokit'"):
+        kit.check_kit("nokit")
+    assert kit.check_kit(kit.KIT) == kit.KIT
+
+
+def test_unknown_corner_refused():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.corner_libs("nokit")
+
+
+def test_widest_setting_keeps_reset_time_constant():
+    network = {"cf_pf": 2.0, "cf_max_pf": 8.0, "rr_kohm": 450.0}
+    wide = render.widest(network)
+    assert wide["cf_pf"] == 8.0
+    assert wide["rr_kohm"] * wide["cf_pf"] == network["rr_kohm"] * network["cf_pf"]
+
+
+def test_widest_setting_needs_its_capacitance():
+    with pytest.raises(render.RenderError, match="cf_max_pf"):
+        render.widest({"cf_pf": 2.0, "rr_kohm": 450.0})
