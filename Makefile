@@ -41,7 +41,7 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 
 BUILT    := build/render
 RENDERED := $(BUILT)/$(DESIGN)/ota.spice $(BUILT)/$(DESIGN)/ota.tcl $(BUILT)/$(BENCH)/loop.sp \
-            $(BUILT)/$(BENCH)/loop_cf8.sp
+            $(BUILT)/$(BENCH)/loop_cf8.sp $(BUILT)/$(BENCH)/swing.sp
 
 render: $(RENDERED)
 

@@ -65,6 +65,9 @@ def outputs(sizing, source, profile="worst_load"):
         bench / "loop_cf8.sp": render(
             "loop.sp.j2", sizing=sizing, network=widest(sizing["network"]),
             header=header("loop_cf8.sp", source)),
+        bench / "swing.sp": render(
+            "swing.sp.j2", sizing=sizing, network=sizing["network"], swing=sizing["swing"],
+            header=header("swing.sp", source)),
     }
     return texts
 
@@ -91,6 +94,7 @@ def write(texts, root="."):
 
 def render_design(source, root=".", profile="worst_load", base="."):
     sizing = sizing_file.load(Path(base) / source)
-    if "network" not in sizing:
-        raise RenderError(f"{source}: missing 'network'")
+    for key in ("network", "swing"):
+        if key not in sizing:
+            raise RenderError(f"{source}: missing '{key}'")
     return write(outputs(sizing, source, profile), root)

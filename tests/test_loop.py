@@ -86,3 +86,23 @@ def test_rendered_bench_names_every_figure():
     for name in ("pm_reset_deg", "pm_integrate_deg", "dc_gain_db",
                  "ugf_integrate_hz", "ugf_reset_hz"):
         assert name in text
+
+
+# ------------------------------------------------------------------------------
+# Swing bench
+# ------------------------------------------------------------------------------
+
+SWING = ROOT / "benches" / "worst_load" / "swing.sp"
+
+
+def test_swing_gain_of_single_pole_case(tmp_path):
+    figures = runner.run(SWING, tmp_path / "run", "tt", [CASE])
+    for name in ("gain_low_db", "gain_high_db", "gain_mid_db", "gain_min_db"):
+        assert figures[name] == pytest.approx(80.0, abs=0.1)
+
+
+def test_swing_and_loop_agree_at_mid_rail(tmp_path):
+    swing = runner.run(SWING, tmp_path / "swing", "tt", [NETLIST])
+    loop = runner.run(BENCH, tmp_path / "loop", "tt", [NETLIST])
+    assert swing["gain_mid_db"] == pytest.approx(loop["dc_gain_db"], abs=0.5)
+    assert swing["gain_min_db"] == min(swing["gain_low_db"], swing["gain_high_db"])

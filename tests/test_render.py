@@ -17,7 +17,7 @@ def test_render_twice_is_identical(project):
     first = rendered(project)
     second = rendered(project)
     assert first == second
-    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "loop.sp", "loop_cf8.sp"}
+    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "loop.sp", "loop_cf8.sp", "swing.sp"}
 
 
 def test_committed_views_match_render(project):
