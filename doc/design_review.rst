@@ -131,9 +131,12 @@ written. The table gives the state of each and where its rule now stands.
      - At the bcs corner Cf is 1.8 pF, so worst_load's full scale drives OUT
        to ±0.389 V, past the 0.25 V to 0.95 V that the output stage is sized
        for, while the benches stop at ±0.35 V.
-     - Not built yet.
-     - The transfer and settle benches also run at the profile's full
-       delta-C at each corner, keeping the locked ±0.35 V figures. The rule
+     - OTA gain over the full swing measured. Transfer and settle benches
+       not built yet.
+     - The swing bench measures the OTA's open-loop gain at OUT = AGND
+       ±0.35 V (own row ota_gain, at least 69.25 dB) and at ±0.389 V. The
+       transfer and settle benches must also run at the profile's full
+       delta-C at each corner, keeping the locked ±0.35 V figures. That rule
        stands in the pending rows of the inl and settling rows.
    * - 4
      - A 100 kHz profile is accepted, but its integrate phase ends 4.5 us
