@@ -61,6 +61,7 @@ gds: $(GDS)/ota.gds
 
 $(GDS)/ota.gds: $(BUILT)/$(DESIGN)/ota.tcl
 	mkdir -p $(GDS) build/magic
+	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/$< < /dev/null > ota.log 2>&1 \
 	    || { tail -20 ota.log; exit 1; }
