@@ -8,6 +8,13 @@ import yaml
 from erdis import kit, render, sizing
 
 
+def edit_seed(project, change):
+    path = project / "seed" / "ota.yaml"
+    data = yaml.safe_load(path.read_text())
+    change(data)
+    path.write_text(yaml.safe_dump(data))
+
+
 def rendered(project):
     paths = render.render_design("seed/ota.yaml", project, base=project)
     return {path: (project / path).read_bytes() for path in paths}
@@ -37,10 +44,7 @@ def test_netlist_repeats_capacitor_units(project):
 @pytest.mark.parametrize("group, field", [
     ("devices", "w"), ("devices", "ng"), ("capacitors", "units"), ("resistors", "l")])
 def test_missing_value_stops_render(project, group, field):
-    path = project / "seed" / "ota.yaml"
-    data = yaml.safe_load(path.read_text())
-    del data[group][0][field]
-    path.write_text(yaml.safe_dump(data))
+    edit_seed(project, lambda data: data[group][0].pop(field))
     with pytest.raises(sizing.SizingError, match=f"has no '{field}'"):
         render.render_design("seed/ota.yaml", project, base=project)
     assert not (project / "designs").exists()
@@ -48,10 +52,7 @@ def test_missing_value_stops_render(project, group, field):
 
 
 def test_missing_network_stops_render(project):
-    path = project / "seed" / "ota.yaml"
-    data = yaml.safe_load(path.read_text())
-    del data["network"]
-    path.write_text(yaml.safe_dump(data))
+    edit_seed(project, lambda data: data.pop("network"))
     with pytest.raises(render.RenderError, match="network"):
         render.render_design("seed/ota.yaml", project, base=project)
     assert not (project / "designs").exists()
@@ -71,37 +72,25 @@ def test_garbled_sizing_fails(project):
 
 @pytest.mark.parametrize("value", [0, -1.0, "wide", True])
 def test_width_must_be_positive_number(project, value):
-    path = project / "seed" / "ota.yaml"
-    data = yaml.safe_load(path.read_text())
-    data["devices"][0]["w"] = value
-    path.write_text(yaml.safe_dump(data))
+    edit_seed(project, lambda data: data["devices"][0].update(w=value))
     with pytest.raises(sizing.SizingError, match="positive number"):
         render.render_design("seed/ota.yaml", project, base=project)
 
 
 def test_fractional_fingers_refused(project):
-    path = project / "seed" / "ota.yaml"
-    data = yaml.safe_load(path.read_text())
-    data["devices"][0]["ng"] = 2.5
-    path.write_text(yaml.safe_dump(data))
+    edit_seed(project, lambda data: data["devices"][0].update(ng=2.5))
     with pytest.raises(sizing.SizingError, match="whole number"):
         render.render_design("seed/ota.yaml", project, base=project)
 
 
 def test_device_outside_the_kit_set_refused(project):
-    path = project / "seed" / "ota.yaml"
-    data = yaml.safe_load(path.read_text())
-    data["devices"][0]["model"] = "sg13_hv_pmos"
-    path.write_text(yaml.safe_dump(data))
+    edit_seed(project, lambda data: data["devices"][0].update(model="sg13_hv_pmos"))
     with pytest.raises(sizing.SizingError, match="sg13_hv_pmos"):
         render.render_design("seed/ota.yaml", project, base=project)
 
 
 def test_unknown_kit_refused(project):
-    path = project / "seed" / "ota.yaml"
-    data = yaml.safe_load(path.read_text())
-    data["kit"] = "nokit"
-    path.write_text(yaml.safe_dump(data))
+    edit_seed(project, lambda data: data.update(kit="nokit"))
     with pytest.raises(sizing.SizingError, match="nokit"):
         render.render_design("seed/ota.yaml", project, base=project)
 
@@ -127,3 +116,11 @@ def test_widest_setting_keeps_reset_time_constant():
 def test_widest_setting_needs_its_capacitance():
     with pytest.raises(render.RenderError, match="cf_max_pf"):
         render.widest({"cf_pf": 2.0, "rr_kohm": 450.0})
+
+
+def test_value_missing_in_a_template_writes_nothing(project):
+    edit_seed(project, lambda data: data["swing"].pop("locked_v"))
+    with pytest.raises(render.RenderError, match="locked_v"):
+        render.render_design("seed/ota.yaml", project, base=project)
+    assert not (project / "designs").exists()
+    assert not (project / "benches").exists()
