@@ -15,8 +15,6 @@ BENCH    := benches/$(PROFILE)
 GDS      := build/gds/$(PROFILE)
 ERDIS    := $(VENV)/bin/python -m erdis.cli
 
-RENDERED := $(DESIGN)/ota.spice $(DESIGN)/ota.tcl $(BENCH)/loop.sp
-
 .PHONY: all install render views gds lock test clean
 
 all: install render gds

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import jinja2
 
+from erdis import layout
 from erdis import sizing as sizing_file
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -50,8 +51,6 @@ def header(name, source):
 # ------------------------------------------------------------------------------
 
 def outputs(sizing, source, profile="worst_load"):
-    from erdis import layout  # noqa: PLC0415
-
     cell = sizing["cell"]
     design = Path("designs") / profile
     bench = Path("benches") / profile

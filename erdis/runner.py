@@ -20,16 +20,13 @@ class RunError(RuntimeError):
 
 
 def deck_header(corner, netlists, vdd=1.2):
-    entry = kit.CORNERS[corner] if corner in kit.CORNERS else None
-    if entry is None:
-        raise kit.KitError(f"unknown corner '{corner}'")
-    lines = [f".param vdd={vdd}", f".temp {entry['temp']}"]
-    lines += kit.corner_libs(corner)
+    libraries = kit.corner_libs(corner)
+    lines = [f".param vdd={vdd}", f".temp {kit.CORNERS[corner]['temp']}", *libraries]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, corner="tt", netlists=(), limit_steps=None):
+def run(deck, folder, corner="tt", netlists=()):
     """Run a bench deck with the corner's models and return its printed figures."""
     folder = Path(folder)
     if folder.exists():
