@@ -4,6 +4,7 @@
 
 import pytest
 
+from conftest import ROOT
 from erdis import runner
 
 DECK = """runner check
@@ -56,3 +57,81 @@ def test_unknown_corner_fails(tmp_path):
     deck.write_text(DECK)
     with pytest.raises(Exception, match="nokit"):
         runner.run(deck, tmp_path / "run", "nokit")
+
+
+# ------------------------------------------------------------------------------
+# Batches
+# ------------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def divider(folder, points=5, rows=5, lower="3k"):
+    return runner.Job(folder=folder, template="divider_sweep.sp.j2",
+                      values={"points": points, "lower": lower}, outputs={"sweep.dat": rows})
+
+
+def test_batch_returns_results_in_job_order(tmp_path):
+    jobs = [divider(f"run{index}", lower=f"{index + 1}k") for index in range(6)]
+    results = runner.run_all(jobs, tmp_path, workers=3, templates=CASES)
+    for index, result in enumerate(results):
+        ratio = (index + 1) / (index + 2)
+        assert result["sweep.dat"]["half"][-1] == pytest.approx(0.4 * ratio, rel=1e-6)
+    assert (tmp_path / "run0" / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+
+
+def test_batch_same_for_any_worker_count(tmp_path):
+    jobs = [divider(f"run{index}", lower=f"{index + 1}k") for index in range(4)]
+    one = runner.run_all(jobs, tmp_path / "one", workers=1, templates=CASES)
+    four = runner.run_all(jobs, tmp_path / "four", workers=4, templates=CASES)
+    assert one == four
+
+
+def test_truncated_output_names_its_folder(tmp_path):
+    jobs = [divider("good"), divider("short", points=4, rows=5)]
+    with pytest.raises(runner.RunError, match="short: sweep.dat has 4 rows, not 5"):
+        runner.run_all(jobs, tmp_path, workers=2, templates=CASES)
+
+
+def test_first_failure_in_job_order_is_reported(tmp_path):
+    jobs = [divider("fine"), divider("second", rows=6), divider("third", rows=7)]
+    with pytest.raises(runner.RunError, match=r"second: .*\(1 more failed\)"):
+        runner.run_all(jobs, tmp_path, workers=3, templates=CASES)
+
+
+def test_missing_output_names_its_folder(tmp_path):
+    job = runner.Job(folder="quiet", template="divider_sweep.sp.j2",
+                     values={"points": 3, "lower": "1k"}, outputs={"other.dat": 3})
+    with pytest.raises(runner.RunError, match="quiet: no output other.dat"):
+        runner.run_all([job], tmp_path, templates=CASES)
+
+
+def test_ngspice_error_in_batch_names_its_folder(tmp_path):
+    with pytest.raises(runner.RunError, match="broken"):
+        runner.run_all([divider("broken", lower="no_such_value")], tmp_path, templates=CASES)
+
+
+def test_batch_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(runner.RunError, match="lonely: ngspice is not installed"):
+        runner.run_all([divider("lonely")], tmp_path, templates=CASES)
+
+
+def test_shared_folder_is_refused(tmp_path):
+    with pytest.raises(runner.RunError, match="share"):
+        runner.run_all([divider("same"), divider("same")], tmp_path, templates=CASES)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                                "is empty"),
+    ("v-sweep half\n0.0 0.0\n0.1\n",    "line 3 has 1 values, not 2"),
+    ("v-sweep half\n0.0 0.0\n0.1 0.x\n", "'0.x' is not a number"),
+    ("v-sweep half\n0.0 nan\n",         "line 2: nan"),
+    ("v-sweep half\n",                  "no rows"),
+])
+def test_garbled_data_names_its_folder(tmp_path, text, message):
+    path = tmp_path / "garbled" / "sweep.dat"
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(runner.RunError, match=f"garbled: .*{message}"):
+        runner.read_data(path)
