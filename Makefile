@@ -15,9 +15,9 @@ BENCH    := benches/$(PROFILE)
 GDS      := build/gds/$(PROFILE)
 ERDIS    := $(VENV)/bin/python -m erdis.cli
 
-.PHONY: all install render views gds lock test clean
+.PHONY: all install characterise timing render views gds lock test clean
 
-all: install render gds
+all: install characterise render gds
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -30,6 +30,27 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+# The gm/ID tables and their plots are redone only when the kit's MOS models,
+# the sweep template or the characteriser change.
+
+KIT_MOS  := $(addprefix $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/, models/cornerMOSlv.lib \
+            models/sg13g2_moslv_mod.lib models/sg13g2_moslv_parm.lib osdi/psp103.osdi)
+TABLES   := build/gmid/.tables
+
+characterise: $(TABLES)
+
+$(TABLES): $(KIT_MOS) templates/gmid.sp.j2 erdis/characterise.py erdis/plot.py | install
+	$(ERDIS) characterise --root build
+	$(ERDIS) plot --root build
+	touch $@
+
+# Whole characterisation with one worker and with all, outside the tests
+timing: install
+	$(VENV)/bin/python scripts/time_characterise.py
 
 # ------------------------------------------------------------------------------
 # Netlists, Tcl and benches

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from erdis import kit, render, sizing
+from erdis import characterise, kit, plot, render, runner, sizing
 
 
 def main(argv=None):
@@ -17,12 +17,35 @@ def main(argv=None):
     render_command.add_argument("--profile", default="worst_load")
     render_command.add_argument("--root", default=".", help="folder that receives designs/ and benches/")
 
+    characterise_command = commands.add_parser("characterise", help="gm/ID tables of the MOS devices")
+    characterise_command.add_argument("--corner", action="append", help="a MOS corner, repeatable (default: all)")
+    characterise_command.add_argument("--device", action="append", help="a MOS device, repeatable (default: both)")
+    characterise_command.add_argument("--length", action="append", type=float, help="an L in um, repeatable")
+    characterise_command.add_argument("--workers", type=int, default=None, help="parallel runs (default: the cores)")
+    characterise_command.add_argument("--root", default="build", help="folder that receives gmid/ and runs/")
+
+    plot_command = commands.add_parser("plot", help="PNG charts of the gm/ID tables")
+    plot_command.add_argument("--root", default="build", help="folder that holds gmid/")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "render":
             for path in render.render_design(args.sizing, args.root, args.profile):
                 print(f"wrote {path}")
-    except (render.RenderError, sizing.SizingError, kit.KitError) as error:
+        elif args.command == "characterise":
+            paths = characterise.characterise(
+                args.root,
+                corners=args.corner or tuple(kit.MOS_CORNERS),
+                devices=args.device or kit.TRANSISTORS,
+                lengths=args.length or characterise.LENGTHS_UM,
+                workers=args.workers)
+            for path in paths:
+                print(f"wrote {path}")
+        elif args.command == "plot":
+            for path in plot.plot_all(args.root):
+                print(f"wrote {path}")
+    except (render.RenderError, sizing.SizingError, kit.KitError, runner.RunError,
+            characterise.TableError) as error:
         print(f"erdis: {error}", file=sys.stderr)
         return 1
     return 0

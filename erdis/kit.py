@@ -8,6 +8,11 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Drawn gate length range of the low-voltage MOS devices, um
+LENGTH_MIN_UM = 0.13
+LENGTH_MAX_UM = 10.0
 
 # ------------------------------------------------------------------------------
 # Corners
@@ -18,6 +23,15 @@ CORNERS = {
     "ss_hot":  {"process": "ss", "temp": 85,  "res": "wcs", "cap": "wcs"},
     "ff_cold": {"process": "ff", "temp": -20, "res": "bcs", "cap": "bcs"},
 }
+
+# MOS process and temperature of the crossing study, beside the sign-off ones
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "temp": -20},
+    "ff_hot":  {"process": "ff", "temp": 85},
+}
+
+MOS_CORNERS = {name: {"process": entry["process"], "temp": entry["temp"]}
+               for name, entry in {**CORNERS, **CROSSINGS}.items()}
 
 
 class KitError(ValueError):
@@ -34,6 +48,26 @@ def check_device(model):
     if model not in DEVICES:
         raise KitError(f"device '{model}' is not one of {', '.join(DEVICES)}")
     return model
+
+
+def check_transistor(model):
+    if model not in TRANSISTORS:
+        raise KitError(f"device '{model}' is not one of {', '.join(TRANSISTORS)}")
+    return model
+
+
+def check_length(length_um):
+    # A small tolerance keeps 0.13 from failing on its binary rounding.
+    if not LENGTH_MIN_UM - 1e-9 <= length_um <= LENGTH_MAX_UM + 1e-9:
+        raise KitError(f"L = {length_um} um is outside {LENGTH_MIN_UM} to {LENGTH_MAX_UM} um")
+    return length_um
+
+
+def mos_corner(name):
+    if name not in MOS_CORNERS:
+        raise KitError(f"unknown corner '{name}': the kit's MOS corners here are "
+                       f"{', '.join(MOS_CORNERS)}")
+    return MOS_CORNERS[name]
 
 
 def pdk_root():
