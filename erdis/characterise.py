@@ -232,7 +232,7 @@ def at_gm_id(table, length, quantity, gm_id):
 
 
 def lookup(table, quantity, gm_id, length_um):
-    """A column of the table at a gm/ID and L, linear in both between swept points."""
+    """A column of the table at a gm/ID and L, between swept L in log L and log value."""
     if quantity not in COLUMNS or quantity in ("l_um", "gm_id"):
         raise TableError(f"{table.path}: no quantity '{quantity}'")
     try:
@@ -249,6 +249,12 @@ def lookup(table, quantity, gm_id, length_um):
                          f"{lengths[0]:g} to {lengths[-1]:g} um")
     upper = next(index for index, length in enumerate(lengths) if length > length_um)
     short, long = lengths[upper - 1], lengths[upper]
-    weight = (length_um - short) / (long - short)
-    return ((1 - weight) * at_gm_id(table, short, quantity, gm_id)
-            + weight * at_gm_id(table, long, quantity, gm_id))
+    low = at_gm_id(table, short, quantity, gm_id)
+    high = at_gm_id(table, long, quantity, gm_id)
+
+    # fT goes nearly as 1/L^2 and ID/W as 1/L, so a straight line in L
+    # between 3 and 5 um overstates fT at 4 um by a fifth.
+    weight = math.log(length_um / short) / math.log(long / short)
+    if low > 0 and high > 0:
+        return math.exp((1 - weight) * math.log(low) + weight * math.log(high))
+    return (1 - weight) * low + weight * high

@@ -13,9 +13,10 @@ from pathlib import Path
 
 from erdis import kit, render
 
-FIGURE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|not found|singular matrix|timestep too small",
-                   re.IGNORECASE)
+FIGURE     = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NOT_FINITE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]]*)\s*=\s*[-+]?(inf|nan)\w*\s*$", re.IGNORECASE)
+ERROR      = re.compile(r"^\s*(error|fatal)\b|could not find|not found|singular matrix|timestep too small"
+                        r"|no such command|is not available|no such vector", re.IGNORECASE)
 
 DECK = "run.sp"
 LOG  = "run.log"
@@ -35,9 +36,12 @@ def prepare(folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    # Each run gets one thread, so the pool alone decides how the cores are shared.
+    # Each run gets one thread, so the pool alone shares the cores. Transient
+    # op is off, so an operating point that Newton, gmin and source stepping
+    # cannot find fails at once. With it on, a sweep that did not converge
+    # ran on for minutes.
     init = kit.spiceinit().read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\noptran 1 1 1 0 0 0\n")
     return folder
 
 
@@ -84,6 +88,8 @@ def run(deck, folder, corner="tt", netlists=()):
 def parse(log, folder="run"):
     figures = {}
     for line in log.splitlines():
+        if NOT_FINITE.match(line):
+            raise RunError(f"{folder}: {line.strip()}")
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -146,8 +152,11 @@ def default_workers():
 
 def run_job(job, root, templates=render.TEMPLATES):
     folder = Path(root) / job.folder
-    text = render.render(job.template, folder=templates, **job.values)
-    prepare(folder)
+    try:
+        text = render.render(job.template, folder=templates, **job.values)
+        prepare(folder)
+    except (render.RenderError, kit.KitError) as error:
+        raise RunError(f"{folder}: {error}") from error
     execute(folder, text, tuple(job.outputs))
     return {name: read_data(folder / name, rows) for name, rows in job.outputs.items()}
 

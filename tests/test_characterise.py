@@ -122,8 +122,22 @@ def test_lookup_takes_the_rows_of_its_length(tmp_path, lengths):
     # gm/ID = 22 lies halfway between Vgs = 0.2 and 0.3 on the falling side
     assert characterise.lookup(loaded, "id_w_ua_um", 22.0, 0.5) == pytest.approx(3.5)
     assert characterise.lookup(loaded, "id_w_ua_um", 22.0, 1.0) == pytest.approx(10.5)
-    assert characterise.lookup(loaded, "id_w_ua_um", 22.0, 0.75) == pytest.approx(7.0)
+    # Halfway in log L takes the geometric mean
+    assert characterise.lookup(loaded, "id_w_ua_um", 22.0, math.sqrt(0.5)) == pytest.approx(
+        math.sqrt(3.5 * 10.5))
     assert characterise.lookup(loaded, "vgs_v", 24.5, 1.0) == pytest.approx(0.15)
+
+
+def test_lookup_between_lengths_is_linear_where_a_value_is_not_positive(tmp_path):
+    path = tmp_path / "signs.csv"
+    rows = []
+    for length, threshold in ((0.5, -0.1), (1.0, 0.3)):
+        for vgs, ratio in CURVE:
+            rows.append((length, vgs, 1e-6, ratio * 1e-6, 1e-8, 1e-15, ratio,
+                         1.0, 100.0, 1e9, threshold, 0.1))
+    characterise.write_table(path, "tt", "sg13_lv_nmos", rows)
+    loaded = characterise.load_table(path)
+    assert characterise.lookup(loaded, "vth_v", 22.0, math.sqrt(0.5)) == pytest.approx(0.1)
 
 
 def test_lookup_refuses_points_outside_the_sweep(tmp_path):
@@ -217,6 +231,21 @@ def test_garbled_table_fails(tmp_path, text, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(characterise.TableError, match="cannot read"):
         characterise.load_table(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("device", kit.TRANSISTORS)
+def test_lookup_between_lengths_against_a_sweep_at_that_length(tmp_path, device):
+    characterise.characterise(tmp_path / "ends", corners=("tt",), devices=(device,),
+                              lengths=(3.0, 5.0), workers=2)
+    characterise.characterise(tmp_path / "middle", corners=("tt",), devices=(device,),
+                              lengths=(4.0,), workers=1)
+    ends = characterise.load_table(characterise.table_path(tmp_path / "ends", "tt", device))
+    middle = characterise.load_table(characterise.table_path(tmp_path / "middle", "tt", device))
+    for ratio in (8.0, 15.0, 22.0):
+        for quantity in ("id_w_ua_um", "ft_hz", "gm_gds", "vgs_v"):
+            between = characterise.lookup(ends, quantity, ratio, 4.0)
+            swept = characterise.lookup(middle, quantity, ratio, 4.0)
+            assert agrees(between, swept, 0.03), (quantity, ratio, between, swept)
 
 
 # ------------------------------------------------------------------------------

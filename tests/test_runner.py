@@ -77,7 +77,8 @@ def test_batch_returns_results_in_job_order(tmp_path):
     for index, result in enumerate(results):
         ratio = (index + 1) / (index + 2)
         assert result["sweep.dat"]["half"][-1] == pytest.approx(0.4 * ratio, rel=1e-6)
-    assert (tmp_path / "run0" / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+    init = (tmp_path / "run0" / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in init and "optran 1 1 1 0 0 0" in init
 
 
 def test_batch_same_for_any_worker_count(tmp_path):
@@ -135,3 +136,37 @@ def test_garbled_data_names_its_folder(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(runner.RunError, match=f"garbled: .*{message}"):
         runner.read_data(path)
+
+
+def test_sweep_that_cannot_converge_fails_at_once(tmp_path):
+    # An abstol of 1e-15 leaves the long PMOS at ss_cold without an operating
+    # point, which used to run on in transient op.
+    from erdis import characterise, render
+
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    text = (render.TEMPLATES / characterise.TEMPLATE).read_text()
+    assert "abstol=1e-13" in text
+    (templates / characterise.TEMPLATE).write_text(text.replace("abstol=1e-13", "abstol=1e-15"))
+    job = characterise.job("ss_cold", "sg13_lv_pmos", 10.0)
+    with pytest.raises(runner.RunError, match="l10: "):
+        runner.run_all([job], tmp_path / "runs", templates=templates)
+
+
+@pytest.mark.parametrize("control, message", [
+    ("print nosuch",              "not available"),
+    ("nosuchcommand 3",           "no such command"),
+    ("let z = ln(0 * v(b))\nprint z", "z = -inf"),
+])
+def test_control_failure_is_caught(tmp_path, control, message):
+    deck = tmp_path / "control.sp"
+    deck.write_text(DECK.replace("print half", f"print half\n{control}"))
+    with pytest.raises(runner.RunError, match=message):
+        runner.run(deck, tmp_path / "run", "tt")
+
+
+def test_job_missing_a_value_names_its_folder(tmp_path):
+    job = runner.Job(folder="unfilled", template="divider_sweep.sp.j2", values={"points": 3},
+                     outputs={"sweep.dat": 3})
+    with pytest.raises(runner.RunError, match="unfilled: .*lower"):
+        runner.run_all([job], tmp_path, templates=CASES)

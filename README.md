@@ -82,14 +82,18 @@ Each row holds the columns listed below. PMOS values are magnitudes.
 | `ft_hz` | gm/(2π·Cgg) |
 | `vth_v`, `vdsat_v` | Threshold and saturation voltage from the model |
 
-`characterise.lookup` interpolates a column at a given gm/ID and L, linearly
-in both, on the strong-inversion side of each curve where gm/ID falls as Vgs
-rises. It refuses an L or a gm/ID outside the swept range. Under a drain
+`characterise.lookup` interpolates a column at a given gm/ID and L. Along each
+curve it is linear in gm/ID, on the strong-inversion side where gm/ID falls as
+Vgs rises. Between two swept L it is linear in log L and in the log of the
+value, because fT goes nearly as 1/L² and ID/W as 1/L. It refuses an L or a
+gm/ID outside the swept range. Under a drain
 current density of 1e-4 uA/um the model can give gm or gds of either sign
 (the PMOS at ss_cold does at Vgs = 0), and those points are kept as simulated.
 
 The runner gives each ngspice run its own folder under `build/runs`, with
 the kit's `.spiceinit` and one thread, and shares the cores among runs
-(`--workers`, by default every core that the process may use). A run that
-fails, writes no output or writes a line that does not parse stops the batch
-with the name of its folder.
+(`--workers`, by default every core that the process may use). Transient op is
+switched off, so an operating point that Newton iteration, gmin stepping and
+source stepping cannot find ends the run at once instead of running on. A run
+that fails, writes no output or writes a line that does not parse stops the
+batch with the name of its folder.
