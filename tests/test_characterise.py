@@ -15,6 +15,12 @@ def agrees(value, reference, tolerance):
     return abs(value / reference - 1) <= tolerance
 
 
+def assert_close_not_halved(value, reference, tolerance):
+    assert agrees(value, reference, tolerance)
+    assert not agrees(2 * value, reference, tolerance)
+    assert not agrees(value / 2, reference, tolerance)
+
+
 @pytest.fixture(scope="module")
 def swept(tmp_path_factory):
     root = tmp_path_factory.mktemp("gmid")
@@ -95,6 +101,70 @@ def test_sweep_without_column_names_its_folder():
         characterise.rows(data, 1.0, "gmid/tt/sg13_lv_nmos/l1")
 
 
+def sweep_data(change=None):
+    rows = characterise.POINTS * characterise.DRAINS
+    vgs = characterise.np.tile(characterise.np.arange(characterise.POINTS) * characterise.VGS_STEP,
+                               characterise.DRAINS)
+    drain = characterise.np.repeat([0.98, 1.0, 1.02], characterise.POINTS)
+    current = 1e-12 * characterise.np.exp(20 * vgs) * drain
+    ratio = 30 - 20 * abs(vgs - 0.1)
+    data = {"v-sweep": list(vgs), "id": list(current), "gm": list(ratio * current),
+            "cgg": [1e-15] * rows, "vth": [0.4] * rows, "vdsat": [0.1] * rows}
+    if change:
+        change(data)
+    return data
+
+
+def test_clean_sweep_gives_table_rows():
+    table = characterise.rows(sweep_data(), 1.0, "l1")
+    assert len(table) == characterise.POINTS
+    length, vgs, current, gm, gds, *_ = table[50]
+    assert (length, vgs) == (1.0, pytest.approx(0.5))
+    assert current == pytest.approx(1e-12 * math.exp(10))
+    assert gds == pytest.approx(current)
+
+
+def test_negative_gm_far_below_threshold_is_kept():
+    def change(data):
+        data["gm"][characterise.POINTS] = -1e-13
+    table = characterise.rows(sweep_data(change), 1.0, "l1")
+    assert table[0][3] == -1e-13
+
+
+@pytest.mark.parametrize("column, index, message", [
+    ("gm",  60, "gm or gds is not positive"),
+    ("gds", 60, "gm or gds is not positive"),
+    ("id",  0,  "drain current or Cgg is not positive"),
+    ("cgg", 10, "drain current or Cgg is not positive"),
+])
+def test_sign_fault_in_sweep_names_its_folder(column, index, message):
+    def change(data):
+        if column == "gds":
+            data["id"][2 * characterise.POINTS + index] = 0.5 * data["id"][index]
+        else:
+            data[column][characterise.POINTS + index] *= -1
+    with pytest.raises(runner.RunError, match=f"l1: .*{message}"):
+        characterise.rows(sweep_data(change), 1.0, "gmid/tt/sg13_lv_nmos/l1")
+
+
+@pytest.mark.parametrize("density, fails", [(1.01e-4, True), (0.99e-4, False)])
+def test_leakage_floor_bounds_the_sign_check(density, fails):
+    def change(data):
+        for block, scale in enumerate((0.98, 1.0, 1.02)):
+            data["id"][block * characterise.POINTS + 5] = scale * density * 4e-6
+        data["gm"][characterise.POINTS + 5] = -1e-12
+    if fails:
+        with pytest.raises(runner.RunError, match="gm or gds is not positive above 0.0001 uA/um"):
+            characterise.rows(sweep_data(change), 1.0, "l1")
+    else:
+        assert characterise.rows(sweep_data(change), 1.0, "l1")[5][3] == -1e-12
+
+
+def test_empty_sweep_is_refused():
+    with pytest.raises(kit.KitError, match="no corner, device or L"):
+        characterise.jobs(("tt",), (), (1.0,))
+
+
 # ------------------------------------------------------------------------------
 # Lookup on a small table
 # ------------------------------------------------------------------------------
@@ -169,52 +239,6 @@ def test_branch_is_the_falling_run_at_high_vgs(ratios, start):
     assert list(side["vgs_v"]) == list(range(start, 5))
 
 
-def sweep_data(change=None):
-    rows = characterise.POINTS * characterise.DRAINS
-    vgs = characterise.np.tile(characterise.np.arange(characterise.POINTS) * characterise.VGS_STEP,
-                               characterise.DRAINS)
-    drain = characterise.np.repeat([0.98, 1.0, 1.02], characterise.POINTS)
-    current = 1e-12 * characterise.np.exp(20 * vgs) * drain
-    ratio = 30 - 20 * abs(vgs - 0.1)
-    data = {"v-sweep": list(vgs), "id": list(current), "gm": list(ratio * current),
-            "cgg": [1e-15] * rows, "vth": [0.4] * rows, "vdsat": [0.1] * rows}
-    if change:
-        change(data)
-    return data
-
-
-def test_clean_sweep_gives_table_rows():
-    table = characterise.rows(sweep_data(), 1.0, "l1")
-    assert len(table) == characterise.POINTS
-    length, vgs, current, gm, gds, *_ = table[50]
-    assert (length, vgs) == (1.0, pytest.approx(0.5))
-    assert current == pytest.approx(1e-12 * math.exp(10))
-    assert gds == pytest.approx(current)
-
-
-def test_negative_gm_far_below_threshold_is_kept():
-    def change(data):
-        data["gm"][characterise.POINTS] = -1e-13
-    table = characterise.rows(sweep_data(change), 1.0, "l1")
-    assert table[0][3] == -1e-13
-
-
-@pytest.mark.parametrize("column, index, message", [
-    ("gm",  60, "gm or gds is not positive"),
-    ("gds", 60, "gm or gds is not positive"),
-    ("id",  0,  "drain current or Cgg is not positive"),
-    ("cgg", 10, "drain current or Cgg is not positive"),
-])
-def test_sign_fault_in_sweep_names_its_folder(column, index, message):
-    def change(data):
-        if column == "gds":
-            data["id"][2 * characterise.POINTS + index] = 0.5 * data["id"][index]
-        else:
-            data[column][characterise.POINTS + index] *= -1
-    with pytest.raises(runner.RunError, match=f"l1: .*{message}"):
-        characterise.rows(sweep_data(change), 1.0, "gmid/tt/sg13_lv_nmos/l1")
-
-
 @pytest.mark.parametrize("text, message", [
     ("l_um,vgs_v\n1,0\n",                             "header"),
     (",".join(characterise.COLUMNS) + "\n",           "no rows"),
@@ -231,21 +255,6 @@ def test_garbled_table_fails(tmp_path, text, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(characterise.TableError, match="cannot read"):
         characterise.load_table(tmp_path / "absent.csv")
-
-
-@pytest.mark.parametrize("device", kit.TRANSISTORS)
-def test_lookup_between_lengths_against_a_sweep_at_that_length(tmp_path, device):
-    characterise.characterise(tmp_path / "ends", corners=("tt",), devices=(device,),
-                              lengths=(3.0, 5.0), workers=2)
-    characterise.characterise(tmp_path / "middle", corners=("tt",), devices=(device,),
-                              lengths=(4.0,), workers=1)
-    ends = characterise.load_table(characterise.table_path(tmp_path / "ends", "tt", device))
-    middle = characterise.load_table(characterise.table_path(tmp_path / "middle", "tt", device))
-    for ratio in (8.0, 15.0, 22.0):
-        for quantity in ("id_w_ua_um", "ft_hz", "gm_gds", "vgs_v"):
-            between = characterise.lookup(ends, quantity, ratio, 4.0)
-            swept = characterise.lookup(middle, quantity, ratio, 4.0)
-            assert agrees(between, swept, 0.03), (quantity, ratio, between, swept)
 
 
 # ------------------------------------------------------------------------------
@@ -315,10 +324,7 @@ def test_gm_id_against_two_operating_points(swept, tmp_path, device):
     high = simulate(OPERATING, tmp_path / "high", device, POINT["vgs"] + step)["id"]
     difference = math.log(high / low) / (2 * step)
 
-    tabled = row(swept, device)["gm_id"]
-    assert agrees(tabled, difference, 0.02)
-    assert not agrees(2 * tabled, difference, 0.02)
-    assert not agrees(tabled / 2, difference, 0.02)
+    assert_close_not_halved(row(swept, device)["gm_id"], difference, 0.02)
 
 
 @pytest.mark.parametrize("device", kit.TRANSISTORS)
@@ -326,10 +332,7 @@ def test_ft_against_an_ac_run(swept, tmp_path, device):
     figures = simulate(SMALL_SIGNAL, tmp_path / "ac", device, POINT["vgs"])
     frequency = figures["gm"] / (2 * math.pi * figures["cgg"])
 
-    tabled = row(swept, device)["ft_hz"]
-    assert agrees(tabled, frequency, 0.10)
-    assert not agrees(2 * tabled, frequency, 0.10)
-    assert not agrees(tabled / 2, frequency, 0.10)
+    assert_close_not_halved(row(swept, device)["ft_hz"], frequency, 0.10)
 
 
 @pytest.mark.parametrize("device", kit.TRANSISTORS)
@@ -337,25 +340,19 @@ def test_gm_gds_against_ac_runs(swept, tmp_path, device):
     gm = simulate(SMALL_SIGNAL, tmp_path / "gate", device, POINT["vgs"])["gm"]
     gds = simulate(DRAIN_SIGNAL, tmp_path / "drain", device, POINT["vgs"])["gds"]
 
-    tabled = row(swept, device)["gm_gds"]
-    assert agrees(tabled, gm / gds, 0.05)
-    assert not agrees(2 * tabled, gm / gds, 0.05)
-    assert not agrees(tabled / 2, gm / gds, 0.05)
+    assert_close_not_halved(row(swept, device)["gm_gds"], gm / gds, 0.05)
 
 
-@pytest.mark.parametrize("density, fails", [(1.01e-4, True), (0.99e-4, False)])
-def test_leakage_floor_bounds_the_sign_check(density, fails):
-    def change(data):
-        for block, scale in enumerate((0.98, 1.0, 1.02)):
-            data["id"][block * characterise.POINTS + 5] = scale * density * 4e-6
-        data["gm"][characterise.POINTS + 5] = -1e-12
-    if fails:
-        with pytest.raises(runner.RunError, match="gm or gds is not positive above 0.0001 uA/um"):
-            characterise.rows(sweep_data(change), 1.0, "l1")
-    else:
-        assert characterise.rows(sweep_data(change), 1.0, "l1")[5][3] == -1e-12
-
-
-def test_empty_sweep_is_refused():
-    with pytest.raises(kit.KitError, match="no corner, device or L"):
-        characterise.jobs(("tt",), (), (1.0,))
+@pytest.mark.parametrize("device", kit.TRANSISTORS)
+def test_lookup_between_lengths_against_a_sweep_at_that_length(tmp_path, device):
+    characterise.characterise(tmp_path / "ends", corners=("tt",), devices=(device,),
+                              lengths=(3.0, 5.0), workers=2)
+    characterise.characterise(tmp_path / "middle", corners=("tt",), devices=(device,),
+                              lengths=(4.0,), workers=1)
+    ends = characterise.load_table(characterise.table_path(tmp_path / "ends", "tt", device))
+    middle = characterise.load_table(characterise.table_path(tmp_path / "middle", "tt", device))
+    for ratio in (8.0, 15.0, 22.0):
+        for quantity in ("id_w_ua_um", "ft_hz", "gm_gds", "vgs_v"):
+            between = characterise.lookup(ends, quantity, ratio, 4.0)
+            swept = characterise.lookup(middle, quantity, ratio, 4.0)
+            assert agrees(between, swept, 0.03), (quantity, ratio, between, swept)
