@@ -276,6 +276,21 @@ print id
 .end
 """
 
+MODEL_POINT = """{device} model quantities at one Vgs
+Vg g 0 {vg}
+Vd d 0 {vd}
+Xdut d g 0 0 {device} w=4u l=1u ng=1
+.control
+save i(vd) @n.xdut.n{device}[vth] @n.xdut.n{device}[vdss]
+op
+let id = {sign} * i(vd)
+let vth = @n.xdut.n{device}[vth]
+let vdsat = @n.xdut.n{device}[vdss]
+print id vth vdsat
+.endc
+.end
+"""
+
 SMALL_SIGNAL = """{device} small signal
 Vg g 0 dc {vg} ac 1
 Vd d 0 {vd}
@@ -325,6 +340,15 @@ def test_gm_id_against_two_operating_points(swept, tmp_path, device):
     difference = math.log(high / low) / (2 * step)
 
     assert_close_not_halved(row(swept, device)["gm_id"], difference, 0.02)
+
+
+@pytest.mark.parametrize("device", kit.TRANSISTORS)
+def test_density_and_model_voltages_against_an_operating_point(swept, tmp_path, device):
+    figures = simulate(MODEL_POINT, tmp_path / "point", device, POINT["vgs"])
+    tabled = row(swept, device)
+    assert_close_not_halved(tabled["id_w_ua_um"], figures["id"] / 4e-6, 0.01)
+    assert_close_not_halved(tabled["vth_v"], figures["vth"], 0.01)
+    assert_close_not_halved(tabled["vdsat_v"], figures["vdsat"], 0.01)
 
 
 @pytest.mark.parametrize("device", kit.TRANSISTORS)
