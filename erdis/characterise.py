@@ -41,7 +41,7 @@ def number(value):
 
 def job(corner, device, length_um):
     entry = kit.mos_corner(corner)
-    kit.check_transistor(device)
+    kit.check_device(device, kit.TRANSISTORS)
     kit.check_length(length_um)
     sign = -1 if device == "sg13_lv_pmos" else 1
     sweep = {

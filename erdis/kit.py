@@ -44,15 +44,9 @@ def check_kit(name):
     return name
 
 
-def check_device(model):
-    if model not in DEVICES:
-        raise KitError(f"device '{model}' is not one of {', '.join(DEVICES)}")
-    return model
-
-
-def check_transistor(model):
-    if model not in TRANSISTORS:
-        raise KitError(f"device '{model}' is not one of {', '.join(TRANSISTORS)}")
+def check_device(model, allowed=DEVICES):
+    if model not in allowed:
+        raise KitError(f"device '{model}' is not one of {', '.join(allowed)}")
     return model
 
 

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import ROOT
-from erdis import runner
+from erdis import characterise, render, runner
 
 DECK = """runner check
 V1 a 0 {vdd}
@@ -141,8 +141,6 @@ def test_garbled_data_names_its_folder(tmp_path, text, message):
 def test_sweep_that_cannot_converge_fails_at_once(tmp_path):
     # An abstol of 1e-15 leaves the long PMOS at ss_cold without an operating
     # point, which used to run on in transient op.
-    from erdis import characterise, render
-
     templates = tmp_path / "templates"
     templates.mkdir()
     text = (render.TEMPLATES / characterise.TEMPLATE).read_text()
