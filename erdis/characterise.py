@@ -1,5 +1,5 @@
 # ==============================================================================
-# characterise.py   gm/ID tables of the kit's MOS devices
+# characterise.py   gm/ID and passive tables of the kit's devices
 # ==============================================================================
 
 import math
@@ -20,11 +20,34 @@ POINTS        = round(VDD / VGS_STEP) + 1
 DRAINS        = 3
 LEAKAGE_UA_UM = 1e-4     # ID/W under which gm and gds may take any sign
 
-TEMPLATE = "gmid.sp.j2"
-SWEEP    = "sweep.dat"
+# Drain noise
+NOISE_HZ      = 1e4      # and a decade either side, to see that it is white
+WHITE_SPREAD  = 0.01
+BOLTZMANN     = 1.380649e-23
+KELVIN        = 273.15
+
+# Passives
+RESISTOR      = {"width": 1.0, "short": 10.0, "long": 40.0}   # rppd, um
+CAPACITOR     = {"small": 10.0, "large": 30.0}                # cap_cmim sides, um
+PASSIVE_HZ    = 1e3
+
+TEMPLATE         = "gmid.sp.j2"
+PASSIVE_TEMPLATE = "passives.sp.j2"
+SWEEP            = "sweep.dat"
+NOISE            = "noise.dat"
+PASSIVE_DATA     = "passives.dat"
+PASSIVES         = "passives.csv"
 
 COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "gds_s", "cgg_f", "gm_id",
-           "id_w_ua_um", "gm_gds", "ft_hz", "vth_v", "vdsat_v")
+           "id_w_ua_um", "gm_gds", "ft_hz", "vth_v", "vdsat_v",
+           "ig_a", "sid_a2_hz", "gamma")
+
+PASSIVE_UNITS = {
+    "r_square_ohm":  "ohm",
+    "r_end_ohm":     "ohm",
+    "c_area_ff_um2": "fF/um2",
+    "c_edge_ff_um":  "fF/um",
+}
 
 
 class TableError(ValueError):
@@ -53,11 +76,17 @@ def job(corner, device, length_um):
         "vd_stop":  number(sign * (VDS + VDS_STEP)),
         "vd_step":  number(sign * VDS_STEP),
     }
+    noise = {
+        "points": POINTS,
+        "step":   number(sign * VGS_STEP),
+        "low":    number(NOISE_HZ / 10),
+        "high":   number(NOISE_HZ * 10),
+    }
     values = {"device": device, "corner": corner, "process": entry["process"],
               "temp": entry["temp"], "length_um": length_um, "width_um": WIDTH_UM,
-              "sweep": sweep}
+              "sweep": sweep, "noise": noise}
     return runner.Job(folder=f"gmid/{corner}/{device}/l{length_um:g}", template=TEMPLATE,
-                      values=values, outputs={SWEEP: POINTS * DRAINS})
+                      values=values, outputs={SWEEP: POINTS * DRAINS, NOISE: POINTS})
 
 
 def jobs(corners, devices, lengths):
@@ -68,20 +97,48 @@ def jobs(corners, devices, lengths):
     return batch
 
 
-def rows(data, length_um, folder):
-    """Table rows of one sweep: the middle drain voltage, gds from the outer two."""
-    missing = [name for name in ("v-sweep", "id", "gm", "cgg", "vth", "vdsat") if name not in data]
+def check_columns(data, names, rows, name, folder):
+    missing = [column for column in names if column not in data]
     if missing:
-        raise runner.RunError(f"{folder}: {SWEEP} has no column {', '.join(missing)}")
-    scale = np.abs(np.array(data["v-sweep"], dtype=float))
-    if scale.size != POINTS * DRAINS:
-        raise runner.RunError(f"{folder}: {SWEEP} has {scale.size} rows, not {POINTS * DRAINS}")
+        raise runner.RunError(f"{folder}: {name} has no column {', '.join(missing)}")
+    count = len(data[names[0]])
+    if count != rows:
+        raise runner.RunError(f"{folder}: {name} has {count} rows, not {rows}")
+
+
+def white_noise(noise, gm, temp_c, folder):
+    """White drain noise density and gamma at every Vgs."""
+    check_columns(noise, ("vg_noise", "low", "white", "high"), POINTS, NOISE, folder)
+    gate = np.abs(np.array(noise["vg_noise"], dtype=float))
+    if np.max(np.abs(gate - np.arange(POINTS) * VGS_STEP)) > VGS_STEP / 100:
+        raise runner.RunError(f"{folder}: {NOISE} is not ordered as the sweep")
+
+    low, white, high = (np.array(noise[name], dtype=float) for name in ("low", "white", "high"))
+    if np.any(white <= 0):
+        raise runner.RunError(f"{folder}: a white drain noise density is not positive")
+    spread = np.maximum(np.abs(low / white - 1), np.abs(high / white - 1))
+    worst = int(np.argmax(spread))
+    if spread[worst] > WHITE_SPREAD:
+        raise runner.RunError(
+            f"{folder}: drain noise less flicker changes by {spread[worst]:.1%} between "
+            f"{NOISE_HZ / 10:g} and {NOISE_HZ * 10:g} Hz at Vgs = {gate[worst]:.2f} V")
+
+    if np.any(gm == 0):
+        raise runner.RunError(f"{folder}: gm is zero, so gamma is not defined")
+    return white, white / (4 * BOLTZMANN * (temp_c + KELVIN) * gm)
+
+
+def rows(sweep, noise, length_um, temp_c, folder):
+    """Table rows of one run: the middle drain voltage, gds from the outer two."""
+    check_columns(sweep, ("v-sweep", "id", "gm", "cgg", "vth", "vdsat", "ig"),
+                  POINTS * DRAINS, SWEEP, folder)
+    scale = np.abs(np.array(sweep["v-sweep"], dtype=float))
     expected = np.tile(np.arange(POINTS) * VGS_STEP, DRAINS)
     if np.max(np.abs(scale - expected)) > VGS_STEP / 100:
         raise runner.RunError(f"{folder}: {SWEEP} is not ordered as the sweep")
 
     def block(name, index):
-        return np.array(data[name][index * POINTS:(index + 1) * POINTS], dtype=float)
+        return np.array(sweep[name][index * POINTS:(index + 1) * POINTS], dtype=float)
 
     current = block("id", 1)
     gds = (block("id", 2) - block("id", 0)) / (2 * VDS_STEP)
@@ -95,6 +152,9 @@ def rows(data, length_um, folder):
     conducting = current / WIDTH_UM * 1e6 >= LEAKAGE_UA_UM
     if np.any(gm[conducting] <= 0) or np.any(gds[conducting] <= 0):
         raise runner.RunError(f"{folder}: gm or gds is not positive above {LEAKAGE_UA_UM:g} uA/um")
+
+    density, gamma = white_noise(noise, gm, temp_c, folder)
+    gate = block("ig", 1)
 
     table = []
     for index in range(POINTS):
@@ -111,31 +171,96 @@ def rows(data, length_um, folder):
             gm[index] / (2 * math.pi * cgg[index]),
             block("vth", 1)[index],
             block("vdsat", 1)[index],
+            gate[index],
+            density[index],
+            gamma[index],
         ))
     return table
 
+
+# ------------------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------------------
+
+def passive_jobs(corners):
+    """One run of rppd and cap_cmim at each sign-off corner among corners."""
+    batch = []
+    for corner in corners:
+        if corner not in kit.CORNERS:
+            continue
+        entry = kit.CORNERS[corner]
+        values = {"corner": corner, "res": entry["res"], "cap": entry["cap"],
+                  "temp": entry["temp"], "resistor": RESISTOR, "capacitor": CAPACITOR,
+                  "frequency": number(PASSIVE_HZ)}
+        batch.append(runner.Job(folder=f"gmid/{corner}/passives", template=PASSIVE_TEMPLATE,
+                                values=values, outputs={PASSIVE_DATA: 1}))
+    return batch
+
+
+def passive_values(data, folder):
+    """Sheet and end resistance of rppd, area and edge capacitance of cap_cmim."""
+    names = ("r_short", "r_long", "c_small", "c_large")
+    check_columns(data, names, 1, PASSIVE_DATA, folder)
+    r_short, r_long, c_small, c_large = (float(data[name][0]) for name in names)
+
+    # Per square of drawn width, so R = r_square * L / W + r_end at W = 1 um
+    width, short, long = RESISTOR["width"], RESISTOR["short"], RESISTOR["long"]
+    r_square = width * (r_long - r_short) / (long - short)
+    r_end = r_short - r_square * short / width
+
+    # C = area * side^2 + edge * 4 side, solved for the two squares
+    small, large = CAPACITOR["small"], CAPACITOR["large"]
+    c_small, c_large = c_small * 1e15, c_large * 1e15
+    area = (c_large / large - c_small / small) / (large - small)
+    edge = (c_small - area * small ** 2) / (4 * small)
+
+    values = {"r_square_ohm": r_square, "r_end_ohm": r_end,
+              "c_area_ff_um2": area, "c_edge_ff_um": edge}
+    for name, value in values.items():
+        if not (math.isfinite(value) and value > 0):
+            raise runner.RunError(f"{folder}: {name} = {value:g} is not positive")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Whole characterisation
+# ------------------------------------------------------------------------------
 
 def table_path(root, corner, device):
     return Path(root) / "gmid" / corner / f"{device}.csv"
 
 
+def passives_path(root, corner):
+    return Path(root) / "gmid" / corner / PASSIVES
+
+
 def characterise(root="build", corners=tuple(kit.MOS_CORNERS), devices=kit.TRANSISTORS,
                  lengths=LENGTHS_UM, workers=None):
-    """Sweep every device at every corner and L, and write one table each."""
-    batch = jobs(corners, devices, lengths)
-    results = runner.run_all(batch, Path(root) / "runs", workers)
+    """Sweep every device at every corner and L, measure the passives at the
+    sign-off corners, and write one table each."""
+    sweeps = jobs(corners, devices, lengths)
+    passives = passive_jobs(corners)
+    results = runner.run_all(sweeps + passives, Path(root) / "runs", workers)
 
     tables = {}
-    for entry, result in zip(batch, results):
+    for entry, result in zip(sweeps, results):
         values = entry.values
         key = (values["corner"], values["device"])
         folder = Path(root) / "runs" / entry.folder
-        tables.setdefault(key, []).extend(rows(result[SWEEP], values["length_um"], folder))
+        tables.setdefault(key, []).extend(
+            rows(result[SWEEP], result[NOISE], values["length_um"], values["temp"], folder))
 
     written = []
     for (corner, device), table in tables.items():
         path = table_path(root, corner, device)
         write_table(path, corner, device, table)
+        written.append(path)
+
+    for entry, result in zip(passives, results[len(sweeps):]):
+        corner = entry.values["corner"]
+        folder = Path(root) / "runs" / entry.folder
+        path = passives_path(root, corner)
+        write_passives(path, corner, passive_values(result[PASSIVE_DATA], folder))
         written.append(path)
     return written
 
@@ -147,7 +272,8 @@ def characterise(root="build", corners=tuple(kit.MOS_CORNERS), devices=kit.TRANS
 def write_table(path, corner, device, table):
     entry = kit.mos_corner(corner)
     lines = [f"# {device} at {corner} ({entry['process']}, {entry['temp']} C), W = {WIDTH_UM:g} um, "
-             f"Vds = {VDS:g} V. Generated by erdis characterise. Do not edit.",
+             f"Vds = {VDS:g} V, white drain noise at {NOISE_HZ:g} Hz. "
+             f"Generated by erdis characterise. Do not edit.",
              ",".join(COLUMNS)]
     for row in table:
         length, vgs, *rest = row
@@ -155,6 +281,54 @@ def write_table(path, corner, device, table):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_passives(path, corner, values):
+    entry = kit.CORNERS[corner]
+    lines = [f"# rppd and cap_cmim at {corner} (res_{entry['res']}, cap_{entry['cap']}, "
+             f"{entry['temp']} C), rppd W = {RESISTOR['width']:g} um. "
+             f"Generated by erdis characterise. Do not edit.",
+             "quantity,value,unit"]
+    lines += [f"{name},{values[name]:.6e},{unit}" for name, unit in PASSIVE_UNITS.items()]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def load_passives(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read passive table: {error}") from error
+    lines = [line for line in lines if line and not line.startswith("#")]
+    if not lines or lines[0] != "quantity,value,unit":
+        raise TableError(f"{path}: header is not quantity,value,unit")
+
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        if len(words) != 3:
+            raise TableError(f"{path}: row {number} has {len(words)} fields, not 3")
+        name, word, unit = words
+        if name not in PASSIVE_UNITS:
+            raise TableError(f"{path}: unknown quantity '{name}'")
+        if name in values:
+            raise TableError(f"{path}: {name} is given twice")
+        if unit != PASSIVE_UNITS[name]:
+            raise TableError(f"{path}: {name} is in '{unit}', not {PASSIVE_UNITS[name]}")
+        try:
+            value = float(word)
+        except ValueError:
+            raise TableError(f"{path}: {name} is not numeric: {word}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise TableError(f"{path}: {name} = {word} is not a finite positive number")
+        values[name] = value
+
+    missing = [name for name in PASSIVE_UNITS if name not in values]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return values
 
 
 @dataclass

@@ -75,7 +75,8 @@ def gmid_plot(table_path, png_path):
 
 def plot_all(root):
     """Draw each ROOT/gmid/CORNER/DEVICE.csv into a PNG of the same name beside it."""
-    tables = sorted(Path(root).glob("gmid/*/*.csv"))
+    tables = sorted(path for path in Path(root).glob("gmid/*/*.csv")
+                    if path.name != characterise.PASSIVES)
     if not tables:
         raise characterise.TableError(f"{Path(root) / 'gmid'}: no table to plot")
     return sorted(gmid_plot(path, path.with_suffix(".png")) for path in tables)

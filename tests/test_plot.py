@@ -28,7 +28,8 @@ def synthetic_rows(lengths=(0.13, 1.0)):
             cgg = 4e-15 * length
             rows.append((length, vgs, current, gm, gds, cgg, gm / current,
                          current / characterise.WIDTH_UM * 1e6, gm / gds,
-                         gm / (2 * math.pi * cgg), vth, 0.1))
+                         gm / (2 * math.pi * cgg), vth, 0.1, 1e-12,
+                         0.8 * 4 * 1.380649e-23 * 300.15 * gm, 0.8))
     return rows
 
 
@@ -48,6 +49,14 @@ def test_plot_writes_png(table, tmp_path):
 def test_plot_all_writes_beside_tables(table, tmp_path):
     assert plot.plot_all(tmp_path) == [table.with_suffix(".png")]
     assert table.with_suffix(".png").read_bytes().startswith(PNG)
+
+
+def test_plot_all_leaves_the_passive_table_out(table, tmp_path):
+    passives = characterise.passives_path(tmp_path, "tt")
+    characterise.write_passives(passives, "tt", {"r_square_ohm": 257.0, "r_end_ohm": 70.0,
+                                                 "c_area_ff_um2": 1.5, "c_edge_ff_um": 0.04})
+    assert plot.plot_all(tmp_path) == [table.with_suffix(".png")]
+    assert not passives.with_suffix(".png").exists()
 
 
 def test_garbled_table_fails(tmp_path):
