@@ -5,7 +5,6 @@
 PYTHON   ?= python3
 VENV     ?= .venv
 PROFILE  ?= worst_load
-SEED     := seed/ota.yaml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
@@ -15,9 +14,9 @@ BENCH    := benches/$(PROFILE)
 GDS      := build/gds/$(PROFILE)
 ERDIS    := $(VENV)/bin/python -m erdis.cli
 
-.PHONY: all install characterise timing render views gds lock test clean
+.PHONY: all install characterise timing size render views gds compare lock test clean
 
-all: install characterise render gds
+all: install characterise size render gds
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -39,11 +38,14 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 
 KIT_MOS  := $(addprefix $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/, models/cornerMOSlv.lib \
             models/sg13g2_moslv_mod.lib models/sg13g2_moslv_parm.lib osdi/psp103.osdi)
+KIT_PASSIVE := $(addprefix $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/, cornerRES.lib \
+            cornerCAP.lib resistors_mod.lib capacitors_mod.lib)
 TABLES   := build/gmid/.tables
 
 characterise: $(TABLES)
 
-$(TABLES): $(KIT_MOS) templates/gmid.sp.j2 erdis/characterise.py erdis/plot.py | install
+$(TABLES): $(KIT_MOS) $(KIT_PASSIVE) templates/gmid.sp.j2 templates/passives.sp.j2 \
+           erdis/characterise.py erdis/plot.py | install
 	$(ERDIS) characterise --root build
 	$(ERDIS) plot --root build
 	touch $@
@@ -53,19 +55,26 @@ timing: install
 	$(VENV)/bin/python scripts/time_characterise.py
 
 # ------------------------------------------------------------------------------
-# Netlists, Tcl and benches
+# Sizing, netlists, Tcl and benches
 # ------------------------------------------------------------------------------
-# The build renders into build/render. The committed copies in designs/ and
-# benches/ are refreshed by make views, and the sign-off run compares them.
+# The build sizes and renders into build/render. The committed copies in
+# designs/ and benches/ are refreshed by make views, and the sign-off run
+# compares the two.
 
 BUILT    := build/render
+SIZING   := $(BUILT)/$(DESIGN)/sizing.yaml
 RENDERED := $(BUILT)/$(DESIGN)/ota.spice $(BUILT)/$(DESIGN)/ota.tcl $(BUILT)/$(BENCH)/loop.sp \
             $(BUILT)/$(BENCH)/loop_cf8.sp $(BUILT)/$(BENCH)/swing.sp
 
+size: $(SIZING)
+
+$(SIZING): profiles/$(PROFILE).yaml $(TABLES) $(wildcard erdis/*.py) | install
+	$(ERDIS) size $(PROFILE) --root $(BUILT) --tables build
+
 render: $(RENDERED)
 
-$(RENDERED) &: $(SEED) $(wildcard templates/*.j2) $(wildcard erdis/*.py) | install
-	$(ERDIS) render $(SEED) --profile $(PROFILE) --root $(BUILT)
+$(RENDERED) &: $(SIZING) $(wildcard templates/*.j2) $(wildcard erdis/*.py) | install
+	$(ERDIS) render $(DESIGN)/sizing.yaml --base $(BUILT) --profile $(PROFILE) --root $(BUILT)
 
 views: render
 	mkdir -p $(DESIGN) $(BENCH)
@@ -85,6 +94,13 @@ $(GDS)/ota.gds: $(BUILT)/$(DESIGN)/ota.tcl
 	    $(CURDIR)/$< < /dev/null > ota.log 2>&1 \
 	    || { tail -20 ota.log; exit 1; }
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Predicted figures against ngspice
+# ------------------------------------------------------------------------------
+
+compare: characterise | install
+	$(ERDIS) compare $(PROFILE) --root build --tables build
 
 # ------------------------------------------------------------------------------
 # Lock, tests and sign-off

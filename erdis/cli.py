@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from erdis import characterise, kit, plot, render, runner, sizing
+from erdis import characterise, compare, kit, plot, profile, render, runner, size, sizing
 
 
 def main(argv=None):
@@ -13,9 +13,10 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     render_command = commands.add_parser("render", help="render netlists, Tcl and benches")
-    render_command.add_argument("sizing", help="sizing file, such as seed/ota.yaml")
+    render_command.add_argument("sizing", help="sizing file, such as designs/worst_load/sizing.yaml")
     render_command.add_argument("--profile", default="worst_load")
     render_command.add_argument("--root", default=".", help="folder that receives designs/ and benches/")
+    render_command.add_argument("--base", default=".", help="folder that the sizing path is relative to")
 
     characterise_command = commands.add_parser("characterise", help="gm/ID tables of the MOS devices")
     characterise_command.add_argument("--corner", action="append", help="a MOS corner, repeatable (default: all)")
@@ -24,13 +25,24 @@ def main(argv=None):
     characterise_command.add_argument("--workers", type=int, default=None, help="parallel runs (default: the cores)")
     characterise_command.add_argument("--root", default="build", help="folder that receives gmid/ and runs/")
 
+    size_command = commands.add_parser("size", help="size the integrator for a sensor profile")
+    size_command.add_argument("profile", help="profile name, such as worst_load")
+    size_command.add_argument("--root", default=".", help="folder that receives designs/PROFILE/sizing.yaml")
+    size_command.add_argument("--tables", default="build", help="folder that holds gmid/")
+
+    compare_command = commands.add_parser("compare", help="predicted figures against ngspice")
+    compare_command.add_argument("profile", help="profile name, such as worst_load")
+    compare_command.add_argument("--root", default="build", help="folder that receives runs/compare/")
+    compare_command.add_argument("--tables", default="build", help="folder that holds gmid/")
+    compare_command.add_argument("--workers", type=int, default=None, help="parallel runs (default: the cores)")
+
     plot_command = commands.add_parser("plot", help="PNG charts of the gm/ID tables")
     plot_command.add_argument("--root", default="build", help="folder that holds gmid/")
 
     args = parser.parse_args(argv)
     try:
         if args.command == "render":
-            for path in render.render_design(args.sizing, args.root, args.profile):
+            for path in render.render_design(args.sizing, args.root, args.profile, args.base):
                 print(f"wrote {path}")
         elif args.command == "characterise":
             paths = characterise.characterise(
@@ -41,11 +53,17 @@ def main(argv=None):
                 workers=args.workers)
             for path in paths:
                 print(f"wrote {path}")
+        elif args.command == "size":
+            print(f"wrote {size.size_profile(args.profile, args.root, args.tables)}")
+        elif args.command == "compare":
+            table = compare.compare(args.profile, args.root, args.tables, args.workers)
+            if compare.report(table, sys.stdout):
+                return 1
         elif args.command == "plot":
             for path in plot.plot_all(args.root):
                 print(f"wrote {path}")
     except (render.RenderError, sizing.SizingError, kit.KitError, runner.RunError,
-            characterise.TableError) as error:
+            characterise.TableError, profile.ProfileError, size.SizeError, compare.CompareError) as error:
         print(f"erdis: {error}", file=sys.stderr)
         return 1
     return 0

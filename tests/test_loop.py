@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from erdis import predict, render, runner, sizing
+from conftest import ROOT, SIZING
+from erdis import render, runner, sizing
 
 BENCH   = ROOT / "benches" / "worst_load" / "loop.sp"
 NETLIST = ROOT / "designs" / "worst_load" / "ota.spice"
@@ -33,7 +33,7 @@ def analytic_loop(network, resistance):
 
 
 def test_probe_matches_single_pole_loop(tmp_path):
-    network = sizing.load(ROOT / "seed" / "ota.yaml")["network"]
+    network = sizing.load(SIZING)["network"]
     figures = runner.run(BENCH, tmp_path / "run", "tt", [CASE])
     for phase, resistance in (("integrate", network["rdc_gohm"] * 1e9),
                               ("reset", network["rr_kohm"] * 1e3)):
@@ -43,45 +43,9 @@ def test_probe_matches_single_pole_loop(tmp_path):
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1e-3 * 10e6), abs=0.2)
 
 
-def test_seed_prediction_against_ngspice(tmp_path):
-    seed = sizing.load(ROOT / "seed" / "ota.yaml")
-    predicted = predict.figures(seed)
-    figures = runner.run(BENCH, tmp_path / "run", "tt", [NETLIST])
-
-    crossover = figures["ugf_integrate_hz"] / predicted["ugf_integrate_hz"][0]
-    assert 0.7 < crossover < 1.4
-
-    gain = 10 ** ((figures["dc_gain_db"] - predicted["dc_gain_db"][0]) / 20)
-    assert 0.7 < gain < 1.4
-
-
-def test_prediction_tracks_tail_current():
-    seed = sizing.load(ROOT / "seed" / "ota.yaml")
-    base = predict.figures(seed)["ugf_integrate_hz"][0]
-    for entry in seed["devices"]:
-        if entry["name"] == "mp5":
-            entry["ng"] *= 2
-    assert predict.figures(seed)["ugf_integrate_hz"][0] == pytest.approx(2 * base)
-
-
-def test_hand_values_of_seed():
-    seed = sizing.load(ROOT / "seed" / "ota.yaml")
-    predicted = predict.figures(seed)
-    assert predicted["cc_pf"][0] == pytest.approx(6 * (1.5 * 676 + 0.04 * 104) / 1000)
-    assert predicted["beta"][0] == pytest.approx(2 / 52.5)
-    assert predicted["gm1_us"][0] == pytest.approx(19 * 40 / 2)
-
-
-def test_missing_device_fails():
-    seed = sizing.load(ROOT / "seed" / "ota.yaml")
-    seed["devices"] = [entry for entry in seed["devices"] if entry["name"] != "mp5"]
-    with pytest.raises(sizing.SizingError, match="mp5"):
-        predict.figures(seed)
-
-
 def test_rendered_bench_names_every_figure():
     text = render.render("loop.sp.j2", sizing={"cell": "ota"},
-                         network=sizing.load(ROOT / "seed" / "ota.yaml")["network"],
+                         network=sizing.load(SIZING)["network"],
                          header="loop.sp")
     for name in ("pm_reset_deg", "pm_integrate_deg", "dc_gain_db",
                  "ugf_integrate_hz", "ugf_reset_hz"):

@@ -8,15 +8,23 @@ import yaml
 from erdis import kit, render, sizing
 
 
-def edit_seed(project, change):
-    path = project / "seed" / "ota.yaml"
+from conftest import SOURCE
+
+
+def edit_sizing(project, change):
+    path = project / SOURCE
     data = yaml.safe_load(path.read_text())
     change(data)
     path.write_text(yaml.safe_dump(data))
 
 
+def written(project):
+    return sorted(str(path.relative_to(project)) for folder in ("designs", "benches")
+                  for path in (project / folder).rglob("*") if path.is_file())
+
+
 def rendered(project):
-    paths = render.render_design("seed/ota.yaml", project, base=project)
+    paths = render.render_design(SOURCE, project, base=project)
     return {path: (project / path).read_bytes() for path in paths}
 
 
@@ -36,7 +44,8 @@ def test_committed_views_match_render(project):
 def test_netlist_repeats_capacitor_units(project):
     text = rendered(project)
     netlist = next(value for path, value in text.items() if path.name == "ota.spice").decode()
-    assert netlist.count("cap_cmim") == 6
+    units = yaml.safe_load((project / SOURCE).read_text())["capacitors"][0]["units"]
+    assert netlist.count("cap_cmim") == units
     assert " m=" not in netlist
     assert netlist.splitlines()[1].startswith(".subckt ota VDDA VSS IBIAS INP INN OUT")
 
@@ -44,18 +53,17 @@ def test_netlist_repeats_capacitor_units(project):
 @pytest.mark.parametrize("group, field", [
     ("devices", "w"), ("devices", "ng"), ("capacitors", "units"), ("resistors", "l")])
 def test_missing_value_stops_render(project, group, field):
-    edit_seed(project, lambda data: data[group][0].pop(field))
+    edit_sizing(project, lambda data: data[group][0].pop(field))
     with pytest.raises(sizing.SizingError, match=f"has no '{field}'"):
-        render.render_design("seed/ota.yaml", project, base=project)
-    assert not (project / "designs").exists()
-    assert not (project / "benches").exists()
+        render.render_design(SOURCE, project, base=project)
+    assert written(project) == [SOURCE]
 
 
 def test_missing_network_stops_render(project):
-    edit_seed(project, lambda data: data.pop("network"))
+    edit_sizing(project, lambda data: data.pop("network"))
     with pytest.raises(render.RenderError, match="network"):
-        render.render_design("seed/ota.yaml", project, base=project)
-    assert not (project / "designs").exists()
+        render.render_design(SOURCE, project, base=project)
+    assert written(project) == [SOURCE]
 
 
 def test_template_value_missing_names_it(project):
@@ -65,34 +73,34 @@ def test_template_value_missing_names_it(project):
 
 
 def test_garbled_sizing_fails(project):
-    (project / "seed" / "ota.yaml").write_text("devices: [unclosed\n")
+    (project / SOURCE).write_text("devices: [unclosed\n")
     with pytest.raises(sizing.SizingError, match="cannot read"):
-        render.render_design("seed/ota.yaml", project, base=project)
+        render.render_design(SOURCE, project, base=project)
 
 
 @pytest.mark.parametrize("value", [0, -1.0, "wide", True])
 def test_width_must_be_positive_number(project, value):
-    edit_seed(project, lambda data: data["devices"][0].update(w=value))
+    edit_sizing(project, lambda data: data["devices"][0].update(w=value))
     with pytest.raises(sizing.SizingError, match="positive number"):
-        render.render_design("seed/ota.yaml", project, base=project)
+        render.render_design(SOURCE, project, base=project)
 
 
 def test_fractional_fingers_refused(project):
-    edit_seed(project, lambda data: data["devices"][0].update(ng=2.5))
+    edit_sizing(project, lambda data: data["devices"][0].update(ng=2.5))
     with pytest.raises(sizing.SizingError, match="whole number"):
-        render.render_design("seed/ota.yaml", project, base=project)
+        render.render_design(SOURCE, project, base=project)
 
 
 def test_device_outside_the_kit_set_refused(project):
-    edit_seed(project, lambda data: data["devices"][0].update(model="sg13_hv_pmos"))
+    edit_sizing(project, lambda data: data["devices"][0].update(model="sg13_hv_pmos"))
     with pytest.raises(sizing.SizingError, match="sg13_hv_pmos"):
-        render.render_design("seed/ota.yaml", project, base=project)
+        render.render_design(SOURCE, project, base=project)
 
 
 def test_unknown_kit_refused(project):
-    edit_seed(project, lambda data: data.update(kit="nokit"))
+    edit_sizing(project, lambda data: data.update(kit="nokit"))
     with pytest.raises(sizing.SizingError, match="nokit"):
-        render.render_design("seed/ota.yaml", project, base=project)
+        render.render_design(SOURCE, project, base=project)
 
 
 def test_kit_check_refuses_made_up_name():
@@ -119,8 +127,7 @@ def test_widest_setting_needs_its_capacitance():
 
 
 def test_value_missing_in_a_template_writes_nothing(project):
-    edit_seed(project, lambda data: data["swing"].pop("locked_v"))
+    edit_sizing(project, lambda data: data["swing"].pop("locked_v"))
     with pytest.raises(render.RenderError, match="locked_v"):
-        render.render_design("seed/ota.yaml", project, base=project)
-    assert not (project / "designs").exists()
-    assert not (project / "benches").exists()
+        render.render_design(SOURCE, project, base=project)
+    assert written(project) == [SOURCE]
