@@ -1,0 +1,272 @@
+# ==============================================================================
+# compare.py   Sizer's predicted figures against ngspice runs
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+from erdis import kit, profile as profiles, render, runner, size
+
+RATIO_LIMIT = 1.5
+
+FLICKER = re.compile(r"flicker|1/f|1overf")
+SHOT    = re.compile(r"_i[gb][ds]$|shot")
+TOTAL   = re.compile(r"^onoise_total(\S*(?: [^=]*?)?)\s*=\s*(\S+)\s*$")
+
+
+class CompareError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Noise log
+# ------------------------------------------------------------------------------
+
+def noise_sources(log, folder="run"):
+    """Integrated output noise of every source in a noise2 listing, V^2 by name.
+
+    With OSDI devices ngspice also lists a total for each device, which does
+    not equal the sum of its sources; a name that prefixes other names is
+    such a total and is left out.
+    """
+    entries = []
+    for line in log.splitlines():
+        match = TOTAL.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CompareError(f"{folder}: unreadable noise line: {line.strip()}") from None
+            if not math.isfinite(value):
+                raise CompareError(f"{folder}: noise is not finite: {line.strip()}")
+            entries.append((match.group(1).strip().lstrip("_"), value))
+    total = [value for name, value in entries if name == ""]
+    if len(total) != 1:
+        raise CompareError(f"{folder}: no onoise_total in the log")
+    names = [name for name, _ in entries if name]
+    if not names:
+        raise CompareError(f"{folder}: the noise listing has no sources")
+    sources = {}
+    for name, value in entries:
+        if name and not any(other.startswith(name + "_") for other in names):
+            sources[name] = sources.get(name, 0.0) + value ** 2
+    return total[0] ** 2, sources
+
+
+def kind(name):
+    if FLICKER.search(name):
+        return "flicker"
+    if SHOT.search(name):
+        return "shot"
+    return "thermal"
+
+
+def thermal(sources, within):
+    """Thermal power of the sources whose instance path contains `within`."""
+    return sum(value for name, value in sources.items()
+               if kind(name) == "thermal" and within in name.split(".")[:-1] + [name.split("_")[0]])
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def netlist_text(sizing):
+    return render.render("ota.spice.j2", sizing=sizing, header=f"{sizing['cell']}.spice  Sizing under comparison")
+
+
+def models(corner):
+    entry = kit.CORNERS[corner]
+    return "\n".join([".param vdd=1.2", f".temp {entry['temp']}", *kit.corner_libs(corner)])
+
+
+def rr_drawn(sizing):
+    return sizing["integrator"]["rr"]
+
+
+def jobs(sense, sizing, result, corners):
+    netlist = netlist_text(sizing)
+    batch = []
+    for corner in corners:
+        caps = size.network_caps(sense, corner, sense.feedback_pf, result["ota"].cin_pf(corner))
+        common = dict(models=models(corner), netlist=netlist, cell=sizing["cell"], corner=corner,
+                      ibias_ua=size.IBIAS_UA, cf_pf=f"{caps['cf']:.6g}", ctot_pf=f"{caps['ctot']:.6g}",
+                      cload_pf=size.LOAD_PF, rdc_ohm=f"{size.BENCH_RDC_OHM:g}",
+                      rr_w=rr_drawn(sizing)["w"], rr_l=rr_drawn(sizing)["l"],
+                      weight=f"{(caps['ctot'] + caps['cf']) / caps['cf']:.6g}")
+        for phase in ("integrate", "reset"):
+            batch.append(runner.Job(f"{corner}/noise_{phase}", "noise.sp.j2", dict(common, phase=phase)))
+        for bench in ("loop", "loop_cf8", "swing"):
+            text = bench_text(sizing, bench)
+            title, _, body = text.partition("\n")
+            batch.append(runner.Job(f"{corner}/{bench}", "bench.sp.j2",
+                                    dict(title=title, models=models(corner), netlist=netlist, body=body)))
+    return batch
+
+
+def bench_text(sizing, bench):
+    texts = render.outputs(sizing, "sizing under comparison", sizing["profile"]["name"])
+    for path, text in texts.items():
+        if Path(path).name == f"{bench}.sp":
+            return text
+    raise CompareError(f"no bench {bench}")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def predictions(sense, sizing, result, corner, kt_of=size.kt):
+    """The sizer's figures at one corner, for the networks that the decks hold."""
+    ota = result["ota"]
+    library = result["library"]
+    caps = size.network_caps(sense, corner, sense.feedback_pf, ota.cin_pf(corner))
+    rr = library.resistance(corner, rr_drawn(sizing)["w"], rr_drawn(sizing)["l"])
+    terms = size.noise_terms(ota, corner, caps, rr, kt_of(kit.CORNERS[corner]["temp"]))
+    network = sizing["network"]
+    rr_bench = network["rr_kohm"] * 1e3
+    figures = {
+        "noise_integrate_v2": terms["integrate_v2"],
+        "noise_reset_ota_v2": terms["reset_ota_v2"],
+        "noise_reset_rr_v2": terms["reset_rr_v2"],
+        "gm1_us": ota.points(corner)["mp1"]["gm"] * 1e6,
+        "ota_current_ua": ota.current_ua,
+        "dc_gain": size.open_loop_gain(ota, corner),
+        "gain_min": float(min(size.gain_curve(ota, corner, [size.AGND - profiles.SWING_V,
+                                                            size.AGND + profiles.SWING_V]))),
+    }
+    for label, setting in (("", network["cf_pf"]), ("_cf8", network["cf_max_pf"])):
+        groups = setting / network["cf_pf"]
+        bench = size.bench_caps(sense, setting)
+        ugf, margin = size.phase_margins(ota, corner, bench, network["rdc_gohm"] * 1e9)
+        figures[f"pm_integrate{label}_deg"] = margin
+        if not label:
+            figures["ugf_integrate_hz"] = ugf
+        ugf, margin = size.phase_margins(ota, corner, bench, rr_bench / groups)
+        figures[f"pm_reset{label}_deg"] = margin
+        if not label:
+            figures["ugf_reset_hz"] = ugf
+    return figures
+
+
+EQUATIONS = {
+    "noise_integrate_v2": "sum 4kT gamma gm |Z(f)|^2 df at OUT, integrate network",
+    "noise_reset_ota_v2": "the same of the OTA for v(SUM)(Ctot + Cf)/Cf - v(OUT), reset network",
+    "noise_reset_rr_v2":  "the same of Rr (4kT/Rr)",
+    "gm1_us":             "gm/ID(ID/W) * Itail/2",
+    "ota_current_ua":     "Itail + Iout + 3 Ibias",
+    "dc_gain":            "gm2/(gds2 + gds4/(gm4c ro4c)) * gm6/(gds6 + gds7)",
+    "gain_min":           "the same with the output gds at AGND +/- 0.35 V",
+    "ugf_integrate_hz":   "|T| = 1, OTA model in the integrate network",
+    "ugf_reset_hz":       "|T| = 1, OTA model in the reset network",
+    "pm_integrate_deg":   "180 + arg T, integrate network",
+    "pm_reset_deg":       "180 + arg T, reset network",
+    "pm_integrate_cf8_deg": "180 + arg T, integrate network at 8 pF",
+    "pm_reset_cf8_deg":   "180 + arg T, reset network at 8 pF",
+}
+
+NOISE = ("noise_integrate_v2", "noise_reset_ota_v2", "noise_reset_rr_v2")
+
+
+def simulated(root, corner):
+    """Figures of the runs of one corner, read from their logs."""
+    figures = {}
+    for phase in ("integrate", "reset"):
+        folder = Path(root) / corner / f"noise_{phase}"
+        log = read_log(folder)
+        _, sources = noise_sources(log, folder)
+        printed = runner.parse(log, folder)
+        if phase == "integrate":
+            figures["noise_integrate_v2"] = thermal(sources, "xdut")
+            figures["gm1_us"] = printed_value(printed, "@n.xdut.xmp1.nsg13_lv_pmos[gm]", folder) * 1e6
+            figures["ota_current_ua"] = printed_value(printed, "supply_ua", folder)
+        else:
+            figures["noise_reset_ota_v2"] = thermal(sources, "xdut")
+            figures["noise_reset_rr_v2"] = thermal(sources, "xrr")
+    for bench, names in (("loop", ("ugf_integrate_hz", "pm_integrate_deg", "ugf_reset_hz", "pm_reset_deg",
+                                   "dc_gain_db")),
+                         ("loop_cf8", ("pm_integrate_deg", "pm_reset_deg")),
+                         ("swing", ("gain_min_db",))):
+        folder = Path(root) / corner / bench
+        printed = runner.parse(read_log(folder), folder)
+        for name in names:
+            value = printed_value(printed, name, folder)
+            key = name if bench != "loop_cf8" else name.replace("_deg", "_cf8_deg")
+            if key.endswith("_db"):
+                key, value = key[:-3], 10 ** (value / 20)
+            figures[key] = value
+    for name in NOISE:
+        if figures[name] <= 0:
+            raise CompareError(f"{root}/{corner}: no thermal noise found for {name}")
+    return figures
+
+
+def read_log(folder):
+    path = Path(folder) / runner.LOG
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise CompareError(f"{folder}: no log: {error}") from error
+
+
+def printed_value(printed, name, folder):
+    if name not in printed:
+        raise CompareError(f"{folder}: {name} was not printed")
+    return printed[name]
+
+
+def beyond(ratio, limit=RATIO_LIMIT):
+    return not (1 / limit <= ratio <= limit)
+
+
+def rows(predicted, measured):
+    """Each figure with its ratio; both dicts are {corner: {figure: value}}."""
+    table = []
+    for corner in predicted:
+        for name, value in predicted[corner].items():
+            if name not in measured[corner]:
+                raise CompareError(f"{corner}: {name} has no simulated figure")
+            other = measured[corner][name]
+            if other == 0 or not math.isfinite(other) or not math.isfinite(value):
+                raise CompareError(f"{corner}: {name} has no ratio ({value} against {other})")
+            table.append({"corner": corner, "figure": name, "equation": EQUATIONS.get(name, ""),
+                          "predicted": value, "simulated": other, "ratio": value / other})
+    return table
+
+
+def report(table, stream):
+    width = max(len(row["figure"]) for row in table)
+    print(f"{'corner':8} {'figure':{width}} {'predicted':>12} {'ngspice':>12} {'ratio':>7}  equation", file=stream)
+    for row in table:
+        flag = "  <-- beyond 1.5" if beyond(row["ratio"]) else ""
+        print(f"{row['corner']:8} {row['figure']:{width}} {row['predicted']:12.5g} {row['simulated']:12.5g} "
+              f"{row['ratio']:7.3f}  {row['equation']}{flag}", file=stream)
+    outside = [row for row in table if beyond(row["ratio"])]
+    print(file=stream)
+    if outside:
+        print(f"ratios beyond {RATIO_LIMIT} either way:", file=stream)
+        for row in outside:
+            print(f"  {row['corner']} {row['figure']}: {row['ratio']:.3f}", file=stream)
+    else:
+        print(f"no ratio beyond {RATIO_LIMIT} either way", file=stream)
+    noisy = [row for row in outside if row["figure"] in NOISE]
+    if noisy:
+        print(f"noise term beyond {RATIO_LIMIT}: " + ", ".join(f"{row['corner']} {row['figure']}" for row in noisy),
+              file=stream)
+    return noisy
+
+
+def compare(name, root="build", tables="build", workers=None, profiles_folder="profiles",
+            corners=size.SIGN_OFF):
+    """Size the profile again, run the decks, and return the comparison table."""
+    sense = profiles.load_named(name, profiles_folder)
+    library = size.Library(tables)
+    result = size.design(sense, library)
+    result["library"] = library
+    sizing = size.record(sense, result)
+    folder = Path(root) / "runs" / "compare" / name
+    runner.run_all(jobs(sense, sizing, result, corners), folder, workers)
+    predicted = {corner: predictions(sense, sizing, result, corner) for corner in corners}
+    measured = {corner: simulated(folder, corner) for corner in corners}
+    return rows(predicted, measured)
