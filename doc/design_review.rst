@@ -33,8 +33,11 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        reset loop to the bandwidth of the integrate loop. Cc is at least
        4 pF (6.1 pF in the seed sizing), and every noise term is closed at
        ss_hot.
-     - Not built yet. The noise bench, the sizer's noise terms and the
-       transient noise run come with the integrator.
+     - The sizer computes the integrate and reset terms through the OTA's
+       linear model in each phase's network, with Rr, and ``erdis compare``
+       checks both against ``.noise`` of the OTA netlist at three corners
+       (tests/test_compare.py). The noise bench and the transient noise run
+       come with the integrator.
    * - R2
      - In reset the feedback factor has a pole and a zero set by Rr. Any Rr
        from 2 to 50 kOhm leaves 21 to 32 degrees of phase margin, whatever the
@@ -47,7 +50,10 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        ss_hot and ff_cold in every sign-off run (rows pm_reset and
        pm_integrate), and again at the 8 pF setting (own rows pm_reset_cf8
        and pm_integrate_cf8). A pytest case checks the probe against the
-       analytic loop gain of a single-pole amplifier in both networks.
+       analytic loop gain of a single-pole amplifier in both networks. The
+       sizer derives the Rr window from the reset loop with
+       β_r(s), and tests/test_reset_network.py checks the model's reset
+       feedback factor against (1 + s·Rr·Cf)/(1 + s·Rr·(Cf + Ctot)).
    * - R3
      - One dropped unit out of 30 in the 2 pF Cf group moves the gain by
        +3.45 %, and the negative clean gain error keeps it inside the ±3 %
@@ -57,7 +63,9 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        The reference Cf of the sensitivity row is taken from the sizing,
        never from the extracted netlist (see case 2 of section 2 for its
        exact form).
-     - Not built yet. The cf_unit_dropped faults come with the Cf bank.
+     - The sizer writes the bank as 16 units of 125 fF for each group and
+       predicts the faulted gain error (+5.0 % for worst_load, from a clean
+       −1.5 %). The cf_unit_dropped faults come with the Cf bank.
    * - R4
      - With a cascode above the PMOS input pair, cutting its L to 0.13 um
        lowers the first-stage gain only 1.4 to 3 times, too little to move
@@ -66,8 +74,10 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
      - Only the NMOS mirror load is cascoded. The seed OTA follows this, so
        the pair's own output resistance (gm/gds near 300) sets the
        first-stage gain.
-     - Not built yet. The input_pair_l_min fault and its predicted INL come
-       with the transfer bench and the sizer.
+     - The sizer predicts the faulted INL, 0.083 % for worst_load, under the
+       0.2 % limit. Its gain model reads the open-loop gain 1.35 to 1.9 times
+       high, so the figure is not final. The input_pair_l_min fault comes with
+       the transfer bench, and stays a listed miss if it cannot be caught.
    * - R5
      - A noise comparison that reads the sign-off report fails on the clean
        copy too, because the sign-off run empties its report folder, and
@@ -75,7 +85,9 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
      - Medium
      - The comparison command runs the sizer and its own .noise decks in the
        copy it runs in, and compares term by term in noise power.
-     - Not built yet. The kt_halved fault comes with the sizer.
+     - The kt_halved fault in the sign-off configuration runs
+       ``make compare`` in the fault copy and expects "noise term beyond 1.5".
+       tests/test_compare.py holds the clean ratios inside 0.67 to 1.33.
    * - R6
      - Two profiles write the same cell and GDS names, so LVS of one fails
        against the other's netlist.
@@ -83,16 +95,19 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
      - Cells of every profile but worst_load carry the profile in their name,
        and GDS goes to ``build/gds/PROFILE/``. The OTA already follows this
        path.
-     - Not built yet. The test that renders two profiles comes with the
-       profiles.
+     - The sizer names the cells of every other profile after it (ota_baro).
+       The test that renders two profiles side by side comes with the baro
+       instance.
    * - R7
      - The analog-ground filter, about 45 pF with rppd, was missing from the
        area split.
      - Medium
      - The filter is in the area table, the sizer chooses it last, and it
        also evaluates a MOS pseudo-resistor.
-     - Not built yet. The area row and the sizer's filter prediction come
-       with the integrator.
+     - The sizer sizes the filter last, as the least-area rppd and cap_cmim
+       that fill the rest of the noise target, and adds it to its area
+       figure. The pseudo-resistor was dropped from the plan (R11). The area
+       row comes with the integrator layout.
 
 2. Cases of the second review
 =============================
@@ -141,11 +156,11 @@ written. The table gives the state of each and where its rule now stands.
    * - 4
      - A 100 kHz profile is accepted, but its integrate phase ends 4.5 us
        after the edge, where a 5 us design leaves 0.11 % of error.
-     - Not built yet.
+     - Profile validation and the sizer built. Settle bench not built yet.
      - The sizer and the settle bench use the lesser of 5 us and the half
        period less the greatest non-overlap, and the Rr·Cf limit follows the
-       profile's own reset time. The rule stands in the pending rows of the
-       profiles and the sizer.
+       profile's own reset time. tests/test_profile.py refuses 90.92 kHz and
+       accepts 90.90 kHz.
    * - 5
      - The noise bench adds the analog-ground noise of both phases in power,
        although slow noise on AGND mostly cancels between the two samples.
@@ -155,3 +170,44 @@ written. The table gives the state of each and where its rule now stands.
        the samples before the spectrum is integrated, and the result is
        compared once with the transient noise run. The rule stands in the
        pending row of the noise row.
+
+3. Findings from simulating the landed OTA
+==========================================
+
+Simulation of the extracted OTA of the first landing in a closed loop with
+ideal switches and capacitors raised the findings below. Those that bear on
+the sizer are listed with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - The reset noise term was referred as v(SUM)·Ctot, where charge
+       conservation carries the weighted difference into the integrate phase.
+     - The reset term is v(SUM)·(Ctot + Cf)/Cf − v(OUT).
+     - The sizer's reset term and the reset deck of ``erdis compare`` both
+       use the weighted difference. The noise bench comes with the
+       integrator.
+   * - R10
+     - The integrate noise equation read 1.7 times low.
+     - The sizer's term holds the mirror load at its table values, the
+       nulling resistor and the second stage.
+     - ``erdis compare``, with every noise ratio between 1.00 and 1.09 at
+       tt, ss_hot and ff_cold for worst_load.
+   * - R11
+     - A pseudo-resistor analog ground is moved by the OTA's gate leakage.
+     - The filter resistor is rppd, and the sizer prints the AGND shift as
+       the INP gate current times the filter and divider resistance.
+     - The sizer's agnd_shift_mv figure (0.36 mV for worst_load) and its
+       5 mV limit in tests/test_size.py.
+   * - R13
+     - One factor cannot bring both the integrate and the reset term inside
+       0.67 to 1.33.
+     - Each term is computed through its own network.
+     - tests/test_compare.py runs the clean comparison and the kt_halved
+       copy.

@@ -12,13 +12,14 @@ Two commands do all the work on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | Installs Erdis into `.venv`, writes the gm/ID tables and their charts into `build/gmid`, renders the worst_load netlists, Tcl and benches into `build/render`, and draws `build/gds/worst_load/ota.gds` with Magic |
+| `make` | Installs Erdis into `.venv`, writes the device tables and their charts into `build/gmid`, sizes the worst_load profile, renders its sizing, netlists, Tcl and benches into `build/render`, and draws `build/gds/worst_load/ota.gds` with Magic |
 | `make test` | Runs the pytest tests and then `signoff run signoff/integrator.toml` |
+| `make compare` | Sizes the profile again and prints every predicted figure beside its ngspice figure |
 | `make timing` | Runs the whole characterisation with one worker and with all, and prints both times |
 
-`make views` copies the rendered netlists, Tcl and benches over the committed
-ones in `designs/` and `benches/`. The sign-off run compares the two, so run it
-after every change of the seed sizing or a template.
+`make views` copies the rendered sizing, netlists, Tcl and benches over the
+committed ones in `designs/` and `benches/`. The sign-off run compares the two,
+so run it after every change of a profile, the sizer or a template.
 
 ## 2. Tools
 
@@ -43,11 +44,11 @@ prints at the end of every run.
 |---|---|
 | `erdis/` | The Python package |
 | `templates/` | Jinja2 netlists and benches |
-| `seed/ota.yaml` | Seed sizing of the OTA with its hand calculations, until the sizer exists |
-| `designs/worst_load/` | Generated netlist and Magic Tcl, committed |
+| `profiles/` | The four sensor profiles |
+| `designs/worst_load/` | Generated sizing, netlist and Magic Tcl, committed |
 | `benches/worst_load/` | Generated benches that the sign-off run reads, committed |
 | `signoff/` | Sign-off configuration, the locked specification and the pending list |
-| `tests/` | pytest tests, with own inputs in `tests/cases` |
+| `tests/` | pytest tests, with own inputs in `tests/cases` and planted faults in `tests/faults` |
 | `scripts/` | The characterisation timing script |
 | `doc/` | Design review table |
 
@@ -56,10 +57,14 @@ The locked specification is copied from the shared lock with `make lock`.
 ## 4. Device tables
 
 `erdis characterise` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice, one run
-for each corner, device and L, and writes `build/gmid/CORNER/DEVICE.csv`.
-`erdis plot` draws each table into a PNG beside it. The tables are build
-products and are not committed. Make redoes them only when the kit's MOS
-models, `templates/gmid.sp.j2` or the characteriser change.
+for each corner, device and L, and writes `build/gmid/CORNER/DEVICE.csv`. In
+the same batch it runs rppd and cap_cmim once at each sign-off corner and
+writes `build/gmid/CORNER/passives.csv`. `erdis plot` draws each MOS table into
+a PNG beside it. The tables are build products and are not committed. Make
+redoes them when the kit's MOS, resistor or capacitor models, the templates
+`gmid.sp.j2` and `passives.sp.j2` or the characteriser change.
+
+### 4.1 MOS sweep
 
 The sweep covers the conditions listed below.
 
@@ -70,6 +75,7 @@ The sweep covers the conditions listed below.
 | W | One finger of 4 um |
 | Vgs | 0 to 1.2 V in 10 mV steps, source and bulk at 0 |
 | Vds | 0.6 V, with 0.58 V and 0.62 V for gds |
+| Noise | At every Vgs point, Vds = 0.6 V, read at 10 kHz and checked at 1 kHz and 100 kHz |
 
 Each row holds the columns listed below. PMOS values are magnitudes.
 
@@ -81,6 +87,33 @@ Each row holds the columns listed below. PMOS values are magnitudes.
 | `gm_id`, `id_w_ua_um`, `gm_gds` | gm/ID, current density and intrinsic gain |
 | `ft_hz` | gm/(2π·Cgg) |
 | `vth_v`, `vdsat_v` | Threshold and saturation voltage from the model |
+| `ig_a` | Magnitude of the DC gate current |
+| `sid_a2_hz` | White drain current noise density in A²/Hz |
+| `gamma` | sid_a2_hz / (4kT·gm), with T the corner's temperature in kelvin |
+
+The drain current noise is taken with the gate and the drain held by ideal
+sources. A 0 V source in series with the drain carries the current, and a
+noiseless current-controlled voltage source turns it into the output of the
+noise analysis, so the density is the short-circuit drain noise that a
+circuit sees with its gate driven from a low impedance. The white part is the
+total output density less the source that the PSP model labels as flicker.
+It holds the channel thermal noise together with the small gate and junction
+shot noise. The source labels of the OSDI model are not reliable (the
+flicker label appears twice, the first entry always zero), so every run
+checks the result instead. The white density at 1 kHz and at 100 kHz must
+agree with the one at 10 kHz within 1 %, or the run fails.
+
+Probe runs at tt over 10 Hz to 1 GHz set the frequency. With the flicker
+source removed, the density of both devices at L = 0.13, 1 and 10 um is flat
+within 0.2 % from 1 kHz to 100 kHz at every probed Vgs, and within 0.5 % up to
+1 MHz at Vgs = 0.5 V. At L = 10 um and a Vgs of 0.2 V the PMOS density rises
+by 8 % at 1 MHz and nearly tenfold at 10 MHz, so the table is read at
+10 kHz. Over the full characterisation the white densities at the three
+frequencies differ by at most 0.09 % (ss_cold PMOS, L = 10 um).
+
+On the strong-inversion side gamma of the NMOS lies between 0.58 and 1.65 at
+all corners. The PMOS lies between 1.1 and 2.7, because the kit gives its
+thermal noise a factor `fnto` of 1.85 against 1.0 for the NMOS.
 
 `characterise.lookup` interpolates a column at a given gm/ID and L. Along each
 curve it is linear in gm/ID, on the strong-inversion side where gm/ID falls as
@@ -89,6 +122,45 @@ value, because fT goes nearly as 1/L² and ID/W as 1/L. It refuses an L or a
 gm/ID outside the swept range. Under a drain
 current density of 1e-4 uA/um the model can give gm or gds of either sign
 (the PMOS at ss_cold does at Vgs = 0), and those points are kept as simulated.
+Gamma follows the sign of gm there and has no meaning.
+
+### 4.2 Passive tables
+
+The passive run places two rppd of W = 1 um (L = 10 and 40 um) and two square
+cap_cmim (10 and 30 um sides) on their own sources, with the corner's
+cornerRES.lib and cornerCAP.lib sections (res_typ and cap_typ at tt, res_wcs
+and cap_wcs at ss_hot, res_bcs and cap_bcs at ff_cold) and temperature. An AC
+analysis at 1 kHz gives the four values. The crossing corners have no
+resistor or capacitor corner and get no passive table.
+
+Each table holds a banner line, the header `quantity,value,unit` and the rows
+listed below.
+
+| Quantity | Unit | Definition |
+|---|---|---|
+| `r_square_ohm` | ohm | Resistance per drawn square of the body, from the difference of the two lengths |
+| `r_end_ohm` | ohm | Both contact heads together at W = 1 um |
+| `c_area_ff_um2` | fF/um2 | Area capacitance |
+| `c_edge_ff_um` | fF/um | Capacitance per um of plate perimeter |
+
+An rppd of W = 1 um then has R = r_square_ohm · L/W + r_end_ohm, and a
+cap_cmim has C = c_area_ff_um2 · W·L + c_edge_ff_um · 2(W + L). The heads
+scale as 1/W in the kit, so r_end_ohm holds at W = 1 um only. The kit
+scales the area capacitance by 1.1 at cap_wcs and by 0.9 at cap_bcs, and
+leaves the edge term unchanged. The values of the three sign-off corners are
+listed below.
+
+| Corner | r_square_ohm | r_end_ohm | c_area_ff_um2 | c_edge_ff_um |
+|---|---|---|---|---|
+| tt | 256.9 | 70.0 | 1.500 | 0.0400 |
+| ss_hot | 285.8 | 66.1 | 1.650 | 0.0400 |
+| ff_cold | 229.6 | 73.1 | 1.350 | 0.0400 |
+
+`characterise.load_passives` returns the four values of one table and refuses
+a file that is missing, lacks a quantity or holds an extra one, or gives a
+value that is not a finite positive number.
+
+### 4.3 Runs
 
 The runner gives each ngspice run its own folder under `build/runs`, with
 the kit's `.spiceinit` and one thread, and shares the cores among runs
@@ -96,4 +168,88 @@ the kit's `.spiceinit` and one thread, and shares the cores among runs
 switched off, so an operating point that Newton iteration, gmin stepping and
 source stepping cannot find ends the run at once instead of running on. A run
 that fails, writes no output or writes a line that does not parse stops the
-batch with the name of its folder.
+batch with the name of its folder. The whole characterisation of 130 MOS runs
+and three passive runs takes about 13 s with two workers.
+
+## 5. Sensor profiles
+
+A profile in `profiles/` gives the sensor and the readout clock. The four
+shipped ones are worst_load, baro, humidity and accel. Each holds the fields
+listed below.
+
+| Field | Unit | Meaning |
+|---|---|---|
+| `sense_pf` | pF | Sensor capacitance Cs at its base, the value that is simulated |
+| `full_scale_pf` | pF | Peak-to-peak change of Cs − Cref over the sensor's range |
+| `reference_pf` | pF | On-chip reference capacitance Cref |
+| `parasitic_pf` | pF | Parasitic capacitance Cp on SUM |
+| `feedback_pf` | pF | Feedback capacitance Cf, one bank setting of 2, 4, 6 or 8 pF |
+| `clock_khz` | kHz | Readout clock |
+| `excitation_v` | V | Charging swing Vs |
+| `supply_v` | V | Supply, 1.2 V |
+
+`erdis.profile.load` refuses, with the file and the field named, a missing,
+null, unknown or non-numeric field, a capacitance that is not positive, Vs
+above the supply, a supply other than 1.2 V, a Cf that the bank cannot select,
+a clock whose half period less the greatest non-overlap (0.5 us) is under the
+5 us settling window (every clock above 90.9 kHz), and a full scale whose
+output Vs · (full scale / 2) / Cf exceeds 0.35 V. It only reads, so a refused
+profile leaves nothing written.
+
+## 6. Sizing
+
+`erdis size PROFILE` sizes the integrator from its profile and the device
+tables, and writes `designs/PROFILE/sizing.yaml` under `--root`. The OTA's
+netlist, Tcl and benches are rendered from that file. Cells of worst_load keep
+plain names, and every other profile's cells carry the profile (ota_baro).
+
+The sizer works through the steps listed below. Each device's gm, gds, Cgg,
+Vgs, Vdsat, gate current and thermal noise factor are read from the tables at
+its drain current density, so a device sized at one corner is judged at every
+sign-off corner, and the corner that is worst for each constraint sets it.
+
+| Step | Chosen by |
+|---|---|
+| Feedback factor | β = Cf/(Cf + Cs + Cref + Cp + Cin + Cdes) with the three deselected 2 pF groups held, at each corner's MIM capacitance |
+| Input pair | gm1 = 1.25 · ln(2000)/t_settle · Cc/β at the worst corner, tail current in steps of 5 uA at gm/ID = 17, L = 1 um |
+| PMOS mirror finger | Narrowest finger whose Vdsat fits between VDD and the pair's source at every corner |
+| NMOS mirror and cascode | gm/ID of 13 and 17 at ss_hot, and the cascode bias width that centres vcn in the low-voltage cascode window |
+| Output stage | Least current whose phase margin holds 65° in the integrate network at Cf = 2 and 8 pF, with 2900 of gain and Vdsat under 0.2 V, Rz = 1/gm6 |
+| Miller capacitor | Least number of 26 um units that leaves at least 0.1 fF of the 0.7 fF noise target to the analog-ground filter and keeps the area under 80000 um2 |
+| Reset resistor | Geometric mean of the least Rr for 45° in reset and the greatest Rr that leaves 0.1 % on Cf after the reset time |
+| Analog-ground filter | rppd and cap_cmim of least area whose noise, differenced over the half period, fills the rest of the target |
+| Capacitor bank | 16 units of 125 fF for each 2 pF group, Cref in the same units |
+| Switches and drivers | On-resistance as 1/gm at the switch's Vgs, the reset switch under 1 % of Rr and the drivers under 1 kOhm |
+
+The noise terms, the loop gains and the open-loop gain come from a linear
+nodal model of the OTA (`erdis/smallsignal.py`) that holds every device of the
+netlist at its table values, with the feedback network of each phase. Noise is
+4kT·γ·gm of each device and 4kT/R of each resistor, integrated from 1 Hz to
+1 GHz at the output of the phase. The reset term is the weighted difference
+v(SUM)·(Ctot + Cf)/Cf − v(OUT) that charge conservation carries into the
+integrate phase when the reset path opens. Flicker noise is left out, because
+it is sampled in both phases and cancels to first order.
+
+`sizing.yaml` holds every device, capacitor and resistor, the loop bench
+network, the integrator's passive blocks, and under `predicted` every figure
+with its unit, equation and the corner that is worst for it. Under `faulted`
+it holds the figures that the planted faults should produce: the INL with the
+input pair at 0.13 um, the settling error with a quarter of the tail current,
+the gain error with one Cf unit dropped, and the noise with kT halved.
+
+## 7. Predicted figures against ngspice
+
+`erdis compare PROFILE` sizes the profile again in the current tree, renders
+its own decks and runs them through the runner at tt, ss_hot and ff_cold: the
+OTA in the integrate and the reset network under `.noise`, and the loop and
+swing benches. It prints each predicted figure, its equation, the ngspice
+figure and their ratio, and lists every ratio beyond 1.5 either way. It never
+reads a sign-off report.
+
+The noise is compared term by term in noise power: the OTA at the end of
+integration, the OTA frozen at the end of reset, and the reset resistor. The
+ngspice figure of each term sums the thermal sources of its devices from the
+`.noise` listing, leaving out flicker, gate and junction shot noise and the
+bench's own 1 GOhm DC path. The command exits with 1 when a noise term is
+beyond 1.5, which the planted fault kt_halved (`tests/faults/kt_halved.patch`)
+relies on.
