@@ -231,8 +231,11 @@ integrate phase when the reset path opens. Flicker noise is left out, because
 it is sampled in both phases and cancels to first order.
 
 `sizing.yaml` holds every device, capacitor and resistor, the loop bench
-network, the integrator's passive blocks, and under `predicted` every figure
-with its unit, equation and the corner that is worst for it. Under `faulted`
+network and the integrator's passive blocks. Under `points` it gives each
+device's current with its gm/ID, gm/gds and Vdsat at every sign-off corner, and
+under `predicted` every figure with its unit, equation and the corner that is
+worst for it. The sizer refuses a profile for which no Miller capacitor up to
+12 units meets the noise target within the area limit. Under `faulted`
 it holds the figures that the planted faults should produce: the INL with the
 input pair at 0.13 um, the settling error with a quarter of the tail current,
 the gain error with one Cf unit dropped, and the noise with kT halved.
