@@ -405,10 +405,11 @@ def at_gm_id(table, length, quantity, gm_id):
     return float(np.interp(gm_id, ratio[::-1], side[quantity][::-1]))
 
 
-def lookup(table, quantity, gm_id, length_um):
-    """A column of the table at a gm/ID and L, between swept L in log L and log value."""
-    if quantity not in COLUMNS or quantity in ("l_um", "gm_id"):
-        raise TableError(f"{table.path}: no quantity '{quantity}'")
+def across_lengths(table, length_um, evaluate):
+    """evaluate(L) at a swept L, or between the two swept L around it in log L and log value.
+
+    evaluate returns a number or a mapping of numbers.
+    """
     try:
         kit.check_length(length_um)
     except kit.KitError as error:
@@ -417,18 +418,29 @@ def lookup(table, quantity, gm_id, length_um):
     lengths = table.lengths
     for length in lengths:
         if math.isclose(length, length_um, rel_tol=1e-9):
-            return at_gm_id(table, length, quantity, gm_id)
+            return evaluate(length)
     if not lengths[0] < length_um < lengths[-1]:
         raise TableError(f"{table.path}: L = {length_um:g} um is outside the swept range "
                          f"{lengths[0]:g} to {lengths[-1]:g} um")
     upper = next(index for index, length in enumerate(lengths) if length > length_um)
     short, long = lengths[upper - 1], lengths[upper]
-    low = at_gm_id(table, short, quantity, gm_id)
-    high = at_gm_id(table, long, quantity, gm_id)
+    weight = math.log(length_um / short) / math.log(long / short)
 
     # fT goes nearly as 1/L^2 and ID/W as 1/L, so a straight line in L
     # between 3 and 5 um overstates fT at 4 um by a fifth.
-    weight = math.log(length_um / short) / math.log(long / short)
-    if low > 0 and high > 0:
-        return math.exp((1 - weight) * math.log(low) + weight * math.log(high))
-    return (1 - weight) * low + weight * high
+    def blend(low, high):
+        if low > 0 and high > 0:
+            return math.exp((1 - weight) * math.log(low) + weight * math.log(high))
+        return (1 - weight) * low + weight * high
+
+    low, high = evaluate(short), evaluate(long)
+    if isinstance(low, dict):
+        return {name: blend(low[name], high[name]) for name in low}
+    return blend(low, high)
+
+
+def lookup(table, quantity, gm_id, length_um):
+    """A column of the table at a gm/ID and L, between swept L in log L and log value."""
+    if quantity not in COLUMNS or quantity in ("l_um", "gm_id"):
+        raise TableError(f"{table.path}: no quantity '{quantity}'")
+    return across_lengths(table, length_um, lambda length: at_gm_id(table, length, quantity, gm_id))

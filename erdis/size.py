@@ -169,28 +169,9 @@ def at_swept_density(table, length, density):
 def at_density(table, length, density):
     """Table values at a current density, between swept L in log L and log value."""
     try:
-        kit.check_length(length)
-    except kit.KitError as error:
-        raise SizeError(f"{table.path}: {error}") from error
-    lengths = table.lengths
-    for swept in lengths:
-        if math.isclose(swept, length, rel_tol=1e-9):
-            return at_swept_density(table, swept, density)
-    upper = next((index for index, swept in enumerate(lengths) if swept > length), None)
-    if upper is None or upper == 0:
-        raise SizeError(f"{table.path}: L = {length:g} um is outside the swept range")
-    short, long = lengths[upper - 1], lengths[upper]
-    low = at_swept_density(table, short, density)
-    high = at_swept_density(table, long, density)
-    weight = math.log(length / short) / math.log(long / short)
-    values = {}
-    for name in POINT_COLUMNS:
-        a, b = low[name], high[name]
-        if a > 0 and b > 0:
-            values[name] = math.exp((1 - weight) * math.log(a) + weight * math.log(b))
-        else:
-            values[name] = (1 - weight) * a + weight * b
-    return values
+        return characterise.across_lengths(table, length, lambda swept: at_swept_density(table, swept, density))
+    except characterise.TableError as error:
+        raise SizeError(str(error)) from error
 
 
 def worst(values, key=None, least=True):
@@ -681,10 +662,16 @@ def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff):
                 high = middle
             else:
                 low = middle
+        trial = {"r_ohm": high + divider_ohm / 2, "c_pf": c_pf * 0.9}
+        if math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale > allowance_ff * (1 + 1e-6):
+            continue
         squares = library.squares("tt", high) if high > library.passives["tt"]["r_end_ohm"] else 1.0
         area = units * (FILTER_UNIT_UM + PLATE_PITCH_UM) ** 2 + squares * RESISTOR_PITCH * FILTER_W_UM ** 2
         if best is None or area < best["area_um2"]:
             best = {"units": units, "c_pf": c_pf, "r_ohm": high, "squares": squares, "area_um2": area}
+    if best is None:
+        raise SizeError(f"no analog-ground filter up to {FILTER_UNITS_MAX} units and 10 GOhm "
+                        f"reaches {allowance_ff:.3g} fF")
     best["divider_ohm"] = 2 * divider_ohm
     best["shift_v"] = leak_a * (best["r_ohm"] + divider_ohm / 2)
     if best["shift_v"] > AGND_SHIFT_MAX_V:
@@ -939,7 +926,7 @@ def design(sense, library, kt_of=kt):
                 "settling error with a quarter of the tail current", corner)
 
     dropped = {corner: (1 + gain_errors[corner]) * CF_UNITS / (CF_UNITS - 1) - 1 for corner in library.corners}
-    corner, value = worst(dropped, key=abs)
+    corner, value = worst(dropped, key=abs, least=False)
     faulted.add("cf_unit_dropped.gain_error_pct", value * 100, "%",
                 f"(1 + gain error) * {CF_UNITS}/{CF_UNITS - 1} - 1", corner)
 

@@ -1,0 +1,857 @@
+# ==============================================================================
+# test_size.py   Sizer equations, limits, corner picks and whole runs
+# ==============================================================================
+
+import math
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from conftest import ROOT, SOURCE, agrees, assert_close_not_halved
+from erdis import characterise, kit, profile, render, size
+from erdis.size import SizeError
+
+TABLES    = ROOT / "build"
+PROFILES  = ROOT / "profiles"
+OTHERS    = ("accel", "baro", "humidity")
+BOLTZMANN = 1.380649e-23
+
+# Round passive values, so every hand figure below can be redone on paper
+PASSIVES = {
+    "tt":      {"r_square_ohm": 250.0, "r_end_ohm": 50.0, "c_area_ff_um2": 1.5,  "c_edge_ff_um": 0.04},
+    "ss_hot":  {"r_square_ohm": 280.0, "r_end_ohm": 50.0, "c_area_ff_um2": 1.65, "c_edge_ff_um": 0.04},
+    "ff_cold": {"r_square_ohm": 225.0, "r_end_ohm": 50.0, "c_area_ff_um2": 1.35, "c_edge_ff_um": 0.04},
+}
+
+# MIM scale of the typ, wcs and bcs capacitor corners
+SCALE = {"tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9}
+
+
+class Library(size.Library):
+    """The sizer's library with passive values by hand and operating points from a function."""
+
+    def __init__(self, corners=size.SIGN_OFF, passives=PASSIVES, operating=None, density=None):
+        self.corners = tuple(corners)
+        self.passives = {corner: dict(passives[corner]) for corner in self.corners}
+        self.tables = {}
+        self.operating = operating
+        self.densities = density
+
+    def point(self, corner, model, length, width, current_ua):
+        return self.operating(corner, model, length, width, current_ua)
+
+    def density(self, corner, model, length, gm_id):
+        return self.densities(corner, model, length, gm_id)
+
+
+@pytest.fixture(scope="module")
+def sense():
+    return profile.load_named("worst_load", PROFILES)
+
+
+def hand_beta(corner, cin_pf, feedback_pf=2.0):
+    """Cf over everything on SUM: Cs and Cp external, Cref, Cf and the held groups on chip."""
+    scale = SCALE[corner]
+    cf = feedback_pf * scale
+    total = 10.0 + 10.0 * scale + 30.0 + (8.0 - feedback_pf) * scale + cin_pf
+    return cf / (cf + total)
+
+
+# ------------------------------------------------------------------------------
+# Corner picks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, least, key, expected", [
+    ({"a": 1, "b": 2},   True,  None, ("a", 1)),
+    ({"a": 2, "b": 1},   True,  None, ("b", 1)),
+    ({"a": 1, "b": 2},   False, None, ("b", 2)),
+    ({"a": 2, "b": 1},   False, None, ("a", 2)),
+    ({"a": -3, "b": 2},  True,  abs,  ("b", 2)),
+    ({"a": 2, "b": -3},  True,  abs,  ("a", 2)),
+    ({"a": -3, "b": 2},  False, abs,  ("a", -3)),
+    ({"a": 2, "b": -3},  False, abs,  ("b", -3)),
+    ({"a": -3, "b": 2},  True,  None, ("a", -3)),
+])
+def test_worst_picks_in_both_orders(values, least, key, expected):
+    assert size.worst(values, key=key, least=least) == expected
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(SizeError, match="no corner"):
+        size.worst({})
+
+
+# ------------------------------------------------------------------------------
+# Equations at one point
+# ------------------------------------------------------------------------------
+
+def test_kt_at_300_kelvin():
+    assert size.kt(26.85) == pytest.approx(BOLTZMANN * 300, rel=1e-12)
+    assert size.kt(85) / size.kt(27) == pytest.approx(358.15 / 300.15, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, expected", [
+    ("tt",      2 / (2 + 10 + 10 + 30 + 6 + 0.5)),
+    ("ss_hot",  2.2 / (2.2 + 10 + 11 + 30 + 6.6 + 0.5)),
+    ("ff_cold", 1.8 / (1.8 + 10 + 9 + 30 + 5.4 + 0.5)),
+])
+def test_beta_with_held_groups(sense, corner, expected):
+    assert_close_not_halved(size.beta(sense, corner, 2.0, 0.5), expected, 1e-9)
+    caps = size.network_caps(sense, corner, 2.0, 0.5)
+    assert caps["cdes"] == pytest.approx(6 * SCALE[corner])
+
+
+def test_beta_at_the_widest_setting_has_no_held_groups(sense):
+    assert size.beta(sense, "tt", 8.0, 0.5) == pytest.approx(8 / (8 + 10 + 10 + 30 + 0.5))
+
+
+def test_settle_need(sense):
+    need = size.settle_need(sense, "tt", 6.0, 0.5)
+    assert_close_not_halved(need, math.log(2000) / 5e-6 * 6e-12 / (2 / 58.5), 1e-9)
+    assert need == pytest.approx(266.8e-6, rel=1e-3)
+
+
+def test_agnd_noise_against_its_rc_filter(sense):
+    noise_kt = size.kt(85)
+    filter_rc = 2.6e6 * 45e-12
+    expected = 2 * noise_kt / 45e-12 * (1 - math.exp(-10e-6 / filter_rc))
+    value = size.agnd_noise_v2(noise_kt, {"r_ohm": 2.6e6, "c_pf": 45.0}, sense)
+    assert_close_not_halved(value, expected, 1e-9)
+
+
+def test_cf_unit_side_gives_125_ff():
+    library = Library()
+    side = size.cf_unit_side(library)
+    assert side == pytest.approx(9.075, abs=1e-9)
+    assert 1.5 * side ** 2 + 0.04 * 4 * side == pytest.approx(125.0, abs=0.05)
+    assert library.capacitance_ff("tt", side, side) == pytest.approx(125.0, abs=0.05)
+
+
+def test_passive_methods_by_hand():
+    library = Library()
+    assert library.capacitance_ff("tt", 26.0, 26.0) == pytest.approx(1.5 * 676 + 0.04 * 104)
+    assert library.resistance("ss_hot", 1.0, 100.0) == pytest.approx(280 * 100 + 50)
+    assert library.squares("tt", 25050.0) == pytest.approx(100.0)
+    assert library.area_ff_um2("ff_cold") == 1.35
+
+
+@pytest.mark.parametrize("width, finger, even, count", [
+    (12.5, 6.0, False, 3), (12.0, 6.0, False, 2), (9.0, 4.0, True, 4), (8.0, 4.0, True, 2), (0.1, 4.0, False, 1)])
+def test_fingers(width, finger, even, count):
+    assert size.fingers(width, finger, even) == count
+
+
+def test_snap_to_the_grid():
+    assert size.snap(9.07551) == 9.075
+    assert size.snap(9.0776) == 9.08
+
+
+def test_figure_keeps_five_digits_and_refuses_nan():
+    figures = size.Figures()
+    figures.add("beta", 0.0341880341, "", "Cf / Ctot", "tt")
+    assert figures.entries["beta"] == {"value": 0.034188, "unit": "", "equation": "Cf / Ctot", "corner": "tt"}
+    with pytest.raises(SizeError, match="noise_ff is not finite"):
+        figures.add("noise_ff", math.nan, "fF", "sum")
+
+
+# ------------------------------------------------------------------------------
+# Operating points from a table
+# ------------------------------------------------------------------------------
+# Two L values whose columns differ by a factor of 4, on a curve whose gm/ID
+# falls over the whole sweep, so it is all strong inversion.
+
+def point_table(tmp_path):
+    rows = []
+    for length, scale in ((1.0, 1.0), (2.0, 4.0)):
+        for index, vgs in enumerate((0.3, 0.4, 0.5, 0.6)):
+            density = 10.0 ** (index - 1)
+            rows.append((length, vgs, density * 4e-6, 0.0, 0.0, scale * 2e-15, 20.0 - 4 * index,
+                         density, scale * 50.0, 1e9, 0.4, scale * 0.1, scale * 1e-12, 1e-23, 0.8))
+    path = tmp_path / "points.csv"
+    characterise.write_table(path, "tt", "sg13_lv_nmos", rows)
+    return characterise.load_table(path)
+
+
+def test_point_at_a_swept_length(tmp_path):
+    library = Library()
+    library.tables["tt", "sg13_lv_nmos"] = point_table(tmp_path)
+    point = size.Library.point(library, "tt", "sg13_lv_nmos", 1.0, 8.0, 8.0)
+    # ID/W = 1 uA/um is the second row: gm/ID 16, gm/gds 50, Cgg 2 fF per 4 um
+    assert point["gm"] == pytest.approx(16 * 8e-6)
+    assert point["gds"] == pytest.approx(16 * 8e-6 / 50)
+    assert point["cgg"] == pytest.approx(4e-15)
+    assert point["ig"] == pytest.approx(2e-12)
+
+
+def test_point_between_lengths_takes_the_geometric_mean(tmp_path):
+    table = point_table(tmp_path)
+    values = size.at_density(table, math.sqrt(2.0), 1.0)
+    assert values["vdsat_v"] == pytest.approx(math.sqrt(0.1 * 0.4))
+    assert values["gm_gds"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("length, density, message", [
+    (1.0, 100.01,  "outside the swept range"),
+    (1.0, 0.0999,  "outside the swept range"),
+    (0.1299, 1.0,  "outside 0.13 to 10.0 um"),
+    (2.01, 1.0,    "L = 2.01 um is outside the swept range"),
+])
+def test_point_outside_the_table_raises(tmp_path, length, density, message):
+    with pytest.raises(SizeError, match=message):
+        size.at_density(point_table(tmp_path), length, density)
+
+
+@pytest.mark.parametrize("density, gm_id", [(100.0, 8.0), (0.1, 20.0)])
+def test_point_at_the_ends_of_the_sweep(tmp_path, density, gm_id):
+    assert size.at_density(point_table(tmp_path), 1.0, density)["gm_id"] == pytest.approx(gm_id)
+
+
+# ------------------------------------------------------------------------------
+# Input pair
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cc_pf", [
+    {"tt": 6.0, "ss_hot": 6.0, "ff_cold": 6.0},
+    {"tt": 9.0, "ss_hot": 6.0, "ff_cold": 6.0},
+])
+def test_pair_size_by_hand(sense, cc_pf):
+    # ID/W = 40 / (gm/ID), so the width at a corner is its gm need over 40 uS/um
+    library = Library(density=lambda corner, model, length, gm_id: 40.0 / gm_id)
+    needs = {corner: 1.25 * math.log(2000) / 5e-6 * cc_pf[corner] * 1e-12 / hand_beta(corner, 0.5)
+             for corner in size.SIGN_OFF}
+    greatest = max(needs.values())
+    units = 2 * math.ceil(greatest / 17 * 1e6 / 2.5)
+    width = 4.0 * size.fingers(greatest * 1e6 / 40.0, 4.0, even=True)
+
+    result = size.pair_size(library, sense, cc_pf, 0.5)
+    assert result[0] == units
+    assert result[1] == pytest.approx(width)
+    for corner in size.SIGN_OFF:
+        assert result[2][corner] == pytest.approx(needs[corner], rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Mirror finger and cascode bias limits
+# ------------------------------------------------------------------------------
+
+def mirror_library():
+    return Library(operating=lambda corner, model, length, width, current: {"vdsat_v": 0.6 / width})
+
+
+@pytest.mark.parametrize("tight", ["tt", "ff_cold"])
+@pytest.mark.parametrize("headroom, finger", [
+    (0.16, 4.0),
+    (0.6 / 16 * 1.001, 16.0),
+    (0.6 / 16 * 0.999, None),
+])
+def test_source_finger_limit(tight, headroom, finger):
+    pair = {corner: {"vgs_v": 0.3} for corner in size.SIGN_OFF}
+    pair[tight] = {"vgs_v": 0.6 - headroom}
+    if finger is None:
+        with pytest.raises(SizeError, match="no PMOS mirror finger"):
+            size.source_finger(mirror_library(), pair)
+    else:
+        assert size.source_finger(mirror_library(), pair) == finger
+
+
+BRANCH_UA = 10.0
+MIRROR_W  = 36.0
+
+
+def cascode_library(vcn):
+    """Mirror and cascode give the window 0.6 to 0.9 V; vcn maps the bias width to its Vgs."""
+    def operating(corner, model, length, width, current):
+        if current == size.IBIAS_UA:
+            return {"vgs_v": vcn[width]}
+        return {"vgs_v": 0.5, "vdsat_v": 0.1}
+    return Library(operating=operating)
+
+
+FALLING = (0.95, 0.85, 0.76, 0.74, 0.70, 0.65, 0.62)
+
+
+@pytest.mark.parametrize("voltages, width", [(FALLING, 1.0), (FALLING[::-1], 1.5)])
+def test_cascode_bias_keeps_the_narrower_of_a_tie(voltages, width):
+    library = cascode_library(dict(zip(size.CASCODE_BIAS_WS, voltages)))
+    chosen, slack = size.cascode_bias(library, BRANCH_UA, MIRROR_W, 40.0)
+    assert chosen == width
+    assert slack == pytest.approx(0.14)
+
+
+@pytest.mark.parametrize("vcn, fails", [(0.499, True), (0.501, False)])
+def test_cascode_bias_limit(vcn, fails):
+    library = cascode_library({width: vcn for width in size.CASCODE_BIAS_WS})
+    if fails:
+        with pytest.raises(SizeError, match="within 100 mV of the cascode window"):
+            size.cascode_bias(library, BRANCH_UA, MIRROR_W, 40.0)
+    else:
+        assert size.cascode_bias(library, BRANCH_UA, MIRROR_W, 40.0) == (0.5, pytest.approx(-0.099))
+
+
+# ------------------------------------------------------------------------------
+# Analog-ground filter
+# ------------------------------------------------------------------------------
+
+ALLOWANCE_FF = 0.3
+WORST_BETA   = 0.0342
+
+
+def filter_noise_ff(result, temp_c):
+    """Filter noise at the bcs capacitance, by hand, referred to the input in fF."""
+    r_ohm = result["r_ohm"] + 300e3
+    c_f = result["c_pf"] * 0.9 * 1e-12
+    power = 2 * size.kt(temp_c) / c_f * (1 - math.exp(-10e-6 / (r_ohm * c_f)))
+    return math.sqrt(power) / WORST_BETA * 2e-12 / 1.2 * 1e15
+
+
+@pytest.mark.parametrize("corners, temp_c", [
+    (("tt", "ss_hot", "ff_cold"), 85), (("ff_cold", "ss_hot", "tt"), 85), (("ff_cold", "tt"), 27)])
+def test_agnd_filter_meets_its_share_at_the_hottest_corner(sense, corners, temp_c):
+    result = size.agnd_filter(Library(corners), sense, WORST_BETA, 0.0, ALLOWANCE_FF)
+    assert result["c_pf"] == pytest.approx(result["units"] * (1.5 * 900 + 0.04 * 120) / 1000)
+    assert filter_noise_ff(result, temp_c) == pytest.approx(ALLOWANCE_FF, rel=1e-6)
+    assert result["divider_ohm"] == pytest.approx(1.2 / 1e-6)
+
+
+def test_agnd_share_out_of_reach_raises(sense):
+    with pytest.raises(SizeError, match="no analog-ground filter"):
+        size.agnd_filter(Library(), sense, WORST_BETA, 0.0, 0.001)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.001, True), (0.999, False)])
+def test_agnd_shift_limit(sense, factor, fails):
+    library = Library()
+    r_ohm = size.agnd_filter(library, sense, WORST_BETA, 0.0, ALLOWANCE_FF)["r_ohm"]
+    leak = 5e-3 / (r_ohm + 300e3) * factor
+    if fails:
+        with pytest.raises(SizeError, match=r"shifts AGND by 5\.0 mV, over 5 mV"):
+            size.agnd_filter(library, sense, WORST_BETA, leak, ALLOWANCE_FF)
+    else:
+        result = size.agnd_filter(library, sense, WORST_BETA, leak, ALLOWANCE_FF)
+        assert result["shift_v"] == pytest.approx(leak * (r_ohm + 300e3))
+
+
+# ------------------------------------------------------------------------------
+# Reset resistor window
+# ------------------------------------------------------------------------------
+
+class CinOta:
+    def cin_pf(self, corner):
+        return 0.5
+
+
+def spread(passives, corner):
+    entry, typical = passives[corner], passives["tt"]
+    return (entry["r_square_ohm"] * 100 + 50) / (typical["r_square_ohm"] * 100 + 50)
+
+
+def margin_at(thresholds):
+    """45 deg exactly where the drawn Rr times its spread reaches the corner's threshold."""
+    def phase_margins(ota, corner, caps, ohms):
+        return 1e5, 45.0 + 20 * math.log10(ohms / thresholds[corner])
+    return phase_margins
+
+
+def hand_greatest(passives):
+    return {corner: 9.5e-6 / (math.log(1000) * 2e-12 * SCALE[corner] * spread(passives, corner))
+            for corner in size.SIGN_OFF}
+
+
+@pytest.mark.parametrize("ff_sheet, thresholds, low_corner, high_corner", [
+    (225.0, {"tt": 200e3, "ss_hot": 230e3, "ff_cold": 150e3}, "ss_hot", "ss_hot"),
+    (400.0, {"tt": 260e3, "ss_hot": 230e3, "ff_cold": 150e3}, "tt",     "ff_cold"),
+])
+def test_reset_window_by_hand(monkeypatch, sense, ff_sheet, thresholds, low_corner, high_corner):
+    passives = dict(PASSIVES, ff_cold=dict(PASSIVES["ff_cold"], r_square_ohm=ff_sheet))
+    monkeypatch.setattr(size, "phase_margins", margin_at(thresholds))
+    greatest = hand_greatest(passives)
+    least = {corner: thresholds[corner] / spread(passives, corner) for corner in size.SIGN_OFF}
+    assert min(greatest, key=greatest.get) == high_corner
+    assert max(least, key=least.get) == low_corner
+
+    window = size.reset_window(Library(passives=passives), sense, CinOta())
+    assert window["greatest"][0] == high_corner
+    assert_close_not_halved(window["greatest"][1], greatest[high_corner], 1e-9)
+    assert window["least"][0] == low_corner
+    assert window["least"][1] == pytest.approx(least[low_corner], rel=1e-6)
+    assert window["nominal"] == pytest.approx(math.sqrt(least[low_corner] * greatest[high_corner]), rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, message", [
+    (1.001, "reset resistor window is empty"),
+    (0.999, None),
+])
+def test_reset_window_limit(monkeypatch, sense, factor, message):
+    thresholds = {"tt": min(hand_greatest(PASSIVES).values()) * factor, "ss_hot": 100e3, "ff_cold": 100e3}
+    monkeypatch.setattr(size, "phase_margins", margin_at(thresholds))
+    if message:
+        with pytest.raises(SizeError, match=message):
+            size.reset_window(Library(), sense, CinOta())
+    else:
+        assert size.reset_window(Library(), sense, CinOta())["least"][0] == "tt"
+
+
+def test_reset_margin_out_of_reach_names_its_corner(monkeypatch, sense):
+    thresholds = {"tt": 100e3, "ss_hot": 10e6 * spread(PASSIVES, "ss_hot") * 1.001, "ff_cold": 100e3}
+    monkeypatch.setattr(size, "phase_margins", margin_at(thresholds))
+    with pytest.raises(SizeError, match="no Rr up to 10 MOhm gives 45 deg in reset at ss_hot"):
+        size.reset_window(Library(), sense, CinOta())
+
+
+# ------------------------------------------------------------------------------
+# Phase margin of an analytic loop
+# ------------------------------------------------------------------------------
+
+def loop(gain, poles):
+    s = 1j * size.FREQUENCIES
+    value = gain * np.ones(len(s), dtype=complex)
+    for pole in poles:
+        value = value / (1 + s / pole)
+    return value
+
+
+def crossing(gain, first, second):
+    """Unity frequency and margin of A0 / ((1 + s/p1)(1 + s/p2)), from the quadratic in f^2."""
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+def test_single_pole_loop_has_90_degrees():
+    unity, margin = size.margins(loop(1000.0, [1e3]))
+    assert_close_not_halved(unity, 1e3 * math.sqrt(1000.0 ** 2 - 1), 0.01)
+    assert margin == pytest.approx(90.0, abs=0.2)
+
+
+@pytest.mark.parametrize("second", [1e6, 3e5])
+def test_two_pole_loop_margin(second):
+    expected_unity, expected_margin = crossing(1e4, 100.0, second)
+    unity, margin = size.margins(loop(1e4, [100.0, second]))
+    assert_close_not_halved(unity, expected_unity, 0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert not agrees(2 * margin, expected_margin, 0.1) and not agrees(margin / 2, expected_margin, 0.1)
+
+
+@pytest.mark.parametrize("gain, poles", [(1.0, [1e3]), (0.5, [1e3]), (1e6, [1e10])])
+def test_loop_without_a_crossing_raises(gain, poles):
+    with pytest.raises(SizeError, match="does not cross unity"):
+        size.margins(loop(gain, poles))
+
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+def linear_gain(monkeypatch, gain, slope):
+    monkeypatch.setattr(size, "gain_curve",
+                        lambda ota, corner, outputs: gain * (1 + slope * (np.asarray(outputs) - size.AGND)))
+
+
+def test_constant_gain_has_no_inl(monkeypatch):
+    linear_gain(monkeypatch, 2000.0, 0.0)
+    assert size.transfer_inl(None, "tt", 0.5) < 1e-9
+
+
+@pytest.mark.parametrize("slope", [0.2, -0.2])
+def test_gain_linear_in_vout_gives_a_bow(monkeypatch, slope):
+    # Vin(x) = ln(1 + k x)/(A0 k), whose square term k x^2/(2 A0 beta) bows
+    # the transfer by k s^2/(2 A0 beta) at mid-scale against the end-point line.
+    linear_gain(monkeypatch, 2000.0, slope)
+    expected = abs(slope) * 0.35 ** 2 / (2 * 2000.0 * 0.5) / 0.7 * 100
+    assert_close_not_halved(size.transfer_inl(None, "tt", 0.5), expected, 0.02)
+
+
+# ------------------------------------------------------------------------------
+# Whole design on stubs
+# ------------------------------------------------------------------------------
+# Each stubbed quantity takes three distinct values, laid on the corners in
+# the given order, so every pick inside design is seen both ways round.
+
+QUANTITIES = {
+    "pm":        (52.0, 61.0, 70.0),
+    "ugf":       (3e5, 4e5, 5e5),
+    "gm1":       (410e-6, 470e-6, 540e-6),
+    "need":      (300e-6, 340e-6, 380e-6),
+    "settling":  (0.01, 0.02, 0.03),
+    "quarter":   (3.0, 4.0, 5.0),
+    "gain":      (6000.0, 7000.0, 8000.0),
+    "swing":     (5000.0, 5500.0, 6000.0),
+    "inl":       (0.005, 0.01, 0.02),
+    "inl_short": (0.05, 0.08, 0.1),
+    "noise":     (0.40, 0.45, 0.50),
+    "cin":       (0.5, 3.0, 8.0),
+}
+
+ORDERS = [("tt", "ss_hot", "ff_cold"), ("ff_cold", "tt", "ss_hot")]
+
+
+class StubOta:
+    current_ua = 80.0
+
+    def __init__(self, values, cc_units, tail_units=20, pair_l=1.0):
+        self.values, self.cc_units = values, cc_units
+        self.tail_units, self.pair_l = tail_units, pair_l
+
+    def cin_pf(self, corner):
+        return self.values["cin"][corner]
+
+    def points(self, corner):
+        return {"mp1": {"gm": self.values["gm1"][corner]}, "mp2": {"ig": 20e-12}}
+
+    def replace(self, **changes):
+        fields = {"tail_units": self.tail_units, "pair_l": self.pair_l, **changes}
+        return StubOta(self.values, self.cc_units, **fields)
+
+
+def stub_design(monkeypatch, order, gain=None, noise_at=lambda cc_units: 1.0, areas=None):
+    """Stubs for every step that reads the tables, with values laid on the corners in order."""
+    values = {name: dict(zip(order, entries)) for name, entries in QUANTITIES.items()}
+    if gain is not None:
+        values["gain"] = {corner: gain for corner in order}
+
+    def noise_budget(library, sense, ota, rr_ohm, agnd, driver_ron, kt_of=size.kt):
+        budget = {}
+        for corner in library.corners:
+            temp = kit.CORNERS[corner]["temp"]
+            total = values["noise"][corner] * noise_at(ota.cc_units) * math.sqrt(kt_of(temp) / size.kt(temp))
+            power = (total / 1000.0) ** 2
+            budget[corner] = {"integrate_v2": 0.5 * power, "reset_ota_v2": 0.3 * power,
+                              "reset_rr_v2": 0.1 * power, "drivers_v2": 0.05 * power,
+                              "agnd_v2": 0.05 * power, "total_ff": total, "scale_ff_per_v": 1000.0}
+        return budget
+
+    def settling_error(ota, corner, caps, window_s):
+        return values["quarter" if ota.tail_units < 20 else "settling"][corner]
+
+    def transfer_inl(ota, corner, b):
+        return values["inl_short" if ota.pair_l == kit.LENGTH_MIN_UM else "inl"][corner]
+
+    def estimate_area(library, sense, ota, agnd, rr_squares):
+        return {"total": areas[ota.cc_units], "cref_units": 80}
+
+    stubs = {
+        "size_ota":       lambda library, sense, cc_units: (StubOta(values, cc_units), values["need"], -0.012),
+        "reset_window":   lambda library, sense, ota: {"least": ("ff_cold", 190e3), "greatest": ("ss_hot", 560e3),
+                                                       "nominal": math.sqrt(190e3 * 560e3)},
+        "switch_on":      lambda library, corner, model, vgs, length, width: (600.0 / width, 2e-15 * width),
+        "phase_margins":  lambda ota, corner, caps, ohms: (values["ugf"][corner], values["pm"][corner]),
+        "open_loop_gain": lambda ota, corner: values["gain"][corner],
+        "gain_curve":     lambda ota, corner, outputs: np.full(len(outputs), values["swing"][corner]),
+        "noise_budget":   noise_budget,
+        "settling_error": settling_error,
+        "transfer_inl":   transfer_inl,
+    }
+    if areas is not None:
+        stubs["estimate_area"] = estimate_area
+    for name, stub in stubs.items():
+        monkeypatch.setattr(size, name, stub)
+    return values
+
+
+LEAST    = ["gm1_us", "pm_integrate_deg", "pm_reset_deg", "pm_integrate_cf8_deg", "pm_reset_cf8_deg",
+            "dc_gain_db", "gain_min_db"]
+GREATEST = ["gm1_need_us", "settling_error_pct", "inl_pct", "noise_ff"]
+FAULTED  = ["input_pair_l_min.inl_pct", "tail_width_quarter.settling_error_pct", "kt_halved.noise_ff"]
+
+
+@pytest.fixture(params=ORDERS, ids=["tt_low", "ff_cold_low"])
+def designed(request, monkeypatch, sense):
+    order = request.param
+    values = stub_design(monkeypatch, order)
+    return order, values, size.design(sense, Library())
+
+
+def test_least_picks_inside_design(designed):
+    order, values, result = designed
+    entries = result["figures"].entries
+    for name in LEAST:
+        assert entries[name]["corner"] == order[0], name
+    assert entries["pm_integrate_deg"]["value"] == 52.0
+    assert entries["ugf_integrate_hz"] == dict(entries["ugf_integrate_hz"], value=3e5, corner=order[0])
+    assert entries["gm1_us"]["value"] == pytest.approx(410.0)
+    assert entries["dc_gain_db"]["value"] == pytest.approx(20 * math.log10(6000.0), rel=1e-5)
+
+
+def test_greatest_picks_inside_design(designed):
+    order, values, result = designed
+    entries = result["figures"].entries
+    for name in GREATEST:
+        assert entries[name]["corner"] == order[2], name
+    assert entries["gm1_need_us"]["value"] == pytest.approx(380.0)
+    assert entries["noise_ff"]["value"] == pytest.approx(0.5)
+    assert entries["noise_integrate_ff"]["value"] == pytest.approx(0.5 * math.sqrt(0.5), rel=1e-4)
+    for name in FAULTED:
+        assert result["faulted"].entries[name]["corner"] == order[2], name
+    assert result["faulted"].entries["input_pair_l_min.inl_pct"]["value"] == 0.1
+    assert result["faulted"].entries["tail_width_quarter.settling_error_pct"]["value"] == 5.0
+
+
+def test_kt_halved_takes_noise_power_by_half(designed):
+    _, _, result = designed
+    halved = result["faulted"].entries["kt_halved.noise_ff"]["value"]
+    assert_close_not_halved(halved, 0.5 / math.sqrt(2), 1e-4)
+
+
+def test_beta_and_gain_error_picks_inside_design(designed):
+    order, values, result = designed
+    betas = {corner: hand_beta(corner, values["cin"][corner]) for corner in size.SIGN_OFF}
+    least = min(betas, key=betas.get)
+    entries = result["figures"].entries
+    assert entries["beta"]["corner"] == least
+    assert entries["beta"]["value"] == pytest.approx(betas[least], rel=1e-4)
+
+    # Drawn plate over plate with its edge at the 9.075 um unit of tt
+    share = 1.5 * 9.075 ** 2 / (1.5 * 9.075 ** 2 + 0.04 * 4 * 9.075) - 1
+    errors = {corner: (1 + share) / (1 + 1 / (values["gain"][corner] * betas[corner])) - 1
+              for corner in size.SIGN_OFF}
+    largest = max(errors, key=lambda corner: abs(errors[corner]))
+    assert entries["gain_error_pct"]["corner"] == largest
+    assert entries["gain_error_pct"]["value"] == pytest.approx(errors[largest] * 100, rel=1e-4)
+
+    dropped = {corner: (1 + errors[corner]) * 16 / 15 - 1 for corner in size.SIGN_OFF}
+    greatest = max(dropped, key=lambda corner: abs(dropped[corner]))
+    faulted = result["faulted"].entries["cf_unit_dropped.gain_error_pct"]
+    assert faulted["corner"] == greatest
+    assert faulted["value"] == pytest.approx(dropped[greatest] * 100, rel=1e-4)
+
+
+def test_dropped_unit_from_a_clean_gain(monkeypatch, sense):
+    # No edge capacitance and a gain of 1e15 leave no gain error at all
+    stub_design(monkeypatch, ORDERS[0], gain=1e15)
+    passives = {corner: dict(entry, c_edge_ff_um=0.0) for corner, entry in PASSIVES.items()}
+    result = size.design(sense, Library(passives=passives))
+    assert abs(result["figures"].entries["gain_error_pct"]["value"]) < 1e-9
+    assert_close_not_halved(result["faulted"].entries["cf_unit_dropped.gain_error_pct"]["value"],
+                            100 / 15, 1e-4)
+
+
+def test_reset_window_figures_of_design(designed):
+    _, _, result = designed
+    entries = result["figures"].entries
+    assert entries["rr_least_kohm"] == dict(entries["rr_least_kohm"], value=190.0, corner="ff_cold")
+    assert entries["rr_greatest_kohm"] == dict(entries["rr_greatest_kohm"], value=560.0, corner="ss_hot")
+    assert entries["rr_kohm"]["value"] == pytest.approx(math.sqrt(190 * 560), rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Noise target and area limit of design
+# ------------------------------------------------------------------------------
+
+EDGE_FF = math.sqrt(0.5 ** 2 + 0.1 ** 2)
+
+
+@pytest.mark.parametrize("target, fails", [(0.05, True), (EDGE_FF * 0.9999, True), (EDGE_FF * 1.0001, False)])
+def test_noise_target_limit(monkeypatch, sense, target, fails):
+    stub_design(monkeypatch, ORDERS[0], areas=dict.fromkeys(range(4, 13), 50000.0))
+    monkeypatch.setattr(size, "NOISE_TARGET_FF", target)
+    if fails:
+        with pytest.raises(SizeError, match="no Miller capacitor up to 12 units leaves 0.1 fF"):
+            size.design(sense, Library())
+    else:
+        assert size.design(sense, Library())["ota"].cc_units == 4
+
+
+def test_least_cc_that_leaves_the_filter_its_share(monkeypatch, sense):
+    # Noise falls with Cc and first leaves the filter its share at 7 units
+    stub_design(monkeypatch, ORDERS[0], noise_at=lambda cc_units: math.sqrt(12.5 / cc_units),
+                areas=dict.fromkeys(range(4, 13), 50000.0))
+    assert size.design(sense, Library())["ota"].cc_units == 7
+
+
+@pytest.mark.parametrize("areas, cc_units", [
+    ({4: 80000.0},                  4),
+    ({4: 80000.1, 5: 79999.9},      5),
+    ({4: 81000.0, 5: 80500.0, 6: 80000.0}, 6),
+])
+def test_least_cc_inside_the_area_limit(monkeypatch, sense, areas, cc_units):
+    stub_design(monkeypatch, ORDERS[0], areas={**dict.fromkeys(range(4, 13), 90000.0), **areas})
+    result = size.design(sense, Library())
+    assert result["ota"].cc_units == cc_units
+    assert result["figures"].entries["area_um2"]["value"] == pytest.approx(areas[cc_units], rel=1e-4)
+
+
+def test_area_past_the_limit_at_every_cc_raises(monkeypatch, sense):
+    stub_design(monkeypatch, ORDERS[0], areas=dict.fromkeys(range(4, 13), 80000.1))
+    with pytest.raises(SizeError, match=r"within 80000 um2 \(least area 80000 um2\)"):
+        size.design(sense, Library())
+
+
+# ------------------------------------------------------------------------------
+# Whole sizer on the real tables
+# ------------------------------------------------------------------------------
+
+def size_into(name, root):
+    return size.size_profile(name, root=root, tables=TABLES, profiles_folder=PROFILES)
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    """worst_load sized twice and every other shipped profile once, side by side."""
+    runs = {"first": "worst_load", "second": "worst_load", **{name: name for name in OTHERS}}
+    roots = {key: tmp_path_factory.mktemp(key) for key in runs}
+    outcomes = {}
+    with ProcessPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {key: pool.submit(size_into, name, roots[key]) for key, name in runs.items()}
+        for key, future in futures.items():
+            try:
+                outcomes[key] = (roots[key], future.result())
+            except (SizeError, characterise.TableError, profile.ProfileError) as error:
+                outcomes[key] = (roots[key], error)
+    return outcomes
+
+
+def sizing_of(sized, key):
+    root, path = sized[key]
+    assert isinstance(path, Path), f"{key} did not size: {path}"
+    return root, path
+
+
+def test_sizing_repeats_byte_for_byte(sized):
+    _, first = sizing_of(sized, "first")
+    _, second = sizing_of(sized, "second")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_sizing_names_its_generator_and_every_equation(sized):
+    _, path = sizing_of(sized, "first")
+    text = path.read_text()
+    assert text.splitlines()[0].startswith("# sizing.yaml  Generated by erdis size from profiles/worst_load.yaml")
+    data = yaml.safe_load(text)
+    assert data["kit"] == kit.KIT and data["cell"] == "ota"
+    assert set(data["faulted"]) == {"input_pair_l_min.inl_pct", "tail_width_quarter.settling_error_pct",
+                                    "cf_unit_dropped.gain_error_pct", "kt_halved.noise_ff"}
+    assert len(data["predicted"]) > 20
+    for group in ("predicted", "faulted"):
+        for name, entry in data[group].items():
+            value = entry["value"]
+            assert isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value), name
+            assert isinstance(entry["unit"], str), name
+            assert isinstance(entry["equation"], str) and entry["equation"].strip(), name
+
+
+def test_sizing_figures_agree_with_each_other(sized):
+    _, path = sizing_of(sized, "first")
+    data = yaml.safe_load(path.read_text())
+    predicted, faulted = data["predicted"], data["faulted"]
+    value = lambda name: predicted[name]["value"]
+
+    # Every noise term added in power, and all of them at kT/2
+    terms = ("noise_integrate_ff", "noise_reset_ff", "noise_drivers_ff", "noise_agnd_ff")
+    assert value("noise_ff") == pytest.approx(math.sqrt(sum(value(name) ** 2 for name in terms)), rel=1e-4)
+    assert_close_not_halved(faulted["kt_halved.noise_ff"]["value"], value("noise_ff") / math.sqrt(2), 1e-4)
+
+    gain_error = predicted["gain_error_pct"]
+    dropped = faulted["cf_unit_dropped.gain_error_pct"]
+    # The dropped unit is reported at its own greatest corner, which the
+    # corner spread of the clean gain error moves by far less than 0.5 %.
+    at_gain_corner = ((1 + gain_error["value"] / 100) * 16 / 15 - 1) * 100
+    assert dropped["value"] >= at_gain_corner - 1e-3
+    assert dropped["value"] == pytest.approx(at_gain_corner, abs=0.5)
+
+    assert value("rr_kohm") == pytest.approx(math.sqrt(value("rr_least_kohm") * value("rr_greatest_kohm")),
+                                             rel=1e-4)
+    assert value("rr_least_kohm") < value("rr_kohm") < value("rr_greatest_kohm")
+
+    fingers = {entry["name"]: entry["ng"] for entry in data["devices"]}
+    assert value("ota_current_ua") == pytest.approx(2.5 * (fingers["mp5"] + fingers["mp7"]) + 3 * 5 + 1)
+
+
+def test_sizing_renders_byte_for_byte(sized, tmp_path):
+    root, _ = sizing_of(sized, "first")
+    outputs = []
+    for folder in ("one", "two"):
+        paths = render.render_design(SOURCE, tmp_path / folder, base=root)
+        outputs.append({path: (tmp_path / folder / path).read_bytes() for path in paths})
+    assert outputs[0] == outputs[1]
+    names = {Path(path).name for path in outputs[0]}
+    assert names == {"ota.spice", "ota.tcl", "loop.sp", "loop_cf8.sp", "swing.sp"}
+
+
+@pytest.mark.parametrize("name", OTHERS)
+def test_other_profiles_size(sized, name):
+    _, path = sizing_of(sized, name)
+    data = yaml.safe_load(path.read_text())
+    assert data["cell"] == f"ota_{name}"
+    assert data["profile"]["name"] == name
+    assert path == sized[name][0] / "designs" / name / "sizing.yaml"
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_tables_raise(tmp_path):
+    with pytest.raises(characterise.TableError, match="cannot read table"):
+        size.size_profile("worst_load", root=tmp_path, tables=tmp_path, profiles_folder=PROFILES)
+
+
+def linked_tables(target):
+    """A tables folder of links to the real tables, for one of them to be replaced."""
+    for corner in size.SIGN_OFF:
+        (target / "gmid" / corner).mkdir(parents=True)
+        for path in (TABLES / "gmid" / corner).glob("*.csv"):
+            (target / "gmid" / corner / path.name).symlink_to(path)
+    return target
+
+
+def extra_value(text):
+    lines = text.split("\n")
+    lines[2] += ",1"
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("file, change, message", [
+    ("passives.csv",     lambda text: text.replace("quantity,value,unit", "name,value,unit"), "header"),
+    ("passives.csv",     lambda text: text.replace("c_area_ff_um2,", "c_area_ff_um2,x"),    "not numeric"),
+    ("passives.csv",     lambda text: text.replace("r_square_ohm,", "r_square_ohm,-"),      "not a finite"),
+    ("passives.csv",     lambda text: text.replace("fF/um2", "pF/um2"),                     "c_area_ff_um2 is in"),
+    ("passives.csv",     lambda text: "\n".join(text.splitlines()[:-1]) + "\n",             "no c_edge_ff_um"),
+    ("passives.csv",     lambda text: "",                                                   "header"),
+    ("sg13_lv_pmos.csv", lambda text: text.replace("gm_id,", "gmid,", 1),                   "header"),
+    ("sg13_lv_pmos.csv", extra_value,                                                       "row 2 has 16 values"),
+])
+def test_garbled_table_raises(tmp_path, file, change, message):
+    tables = linked_tables(tmp_path / "tables")
+    path = tables / "gmid" / "ss_hot" / file
+    text = change(path.read_text())
+    path.unlink()
+    path.write_text(text)
+    with pytest.raises(characterise.TableError, match=message) as caught:
+        size.size_profile("worst_load", root=tmp_path, tables=tables, profiles_folder=PROFILES)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0101, True), (0.9899, True), (1.0099, False), (0.9901, False)])
+def test_mim_area_off_its_cap_corner_raises(tmp_path, factor, fails):
+    tables = linked_tables(tmp_path / "tables")
+    path = tables / "gmid" / "ss_hot" / "passives.csv"
+    text = path.read_text().replace("c_area_ff_um2,1.650356e+00", f"c_area_ff_um2,{1.65 * factor:.6e}")
+    path.unlink()
+    path.write_text(text)
+    if fails:
+        with pytest.raises(SizeError, match=r"MIM area capacitance at ss_hot is 1\.\d{3} of tt, "
+                                            r"where the sizer scales by 1\.1"):
+            size.Library(tables)
+    else:
+        assert size.Library(tables).area_ff_um2("ss_hot") == pytest.approx(1.65 * factor)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("sense_pf: [10.0\n",                                       "cannot read profile"),
+    ("sense_pf: 10.0\n",                                        "full_scale_pf: missing"),
+    ("- 10.0\n",                                                "must be a mapping"),
+])
+def test_garbled_profile_raises(tmp_path, text, message):
+    (tmp_path / "worst_load.yaml").write_text(text)
+    with pytest.raises(profile.ProfileError, match=message):
+        size.size_profile("worst_load", root=tmp_path, tables=TABLES, profiles_folder=tmp_path)
+
+
+def test_missing_profile_raises(tmp_path):
+    shutil.copy(PROFILES / "accel.yaml", tmp_path)
+    with pytest.raises(profile.ProfileError, match="no profile named 'worst_load', .* holds accel"):
+        size.size_profile("worst_load", root=tmp_path, tables=TABLES, profiles_folder=tmp_path)
