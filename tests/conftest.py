@@ -12,6 +12,17 @@ SIZING = ROOT / "designs" / "worst_load" / "sizing.yaml"
 SOURCE = "designs/worst_load/sizing.yaml"
 
 
+def agrees(value, reference, tolerance):
+    return abs(value / reference - 1) <= tolerance
+
+
+def assert_close_not_halved(value, reference, tolerance):
+    """Within tolerance of the reference, and a factor of 2 either way is not."""
+    assert agrees(value, reference, tolerance)
+    assert not agrees(2 * value, reference, tolerance)
+    assert not agrees(value / 2, reference, tolerance)
+
+
 @pytest.fixture
 def project(tmp_path):
     """A scratch copy of the sources that render reads."""

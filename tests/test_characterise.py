@@ -7,20 +7,11 @@ import re
 
 import pytest
 
+from conftest import agrees, assert_close_not_halved
 from erdis import characterise, kit, runner
 
 LENGTHS   = (0.13, 1.0, 10.0)
 BOLTZMANN = 1.380649e-23
-
-
-def agrees(value, reference, tolerance):
-    return abs(value / reference - 1) <= tolerance
-
-
-def assert_close_not_halved(value, reference, tolerance):
-    assert agrees(value, reference, tolerance)
-    assert not agrees(2 * value, reference, tolerance)
-    assert not agrees(value / 2, reference, tolerance)
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,217 @@
+# ==============================================================================
+# test_compare.py   Noise listing, ratios and the kt_halved fault
+# ==============================================================================
+
+import io
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from erdis import compare
+from erdis.compare import CompareError
+
+LISTING = ROOT / "tests" / "cases" / "noise_listing.txt"
+PATCH   = ROOT / "tests" / "faults" / "kt_halved.patch"
+TOTAL   = "onoise_total = 4.216661e-04"
+
+
+@pytest.fixture(scope="module")
+def listing():
+    return LISTING.read_text()
+
+
+def row(figure, ratio, corner="tt"):
+    return {"corner": corner, "figure": figure, "equation": "", "predicted": ratio, "simulated": 1.0,
+            "ratio": ratio}
+
+
+# ------------------------------------------------------------------------------
+# Noise listing
+# ------------------------------------------------------------------------------
+
+def test_listing_adds_up_to_its_total(listing):
+    total, sources = compare.noise_sources(listing)
+    assert total == pytest.approx(4.216661e-04 ** 2, rel=1e-12)
+    assert sum(sources.values()) == pytest.approx(total, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", [
+    "n.xdut.xmn3.nsg13_lv_nmos", "n.xdut.xrz.nr1", "r.xdut.xcc_1.r1", "rdc"])
+def test_device_totals_are_left_out(listing, name):
+    _, sources = compare.noise_sources(listing)
+    assert name not in sources
+    assert any(other.startswith(name + "_") for other in sources)
+
+
+def test_input_referred_lines_are_not_read(listing):
+    _, sources = compare.noise_sources(listing)
+    assert all(not name.startswith("inoise") for name in sources)
+    assert len(sources) == 232
+
+
+def test_repeated_flicker_lines_add_in_power(listing):
+    _, sources = compare.noise_sources(listing)
+    assert sources["n.xdut.xmn3.nsg13_lv_nmos_flicker"] == pytest.approx(1.249494e-04 ** 2, rel=1e-12)
+    text = "onoise_total = 5e-04\nonoise_total_m1_flicker = 3e-04\nonoise_total_m1_flicker = 4e-04\n"
+    assert compare.noise_sources(text) == (pytest.approx(25e-8), {"m1_flicker": pytest.approx(25e-8)})
+
+
+@pytest.mark.parametrize("name, kind", [
+    ("n.xdut.xmn3.nsg13_lv_nmos_flicker",                       "flicker"),
+    ("n.xdut.xrz.nr1_body 1/f noise",                           "flicker"),
+    ("rdc_1overf",                                              "flicker"),
+    ("n.xdut.xmn3.nsg13_lv_nmos_ibd",                           "shot"),
+    ("n.xdut.xmn3.nsg13_lv_nmos_igs",                           "shot"),
+    ("n.xdut.xrz.nr1_end 1 parasitic shot noise",               "shot"),
+    ("n.xdut.xmn3.nsg13_lv_nmos_idid",                          "thermal"),
+    ("n.xdut.xmn3.nsg13_lv_nmos_igig",                          "thermal"),
+    ("n.xdut.xrz.nr1_body thermal noise",                       "thermal"),
+    ("rdc_thermal",                                             "thermal"),
+])
+def test_source_kinds(name, kind):
+    assert compare.kind(name) == kind
+
+
+def test_kinds_split_the_whole_listing(listing):
+    total, sources = compare.noise_sources(listing)
+    flicker = sum(value for name, value in sources.items() if compare.kind(name) == "flicker")
+    shot = sum(value for name, value in sources.items() if compare.kind(name) == "shot")
+    inside = compare.thermal(sources, "xdut")
+    outside = compare.thermal(sources, "rdc")
+    assert flicker > 0 and shot > 0
+    assert inside == pytest.approx(total - flicker - shot - outside, rel=1e-6)
+    assert outside == pytest.approx(4.520052e-05 ** 2, rel=1e-12)
+
+
+def drop_total(text):
+    return "\n".join(line for line in text.splitlines() if line != TOTAL)
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_total,                                                   "no onoise_total"),
+    (lambda text: text + "\n" + TOTAL,                             "no onoise_total"),
+    (lambda text: text.replace("= 8.514323e-05", "= nan"),         "not finite"),
+    (lambda text: text.replace("= 8.514323e-05", "= 8.5e-05x"),    "unreadable"),
+    (lambda text: TOTAL + "\n",                                    "no sources"),
+    (lambda text: "",                                              "no onoise_total"),
+])
+def test_broken_listing_is_refused(listing, change, message):
+    with pytest.raises(CompareError, match=f"run: .*{message}"):
+        compare.noise_sources(change(listing), "run")
+
+
+# ------------------------------------------------------------------------------
+# Ratios and report
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, outside", [
+    (1.49, False), (1.51, True), (1 / 1.49, False), (1 / 1.51, True), (1.5, False), (1 / 1.5, False)])
+def test_ratio_limit_both_ways(ratio, outside):
+    assert compare.beyond(ratio) is outside
+
+
+@pytest.mark.parametrize("predicted, simulated, ratio", [(3.0, 2.0, 1.5), (2.0, 3.0, 2 / 3), (-3.0, 2.0, -1.5)])
+def test_ratio_is_predicted_over_simulated(predicted, simulated, ratio):
+    table = compare.rows({"tt": {"gm1_us": predicted}}, {"tt": {"gm1_us": simulated}})
+    assert table[0]["ratio"] == pytest.approx(ratio, rel=1e-12)
+    assert table[0]["equation"] == compare.EQUATIONS["gm1_us"]
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({"tt": {"dc_gain": 5000.0}},                  "gm1_us has no simulated figure"),
+    ({"tt": {"gm1_us": 0.0}},                      "gm1_us has no ratio"),
+    ({"tt": {"gm1_us": float("nan")}},             "gm1_us has no ratio"),
+])
+def test_rows_refuse_a_missing_or_zero_figure(measured, message):
+    with pytest.raises(CompareError, match=f"tt: {message}"):
+        compare.rows({"tt": {"gm1_us": 400.0}}, measured)
+
+
+@pytest.mark.parametrize("table, noisy", [
+    ([row("noise_integrate_v2", 1.0), row("gain_min", 1.8)],                 []),
+    ([row("noise_integrate_v2", 1.49), row("noise_reset_rr_v2", 1 / 1.49)],  []),
+    ([row("noise_integrate_v2", 1.51), row("gm1_us", 1.0)],                  ["noise_integrate_v2"]),
+    ([row("noise_reset_ota_v2", 1 / 1.51), row("noise_reset_rr_v2", 0.5)],   ["noise_reset_ota_v2",
+                                                                              "noise_reset_rr_v2"]),
+])
+def test_report_names_noise_terms_beyond_the_limit(table, noisy):
+    stream = io.StringIO()
+    returned = compare.report(table, stream)
+    text = stream.getvalue()
+    assert [entry["figure"] for entry in returned] == noisy
+    assert ("noise term beyond 1.5" in text) == bool(noisy)
+    for name in noisy:
+        assert re.search(rf"noise term beyond 1\.5: .*tt {name}", text)
+    flagged = [line for line in text.splitlines() if line.endswith("<-- beyond 1.5")]
+    assert len(flagged) == sum(compare.beyond(entry["ratio"]) for entry in table)
+
+
+# ------------------------------------------------------------------------------
+# kt_halved fault in a copy
+# ------------------------------------------------------------------------------
+
+def copy_project(target):
+    def ignore(folder, names):
+        if os.path.samefile(folder, ROOT):
+            return [name for name in names if name in (".venv", ".git")]
+        if os.path.samefile(folder, ROOT / "build"):
+            return [name for name in names if name in ("runs", "signoff", "gmid")]
+        return []
+    shutil.copytree(ROOT, target, ignore=ignore, symlinks=True)
+    (target / "build" / "gmid").symlink_to(ROOT / "build" / "gmid")
+    return target
+
+
+def start_compare(copy):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    command = [sys.executable, "-m", "erdis.cli", "compare", "worst_load",
+               "--root", str(copy / "build"), "--tables", str(copy / "build"), "--workers", "2"]
+    return subprocess.Popen(command, cwd=copy, env=environment, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    """Exit code and output of erdis compare in a faulted and a clean copy, run side by side."""
+    faulted = copy_project(tmp_path_factory.mktemp("faulted") / "main")
+    clean = copy_project(tmp_path_factory.mktemp("clean") / "main")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=faulted, check=True, capture_output=True)
+    runs = {"faulted": start_compare(faulted), "clean": start_compare(clean)}
+    return {name: (process.communicate()[0], process.returncode) for name, process in runs.items()}
+
+
+def noise_ratios(output):
+    ratios = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[1].startswith("noise_"):
+            ratios[words[0], words[1]] = float(words[4])
+    return ratios
+
+
+def test_patch_says_it_is_a_test_bug():
+    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_kt_halved_is_caught(compared):
+    output, code = compared["faulted"]
+    assert code == 1, output
+    assert "noise term beyond 1.5" in output
+    ratios = noise_ratios(output)
+    assert len(ratios) == 9
+    assert all(ratio < 1 / 1.5 for ratio in ratios.values()), ratios
+
+
+def test_clean_copy_passes_with_noise_ratios_near_one(compared):
+    output, code = compared["clean"]
+    assert code == 0, output
+    assert "noise term beyond" not in output
+    ratios = noise_ratios(output)
+    assert {figure for _, figure in ratios} == set(compare.NOISE)
+    assert {corner for corner, _ in ratios} == {"tt", "ss_hot", "ff_cold"}
+    assert all(0.67 <= ratio <= 1.33 for ratio in ratios.values()), ratios
