@@ -32,7 +32,7 @@ SCALE = {"tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9}
 
 
 class Library(size.Library):
-    """The sizer's library with passive values by hand and operating points from a function."""
+    """The sizer's library with fixed passive values and operating points from a function."""
 
     def __init__(self, corners=size.SIGN_OFF, passives=PASSIVES, operating=None, density=None):
         self.corners = tuple(corners)
@@ -301,7 +301,7 @@ WORST_BETA   = 0.0342
 
 
 def filter_noise_ff(result, temp_c):
-    """Filter noise at the bcs capacitance, by hand, referred to the input in fF."""
+    """Filter noise at the bcs capacitance from the closed form, referred to the input in fF."""
     r_ohm = result["r_ohm"] + 300e3
     c_f = result["c_pf"] * 0.9 * 1e-12
     power = 2 * size.kt(temp_c) / c_f * (1 - math.exp(-10e-6 / (r_ohm * c_f)))
