@@ -9,7 +9,7 @@ import numpy as np
 import yaml
 
 from erdis import characterise, kit, profile as profiles
-from erdis.smallsignal import ModelError, Network, grid
+from erdis.smallsignal import Network, grid
 
 BOLTZMANN = 1.380649e-23
 
@@ -37,17 +37,15 @@ PM_RESET_MIN      = 45.0
 PM_INTEGRATE_MIN  = 60.0
 PM_MARGIN         = 5.0
 GAIN_MIN          = 2900           # A * beta >= 100 at beta = 0.0345
-NOISE_LIMIT_FF    = 1.0
 NOISE_TARGET_FF   = 0.7            # the rest is left to flicker residue and switches
-AGND_NOISE_LEAST_FF = 0.1
+AGND_NOISE_LEAST_FF   = 0.1
 AREA_LIMIT_UM2    = 80000.0
 AGND_SHIFT_MAX_V  = 5e-3
 LOAD_PF           = 2.0            # next-stage load on OUT
 HEADROOM_MARGIN_V = 0.0            # the model's vdss is the bound itself
-SWING_LOW_V       = 0.2            # output stage range, section 4.3 of the plan
+SWING_LOW_V       = 0.2            # output stage range
 SWING_HIGH_V      = 1.0
 INL_POINTS        = 11
-NONOVERLAP_MIN_US = 0.03
 DRIVER_RON_OHM    = 1000.0
 SWITCH_RON_SHARE  = 0.01           # reset switch Ron against Rr
 
@@ -85,8 +83,9 @@ BIAS_L            = 2.0
 BIAS_W            = 2.0
 CASCODE_BIAS_WS   = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 SWITCH_L          = 0.13
-CASCODE_SLACK_LEAST_V = 0.1       # the mirror and its cascode share about 0.3 V
-CASCODE_TIE_V     = 0.005
+MINIMUM_SWITCH_W  = 0.5
+CASCODE_SLACK_LEAST_V = 0.1      # the mirror and its cascode share about 0.3 V
+CASCODE_TIE_V         = 0.005
 
 SIGN_OFF = tuple(kit.CORNERS)
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
@@ -508,7 +507,7 @@ def cf_unit_side(library):
     return snap(side)
 
 
-def output_stage(library, sense, base, rr_guess_ohm):
+def output_stage(library, sense, base):
     """Least output current whose second pole, gain and swing hold at every corner."""
     for units in range(4, 33, 2):
         out_w = width_at(library, "ss_hot", "sg13_lv_nmos", OUTPUT_L, OUTPUT_GM_ID,
@@ -516,12 +515,12 @@ def output_stage(library, sense, base, rr_guess_ohm):
         trial = Ota(**dict(base, out_units=units, out_w=out_w, rz_ohm=1.0))
         rz = 1 / trial.points("tt")["mn6"]["gm"]
         trial = Ota(**dict(base, out_units=units, out_w=out_w, rz_ohm=rz))
-        if output_stage_holds(library, sense, trial, rr_guess_ohm):
+        if output_stage_holds(library, sense, trial):
             return trial
     raise SizeError("no output current up to 80 uA meets the phase margin, gain and swing")
 
 
-def output_stage_holds(library, sense, ota, rr_ohm):
+def output_stage_holds(library, sense, ota):
     for corner in library.corners:
         points = ota.points(corner)
         if points["mn6"]["vdsat_v"] > SWING_LOW_V or points["mp7"]["vdsat_v"] > VDD - SWING_HIGH_V:
@@ -585,8 +584,7 @@ def size_ota(library, sense, cc_units):
     bias_w, slack = cascode_bias(library, branch, mirror_w, cascode_w)
     base = dict(library=library, tail_units=tail_units, pair_w=pair_w, source_finger=finger,
                 mirror_w=mirror_w, cascode_w=cascode_w, bias_w=bias_w, cc_units=cc_units)
-    rr_guess = 450e3
-    ota = output_stage(library, sense, base, rr_guess)
+    ota = output_stage(library, sense, base)
     return ota, needs, slack
 
 
@@ -651,18 +649,19 @@ def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff):
     noise_kt = kt(kit.CORNERS[hot]["temp"])
     scale = sense.feedback_pf * 1e-12 / sense.excitation_v * 1e15
     divider_ohm = VDD / (DIVIDER_UA * 1e-6) / 2
+    smallest = min(cap_scale(corner) for corner in library.corners)
     for units in range(1, FILTER_UNITS_MAX + 1):
         c_pf = units * library.capacitance_ff("tt", FILTER_UNIT_UM, FILTER_UNIT_UM) / 1000
         low, high = 1e3, 1e10
         for _ in range(60):
             middle = math.sqrt(low * high)
-            trial = {"r_ohm": middle + divider_ohm / 2, "c_pf": c_pf * 0.9}
+            trial = {"r_ohm": middle + divider_ohm / 2, "c_pf": c_pf * smallest}
             noise = math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale
             if noise <= allowance_ff:
                 high = middle
             else:
                 low = middle
-        trial = {"r_ohm": high + divider_ohm / 2, "c_pf": c_pf * 0.9}
+        trial = {"r_ohm": high + divider_ohm / 2, "c_pf": c_pf * smallest}
         if math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale > allowance_ff * (1 + 1e-6):
             continue
         squares = library.squares("tt", high) if high > library.passives["tt"]["r_end_ohm"] else 1.0
@@ -711,9 +710,6 @@ def size_driver(library, model):
             return width, worst_ron
         width += 1.0
     raise SizeError(f"{model} driver cannot reach {DRIVER_RON_OHM:g} Ohm")
-
-
-MINIMUM_SWITCH_W = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -801,7 +797,9 @@ def design(sense, library, kt_of=kt):
     ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget = chosen
     rr_nominal = window["nominal"]
     rr_squares = library.squares("tt", rr_nominal)
-    switch_w, switch_ron = size_switch(library, window["least"][1] * 0.9)
+    spread = min(library.resistance(corner, 1.0, 100.0) / library.resistance("tt", 1.0, 100.0)
+                 for corner in library.corners)
+    switch_w, switch_ron = size_switch(library, window["least"][1] * spread)
 
     # --------------------------------------------------------------------------
     # Feedback factor, settling and stability
