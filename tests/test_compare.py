@@ -215,3 +215,26 @@ def test_clean_copy_passes_with_noise_ratios_near_one(compared):
     assert {figure for _, figure in ratios} == set(compare.NOISE)
     assert {corner for corner, _ in ratios} == {"tt", "ss_hot", "ff_cold"}
     assert all(0.67 <= ratio <= 1.33 for ratio in ratios.values()), ratios
+
+
+def figure_ratios(output, figure):
+    return [float(line.split()[4]) for line in output.splitlines()
+            if len(line.split()) > 4 and line.split()[1] == figure]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the sizer reads the gain over the output swing 1.67 to "
+                                       "1.92 times high, because the tables hold gds at Vds = 0.6 V only and the "
+                                       "NMOS mirror and its cascode run at 0.15 to 0.2 V")
+def test_swing_gain_within_the_ratio_limit(compared):
+    ratios = figure_ratios(compared["clean"][0], "gain_min")
+    assert len(ratios) == 3
+    assert all(not compare.beyond(ratio) for ratio in ratios), ratios
+
+
+def test_loop_figures_within_the_ratio_limit(compared):
+    output = compared["clean"][0]
+    for figure in ("ugf_integrate_hz", "pm_integrate_deg", "pm_reset_deg", "pm_integrate_cf8_deg",
+                   "pm_reset_cf8_deg", "dc_gain", "gm1_us", "ota_current_ua"):
+        ratios = figure_ratios(output, figure)
+        assert len(ratios) == 3, figure
+        assert all(not compare.beyond(ratio) for ratio in ratios), (figure, ratios)
