@@ -134,7 +134,7 @@ analysis at 1 kHz gives the four values. The crossing corners have no
 resistor or capacitor corner and get no passive table.
 
 Each table holds a banner line, the header `quantity,value,unit` and the rows
-listed below.
+installed here, for the three sign-off corners, are listed below.
 
 | Quantity | Unit | Definition |
 |---|---|---|
@@ -147,8 +147,8 @@ An rppd of W = 1 um then has R = r_square_ohm · L/W + r_end_ohm, and a
 cap_cmim has C = c_area_ff_um2 · W·L + c_edge_ff_um · 2(W + L). The heads
 scale as 1/W in the kit, so r_end_ohm holds at W = 1 um only. The kit
 scales the area capacitance by 1.1 at cap_wcs and by 0.9 at cap_bcs, and
-leaves the edge term unchanged. The values of the three sign-off corners are
-listed below.
+leaves the edge term unchanged. The values that `make` wrote from the kit
+installed here, for the three sign-off corners, are listed below.
 
 | Corner | r_square_ohm | r_end_ohm | c_area_ff_um2 | c_edge_ff_um |
 |---|---|---|---|---|
@@ -175,7 +175,7 @@ and three passive runs takes about 13 s with two workers.
 
 A profile in `profiles/` gives the sensor and the readout clock. The four
 shipped ones are worst_load, baro, humidity and accel. Each holds the fields
-listed below.
+installed here, for the three sign-off corners, are listed below.
 
 | Field | Unit | Meaning |
 |---|---|---|
