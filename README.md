@@ -134,7 +134,7 @@ analysis at 1 kHz gives the four values. The crossing corners have no
 resistor or capacitor corner and get no passive table.
 
 Each table holds a banner line, the header `quantity,value,unit` and the rows
-installed here, for the three sign-off corners, are listed below.
+listed below.
 
 | Quantity | Unit | Definition |
 |---|---|---|
@@ -175,7 +175,7 @@ and three passive runs takes about 13 s with two workers.
 
 A profile in `profiles/` gives the sensor and the readout clock. The four
 shipped ones are worst_load, baro, humidity and accel. Each holds the fields
-installed here, for the three sign-off corners, are listed below.
+listed below.
 
 | Field | Unit | Meaning |
 |---|---|---|
