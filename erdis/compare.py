@@ -76,21 +76,19 @@ def netlist_text(sizing):
     return render.render("ota.spice.j2", sizing=sizing, header=f"{sizing['cell']}.spice  Sizing under comparison")
 
 
-def models(corner):
-    entry = kit.CORNERS[corner]
-    return "\n".join([".param vdd=1.2", f".temp {entry['temp']}", *kit.corner_libs(corner)])
-
-
 def rr_drawn(sizing):
     return sizing["integrator"]["rr"]
 
 
 def jobs(sense, sizing, result, corners):
     netlist = netlist_text(sizing)
+    benches = {Path(path).stem: text for path, text in
+               render.outputs(sizing, "sizing under comparison", sizing["profile"]["name"]).items()}
     batch = []
     for corner in corners:
+        models = runner.deck_header(corner, ())
         caps = size.network_caps(sense, corner, sense.feedback_pf, result["ota"].cin_pf(corner))
-        common = dict(models=models(corner), netlist=netlist, cell=sizing["cell"], corner=corner,
+        common = dict(models=models, netlist=netlist, cell=sizing["cell"], corner=corner,
                       ibias_ua=size.IBIAS_UA, cf_pf=f"{caps['cf']:.6g}", ctot_pf=f"{caps['ctot']:.6g}",
                       cload_pf=size.LOAD_PF, rdc_ohm=f"{size.BENCH_RDC_OHM:g}",
                       rr_w=rr_drawn(sizing)["w"], rr_l=rr_drawn(sizing)["l"],
@@ -98,19 +96,10 @@ def jobs(sense, sizing, result, corners):
         for phase in ("integrate", "reset"):
             batch.append(runner.Job(f"{corner}/noise_{phase}", "noise.sp.j2", dict(common, phase=phase)))
         for bench in ("loop", "loop_cf8", "swing"):
-            text = bench_text(sizing, bench)
-            title, _, body = text.partition("\n")
+            title, _, body = benches[bench].partition("\n")
             batch.append(runner.Job(f"{corner}/{bench}", "bench.sp.j2",
-                                    dict(title=title, models=models(corner), netlist=netlist, body=body)))
+                                    dict(title=title, models=models, netlist=netlist, body=body)))
     return batch
-
-
-def bench_text(sizing, bench):
-    texts = render.outputs(sizing, "sizing under comparison", sizing["profile"]["name"])
-    for path, text in texts.items():
-        if Path(path).name == f"{bench}.sp":
-            return text
-    raise CompareError(f"no bench {bench}")
 
 
 # ------------------------------------------------------------------------------
@@ -263,7 +252,6 @@ def compare(name, root="build", tables="build", workers=None, profiles_folder="p
     sense = profiles.load_named(name, profiles_folder)
     library = size.Library(tables)
     result = size.design(sense, library)
-    result["library"] = library
     sizing = size.record(sense, result)
     folder = Path(root) / "runs" / "compare" / name
     runner.run_all(jobs(sense, sizing, result, corners), folder, workers)

@@ -148,6 +148,10 @@ class Library:
         entry = self.passives[corner]
         return entry["r_square_ohm"] * length / width + entry["r_end_ohm"]
 
+    def spread(self, corner):
+        """rppd resistance at a corner over its value at tt."""
+        return self.resistance(corner, 1.0, 100.0) / self.resistance("tt", 1.0, 100.0)
+
     def squares(self, corner, ohms):
         entry = self.passives[corner]
         return (ohms - entry["r_end_ohm"]) / entry["r_square_ohm"]
@@ -540,14 +544,14 @@ def reset_window(library, sense, ota):
     """Least Rr for the reset phase margin and greatest for the discharge of Cf, Ohm at tt."""
     greatest = {}
     for corner in library.corners:
-        spread = library.resistance(corner, 1.0, 100.0) / library.resistance("tt", 1.0, 100.0)
+        spread = library.spread(corner)
         cf = sense.feedback_pf * cap_scale(corner) * 1e-12
         greatest[corner] = sense.reset_window_us * 1e-6 / (math.log(1 / RESET_LEFT) * cf * spread)
     high_corner, high = worst(greatest)
 
     least = {}
     for corner in library.corners:
-        spread = library.resistance(corner, 1.0, 100.0) / library.resistance("tt", 1.0, 100.0)
+        spread = library.spread(corner)
         cin = ota.cin_pf(corner)
         caps = network_caps(sense, corner, sense.feedback_pf, cin)
         low_ohm, high_ohm = 10e3, 10e6
@@ -594,7 +598,7 @@ def noise_budget(library, sense, ota, rr_ohm, agnd, driver_ron, kt_of=kt):
     for corner in library.corners:
         temp = kit.CORNERS[corner]["temp"]
         caps = network_caps(sense, corner, sense.feedback_pf, ota.cin_pf(corner))
-        spread = library.resistance(corner, 1.0, 100.0) / library.resistance("tt", 1.0, 100.0)
+        spread = library.spread(corner)
         terms = noise_terms(ota, corner, caps, rr_ohm * spread, kt_of(temp))
         b = caps["cf"] / (caps["cf"] + caps["ctot"])
         crossover = phase_margins(ota, corner, caps, BENCH_RDC_OHM)[0]
@@ -797,8 +801,7 @@ def design(sense, library, kt_of=kt):
     ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget = chosen
     rr_nominal = window["nominal"]
     rr_squares = library.squares("tt", rr_nominal)
-    spread = min(library.resistance(corner, 1.0, 100.0) / library.resistance("tt", 1.0, 100.0)
-                 for corner in library.corners)
+    spread = min(library.spread(corner) for corner in library.corners)
     switch_w, switch_ron = size_switch(library, window["least"][1] * spread)
 
     # --------------------------------------------------------------------------
@@ -934,7 +937,7 @@ def design(sense, library, kt_of=kt):
     faulted.add("kt_halved.noise_ff", entry["total_ff"], "fF", "all noise terms with kT / 2", corner)
 
     return {
-        "ota": ota, "figures": figures, "faulted": faulted, "rr_ohm": rr_nominal,
+        "library": library, "ota": ota, "figures": figures, "faulted": faulted, "rr_ohm": rr_nominal,
         "rr_squares": rr_squares, "unit_side": unit_side, "cref_units": cref_units,
         "switch_w": switch_w, "driver": (driver_n, driver_p), "agnd": agnd, "budget": budget,
     }
@@ -995,7 +998,8 @@ def record(sense, result):
                        "dummy_w": snap(result["switch_w"] / 2)},
             "drivers": {"nmos_w": driver_n, "pmos_w": driver_p, "l": SWITCH_L},
             "agnd": {"divider": {"model": "rppd", "w": FILTER_W_UM,
-                                 "l": snap(library_squares(result, agnd["divider_ohm"] / 2) * FILTER_W_UM)},
+                                 "l": snap(result["library"].squares("tt", agnd["divider_ohm"] / 2)
+                                           * FILTER_W_UM)},
                      "filter_r": {"model": "rppd", "w": FILTER_W_UM, "l": snap(agnd["squares"] * FILTER_W_UM)},
                      "filter_c": {"model": "cap_cmim", "w": FILTER_UNIT_UM, "l": FILTER_UNIT_UM,
                                   "units": agnd["units"]}},
@@ -1020,10 +1024,6 @@ def points_record(ota):
             values[f"vdsat_{corner}_v"] = float(f"{point['vdsat_v']:.3g}")
         record[name] = values
     return record
-
-
-def library_squares(result, ohms):
-    return result["library"].squares("tt", ohms)
 
 
 class Flow(dict):
@@ -1059,7 +1059,6 @@ def size_profile(name, root=".", tables="build", profiles_folder="profiles"):
     sense = profiles.load_named(name, profiles_folder)
     library = Library(tables)
     result = design(sense, library)
-    result["library"] = library
     text = dump(record(sense, result), f"profiles/{name}.yaml")
     path = sizing_path(name, root)
     path.parent.mkdir(parents=True, exist_ok=True)
