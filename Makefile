@@ -63,8 +63,8 @@ timing: install
 
 BUILT    := build/render
 SIZING   := $(BUILT)/$(DESIGN)/sizing.yaml
-RENDERED := $(BUILT)/$(DESIGN)/ota.spice $(BUILT)/$(DESIGN)/ota.tcl $(BUILT)/$(BENCH)/loop.sp \
-            $(BUILT)/$(BENCH)/loop_cf8.sp $(BUILT)/$(BENCH)/swing.sp
+RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice) \
+            $(addprefix $(BUILT)/$(BENCH)/, loop.sp loop_cf8.sp swing.sp supply.sp settle.sp clocks.sp)
 
 size: $(SIZING)
 

@@ -42,7 +42,27 @@ def check(data, path="sizing"):
         kit.check_kit(data["kit"])
     except kit.KitError as error:
         raise SizingError(f"{path}: {error}") from error
+    check_part(data, path)
 
+    parts = data.get("parts")
+    if parts is None:
+        return data
+    if not isinstance(parts, dict) or not isinstance(data.get("top"), dict):
+        raise SizingError(f"{path}: 'parts' needs a mapping of parts and a 'top'")
+    for key in ("cell", "ports"):
+        if not data["top"].get(key):
+            raise SizingError(f"{path}: top has no '{key}'")
+    for name, part in parts.items():
+        if not isinstance(part, dict):
+            raise SizingError(f"{path}: part {name} is not a mapping")
+        for key in ("cell", "ports", *FIELDS):
+            if key not in part or part[key] is None:
+                raise SizingError(f"{path}: part {name} has no '{key}'")
+        check_part(part, f"{path}: part {name}")
+    return data
+
+
+def check_part(data, path):
     names = set()
     for group, fields in FIELDS.items():
         for index, entry in enumerate(data[group]):
@@ -66,7 +86,6 @@ def check(data, path="sizing"):
             if entry["name"] in names:
                 raise SizingError(f"{path}: '{entry['name']}' is named twice")
             names.add(entry["name"])
-    return data
 
 
 def field_integer(entry, field):

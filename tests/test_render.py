@@ -32,7 +32,8 @@ def test_render_twice_is_identical(project):
     first = rendered(project)
     second = rendered(project)
     assert first == second
-    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "loop.sp", "loop_cf8.sp", "swing.sp"}
+    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "integrator.spice", "loop.sp", "loop_cf8.sp",
+                                             "swing.sp", "supply.sp", "settle.sp", "clocks.sp"}
 
 
 def test_committed_views_match_render(project):
@@ -57,6 +58,41 @@ def test_missing_value_stops_render(project, group, field):
     with pytest.raises(sizing.SizingError, match=f"has no '{field}'"):
         render.render_design(SOURCE, project, base=project)
     assert written(project) == [SOURCE]
+
+
+@pytest.mark.parametrize("part, group, field", [
+    ("switches", "devices", "w"), ("cfbank", "capacitors", "units"), ("agnd", "resistors", "l"),
+    ("clockgen", "devices", "l")])
+def test_missing_part_value_stops_render(project, part, group, field):
+    edit_sizing(project, lambda data: data["parts"][part][group][0].pop(field))
+    with pytest.raises(sizing.SizingError, match=f"part {part}: .* has no '{field}'"):
+        render.render_design(SOURCE, project, base=project)
+    assert written(project) == [SOURCE]
+
+
+@pytest.mark.parametrize("key", ["profile", "swing"])
+def test_missing_bench_value_stops_render(project, key):
+    edit_sizing(project, lambda data: data.pop(key))
+    with pytest.raises(render.RenderError, match=key):
+        render.render_design(SOURCE, project, base=project)
+    assert written(project) == [SOURCE]
+
+
+def test_integrator_netlist_holds_kit_devices_only(project):
+    text = rendered(project)
+    netlist = next(value for path, value in text.items() if path.name == "integrator.spice").decode()
+    models = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if line.startswith("X") and "=" in line:
+            models.add(words[[index for index, word in enumerate(words) if "=" in word][0] - 1])
+    assert models == set(kit.DEVICES)
+    assert " m=" not in netlist
+    elements = [line for line in netlist.splitlines()
+                if line and line[0].upper() in "RCLEGFHVIBD"]
+    assert elements == []
+    top = netlist.split(".subckt integrator ")[1].splitlines()[0]
+    assert top == "VDDA VDDD VSS VEXC IBIAS CLK CFSEL1 CFSEL0 EXC SUM OUT AGND"
 
 
 def test_missing_network_stops_render(project):
