@@ -41,6 +41,8 @@ NOISE_TARGET_FF   = 0.7            # the rest is left to flicker residue and swi
 AGND_NOISE_LEAST_FF   = 0.1
 AREA_LIMIT_UM2    = 80000.0
 AGND_SHIFT_MAX_V  = 5e-3
+DROOP_TARGET_UV   = 150.0          # of the droop row's 175 uV, the rest for the switches and AGND
+NONOVERLAP_LEAST_US = 0.03
 LOAD_PF           = 2.0            # next-stage load on OUT
 HEADROOM_MARGIN_V = 0.0            # the model's vdss is the bound itself
 SWING_LOW_V       = 0.2            # output stage range
@@ -65,7 +67,7 @@ RR_W_UM           = 0.5
 GRID_UM           = 0.005
 
 # Lengths and finger widths of each device role, um
-PAIR_L            = 1.0            # the pair's own gm/gds sets the first-stage gain (R4)
+PAIR_LENGTHS      = (1.0, 0.9, 0.8, 0.7, 0.6, 0.5)   # the longest whose gate current meets the droop
 PAIR_FINGER       = 4.0
 PAIR_GM_ID        = 17.0           # at the worst corner for gm1
 MIRROR_L          = 2.0
@@ -248,7 +250,7 @@ class Ota:
     """Device list and operating points of the two-stage Miller OTA."""
 
     def __init__(self, library, tail_units, pair_w, source_finger, mirror_w, cascode_w,
-                 bias_w, out_units, out_w, cc_units, rz_ohm, pair_l=PAIR_L, cc_unit_um=CC_UNIT_UM):
+                 bias_w, out_units, out_w, cc_units, rz_ohm, pair_l, cc_unit_um=CC_UNIT_UM):
         self.library = library
         self.tail_units = tail_units
         self.pair_w, self.pair_l = pair_w, pair_l
@@ -443,14 +445,14 @@ def settle_need(sense, corner, cc_pf, cin_pf):
     return crossover * cc_pf * 1e-12 / beta(sense, corner, sense.feedback_pf, cin_pf)
 
 
-def pair_size(library, sense, cc_pf, cin_pf):
+def pair_size(library, sense, cc_pf, cin_pf, pair_l):
     needs = {corner: GM1_MARGIN * settle_need(sense, corner, cc_pf[corner], cin_pf)
              for corner in library.corners}
     _, need = worst(needs, least=False)
     branch_ua = need / PAIR_GM_ID * 1e6
     units = 2 * math.ceil(branch_ua / UNIT_UA)
     branch_ua = units * UNIT_UA / 2
-    widths = {corner: branch_ua / library.density(corner, "sg13_lv_pmos", PAIR_L, needs[corner] / (branch_ua * 1e-6))
+    widths = {corner: branch_ua / library.density(corner, "sg13_lv_pmos", pair_l, needs[corner] / (branch_ua * 1e-6))
               for corner in library.corners}
     _, width = worst(widths, least=False)
     return units, fingers(width, PAIR_FINGER, even=True) * PAIR_FINGER, needs
@@ -571,22 +573,46 @@ def reset_window(library, sense, ota):
     return {"least": (low_corner, low), "greatest": (high_corner, high), "nominal": math.sqrt(low * high)}
 
 
+def droop_uv(sense, corner, pair_point):
+    """Output droop at delta-C = 0 from the pair's gate current into SUM, uV."""
+    window = sense.half_period_us - profiles.SETTLE_US - NONOVERLAP_LEAST_US
+    return pair_point["ig"] * window * 1e-6 / (sense.feedback_pf * cap_scale(corner) * 1e-12) * 1e6
+
+
+def pair_length(library, sense, cc_pf):
+    """The longest pair L whose gate current keeps the droop under DROOP_TARGET_UV at every corner.
+
+    A longer pair has more gain (R4), but its gate area at a fixed gm grows
+    about as L squared, and with it the current into SUM.
+    """
+    least = None
+    for length in PAIR_LENGTHS:
+        cin = 0.5
+        for _ in range(3):
+            tail_units, pair_w, needs = pair_size(library, sense, cc_pf, cin, length)
+            branch = tail_units * UNIT_UA / 2
+            pair = {corner: library.point(corner, "sg13_lv_pmos", length, pair_w, branch)
+                    for corner in library.corners}
+            cin = max(point["cgg"] for point in pair.values()) * 1e12
+        droop = max(droop_uv(sense, corner, pair[corner]) for corner in library.corners)
+        least = droop if least is None else min(least, droop)
+        if droop <= DROOP_TARGET_UV:
+            return length, tail_units, pair_w, needs, pair, cin
+    raise SizeError(f"no input pair L down to {PAIR_LENGTHS[-1]} um keeps the droop under "
+                    f"{DROOP_TARGET_UV:g} uV (least {least:.0f} uV)")
+
+
 def size_ota(library, sense, cc_units):
     cc = {corner: cc_units * library.capacitance_ff(corner, CC_UNIT_UM, CC_UNIT_UM) / 1000
           for corner in library.corners}
-    cin = 0.5
-    for _ in range(3):
-        tail_units, pair_w, needs = pair_size(library, sense, cc, cin)
-        branch = tail_units * UNIT_UA / 2
-        pair = {corner: library.point(corner, "sg13_lv_pmos", PAIR_L, pair_w, branch)
-                for corner in library.corners}
-        cin = max(point["cgg"] for point in pair.values()) * 1e12
+    pair_l, tail_units, pair_w, needs, pair, cin = pair_length(library, sense, cc)
+    branch = tail_units * UNIT_UA / 2
 
     finger = source_finger(library, pair)
     mirror_w = width_at(library, "ss_hot", "sg13_lv_nmos", MIRROR_L, MIRROR_GM_ID, branch, MIRROR_FINGER)
     cascode_w = width_at(library, "ss_hot", "sg13_lv_nmos", CASCODE_L, CASCODE_GM_ID, branch, CASCODE_FINGER)
     bias_w, slack = cascode_bias(library, branch, mirror_w, cascode_w)
-    base = dict(library=library, tail_units=tail_units, pair_w=pair_w, source_finger=finger,
+    base = dict(library=library, tail_units=tail_units, pair_w=pair_w, pair_l=pair_l, source_finger=finger,
                 mirror_w=mirror_w, cascode_w=cascode_w, bias_w=bias_w, cc_units=cc_units)
     ota = output_stage(library, sense, base)
     return ota, needs, slack
@@ -822,6 +848,11 @@ def design(sense, library, kt_of=kt):
     settle_corner, settle = worst(errors, least=False)
     figures.add("settling_error_pct", settle, "%", "100 exp(-2 pi f_c t_settle), f_c of the loop model",
                 settle_corner)
+
+    droops = {corner: droop_uv(sense, corner, ota.points(corner)["mp1"]) for corner in library.corners}
+    droop_corner, droop = worst(droops, least=False)
+    figures.add("droop_uv", droop, "uV", "Ig(pair) (T/2 - t_settle - least non-overlap) / Cf at the corner",
+                droop_corner)
 
     for phase, feedback_ohm in (("integrate", BENCH_RDC_OHM), ("reset", rr_nominal)):
         for setting, label in ((sense.feedback_pf, ""), (CF_GROUPS * CF_GROUP_PF, "_cf8")):

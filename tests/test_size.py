@@ -227,11 +227,54 @@ def test_pair_size_by_hand(sense, cc_pf):
     units = 2 * math.ceil(greatest / 17 * 1e6 / 2.5)
     width = 4.0 * size.fingers(greatest * 1e6 / 40.0, 4.0, even=True)
 
-    result = size.pair_size(library, sense, cc_pf, 0.5)
+    result = size.pair_size(library, sense, cc_pf, 0.5, 1.0)
     assert result[0] == units
     assert result[1] == pytest.approx(width)
     for corner in size.SIGN_OFF:
         assert result[2][corner] == pytest.approx(needs[corner], rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Pair length from the droop
+# ------------------------------------------------------------------------------
+
+def droop_library(leak_a):
+    """Gate current leak_a(corner, length) per pair device, whatever its width."""
+    return Library(density=lambda corner, model, length, gm_id: 40.0 / gm_id,
+                   operating=lambda corner, model, length, width, current: {
+                       "ig": leak_a(corner, length), "cgg": 0.1e-12, "vgs_v": 0.4})
+
+
+def hand_droop(leak_a, corner):
+    # window T/2 - 5 us - 30 ns = 4.97 us, Cf = 2 pF times the corner's cap scale
+    return leak_a * 4.97e-6 / (2e-12 * size.cap_scale(corner)) * 1e6
+
+
+def test_droop_by_hand(sense):
+    assert size.droop_uv(sense, "ff_cold", {"ig": 50e-12}) == pytest.approx(hand_droop(50e-12, "ff_cold"))
+    assert size.droop_uv(sense, "ff_cold", {"ig": 50e-12}) == pytest.approx(138.06, abs=0.01)
+
+
+@pytest.mark.parametrize("margin, length", [(0.999, 1.0), (1.001, 0.9)])
+def test_pair_length_just_inside_and_past_the_target(sense, margin, length):
+    # The least scale among the corners is bcs (ff_cold), where the droop is largest.
+    limit = size.DROOP_TARGET_UV * 2e-12 * 0.9 / 4.97e-6 / 1e6
+    leak = lambda corner, pair_l: limit * margin * (1.0 if pair_l == 1.0 else 0.5)
+    assert size.pair_length(droop_library(leak), sense, {c: 7.0 for c in size.SIGN_OFF})[0] == length
+
+
+@pytest.mark.parametrize("hot", ["tt", "ss_hot"])
+def test_pair_length_takes_the_worst_corner(sense, hot):
+    # Over the target at one corner only, in either of two corners
+    limit = size.DROOP_TARGET_UV * 2e-12 / 4.97e-6 / 1e6
+    leak = lambda corner, pair_l: limit * (1.2 if corner == hot and pair_l == 1.0 else 0.5)
+    assert size.pair_length(droop_library(leak), sense, {c: 7.0 for c in size.SIGN_OFF})[0] == 0.9
+
+
+def test_pair_length_refused_when_none_meets(sense):
+    leak = lambda corner, pair_l: 1e-9
+    with pytest.raises(SizeError, match="no input pair L .* droop"):
+        size.pair_length(droop_library(leak), sense, {c: 7.0 for c in size.SIGN_OFF})
 
 
 # ------------------------------------------------------------------------------
@@ -484,6 +527,7 @@ QUANTITIES = {
     "inl_short": (0.05, 0.08, 0.1),
     "noise":     (0.40, 0.45, 0.50),
     "cin":       (0.5, 3.0, 8.0),
+    "leak":      (10e-12, 20e-12, 40e-12),
 }
 
 ORDERS = [("tt", "ss_hot", "ff_cold"), ("ff_cold", "tt", "ss_hot")]
@@ -500,7 +544,8 @@ class StubOta:
         return self.values["cin"][corner]
 
     def points(self, corner):
-        return {"mp1": {"gm": self.values["gm1"][corner]}, "mp2": {"ig": 20e-12}}
+        return {"mp1": {"gm": self.values["gm1"][corner], "ig": self.values["leak"][corner]},
+                "mp2": {"ig": 20e-12}}
 
     def replace(self, **changes):
         fields = {"tail_units": self.tail_units, "pair_l": self.pair_l, **changes}
@@ -768,7 +813,8 @@ def test_sizing_renders_byte_for_byte(sized, tmp_path):
         outputs.append({path: (tmp_path / folder / path).read_bytes() for path in paths})
     assert outputs[0] == outputs[1]
     names = {Path(path).name for path in outputs[0]}
-    assert names == {"ota.spice", "ota.tcl", "loop.sp", "loop_cf8.sp", "swing.sp"}
+    assert names == {"ota.spice", "ota.tcl", "integrator.spice", "loop.sp", "loop_cf8.sp", "swing.sp",
+                     "supply.sp", "settle.sp", "clocks.sp"}
 
 
 @pytest.mark.parametrize("name", OTHERS)
