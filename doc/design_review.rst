@@ -65,19 +65,22 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        exact form).
      - The sizer writes the bank as 16 units of 125 fF for each group and
        predicts the faulted gain error (+5.0 % for worst_load, from a clean
-       −1.5 %). The cf_unit_dropped faults come with the Cf bank.
+       −1.6 %). The Cf bank is drawn at schematic level. The cf_unit_dropped
+       faults come with the transfer bench and the layout, not built yet.
    * - R4
      - With a cascode above the PMOS input pair, cutting its L to 0.13 um
        lowers the first-stage gain only 1.4 to 3 times, too little to move
        INL past 0.2 %.
      - Medium
-     - Only the NMOS mirror load is cascoded. The seed OTA follows this, so
-       the pair's own output resistance (gm/gds near 300) sets the
-       first-stage gain.
+     - Only the NMOS mirror load is cascoded, so the pair's own output
+       resistance (gm/gds near 230 at L = 0.8 um) sets the first-stage gain.
+       The pair's L is the longest that keeps its gate current under the
+       droop row (R8, R12).
      - The sizer predicts the faulted INL, 0.083 % for worst_load, under the
        0.2 % limit. Its gain model reads the open-loop gain 1.35 to 1.9 times
        high, so the figure is not final. The input_pair_l_min fault comes with
-       the transfer bench, and stays a listed miss if it cannot be caught.
+       the transfer bench (not built yet), and stays a listed miss if it
+       cannot be caught.
    * - R5
      - A noise comparison that reads the sign-off report fails on the clean
        copy too, because the sign-off run empties its report folder, and
@@ -127,7 +130,9 @@ written. The table gives the state of each and where its rule now stands.
      - All four profiles use Cf = 2 pF, so the 4, 6 and 8 pF settings are
        never simulated, and a decoder or reset branch fault at those settings
        passes every row.
-     - OTA stability at 8 pF handled. Cf bank and decoder not built yet.
+     - OTA stability at 8 pF handled. Cf bank and decoder drawn at
+       schematic level. The transfer bench at CFSEL 01, 10 and 11 is not
+       built yet.
      - The loop bench runs again at 8 pF with four reset resistors in
        parallel (bench loop_cf8, own rows pm_reset_cf8 and
        pm_integrate_cf8). The transfer bench must also run at CFSEL 01, 10
@@ -146,17 +151,18 @@ written. The table gives the state of each and where its rule now stands.
      - At the bcs corner Cf is 1.8 pF, so worst_load's full scale drives OUT
        to ±0.389 V, past the 0.25 V to 0.95 V that the output stage is sized
        for, while the benches stop at ±0.35 V.
-     - OTA gain over the full swing measured. Transfer and settle benches
-       not built yet.
+     - OTA gain over the full swing measured. The settle bench steps the
+       full delta-C. The transfer bench is not built yet.
      - The swing bench measures the OTA's open-loop gain at OUT = AGND
        ±0.35 V (own row ota_gain, at least 69.25 dB) and at ±0.389 V. The
-       transfer and settle benches must also run at the profile's full
-       delta-C at each corner, keeping the locked ±0.35 V figures. That rule
-       stands in the pending rows of the inl and settling rows.
+       settle bench steps the profile's full delta-C at each corner beside
+       the locked ±0.35 V steps (own row settling_full, 0.0327 % at ff_cold
+       on the schematic). The transfer bench must do the same. That rule
+       stands in the pending row of the inl row.
    * - 4
      - A 100 kHz profile is accepted, but its integrate phase ends 4.5 us
        after the edge, where a 5 us design leaves 0.11 % of error.
-     - Profile validation and the sizer built. Settle bench not built yet.
+     - Profile validation, the sizer and the settle bench built.
      - The sizer and the settle bench use the lesser of 5 us and the half
        period less the greatest non-overlap, and the Rr·Cf limit follows the
        profile's own reset time. tests/test_profile.py refuses 90.92 kHz and
@@ -175,8 +181,8 @@ written. The table gives the state of each and where its rule now stands.
 ==========================================
 
 Simulation of the extracted OTA of the first landing in a closed loop with
-ideal switches and capacitors raised the findings below. Those that bear on
-the sizer are listed with their cover.
+ideal switches and capacitors raised R8 to R10. A reading of the changes that
+followed raised R11 to R13. Each is listed with the fix and its cover.
 
 .. list-table::
    :header-rows: 1
@@ -186,13 +192,25 @@ the sizer are listed with their cover.
      - Failing case
      - Fix
      - Covered by
+   * - R8
+     - The input pair's gate current into SUM makes OUT droop at every
+       delta-C. Read against the output 40 us after the edge, the droop alone
+       takes the settling error to 0.07 % to 0.25 %, while the step itself
+       has settled far below 0.05 %.
+     - Each step is measured against a delta-C = 0 run with the same clocks,
+       so the settling row sees only the step. The droop is held on its own
+       row (own row droop, at most 175 uV).
+     - The settle bench (error_pct 0.0316 % and droop 133.9 uV at ff_cold on
+       the schematic). tests/test_integrator.py adds 50 pA at SUM and checks
+       that the settling figure stays within 0.001 % and the droop rises by
+       I·t/Cf within 10 %.
    * - R9
      - The reset noise term was referred as v(SUM)·Ctot, where charge
        conservation carries the weighted difference into the integrate phase.
      - The reset term is v(SUM)·(Ctot + Cf)/Cf − v(OUT).
      - The sizer's reset term and the reset deck of ``erdis compare`` both
-       use the weighted difference. The noise bench comes with the
-       integrator.
+       use the weighted difference. The noise bench of the integrator is not
+       built yet.
    * - R10
      - The integrate noise equation read 1.7 times low.
      - The sizer's term holds the mirror load at its table values, the
@@ -203,11 +221,28 @@ the sizer are listed with their cover.
      - A pseudo-resistor analog ground is moved by the OTA's gate leakage.
      - The filter resistor is rppd, and the sizer prints the AGND shift as
        the INP gate current times the filter and divider resistance.
-     - The sizer's agnd_shift_mv figure (0.36 mV for worst_load) and its
-       5 mV limit in tests/test_size.py.
+     - The sizer's agnd_shift_mv figure (0.25 mV for worst_load) and its
+       5 mV limit in tests/test_size.py. The agnd part is in the integrator
+       netlist, so the settle and supply benches run on the real analog
+       ground. The transfer bench is not built yet.
+   * - R12
+     - The droop row had no end. Read to 40 us after the edge it fails at
+       every corner, and at the ff 85 C crossing the PMOS diffusions of
+       transmission-gate reset switches would add several pA each.
+     - The window ends at half the clock period less the least non-overlap
+       (9.97 us after the edge at 50 kHz), at the corner's Cf, with the real
+       switches. The reset switches are NMOS, so no PMOS diffusion is on SUM.
+       The bench prints the current into SUM of each source.
+     - The settle bench prints droop_uv and the currents into SUM (at
+       ff_cold 49.3 pA from the input gate, −3.5 pA from the reset switches).
+       The sizer now picks the pair's L so that its gate current keeps the
+       droop under 150 uV, which moved the pair from 1.0 to 0.8 um and the
+       droop at ff_cold from 182.1 to 133.9 uV. The crossing run at ff and
+       85 C is not built yet.
    * - R13
      - One factor cannot bring both the integrate and the reset term inside
        0.67 to 1.33.
      - Each term is computed through its own network.
      - tests/test_compare.py runs the clean comparison and the kt_halved
-       copy.
+       copy. The comparison against the integrator's noise bench is not
+       built yet.

@@ -3,8 +3,10 @@
 Erdis sizes switched-capacitor readouts for capacitive sensors on the IHP
 SG13G2 process at 1.2 V. It renders ngspice netlists and benches from Jinja2
 templates, writes the Magic Tcl that draws each cell, and hands the result to
-the sign-off run. The first block is the two-stage Miller OTA of the charge
-integrator.
+the sign-off run. The first block is the single-ended charge integrator, built
+around a two-stage Miller OTA. The OTA is laid out and signed off on its
+extracted layout. The integrator is drawn at schematic level, and its rows are
+held to the schematic until its layout exists.
 
 ## 1. Set-up and use
 
@@ -211,7 +213,8 @@ sign-off corner, and the corner that is worst for each constraint sets it.
 | Step | Chosen by |
 |---|---|
 | Feedback factor | β = Cf/(Cf + Cs + Cref + Cp + Cin + Cdes) with the three deselected 2 pF groups held, at each corner's MIM capacitance |
-| Input pair | gm1 = 1.25 · ln(2000)/t_settle · Cc/β at the worst corner, tail current in steps of 5 uA at gm/ID = 17, L = 1 um |
+| Input pair | gm1 = 1.25 · ln(2000)/t_settle · Cc/β at the worst corner, tail current in steps of 5 uA at gm/ID = 17 |
+| Input pair length | The longest of 1.0 down to 0.5 um whose gate current keeps the droop, Ig · (T/2 − 5 us − 30 ns)/Cf, under 150 uV at every corner (0.8 um for worst_load) |
 | PMOS mirror finger | Narrowest finger whose Vdsat fits between VDD and the pair's source at every corner |
 | NMOS mirror and cascode | gm/ID of 13 and 17 at ss_hot, and the cascode bias width that centres vcn in the low-voltage cascode window |
 | Output stage | Least current whose phase margin holds 65° in the integrate network at Cf = 2 and 8 pF, with 2900 of gain and Vdsat under 0.2 V, Rz = 1/gm6 |
@@ -220,6 +223,9 @@ sign-off corner, and the corner that is worst for each constraint sets it.
 | Analog-ground filter | rppd and cap_cmim of least area whose noise, differenced over the half period, fills the rest of the target |
 | Capacitor bank | 16 units of 125 fF for each 2 pF group, Cref in the same units |
 | Switches and drivers | On-resistance as 1/gm at the switch's Vgs, the reset switch under 1 % of Rr and the drivers under 1 kOhm |
+| Cf select gates | Least transmission gate (PMOS twice the NMOS) under 2 kOhm for OUT from 0.2 to 1.0 V |
+| Logic | Least widths for a 2 ns edge, C·VDD/(2·Ion) at the slowest corner, with minimum devices of 0.5 and 1 um |
+| Clock delays | rppd into one 26 um cap_cmim unit, R = t/(ln 2 · C) for a 120 ns non-overlap and a 30 ns dummy delay at tt |
 
 The noise terms, the loop gains and the open-loop gain come from a linear
 nodal model of the OTA (`erdis/smallsignal.py`) that holds every device of the
@@ -256,3 +262,47 @@ ngspice figure of each term sums the thermal sources of its devices from the
 bench's own 1 GOhm DC path. The command exits with 1 when a noise term is
 beyond 1.5, which the planted fault kt_halved (`tests/faults/kt_halved.patch`)
 relies on.
+
+## 8. Integrator
+
+The integrator contains the parts listed below, each its own subcircuit in
+`designs/PROFILE/integrator.spice`. Their sizes come from the `parts` section
+of the sizing, where each device, capacitor and resistor carries the equation
+that set it. The OTA is included from its own netlist.
+
+| Part | Contents |
+|---|---|
+| agnd | rppd divider of 1 uA from VDDA, rppd filter into cap_cmim units |
+| cref | Cref units between SUM (top plate) and the far-plate driver |
+| cfbank | 2 pF group on OUT, three switched 2 pF groups whose bottom plates go to OUT through a transmission gate or are held at VSS, and the thermometer decoder of CFSEL1 and CFSEL0 |
+| switches | For each group, an NMOS reset switch on SUM in series with Rr to OUT, its half-width dummy on SUM, and their gating by phi1, phi1d and the group select |
+| drivers | Inverters on VEXC that drive EXC and the far plate of Cref in antiphase |
+| clockgen | phi1 from CLK, phi2 as phi1 delayed by the non-overlap and inverted, phi1d as the dummy phase |
+
+The timing follows from the clock generator. phi1 is CLK, so reset is CLK
+high. phi2 rises the non-overlap after phi1 falls, and that edge flips the
+excitations (the integrating edge). It falls the same delay after phi1 rises,
+so the excitations return once the reset path is closed. The dummy phase
+phi1d rises the dummy delay after phi1 falls and falls with phi1. No switch
+driven by phi2 touches SUM, so there is no dummy phase for phi2.
+
+The benches listed below are rendered into `benches/PROFILE/`. The sensor, Cp,
+the 2 pF load on OUT, the supplies and the IBIAS source are bench elements.
+
+| Bench | Prints |
+|---|---|
+| supply | `ota_current_ua`, the mean of the VDDA and IBIAS currents over the last of three clock periods |
+| settle | `error_pct` for the ±0.35 V steps, `error_full_pct` for the profile's full delta-C, `droop_uv`, the searched sensor base, and the current into SUM from the input gate, the reset switches and the dummies |
+| clocks | `nonoverlap_ns`, `dummy_delay_ns` and `dummy_margin_ns` at the integrating edge, and `return_ns` |
+
+The supply and settle benches first search the sensor base that puts OUT
+within 1 mV of AGND 5 us after the integrating edge, as the trim array of the
+next release will do, because a Cref at a cap corner would otherwise drive OUT
+into the rail. The search takes one step with the nominal slope Vs/Cf, then
+measures the slope between two points near AGND, and steps on that slope, in
+at most 8 transients. The settle bench then runs delta-C = 0, the steps that
+move OUT by ±0.35 V on the measured slope, and ±half the profile's full
+scale, each with the integrate phase held for 40 us. Each step's D(t) is its
+output less the delta-C = 0 output at the same time after its own integrating
+edge, found where EXC rises through VEXC/2. The droop is the change of the
+delta-C = 0 output from 5 us after the edge to the half period less 30 ns.
