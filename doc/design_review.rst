@@ -156,7 +156,7 @@ written. The table gives the state of each and where its rule now stands.
      - The swing bench measures the OTA's open-loop gain at OUT = AGND
        ±0.35 V (own row ota_gain, at least 69.25 dB) and at ±0.389 V. The
        settle bench steps the profile's full delta-C at each corner beside
-       the locked ±0.35 V steps (own row settling_full, 0.0327 % at ff_cold
+       the locked ±0.35 V steps (own row settling_full, 0.0306 % at ff_cold
        on the schematic). The transfer bench must do the same. That rule
        stands in the pending row of the inl row.
    * - 4
@@ -200,7 +200,7 @@ followed raised R11 to R13. Each is listed with the fix and its cover.
      - Each step is measured against a delta-C = 0 run with the same clocks,
        so the settling row sees only the step. The droop is held on its own
        row (own row droop, at most 175 uV).
-     - The settle bench (error_pct 0.0316 % and droop 133.9 uV at ff_cold on
+     - The settle bench (error_pct 0.0294 % and droop 131.1 uV at ff_cold on
        the schematic). tests/test_integrator.py adds 50 pA at SUM and checks
        that the settling figure stays within 0.001 % and the droop rises by
        I·t/Cf within 10 %.
@@ -237,7 +237,7 @@ followed raised R11 to R13. Each is listed with the fix and its cover.
        ff_cold 49.3 pA from the input gate, −3.5 pA from the reset switches).
        The sizer now picks the pair's L so that its gate current keeps the
        droop under 150 uV, which moved the pair from 1.0 to 0.8 um and the
-       droop at ff_cold from 182.1 to 133.9 uV. The crossing run at ff and
+       droop at ff_cold from 182.1 to 131.1 uV. The crossing run at ff and
        85 C is not built yet.
    * - R13
      - One factor cannot bring both the integrate and the reset term inside
@@ -246,3 +246,65 @@ followed raised R11 to R13. Each is listed with the fix and its cover.
      - tests/test_compare.py runs the clean comparison and the kt_halved
        copy. The comparison against the integrator's noise bench is not
        built yet.
+
+4. Review of the integrator at schematic level
+==============================================
+
+The decisions made in drawing the integrator were read once more with only the
+requirements and the plan, and the cases below were worked by hand and with
+small decks of single devices. The clock generator keeps the plan's timing:
+phi2 is phi1 delayed by the non-overlap and inverted, so the excitations flip
+at the integrating edge and return once the reset path is closed. No switch
+driven by phi2 touches SUM, so only phi1 has a dummy phase (phi1d), where the
+plan lists phi1d and phi2d. The reset switches are NMOS, the deselected Cf
+groups keep their top plates on SUM with their bottom plates held at VSS, and
+the input pair's L is set by the droop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - State
+     - Covered by
+   * - N1
+     - Read from the plan alone, the sign of the transfer is open. If the
+       offset search stepped with the wrong sign, two points clipped at a
+       rail would give a slope near zero, and the search would not reach
+       1 mV at ss_hot or ff_cold, where Cref is ±1 pF off the sensor.
+     - High
+     - EXC rises at the integrating edge, so OUT moves by
+       −Vs·(Cs − Cref)/Cf. The search's first step uses that sign, and the
+       slope is then measured between two points near AGND.
+     - The settle and supply benches at ss_hot and ff_cold, where the search
+       ends in 4 runs (sensor base 10.99 and 9.01 pF). The search on a case
+       that cannot converge comes with the transfer bench.
+   * - N2
+     - The pair's L is chosen by the droop alone. At the measured least gain
+       of 70.2 dB, end-point INL over ±0.35 V worked by hand for a few gain
+       curves lands between 0.12 % and 0.29 %, against 0.2 %.
+     - High
+     - Open. The sizer predicts 0.011 % from its gain model, which reads
+       the gain high (R4). If the transfer bench fails INL, the pair can be
+       held by its gate area W·L instead of L, with gm1 restored from the
+       current budget.
+     - The transfer bench, not built yet.
+   * - N3
+     - At the ff 85 C crossing, each off reset switch leaks about 5 pA more
+       at OUT = 0.25 V than at 0.6 V, about 0.1 % of the −0.35 V step over
+       35 us. The sign-off corners move by 0.001 %.
+     - Low
+     - Two stacked switches per branch cut it to about 0.04 %, from single
+       device decks only.
+     - The crossing run at ff and 85 C, not built yet.
+   * - N4
+     - The Cf select gate is sized for 2 kOhm from 1/(gm_n + gm_p) at
+       Vsb = 0, but near mid-rail it measures 3.2 kOhm at tt and 4.8 kOhm
+       at ss_hot. No row fails, and the pole it adds at 8 pF lies near
+       15 MHz, far above the 1 MHz crossover.
+     - Low
+     - Listed miss. The tables hold no body effect.
+     - tests/test_parts.py simulates the gate at three corners and three
+       levels and holds it to the sizer's figure, as an expected failure.

@@ -44,6 +44,11 @@ def render(template, folder=TEMPLATES, **values):
 
 CLOCK_FALL_US          = 2.0     # reset before the first integrating edge, from the operating point
 STEP_NS                = 20
+# The droop and settling figures move by tens of uV with a 20 ns step, and
+# agree within about 10 uV from 10 ns down to 2 ns, so the settle bench takes
+# 5 ns with a tighter relative tolerance.
+SETTLE_STEP_NS         = 5
+SETTLE_RELTOL          = 1e-5
 SETTLE_US              = 5.0
 HOLD_US                = 40.0
 NONOVERLAP_LEAST_US    = 0.03
@@ -139,6 +144,7 @@ def integrator_bench(sizing, feedback_pf=None):
             "swing_v": sizing["swing"]["locked_v"],
             "half_period_us": half_us, "period_us": 2 * half_us, "periods": PERIODS,
             "clock_fall_us": CLOCK_FALL_US, "step_ns": STEP_NS,
+            "settle_step_ns": SETTLE_STEP_NS, "settle_reltol": SETTLE_RELTOL,
             "supply_from_us": CLOCK_FALL_US + (PERIODS - 1) * 2 * half_us,
             "supply_stop_us": CLOCK_FALL_US + PERIODS * 2 * half_us,
             "clocks_stop_us": CLOCK_FALL_US + half_us + 2 * NONOVERLAP_GREATEST_US,

@@ -3,11 +3,12 @@
 * The leak figures are currents into SUM over the droop window, pA.
 {%- from "integrator_bench.j2" import circuit, search %}
 {{ circuit(sizing, bench, "pulse({vdd} 0 " ~ bench.clock_fall_us ~ "u 2n 2n 1 2") }}
+.options reltol={{ bench.settle_reltol }}
 
 .control
 set num_threads=1
 save v(out) v(exc) v(agnd){% for probe in bench.leaks %} {{ probe.vector }}{% endfor %}
-{{ search(bench, bench.search_stop_us) }}
+{{ search(dict(bench, step_ns=bench.settle_step_ns), bench.search_stop_us) }}
 if found = 0
   echo "settle: the offset search found no sensor base within {{ bench.search_runs }} runs that puts OUT within {{ bench.search_tolerance_mv }} mV of AGND"
   quit 1
@@ -28,7 +29,7 @@ let edge = vector(5)
 * delta-C = {{ delta }}
 let base = centre + {{ delta }}
 alter csense $&base
-tran {{ bench.step_ns }}n {{ bench.stop_us }}u
+tran {{ bench.settle_step_ns }}n {{ bench.stop_us }}u
 meas tran m_edge when v(exc)={{ bench.excitation_v / 2 }} rise=1
 let m_early = m_edge + {{ bench.settle_us }}e-6
 let m_late = m_edge + {{ bench.hold_us }}e-6
