@@ -251,7 +251,7 @@ followed raised R11 to R13. Each is listed with the fix and its cover.
 ==============================================
 
 The decisions made in drawing the integrator were read once more with only the
-requirements and the plan, and the cases below were worked by hand and with
+requirements and the plan. The cases below were computed from the plan's numbers and
 small decks of single devices. The clock generator keeps the plan's timing:
 phi2 is phi1 delayed by the non-overlap and inverted, so the excitations flip
 at the integrating edge and return once the reset path is closed. No switch
@@ -283,7 +283,7 @@ the input pair's L is set by the droop.
        that cannot converge comes with the transfer bench.
    * - N2
      - The pair's L is chosen by the droop alone. At the measured least gain
-       of 70.2 dB, end-point INL over ±0.35 V worked by hand for a few gain
+       of 70.2 dB, end-point INL over ±0.35 V computed for a few gain
        curves lands between 0.12 % and 0.29 %, against 0.2 %.
      - High
      - Open. The sizer predicts 0.011 % from its gain model, which reads

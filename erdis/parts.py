@@ -6,7 +6,8 @@ import math
 
 import numpy as np
 
-from erdis import characterise, kit
+from erdis import characterise
+from erdis import profile as profiles
 from erdis import size as sizer
 
 # Logic on VDDD
@@ -19,7 +20,7 @@ WIRE_F           = 5e-15           # wiring on each clock net
 # Clock generator delays, RC into an inverter at VDD/2
 NONOVERLAP_S     = 120e-9          # near the geometric centre of 30 and 500 ns
 DUMMY_DELAY_S    = 30e-9
-NONOVERLAP_RANGE = (30e-9, 500e-9)
+NONOVERLAP_RANGE = (profiles.NONOVERLAP_MIN_US * 1e-6, profiles.NONOVERLAP_MAX_US * 1e-6)
 DUMMY_RANGE      = (10e-9, 250e-9)
 DUMMY_MARGIN_S   = 20e-9
 DELAY_CAP_UM     = 26.0

@@ -13,6 +13,7 @@ FEEDBACK_PF       = (2.0, 4.0, 6.0, 8.0)
 SWING_V           = 0.35     # largest output either way around AGND
 SETTLE_US         = 5.0      # settling window after the integrating edge
 NONOVERLAP_MAX_US = 0.5      # greatest non-overlap of the clock generator
+NONOVERLAP_MIN_US = 0.03     # least non-overlap, which ends the droop window
 TOLERANCE         = 1e-9
 
 FIELDS = ("sense_pf", "full_scale_pf", "reference_pf", "parasitic_pf",

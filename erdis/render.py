@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 
 from erdis import layout
+from erdis import profile as profiles
 from erdis import sizing as sizing_file
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -49,10 +50,7 @@ STEP_NS                = 20
 # 5 ns with a tighter relative tolerance.
 SETTLE_STEP_NS         = 5
 SETTLE_RELTOL          = 1e-5
-SETTLE_US              = 5.0
 HOLD_US                = 40.0
-NONOVERLAP_LEAST_US    = 0.03
-NONOVERLAP_GREATEST_US = 0.5
 SEARCH_RUNS            = 8
 PERIODS                = 3
 
@@ -124,14 +122,15 @@ def leak_probes(sizing, net="SUM"):
     return probes
 
 
-def integrator_bench(sizing, feedback_pf=None):
+def integrator_bench(sizing):
     """Values that the integrator benches take from the sizing and the profile."""
     try:
         profile = sizing["profile"]
         network = sizing["network"]
-        feedback = profile["feedback_pf"] if feedback_pf is None else feedback_pf
+        feedback = profile["feedback_pf"]
         cfsel1, cfsel0 = CFSEL[float(feedback)]
         half_us = 500.0 / profile["clock_khz"]
+        settle_us = min(profiles.SETTLE_US, half_us - profiles.NONOVERLAP_MAX_US)
         probes = leak_probes(sizing)
         groups = {}
         for probe in probes:
@@ -147,12 +146,12 @@ def integrator_bench(sizing, feedback_pf=None):
             "settle_step_ns": SETTLE_STEP_NS, "settle_reltol": SETTLE_RELTOL,
             "supply_from_us": CLOCK_FALL_US + (PERIODS - 1) * 2 * half_us,
             "supply_stop_us": CLOCK_FALL_US + PERIODS * 2 * half_us,
-            "clocks_stop_us": CLOCK_FALL_US + half_us + 2 * NONOVERLAP_GREATEST_US,
+            "clocks_stop_us": CLOCK_FALL_US + half_us + 2 * profiles.NONOVERLAP_MAX_US,
             "logic_v": profile["supply_v"],
-            "settle_us": SETTLE_US, "hold_us": HOLD_US,
-            "droop_end_us": round(half_us - NONOVERLAP_LEAST_US, 6),
-            "search_stop_us": CLOCK_FALL_US + NONOVERLAP_GREATEST_US + SETTLE_US + 0.2,
-            "stop_us": CLOCK_FALL_US + NONOVERLAP_GREATEST_US + HOLD_US + 0.1,
+            "settle_us": settle_us, "hold_us": HOLD_US,
+            "droop_end_us": round(half_us - profiles.NONOVERLAP_MIN_US, 6),
+            "search_stop_us": CLOCK_FALL_US + profiles.NONOVERLAP_MAX_US + settle_us + 0.2,
+            "stop_us": CLOCK_FALL_US + profiles.NONOVERLAP_MAX_US + HOLD_US + 0.1,
             "search_step_pf": round(profile["full_scale_pf"] / 4, 6), "search_tolerance_mv": 1.0,
             "search_runs": SEARCH_RUNS, "leaks": probes, "leak_groups": groups,
         }

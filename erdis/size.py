@@ -42,7 +42,6 @@ AGND_NOISE_LEAST_FF   = 0.1
 AREA_LIMIT_UM2    = 80000.0
 AGND_SHIFT_MAX_V  = 5e-3
 DROOP_TARGET_UV   = 150.0          # of the droop row's 175 uV, the rest for the switches and AGND
-NONOVERLAP_LEAST_US = 0.03
 LOAD_PF           = 2.0            # next-stage load on OUT
 HEADROOM_MARGIN_V = 0.0            # the model's vdss is the bound itself
 SWING_LOW_V       = 0.2            # output stage range
@@ -575,7 +574,7 @@ def reset_window(library, sense, ota):
 
 def droop_uv(sense, corner, pair_point):
     """Output droop at delta-C = 0 from the pair's gate current into SUM, uV."""
-    window = sense.half_period_us - profiles.SETTLE_US - NONOVERLAP_LEAST_US
+    window = sense.half_period_us - sense.settle_window_us - profiles.NONOVERLAP_MIN_US
     return pair_point["ig"] * window * 1e-6 / (sense.feedback_pf * cap_scale(corner) * 1e-12) * 1e6
 
 

@@ -306,3 +306,7 @@ scale, each with the integrate phase held for 40 us. Each step's D(t) is its
 output less the delta-C = 0 output at the same time after its own integrating
 edge, found where EXC rises through VEXC/2. The droop is the change of the
 delta-C = 0 output from 5 us after the edge to the half period less 30 ns.
+
+The settle bench steps at most 5 ns with a relative tolerance of 1e-5. At tt
+its droop read 101 uV with a 20 ns step and the default tolerance, and 56 to
+66 uV with steps from 10 ns down to 2 ns, so the coarse step is not used.
