@@ -305,12 +305,10 @@ def select_widths(library):
         worst = 0.0
         for corner in library.corners:
             for level in SELECT_LEVELS_V:
-                gm = 0.0
-                for model, vgs, w in (("sg13_lv_nmos", sizer.VDD - level, width),
-                                      ("sg13_lv_pmos", level, 2 * width)):
-                    curve = library.tables[corner, model].curves[LOGIC_L]
-                    gm += float(np.interp(vgs, curve["vgs_v"], curve["gm_s"])) * w / characterise.WIDTH_UM
-                worst = max(worst, 1 / gm)
+                conductance = sum(1 / sizer.switch_on(library, corner, model, vgs, LOGIC_L, w)[0]
+                                  for model, vgs, w in (("sg13_lv_nmos", sizer.VDD - level, width),
+                                                        ("sg13_lv_pmos", level, 2 * width)))
+                worst = max(worst, 1 / conductance)
         if worst <= SELECT_RON_OHM:
             return sizer.snap(width), sizer.snap(2 * width), worst
         width += 0.5

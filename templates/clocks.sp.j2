@@ -1,7 +1,7 @@
 * {{ header }}
 * Clock generator timing: non-overlap and dummy delay at the integrating edge
 {%- from "integrator_bench.j2" import circuit %}
-{{ circuit(sizing, bench, "pulse({vdd} 0 " ~ bench.clock_fall_us ~ "u 2n 2n " ~ bench.half_period_us ~ "u " ~ bench.period_us ~ "u)") }}
+{{ circuit(sizing, bench, bench.clock_running) }}
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * Integrator settling and droop, each step against a delta-C = 0 run
 * The leak figures are currents into SUM over the droop window, pA.
 {%- from "integrator_bench.j2" import circuit, search %}
-{{ circuit(sizing, bench, "pulse({vdd} 0 " ~ bench.clock_fall_us ~ "u 2n 2n 1 2") }}
+{{ circuit(sizing, bench, bench.clock_held) }}
 .options reltol={{ bench.settle_reltol }}
 
 .control

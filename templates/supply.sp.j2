@@ -1,7 +1,7 @@
 * {{ header }}
 * Integrator OTA current, VDDA plus IBIAS, mean over one clock period
 {%- from "integrator_bench.j2" import circuit, search %}
-{{ circuit(sizing, bench, "pulse({vdd} 0 " ~ bench.clock_fall_us ~ "u 2n 2n " ~ bench.half_period_us ~ "u " ~ bench.period_us ~ "u)") }}
+{{ circuit(sizing, bench, bench.clock_running) }}
 
 .control
 set num_threads=1

@@ -31,7 +31,9 @@ def fake_library(corners, curve):
 
 
 def flat_curve(**columns):
+    """A curve of constant columns; the switch model also reads Cgg and Vth."""
     vgs = np.array([0.0, sizer.VDD])
+    columns = {"cgg_f": 1e-15, "vth_v": 0.4, **columns}
     return {"vgs_v": vgs, **{name: np.full(2, value) for name, value in columns.items()}}
 
 
