@@ -64,7 +64,8 @@ timing: install
 BUILT    := build/render
 SIZING   := $(BUILT)/$(DESIGN)/sizing.yaml
 RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice) \
-            $(addprefix $(BUILT)/$(BENCH)/, loop.sp loop_cf8.sp swing.sp supply.sp settle.sp clocks.sp)
+            $(addprefix $(BUILT)/$(BENCH)/, loop.sp loop_cf8.sp swing.sp supply.sp settle.sp clocks.sp \
+            noise.sp transfer.sp transfer_cf4.sp transfer_cf6.sp transfer_cf8.sp offset.sp)
 
 size: $(SIZING)
 

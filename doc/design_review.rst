@@ -65,8 +65,9 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        exact form).
      - The sizer writes the bank as 16 units of 125 fF for each group and
        predicts the faulted gain error (+5.0 % for worst_load, from a clean
-       −1.6 %). The Cf bank is drawn at schematic level. The cf_unit_dropped
-       faults come with the transfer bench and the layout, not built yet.
+       −1.6 %). The transfer bench reads a clean gain error of −1.80 % to
+       −1.93 % on the schematic at the three corners. The cf_unit_dropped
+       faults come with the layout, not built yet.
    * - R4
      - With a cascode above the PMOS input pair, cutting its L to 0.13 um
        lowers the first-stage gain only 1.4 to 3 times, too little to move
@@ -76,11 +77,12 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        resistance (gm/gds near 230 at L = 0.8 um) sets the first-stage gain.
        The pair's L is the longest that keeps its gate current under the
        droop row (R8, R12).
-     - The sizer predicts the faulted INL, 0.083 % for worst_load, under the
-       0.2 % limit. Its gain model reads the open-loop gain 1.35 to 1.9 times
-       high, so the figure is not final. The input_pair_l_min fault comes with
-       the transfer bench (not built yet), and stays a listed miss if it
-       cannot be caught.
+     - The input_pair_l_min fault runs the transfer bench on a copy with the
+       pair at 0.13 um. The schematic INL rises from 0.034 % to 0.183 % to
+       0.186 %, under the 0.2 % limit, where the sizer predicted 0.083 %, so
+       the fault is a listed miss. The same copy reads a gain error of
+       −4.8 % to −4.9 %, which the fault input_pair_l_min_sensitivity
+       catches against the ±3 % band.
    * - R5
      - A noise comparison that reads the sign-off report fails on the clean
        copy too, because the sign-off run empties its report folder, and
@@ -130,35 +132,39 @@ written. The table gives the state of each and where its rule now stands.
      - All four profiles use Cf = 2 pF, so the 4, 6 and 8 pF settings are
        never simulated, and a decoder or reset branch fault at those settings
        passes every row.
-     - OTA stability at 8 pF handled. Cf bank and decoder drawn at
-       schematic level. The transfer bench at CFSEL 01, 10 and 11 is not
-       built yet.
+     - Built at schematic level.
      - The loop bench runs again at 8 pF with four reset resistors in
        parallel (bench loop_cf8, own rows pm_reset_cf8 and
-       pm_integrate_cf8). The transfer bench must also run at CFSEL 01, 10
-       and 11 at tt, with the slope checked against Vs/Cf and no charge
-       carried between cycles. That rule stands in the pending row of the
-       sensitivity row.
+       pm_integrate_cf8). The benches transfer_cf4, transfer_cf6 and
+       transfer_cf8 run at CFSEL 01, 10 and 11 at tt (own rows
+       sensitivity_cf4, sensitivity_cf6 and sensitivity_cf8, −1.49 %,
+       −1.38 % and −1.33 %), and the own rows carry_over and carry_over_cf8
+       hold the charge carried between cycles at 2 and 8 pF (0.0031 % at
+       ss_hot and 0.00001 % at tt). tests/test_transfer.py checks the slope
+       at CFSEL 11 against a linear amplifier.
    * - 2
      - The plan's faults section put the perimeter term into the reference Cf,
        where the locked row takes only the MIM capacitance per area. A gain
        error of about −3.4 % would then read as −2.2 % and pass.
-     - Not built yet.
-     - The locked row governs. The reference Cf is the drawn plate area times
-       the corner's cap_carea, with no perimeter term, taken from the sizing.
-       The rule stands in the pending row of the sensitivity row.
+     - Built at schematic level.
+     - The locked row governs. The transfer bench takes the plate area of
+       the selected groups from the sizing and cap_carea from the corner
+       library, so the reference Cf is 1.977, 2.174 and 1.779 pF at tt,
+       ss_hot and ff_cold. tests/test_transfer.py holds the slope of a
+       linear amplifier of gain 1000 to Vs/Cf·1/(1 + 1/(A·β)) within
+       0.05 %, with Cf including its perimeter, and the gain error to the
+       same against the plate-only Cf.
    * - 3
      - At the bcs corner Cf is 1.8 pF, so worst_load's full scale drives OUT
        to ±0.389 V, past the 0.25 V to 0.95 V that the output stage is sized
        for, while the benches stop at ±0.35 V.
-     - OTA gain over the full swing measured. The settle bench steps the
-       full delta-C. The transfer bench is not built yet.
+     - Built at schematic level.
      - The swing bench measures the OTA's open-loop gain at OUT = AGND
        ±0.35 V (own row ota_gain, at least 69.25 dB) and at ±0.389 V. The
        settle bench steps the profile's full delta-C at each corner beside
        the locked ±0.35 V steps (own row settling_full, 0.0306 % at ff_cold
-       on the schematic). The transfer bench must do the same. That rule
-       stands in the pending row of the inl row.
+       on the schematic). The transfer bench spans the full delta-C too (own
+       row inl_full, 0.0376 % at ff_cold, where OUT reaches ±0.386 V).
    * - 4
      - A 100 kHz profile is accepted, but its integrate phase ends 4.5 us
        after the edge, where a 5 us design leaves 0.11 % of error.
@@ -171,11 +177,12 @@ written. The table gives the state of each and where its rule now stands.
      - The noise bench adds the analog-ground noise of both phases in power,
        although slow noise on AGND mostly cancels between the two samples.
        The filter would then be sized by a bench error.
-     - Not built yet.
-     - Sources present in both phases are subtracted across the 10 us between
-       the samples before the spectrum is integrated, and the result is
-       compared once with the transient noise run. The rule stands in the
-       pending row of the noise row.
+     - Noise bench built. The transient noise run is not built yet.
+     - The analog ground and flicker are taken out of both static runs and
+       added once with the weight of R16 (bench noise, figures agnd_ff and
+       flicker_ff). tests/test_spectra.py checks the weight on a white and a
+       1/f source (R14). The check against the transient noise run stands in
+       the pending row erdis:part:noise_transient.
 
 3. Findings from simulating the landed OTA
 ==========================================
@@ -208,23 +215,28 @@ followed raised R11 to R13. Each is listed with the fix and its cover.
      - The reset noise term was referred as v(SUM)·Ctot, where charge
        conservation carries the weighted difference into the integrate phase.
      - The reset term is v(SUM)·(Ctot + Cf)/Cf − v(OUT).
-     - The sizer's reset term and the reset deck of ``erdis compare`` both
-       use the weighted difference. The noise bench of the integrator is not
-       built yet.
+     - The noise bench integrates the charge on SUM over Cf, which is the
+       weighted difference with the far plates taken out (R15). At ss_hot
+       on the schematic the reset term reads 0.380 fF, where v(SUM)·Ctot
+       of the same run reads 1.332 fF with flicker and the analog ground.
+       tests/test_noise.py holds the bench to kT/Cf with an ideal amplifier
+       and finds v(SUM)·Ctot near zero there.
    * - R10
      - The integrate noise equation read 1.7 times low.
      - The sizer's term holds the mirror load at its table values, the
        nulling resistor and the second stage.
-     - ``erdis compare``, with every noise ratio between 1.00 and 1.09 at
-       tt, ss_hot and ff_cold for worst_load.
+     - ``erdis compare`` against the integrator's noise bench, with the
+       integrate ratio 1.05 to 1.06 at tt, ss_hot and ff_cold for
+       worst_load.
    * - R11
      - A pseudo-resistor analog ground is moved by the OTA's gate leakage.
      - The filter resistor is rppd, and the sizer prints the AGND shift as
        the INP gate current times the filter and divider resistance.
      - The sizer's agnd_shift_mv figure (0.25 mV for worst_load) and its
        5 mV limit in tests/test_size.py. The agnd part is in the integrator
-       netlist, so the settle and supply benches run on the real analog
-       ground. The transfer bench is not built yet.
+       netlist, so the settle, supply, transfer and noise benches run on the
+       real analog ground. The transfer bench reads 0.034 % to 0.035 % INL
+       over ±0.35 V on the schematic.
    * - R12
      - The droop row had no end. Read to 40 us after the edge it fails at
        every corner, and at the ff 85 C crossing the PMOS diffusions of
@@ -243,9 +255,10 @@ followed raised R11 to R13. Each is listed with the fix and its cover.
      - One factor cannot bring both the integrate and the reset term inside
        0.67 to 1.33.
      - Each term is computed through its own network.
-     - tests/test_compare.py runs the clean comparison and the kt_halved
-       copy. The comparison against the integrator's noise bench is not
-       built yet.
+     - ``erdis compare`` now reads each term from the integrator's noise
+       bench. The integrate ratio is 1.05 to 1.06 and the reset ratio of the
+       OTA 1.06 to 1.11 at the three corners, and tests/test_compare.py holds
+       both inside 0.67 to 1.33 and runs the kt_halved copy.
 
 4. Review of the integrator at schematic level
 ==============================================
@@ -279,18 +292,18 @@ the input pair's L is set by the droop.
        −Vs·(Cs − Cref)/Cf. The search's first step uses that sign, and the
        slope is then measured between two points near AGND.
      - The settle and supply benches at ss_hot and ff_cold, where the search
-       ends in 4 runs (sensor base 10.99 and 9.01 pF). The search on a case
-       that cannot converge comes with the transfer bench.
+       ends in 4 runs (sensor base 10.99 and 9.01 pF). tests/test_transfer.py
+       runs the transfer and offset benches on an amplifier whose output is
+       stuck, and each fails with its name in the log.
    * - N2
      - The pair's L is chosen by the droop alone. At the measured least gain
        of 70.2 dB, end-point INL over ±0.35 V computed for a few gain
        curves lands between 0.12 % and 0.29 %, against 0.2 %.
      - High
-     - Open. The sizer predicts 0.011 % from its gain model, which reads
-       the gain high (R4). If the transfer bench fails INL, the pair can be
-       held by its gate area W·L instead of L, with gm1 restored from the
-       current budget.
-     - The transfer bench, not built yet.
+     - Closed on the schematic. The transfer bench reads 0.034 % to
+       0.035 %, about a sixth of the limit, against the sizer's 0.010 % to
+       0.011 %.
+     - The transfer bench (row inl) at three corners.
    * - N3
      - At the ff 85 C crossing, each off reset switch leaks about 5 pA more
        at OUT = 0.25 V than at 0.6 V, about 0.1 % of the −0.35 V step over
@@ -308,3 +321,86 @@ the input pair's L is set by the droop.
      - Listed miss. The tables hold no body effect.
      - tests/test_parts.py simulates the gate at three corners and three
        levels and holds it to the sizer's figure, as an expected failure.
+
+5. Findings after the schematic landing
+=======================================
+
+Static ``.noise`` runs of the integrator schematic in both phases, through the
+real drivers, hold switches and analog-ground filter, raised R14 and R15. A
+reading of the fixes raised R16. The noise bench of the integrator implements
+all three. The figures below are from that bench at ss_hot on the schematic
+(``signoff sim signoff/integrator.toml noise --corner ss_hot --schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - Flicker noise and the analog ground were taken to cancel between the
+       two samples. The samples lie 10 us apart, so only their part below
+       about 16 kHz cancels, and a static quadrature sum of both phases
+       counts them twice.
+     - Sources present in both phases carry the weight
+       |H_int − H_rst·exp(−j2πf·Δt)|² and are added once.
+     - The noise bench prints agnd_ff (0.231 fF), flicker_ff (0.661 fF) and
+       the weighted band below 25 kHz, low_band_ff (0.312 fF).
+       tests/test_spectra.py finds the weight doubling a white source and
+       leaving 2K·(ln(2π·f_c·Δt) + 0.58) of a 1/f source, each within 10 %.
+       The sizer has no flicker term yet, so the comparison cannot list
+       one.
+   * - R15
+     - The weighted difference counted the noise of the far plates (driver
+       outputs, held Cf plates) as charge on SUM.
+     - The reset run integrates the charge on SUM, the sum of
+       C·(v(SUM) − v(far plate)) over every capacitor on SUM, over Cf. SUM
+       has a noiseless 1 GOhm path in the integrate run, and every share is
+       integrated from the spectra.
+     - The noise bench's reset term (0.380 fF). tests/test_noise.py puts
+       5 kOhm in series with the excitation at tt and finds its own share of
+       the reset term within 20 % of 4kT·R·(Cs/Cf)² over the noise bandwidth
+       1/(4·Rr·Cf), and far from kT/Cs. The reset term as a whole rises by
+       only a quarter of that share, because the same resistor filters part
+       of the OTA's share. That case is a listed miss.
+   * - R16
+     - The static reset run still held the analog ground at full weight.
+     - The both-phase sources are taken out of both static runs. Their
+       spectrum is referred to AGND through the reset transfer and weighted
+       once, and the white terms of each phase are added unweighted.
+     - The noise bench, 0.928 fF in all at ss_hot (0.836 fF at tt, 0.764 fF
+       at ff_cold). Its integrate transfer is taken with the DC path of SUM
+       open, because the 1 GOhm path makes the integrator a follower below
+       about 80 Hz.
+
+6. Random draw at review
+========================
+
+A draw with seed 20261223 changed five device sizes in the integrator's
+netlist, and every bench passed with each of them. A draw is a score, not a
+gate, so no test is built on it. The two that matter are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Mutant
+     - State
+     - Covered by
+   * - rr_group_quarter: one switched group's Rr at a quarter of its length
+     - Cannot be caught. The reset paths at 8 pF fall from Rr/4 to Rr/7,
+       which only shortens the reset. transfer_cf8 at CFSEL 11 reads it
+       within its rows at tt (INL 0.0088 %, gain error −1.33 %, carry-over
+       0.00003 %), and the reset margin at 8 pF stays above 45 degrees.
+     - The sizer's faulted figure rr_group_quarter.pm_reset_cf8_deg,
+       51.3 degrees at ss_hot, and tests/test_loop.py, which runs the loop
+       bench with Rr/7 at 8 pF (52.2 degrees against 59.5 degrees clean).
+   * - gate_width_under_minimum: a gate device at 0.125 um
+     - Open. ngspice accepts the device.
+     - The pending row erdis:mutant:gate_width_under_minimum, until a size
+       check of the sizer or the DRC of the drawn switches cell refuses it.
+
+The other three, two NAND devices at a quarter of their width and one of the
+19 filter capacitors at 0.7 of its side, moved no row.

@@ -3,69 +3,15 @@
 # ==============================================================================
 
 import math
-import re
 from pathlib import Path
 
-from erdis import kit, profile as profiles, render, runner, size
+from erdis import kit, profile as profiles, render, runner, size, spectra
 
 RATIO_LIMIT = 1.5
-
-FLICKER = re.compile(r"flicker|1/f|1overf")
-SHOT    = re.compile(r"_i[gb][ds]$|shot")
-TOTAL   = re.compile(r"^onoise_total(\S*(?: [^=]*?)?)\s*=\s*(\S+)\s*$")
 
 
 class CompareError(ValueError):
     pass
-
-
-# ------------------------------------------------------------------------------
-# Noise log
-# ------------------------------------------------------------------------------
-
-def noise_sources(log, folder="run"):
-    """Integrated output noise of every source in a noise2 listing, V^2 by name.
-
-    With OSDI devices ngspice also lists a total for each device, which does
-    not equal the sum of its sources; a name that prefixes other names is
-    such a total and is left out.
-    """
-    entries = []
-    for line in log.splitlines():
-        match = TOTAL.match(line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise CompareError(f"{folder}: unreadable noise line: {line.strip()}") from None
-            if not math.isfinite(value):
-                raise CompareError(f"{folder}: noise is not finite: {line.strip()}")
-            entries.append((match.group(1).strip().lstrip("_"), value))
-    total = [value for name, value in entries if name == ""]
-    if len(total) != 1:
-        raise CompareError(f"{folder}: no onoise_total in the log")
-    names = [name for name, _ in entries if name]
-    if not names:
-        raise CompareError(f"{folder}: the noise listing has no sources")
-    sources = {}
-    for name, value in entries:
-        if name and not any(other.startswith(name + "_") for other in names):
-            sources[name] = sources.get(name, 0.0) + value ** 2
-    return total[0] ** 2, sources
-
-
-def kind(name):
-    if FLICKER.search(name):
-        return "flicker"
-    if SHOT.search(name):
-        return "shot"
-    return "thermal"
-
-
-def thermal(sources, within):
-    """Thermal power of the sources whose instance path contains `within`."""
-    return sum(value for name, value in sources.items()
-               if kind(name) == "thermal" and within in name.split(".")[:-1] + [name.split("_")[0]])
 
 
 # ------------------------------------------------------------------------------
@@ -82,23 +28,23 @@ def rr_drawn(sizing):
 
 def jobs(sense, sizing, result, corners):
     netlist = netlist_text(sizing)
-    benches = {Path(path).stem: text for path, text in
-               render.outputs(sizing, "sizing under comparison", sizing["profile"]["name"]).items()}
+    rendered = render.outputs(sizing, "sizing under comparison", sizing["profile"]["name"])
+    benches = {Path(path).stem: text for path, text in rendered.items() if path.suffix == ".sp"}
+    integrator = next(text for path, text in rendered.items() if path.name == f"{sizing['top']['cell']}.spice")
     batch = []
     for corner in corners:
         models = runner.deck_header(corner, ())
         caps = size.network_caps(sense, corner, sense.feedback_pf, result["ota"].cin_pf(corner))
-        common = dict(models=models, netlist=netlist, cell=sizing["cell"], corner=corner,
-                      ibias_ua=size.IBIAS_UA, cf_pf=f"{caps['cf']:.6g}", ctot_pf=f"{caps['ctot']:.6g}",
-                      cload_pf=size.LOAD_PF, rdc_ohm=f"{size.BENCH_RDC_OHM:g}",
-                      rr_w=rr_drawn(sizing)["w"], rr_l=rr_drawn(sizing)["l"],
-                      weight=f"{(caps['ctot'] + caps['cf']) / caps['cf']:.6g}")
-        for phase in ("integrate", "reset"):
-            batch.append(runner.Job(f"{corner}/noise_{phase}", "noise.sp.j2", dict(common, phase=phase)))
-        for bench in ("loop", "loop_cf8", "swing"):
+        batch.append(runner.Job(f"{corner}/operating_point", "ota_op.sp.j2",
+                                dict(models=models, netlist=netlist, cell=sizing["cell"], corner=corner,
+                                     ibias_ua=size.IBIAS_UA, cf_pf=f"{caps['cf']:.6g}",
+                                     ctot_pf=f"{caps['ctot']:.6g}", cload_pf=size.LOAD_PF,
+                                     rdc_ohm=f"{size.BENCH_RDC_OHM:g}")))
+        for bench in ("loop", "loop_cf8", "swing", "noise"):
             title, _, body = benches[bench].partition("\n")
+            cells = netlist + ("\n" + integrator if bench == "noise" else "")
             batch.append(runner.Job(f"{corner}/{bench}", "bench.sp.j2",
-                                    dict(title=title, models=models, netlist=netlist, body=body)))
+                                    dict(title=title, models=models, netlist=cells, body=body)))
     return batch
 
 
@@ -119,6 +65,8 @@ def predictions(sense, sizing, result, corner, kt_of=size.kt):
         "noise_integrate_v2": terms["integrate_v2"],
         "noise_reset_ota_v2": terms["reset_ota_v2"],
         "noise_reset_rr_v2": terms["reset_rr_v2"],
+        "noise_drivers_v2": result["budget"][corner]["drivers_v2"],
+        "noise_agnd_v2": result["budget"][corner]["agnd_v2"],
         "gm1_us": ota.points(corner)["mp1"]["gm"] * 1e6,
         "ota_current_ua": ota.current_ua,
         "dc_gain": size.open_loop_gain(ota, corner),
@@ -141,8 +89,10 @@ def predictions(sense, sizing, result, corner, kt_of=size.kt):
 
 EQUATIONS = {
     "noise_integrate_v2": "sum 4kT gamma gm |Z(f)|^2 df at OUT, integrate network",
-    "noise_reset_ota_v2": "the same of the OTA for v(SUM)(Ctot + Cf)/Cf - v(OUT), reset network",
+    "noise_reset_ota_v2": "the same of the OTA for the charge on SUM over Cf, reset network",
     "noise_reset_rr_v2":  "the same of Rr (4kT/Rr)",
+    "noise_drivers_v2":   "4kT Ron (Cs/Cf)^2 pi/2 f_c, both phases",
+    "noise_agnd_v2":      "(2kT/C)(1 - exp(-2 pi fc T/2)) / beta^2, weighted between the samples",
     "gm1_us":             "gm/ID(ID/W) * Itail/2",
     "ota_current_ua":     "Itail + Iout + 3 Ibias",
     "dc_gain":            "gm2/(gds2 + gds4/(gm4c ro4c)) * gm6/(gds6 + gds7)",
@@ -155,24 +105,47 @@ EQUATIONS = {
     "pm_reset_cf8_deg":   "180 + arg T, reset network at 8 pF",
 }
 
+# The terms whose ratio gates the command. The drivers and the analog ground
+# are compared and listed, but their equations are first estimates.
 NOISE = ("noise_integrate_v2", "noise_reset_ota_v2", "noise_reset_rr_v2")
+
+
+# Sources of each term in the integrator's noise bench
+RESET_RESISTOR = ".xswitches.xrr"
+
+
+def bench_noise(folder):
+    """Thermal power of each sizer term in the integrator's noise bench, V^2 at OUT."""
+    powers = {}
+    for phase, filename in (("integrate", spectra.INTEGRATE_NOISE), ("reset", spectra.RESET_NOISE)):
+        frequency, _, entries = spectra.static_run(folder, filename)
+
+        def share(keep):
+            return spectra.band_power(frequency, spectra.summed(
+                entries, lambda name: spectra.kind(name) == "thermal" and keep(name), len(frequency)))
+
+        if phase == "integrate":
+            powers["noise_integrate_v2"] = share(lambda name: spectra.part(name) == "ota")
+        else:
+            powers["noise_reset_ota_v2"] = share(lambda name: spectra.part(name) == "ota")
+            powers["noise_reset_rr_v2"] = share(lambda name: RESET_RESISTOR in name)
+        powers["noise_drivers_v2"] = powers.get("noise_drivers_v2", 0.0) + share(
+            lambda name: spectra.part(name) == "drivers")
+    terms, _ = spectra.noise(folder)
+    powers["noise_agnd_v2"] = terms["agnd"]
+    return powers
 
 
 def simulated(root, corner):
     """Figures of the runs of one corner, read from their logs."""
-    figures = {}
-    for phase in ("integrate", "reset"):
-        folder = Path(root) / corner / f"noise_{phase}"
-        log = read_log(folder)
-        _, sources = noise_sources(log, folder)
-        printed = runner.parse(log, folder)
-        if phase == "integrate":
-            figures["noise_integrate_v2"] = thermal(sources, "xdut")
-            figures["gm1_us"] = printed_value(printed, "@n.xdut.xmp1.nsg13_lv_pmos[gm]", folder) * 1e6
-            figures["ota_current_ua"] = printed_value(printed, "supply_ua", folder)
-        else:
-            figures["noise_reset_ota_v2"] = thermal(sources, "xdut")
-            figures["noise_reset_rr_v2"] = thermal(sources, "xrr")
+    folder = Path(root) / corner / "operating_point"
+    printed = runner.parse(read_log(folder), folder)
+    figures = {"gm1_us": printed_value(printed, "@n.xdut.xmp1.nsg13_lv_pmos[gm]", folder) * 1e6,
+               "ota_current_ua": printed_value(printed, "supply_ua", folder)}
+    try:
+        figures.update(bench_noise(Path(root) / corner / "noise"))
+    except spectra.SpectraError as error:
+        raise CompareError(f"{root}/{corner}/noise: {error}") from error
     for bench, names in (("loop", ("ugf_integrate_hz", "pm_integrate_deg", "ugf_reset_hz", "pm_reset_deg",
                                    "dc_gain_db")),
                          ("loop_cf8", ("pm_integrate_deg", "pm_reset_deg")),

@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass
 
+from erdis import kit
 from erdis import sizing as sizing_file
 
 
@@ -26,6 +27,8 @@ GATE_EXTENSION    = 0.18    # poly end cap where no gate contact is drawn
 COLUMN_METAL      = 0.13    # half width of a contact column's Metal1
 CONTACT_INSET     = 0.07    # diffusion edge to contact edge
 DIFFUSION_END     = 0.15    # outer column centre to diffusion edge
+CONTACT_METAL     = 0.13    # half width of a gate contact's Metal1
+METAL1_SPACE      = 0.18
 
 RESISTOR_HEAD     = 0.28    # resistor body end to terminal contact centre
 RESISTOR_POLY     = 0.43    # resistor body end to the end of its poly
@@ -52,6 +55,7 @@ CHANNEL_MARGIN    = 0.5
 DEVICE_GAP        = 1.2     # last column of one device to first of the next
 GATE_OFFSET       = 0.6     # last column to the gate stub
 COLUMN_VIA        = 0.165   # channel-side diffusion edge to the column via
+COLUMN_VIA_SHORT  = 0.18    # the same beside short gates
 COLUMN_PAD        = 0.75    # Metal2 pad along a column, for minimum area
 TAP_OFFSET        = 0.65    # diffusion edge to the centre of a tap strip
 WELL_MARGIN       = 0.5
@@ -70,7 +74,7 @@ STRAP_SPACE       = 2.5     # bottom plate strap to TopMetal1 strap
 SEED              = 12345
 
 MINIMUM_FINGER    = 0.5
-MINIMUM_LENGTH    = 0.35
+MINIMUM_LENGTH    = kit.LENGTH_MIN_UM
 MINIMUM_RESISTOR  = 0.5
 
 PAIR_GATES = {"INN": 0, "INP": 1}
@@ -86,6 +90,17 @@ def number(value):
 
 def pitch(length):
     return length + 2 * CONTACT_REACH
+
+
+# Below about 0.24 um a gate contact's Metal1 comes within METAL1_SPACE of
+# the next finger's joined gates, and the gate vias reach the corners of the
+# column pads on Metal2, so the column via moves 15 nm into the diffusion.
+def short_gate(length):
+    return pitch(length) / 2 - CONTACT_METAL < METAL1_SPACE
+
+
+def column_via(length):
+    return COLUMN_VIA_SHORT if short_gate(length) else COLUMN_VIA
 
 
 def centre_shift(top_gate):
@@ -260,9 +275,9 @@ class Row:
                 script.via(via, x, y)
         self.stubs.append(Stub(net, x, y, self.upward))
 
-    def column(self, net, x):
-        via_y = self.edge + self.inward * (COLUMN_VIA + VIA / 2)
-        pad = self.edge + self.inward * (COLUMN_VIA - SIDE)
+    def column(self, net, x, length):
+        via_y = self.edge + self.inward * (column_via(length) + VIA / 2)
+        pad = self.edge + self.inward * (column_via(length) - SIDE)
         self.script.rect("m2", x - VIA / 2, pad, x + VIA / 2, pad + self.inward * COLUMN_PAD)
         self.script.via("via1", x, via_y)
         self.stack(net, x, via_y)
@@ -281,7 +296,7 @@ class Row:
         cell = self.cells.get(device["model"], mos_parameters(width, length, fingers, self.upward))
         self.pieces.append(Piece(cell, device["name"], first + fingers * step / 2, self.origin_y(width, self.upward)))
         for k, net in enumerate(column_nets(device)):
-            self.column(net, first + k * step)
+            self.column(net, first + k * step, length)
         last = first + fingers * step
         self.gate(device["g"], first + step / 2 if fingers == 1 else last, last + GATE_OFFSET)
         return last + DEVICE_GAP
@@ -409,10 +424,19 @@ class Layout:
         bottom, top = row.edge, row.far_edge(width)
         gate_top = top + GATE_CONTACT
 
+        # A short dummy takes its gate contact on the side away from the
+        # neighbouring unit's gates, which would crowd it on Metal1.
+        short = short_gate(length)
+        dummies = [("dummy_left", columns[0] + step / 2, not (short and order[0] is first)),
+                   ("dummy_right", columns[-1] - step / 2, not (short and order[-1] is first))]
+
+        def place_dummy(name, x, top_gate):
+            dummy = self.cells.get(first["model"], mos_parameters(width, length, 1, top_gate, gate_vias=False))
+            row.pieces.append(Piece(dummy, name, x, row.origin_y(width, top_gate)))
+
         pattern = "".join("A" if one is first else "B" for one in order)
         script.section(f"Input pair, A {first['name']} and B {second['name']} as {pattern}")
-        dummy = self.cells.get(first["model"], mos_parameters(width, length, 1, True, gate_vias=False))
-        row.pieces.append(Piece(dummy, "dummy_left", columns[0] + step / 2, row.origin_y(width, True)))
+        place_dummy(*dummies[0])
         count = {first["name"]: 0, second["name"]: 0}
         for k, device in enumerate(order):
             top_gate = device is first
@@ -420,12 +444,12 @@ class Layout:
             count[device["name"]] += 1
             row.pieces.append(Piece(cell, f"{device['name']}_{count[device['name']]}", columns[2 * k + 2],
                                     row.origin_y(width, top_gate)))
-        row.pieces.append(Piece(dummy, "dummy_right", columns[-1] - step / 2, row.origin_y(width, True)))
+        place_dummy(*dummies[1])
 
         script.section("Pair columns")
         for k, x in enumerate(columns):
             drain = k % 2 == 0 and 0 < k < fingers
-            row.column(order[(k - 1) // 2]["d"] if drain else tail, x)
+            row.column(order[(k - 1) // 2]["d"] if drain else tail, x, length)
 
         script.section("Pair gates")
         a_units = [k for k, device in enumerate(order) if device is first]
@@ -446,8 +470,11 @@ class Layout:
         middle = (bottom + top) / 2
         script.rect("m1", left, middle - 0.15, columns[0], middle + 0.15)
         script.rect("m1", columns[-1], middle - 0.15, right, middle + 0.15)
-        for x in (columns[0] + step / 2, columns[-1] - step / 2):
-            script.rect("m1", x - 0.08, gate_top, x + 0.08, ring_top)
+        for _, x, top_gate in dummies:
+            if top_gate:
+                script.rect("m1", x - 0.08, gate_top, x + 0.08, ring_top)
+            else:
+                script.rect("m1", x - 0.08, ring_bottom, x + 0.08, bottom - GATE_CONTACT)
         edge = DIFFUSION_END + WELL_SURROUND
         well = (left - edge, ring_bottom - edge, right + edge, ring_top + edge)
         script.rect("nwell", *well)

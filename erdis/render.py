@@ -89,6 +89,14 @@ def outputs(sizing, source, profile="worst_load"):
         for name in ("supply", "settle", "clocks"):
             texts[bench / f"{name}.sp"] = render(
                 f"{name}.sp.j2", sizing=sizing, bench=bench_values, header=header(f"{name}.sp", source))
+        texts[bench / "noise.sp"] = render(
+            "noise.sp.j2", sizing=sizing, bench=bench_values, noise=noise_bench(sizing),
+            header=header("noise.sp", source))
+        for name, values in transfer_benches(sizing).items():
+            texts[bench / f"{name}.sp"] = render(
+                "transfer.sp.j2", sizing=sizing, bench=values, header=header(f"{name}.sp", source))
+        texts[bench / "offset.sp"] = render(
+            "offset.sp.j2", sizing=sizing, bench=bench_values, header=header("offset.sp", source))
     return texts
 
 
@@ -159,6 +167,141 @@ def integrator_bench(sizing):
         }
     except KeyError as error:
         raise RenderError(f"sizing: missing {error}") from error
+
+
+# ------------------------------------------------------------------------------
+# Noise bench
+# ------------------------------------------------------------------------------
+
+NOISE_FILES = {"parameters": "noise_parameters.raw", "reset_noise": "reset_noise.raw",
+               "reset_sum": "reset_sum.raw", "reset_ac": "reset_ac.raw",
+               "integrate_noise": "integrate_noise.raw", "integrate_ac": "integrate_ac.raw"}
+NOISE_POINTS = 20           # per decade
+NOISE_BAND_HZ = (1, 1e9)
+
+
+def bench_node(net, part_name, ports, top_ports):
+    """The name under which a bench probes a net of one part of the integrator."""
+    if net not in ports:
+        return f"xdut.x{part_name}.{net}".lower()
+    if net in top_ports:
+        return net.lower()
+    return f"xdut.{net}".lower()
+
+
+def selected_groups(sizing):
+    """The Cf groups on OUT at the profile's Cf: cf0 and the switched groups in select order."""
+    try:
+        group_pf = sizing["network"]["cf_max_pf"] / sizing["integrator"]["cf_groups"]
+        feedback = float(sizing["profile"]["feedback_pf"])
+    except KeyError as error:
+        raise RenderError(f"sizing: missing {error}") from error
+    groups = round(feedback / group_pf)
+    if groups < 1 or abs(groups * group_pf - feedback) > 1e-9:
+        raise RenderError(f"sizing: {feedback:g} pF is no whole number of {group_pf:g} pF Cf groups")
+    return [f"cf{index}" for index in range(groups)]
+
+
+def noise_bench(sizing):
+    """Capacitors on SUM with their far plates, and the run settings of the noise bench."""
+    try:
+        edge = sizing["integrator"]["cf_unit"]["edge_ff_um"]
+        half_us = 500.0 / sizing["profile"]["clock_khz"]
+        rdc_ohm = sizing["network"]["rdc_gohm"] * 1e9
+        terms = []
+        for part_name, part in sizing["parts"].items():
+            for capacitor in part["capacitors"]:
+                if capacitor["plus"] != "SUM":
+                    continue
+                width, length = capacitor["w"], capacitor["l"]
+                terms.append({"name": capacitor["name"], "units": capacitor["units"],
+                              "area_um2": f"{width * length:.6g}", "perimeter_um": f"{2 * (width + length):.6g}",
+                              "node": bench_node(capacitor["minus"], part_name, part["ports"],
+                                                 sizing["top"]["ports"])})
+    except KeyError as error:
+        raise RenderError(f"sizing: missing {error}") from error
+    selected = selected_groups(sizing)
+    missing = set(selected) - {term["name"] for term in terms}
+    if missing:
+        raise RenderError(f"sizing: no capacitor on SUM named {', '.join(sorted(missing))}")
+    return {"terms": terms, "selected": selected, "edge_f_um": f"{edge * 1e-15:.6g}",
+            "delay_s": f"{half_us * 1e-6:.6g}", "rdc_ohm": f"{rdc_ohm:g}", "dc_siemens": f"{1 / rdc_ohm:g}",
+            "points": NOISE_POINTS, "low_hz": f"{NOISE_BAND_HZ[0]:g}", "high_hz": f"{NOISE_BAND_HZ[1]:g}",
+            "files": NOISE_FILES}
+
+
+# ------------------------------------------------------------------------------
+# Transfer and offset benches
+# ------------------------------------------------------------------------------
+
+TRANSFER_POINTS    = 11       # evenly spaced delta-C over each span
+CARRY_CYCLES       = 2        # k1 = -1 twice after the +1 cycle
+TRANSFER_STEP_NS   = 20
+TRANSFER_RELTOL    = 1e-5
+STEP_EDGE_US       = 0.1      # rise and fall of k, in mid reset
+OTHER_SETTINGS     = {"transfer_cf4": 4.0, "transfer_cf6": 6.0, "transfer_cf8": 8.0}
+
+
+def transfer_bench(sizing, name="transfer", feedback_pf=None):
+    """Values of one transfer deck. The profile's own Cf also runs the full delta-C span."""
+    bench = integrator_bench(sizing)
+    try:
+        profile = sizing["profile"]
+        feedback = float(profile["feedback_pf"] if feedback_pf is None else feedback_pf)
+        capacitors = {item["name"]: item for item in sizing["parts"]["cfbank"]["capacitors"]}
+    except KeyError as error:
+        raise RenderError(f"sizing: missing {error}") from error
+    if feedback not in CFSEL:
+        raise RenderError(f"{name}: Cf = {feedback:g} pF is no CFSEL setting")
+    cfsel1, cfsel0 = CFSEL[feedback]
+    groups = selected_groups(dict(sizing, profile=dict(profile, feedback_pf=feedback)))
+    missing = [group for group in groups if group not in capacitors]
+    if missing:
+        raise RenderError(f"sizing: cfbank has no capacitor {', '.join(missing)}")
+    try:
+        plate_um2 = sum(capacitors[group]["units"] * capacitors[group]["w"] * capacitors[group]["l"]
+                        for group in groups)
+    except KeyError as error:
+        raise RenderError(f"sizing: cfbank capacitor missing {error}") from error
+
+    full_span = feedback_pf is None
+    ramp = [round(-1 + 2 * index / (TRANSFER_POINTS - 1), 6) for index in range(TRANSFER_POINTS)]
+    cycles = [(k, 0.0) for k in ramp] + [(-1.0, 0.0)] * CARRY_CYCLES
+    if full_span:
+        cycles += [(0.0, k) for k in ramp]
+
+    period, half = bench["period_us"], bench["half_period_us"]
+    samples = [round(CLOCK_FALL_US + cycle * period + half - profiles.NONOVERLAP_MIN_US, 6)
+               for cycle in range(len(cycles))]
+    starts = [bench["swing_v"] * feedback / bench["excitation_v"]]
+    if full_span:
+        starts.append(bench["delta_full_pf"])
+
+    # k changes half way through the reset phase ahead of each cycle.
+    steps = []
+    for column, start_pf in enumerate(starts):
+        values = [cycle[column] for cycle in cycles]
+        pwl = [(0.0, values[0])]
+        for cycle in range(1, len(cycles)):
+            if values[cycle] != values[cycle - 1]:
+                middle = CLOCK_FALL_US + cycle * period - half / 2
+                pwl += [(middle - STEP_EDGE_US / 2, values[cycle - 1]), (middle + STEP_EDGE_US / 2, values[cycle])]
+        steps.append({"start_pf": f"{start_pf:.6g}",
+                      "pwl": [(f"{round(time, 6):g}", f"{value:g}") for time, value in pwl]})
+
+    return dict(bench, name=name, cf_pf=feedback, cfsel_code=f"{cfsel1}{cfsel0}",
+                cfsel1=f"{cfsel1 * profile['supply_v']:g}", cfsel0=f"{cfsel0 * profile['supply_v']:g}",
+                full_span=full_span, points=TRANSFER_POINTS, cycles=cycles, samples=[f"{time:g}" for time in samples],
+                steps=steps, plate_um2=f"{plate_um2:.6g}", sample_lead_ns=f"{profiles.NONOVERLAP_MIN_US * 1e3:g}",
+                transfer_step_ns=TRANSFER_STEP_NS, transfer_reltol=TRANSFER_RELTOL,
+                transfer_stop_us=f"{samples[-1] + STEP_EDGE_US:g}")
+
+
+def transfer_benches(sizing):
+    benches = {"transfer": transfer_bench(sizing)}
+    for name, feedback in OTHER_SETTINGS.items():
+        benches[name] = transfer_bench(sizing, name, feedback)
+    return benches
 
 
 def widest(network):

@@ -961,6 +961,18 @@ def design(sense, library, kt_of=kt):
     faulted.add("cf_unit_dropped.gain_error_pct", value * 100, "%",
                 f"(1 + gain error) * {CF_UNITS}/{CF_UNITS - 1} - 1", corner)
 
+    # One switched group's Rr at a quarter of its length leaves the reset
+    # paths at 8 pF at Rr/7 in place of Rr/4. The reset phase only gets
+    # faster, so the reset loop's margin is the one row that could see it.
+    widest_pf = CF_GROUPS * CF_GROUP_PF
+    mixed_ohm = rr_nominal / (CF_GROUPS - 1 + 4)
+    margins = {corner: phase_margins(ota, corner, bench_caps(sense, widest_pf), mixed_ohm)[1]
+               for corner in library.corners}
+    corner, value = worst(margins)
+    faulted.add("rr_group_quarter.pm_reset_cf8_deg", value, "deg",
+                f"reset margin at {widest_pf:g} pF with one group's Rr at a quarter, Rr/{CF_GROUPS + 3:g} in all",
+                corner)
+
     halved = noise_budget(library, sense, ota, rr_nominal, agnd, driver_ron,
                           lambda temp: kt_of(temp) / 2)
     corner, entry = worst(halved, key=lambda item: item["total_ff"], least=False)
@@ -1020,7 +1032,8 @@ def record(sense, result):
             "full_scale_v": round(sense.output_peak_v / bcs, 3),
         },
         "integrator": {
-            "cf_unit": {"model": "cap_cmim", "w": unit, "l": unit},
+            "cf_unit": {"model": "cap_cmim", "w": unit, "l": unit,
+                        "edge_ff_um": result["library"].passives["tt"]["c_edge_ff_um"]},
             "cf_groups": CF_GROUPS,
             "cf_units_per_group": CF_UNITS,
             "cref_units": result["cref_units"],

@@ -24,9 +24,16 @@ Cload  out  vss  {{ bench.cload_pf }}p
 {%- endmacro %}
 
 {#- One transient at the sensor capacitance "base", leaving OUT - AGND at
-    settle_us after the integrating edge as "error" in the control plot. #}
-{%- macro trial(bench, tstop_us) %}
+    settle_us after the integrating edge as "error" in the control plot.
+    "held" names a control vector of bench capacitance that stands in for
+    part of the sensor, and is taken from Csense. #}
+{%- macro trial(bench, tstop_us, held="") %}
+{%- if held %}
+let sensor = base - {{ held }}
+alter csense $&sensor
+{%- else %}
 alter csense $&base
+{%- endif %}
 tran {{ bench.step_ns }}n {{ tstop_us }}u
 meas tran s_edge when v(exc)={{ bench.excitation_v / 2 }} rise=1
 let s_at = s_edge + {{ bench.settle_us }}e-6
@@ -42,7 +49,7 @@ let runs = runs + 1
 {#- Sensor base that puts OUT at AGND settle_us after the integrating edge.
     Leaves base (F), slope (V/F, OUT against the sensor), found (0 or 1)
     and runs in the control plot. #}
-{%- macro search(bench, tstop_us) %}
+{%- macro search(bench, tstop_us, held="") %}
 * ------------------------------------------------------------------------------
 * Offset search: the sensor base that puts OUT at AGND
 * ------------------------------------------------------------------------------
@@ -53,12 +60,12 @@ setplot new
 set control = $curplot
 let runs = 0
 let base = {{ bench.cs_pf }}e-12
-{{- trial(bench, tstop_us) }}
+{{- trial(bench, tstop_us, held) }}
 let base = base + error*{{ bench.cf_pf }}e-12/{{ bench.excitation_v }}
-{{- trial(bench, tstop_us) }}
+{{- trial(bench, tstop_us, held) }}
 let near = error
 let base = base + {{ bench.search_step_pf }}e-12
-{{- trial(bench, tstop_us) }}
+{{- trial(bench, tstop_us, held) }}
 let slope = (error - near)/{{ bench.search_step_pf }}e-12
 let base = base - {{ bench.search_step_pf }}e-12
 let error = near
@@ -67,7 +74,7 @@ while abs(error) ge {{ bench.search_tolerance_mv }}e-3
     break
   end
   let base = base - error/slope
-{{- trial(bench, tstop_us) | indent(2) }}
+{{- trial(bench, tstop_us, held) | indent(2) }}
 end
 let found = abs(error) lt {{ bench.search_tolerance_mv }}e-3
 {%- endmacro %}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_compare.py   Noise listing, ratios and the kt_halved fault
+# test_compare.py   Ratios, report and the kt_halved fault
 # ==============================================================================
 
 import io
@@ -15,94 +15,12 @@ from conftest import ROOT
 from erdis import compare
 from erdis.compare import CompareError
 
-LISTING = ROOT / "tests" / "cases" / "noise_listing.txt"
 PATCH   = ROOT / "tests" / "faults" / "kt_halved.patch"
-TOTAL   = "onoise_total = 4.216661e-04"
-
-
-@pytest.fixture(scope="module")
-def listing():
-    return LISTING.read_text()
 
 
 def row(figure, ratio, corner="tt"):
     return {"corner": corner, "figure": figure, "equation": "", "predicted": ratio, "simulated": 1.0,
             "ratio": ratio}
-
-
-# ------------------------------------------------------------------------------
-# Noise listing
-# ------------------------------------------------------------------------------
-
-def test_listing_adds_up_to_its_total(listing):
-    total, sources = compare.noise_sources(listing)
-    assert total == pytest.approx(4.216661e-04 ** 2, rel=1e-12)
-    assert sum(sources.values()) == pytest.approx(total, rel=1e-6)
-
-
-@pytest.mark.parametrize("name", [
-    "n.xdut.xmn3.nsg13_lv_nmos", "n.xdut.xrz.nr1", "r.xdut.xcc_1.r1", "rdc"])
-def test_device_totals_are_left_out(listing, name):
-    _, sources = compare.noise_sources(listing)
-    assert name not in sources
-    assert any(other.startswith(name + "_") for other in sources)
-
-
-def test_input_referred_lines_are_not_read(listing):
-    _, sources = compare.noise_sources(listing)
-    assert all(not name.startswith("inoise") for name in sources)
-    assert len(sources) == 232
-
-
-def test_repeated_flicker_lines_add_in_power(listing):
-    _, sources = compare.noise_sources(listing)
-    assert sources["n.xdut.xmn3.nsg13_lv_nmos_flicker"] == pytest.approx(1.249494e-04 ** 2, rel=1e-12)
-    text = "onoise_total = 5e-04\nonoise_total_m1_flicker = 3e-04\nonoise_total_m1_flicker = 4e-04\n"
-    assert compare.noise_sources(text) == (pytest.approx(25e-8), {"m1_flicker": pytest.approx(25e-8)})
-
-
-@pytest.mark.parametrize("name, kind", [
-    ("n.xdut.xmn3.nsg13_lv_nmos_flicker",                       "flicker"),
-    ("n.xdut.xrz.nr1_body 1/f noise",                           "flicker"),
-    ("rdc_1overf",                                              "flicker"),
-    ("n.xdut.xmn3.nsg13_lv_nmos_ibd",                           "shot"),
-    ("n.xdut.xmn3.nsg13_lv_nmos_igs",                           "shot"),
-    ("n.xdut.xrz.nr1_end 1 parasitic shot noise",               "shot"),
-    ("n.xdut.xmn3.nsg13_lv_nmos_idid",                          "thermal"),
-    ("n.xdut.xmn3.nsg13_lv_nmos_igig",                          "thermal"),
-    ("n.xdut.xrz.nr1_body thermal noise",                       "thermal"),
-    ("rdc_thermal",                                             "thermal"),
-])
-def test_source_kinds(name, kind):
-    assert compare.kind(name) == kind
-
-
-def test_kinds_split_the_whole_listing(listing):
-    total, sources = compare.noise_sources(listing)
-    flicker = sum(value for name, value in sources.items() if compare.kind(name) == "flicker")
-    shot = sum(value for name, value in sources.items() if compare.kind(name) == "shot")
-    inside = compare.thermal(sources, "xdut")
-    outside = compare.thermal(sources, "rdc")
-    assert flicker > 0 and shot > 0
-    assert inside == pytest.approx(total - flicker - shot - outside, rel=1e-6)
-    assert outside == pytest.approx(4.520052e-05 ** 2, rel=1e-12)
-
-
-def drop_total(text):
-    return "\n".join(line for line in text.splitlines() if line != TOTAL)
-
-
-@pytest.mark.parametrize("change, message", [
-    (drop_total,                                                   "no onoise_total"),
-    (lambda text: text + "\n" + TOTAL,                             "no onoise_total"),
-    (lambda text: text.replace("= 8.514323e-05", "= nan"),         "not finite"),
-    (lambda text: text.replace("= 8.514323e-05", "= 8.5e-05x"),    "unreadable"),
-    (lambda text: TOTAL + "\n",                                    "no sources"),
-    (lambda text: "",                                              "no onoise_total"),
-])
-def test_broken_listing_is_refused(listing, change, message):
-    with pytest.raises(CompareError, match=f"run: .*{message}"):
-        compare.noise_sources(change(listing), "run")
 
 
 # ------------------------------------------------------------------------------
@@ -134,6 +52,7 @@ def test_rows_refuse_a_missing_or_zero_figure(measured, message):
 
 @pytest.mark.parametrize("table, noisy", [
     ([row("noise_integrate_v2", 1.0), row("gain_min", 1.8)],                 []),
+    ([row("noise_drivers_v2", 0.3), row("noise_agnd_v2", 1.6)],              []),
     ([row("noise_integrate_v2", 1.49), row("noise_reset_rr_v2", 1 / 1.49)],  []),
     ([row("noise_integrate_v2", 1.51), row("gm1_us", 1.0)],                  ["noise_integrate_v2"]),
     ([row("noise_reset_ota_v2", 1 / 1.51), row("noise_reset_rr_v2", 0.5)],   ["noise_reset_ota_v2",
@@ -185,11 +104,11 @@ def compared(tmp_path_factory):
     return {name: (process.communicate()[0], process.returncode) for name, process in runs.items()}
 
 
-def noise_ratios(output):
+def noise_ratios(output, figures=compare.NOISE):
     ratios = {}
     for line in output.splitlines():
         words = line.split()
-        if len(words) > 4 and words[1].startswith("noise_"):
+        if len(words) > 4 and words[1] in figures:
             ratios[words[0], words[1]] = float(words[4])
     return ratios
 

@@ -42,3 +42,31 @@ def test_missing_field_stops_writer(group, field):
     del data[group][0][field]
     with pytest.raises(sizing.SizingError, match=f"has no '{field}'"):
         layout.ota_tcl(data, SOURCE)
+
+
+def pair_at(length):
+    data = sized()
+    for device in data["devices"]:
+        if device["g"] in layout.PAIR_GATES:
+            device["l"] = length
+    return data
+
+
+def cell_parameters(text, instance):
+    variable = next(line.split()[1] for line in text.splitlines()
+                    if line.startswith("place ") and line.split()[2] == instance)
+    return next(line for line in text.splitlines() if line.startswith(f"set {variable[1:]} "))
+
+
+def test_pair_at_least_length_is_drawn():
+    text = layout.ota_tcl(pair_at(0.13), SOURCE)
+    assert "l 0.130 nf 2" in cell_parameters(text, "mp1_1")
+    assert "l 0.130 nf 2" in cell_parameters(text, "mp2_1")
+    # The left dummy sits beside mp1_1, whose gate contacts are on top.
+    assert "topc 0 botc 1" in cell_parameters(text, "dummy_left")
+    assert "topc 1 botc 0" in cell_parameters(layout.ota_tcl(sized(), SOURCE), "dummy_left")
+
+
+def test_pair_under_least_length_stops_writer():
+    with pytest.raises(layout.LayoutError, match="mp1: fingers of .* x 0.12 um are below"):
+        layout.ota_tcl(pair_at(0.12), SOURCE)

@@ -70,3 +70,26 @@ def test_swing_and_loop_agree_at_mid_rail(tmp_path):
     loop = runner.run(BENCH, tmp_path / "loop", "tt", [NETLIST])
     assert swing["gain_mid_db"] == pytest.approx(loop["dc_gain_db"], abs=0.5)
     assert swing["gain_min_db"] == min(swing["gain_low_db"], swing["gain_high_db"])
+
+
+# ------------------------------------------------------------------------------
+# One switched group's Rr at a quarter
+# ------------------------------------------------------------------------------
+
+def test_quarter_rr_group_margin_against_loop_bench(tmp_path):
+    # The sizer predicts the reset margin at 8 pF with Rr/7 in all for the
+    # random draw's rr_group_quarter mutant; the loop bench with that network
+    # is the second simulation.
+    design = sizing.load(SIZING)
+    network = design["network"]
+    groups = network["cf_max_pf"] / network["cf_pf"]
+    mutant = dict(network, cf_pf=network["cf_max_pf"], rr_kohm=network["rr_kohm"] / (groups + 3))
+    deck = tmp_path / "loop.sp"
+    deck.write_text(render.render("loop.sp.j2", sizing=design, network=mutant, header="loop.sp"))
+    predicted = design["faulted"]["rr_group_quarter.pm_reset_cf8_deg"]
+    figures = runner.run(deck, tmp_path / "run", predicted["corner"], [NETLIST])
+    assert figures["pm_reset_deg"] == pytest.approx(predicted["value"], abs=2.0)
+    assert figures["pm_reset_deg"] > 45
+    clean = runner.run(ROOT / "benches" / "worst_load" / "loop_cf8.sp", tmp_path / "clean", predicted["corner"],
+                       [NETLIST])
+    assert figures["pm_reset_deg"] < clean["pm_reset_deg"]

@@ -33,7 +33,9 @@ def test_render_twice_is_identical(project):
     second = rendered(project)
     assert first == second
     assert {path.name for path in first} == {"ota.spice", "ota.tcl", "integrator.spice", "loop.sp", "loop_cf8.sp",
-                                             "swing.sp", "supply.sp", "settle.sp", "clocks.sp"}
+                                             "swing.sp", "supply.sp", "settle.sp", "clocks.sp", "noise.sp",
+                                             "transfer.sp", "transfer_cf4.sp", "transfer_cf6.sp",
+                                             "transfer_cf8.sp", "offset.sp"}
 
 
 def test_committed_views_match_render(project):

@@ -814,7 +814,8 @@ def test_sizing_renders_byte_for_byte(sized, tmp_path):
     assert outputs[0] == outputs[1]
     names = {Path(path).name for path in outputs[0]}
     assert names == {"ota.spice", "ota.tcl", "integrator.spice", "loop.sp", "loop_cf8.sp", "swing.sp",
-                     "supply.sp", "settle.sp", "clocks.sp"}
+                     "supply.sp", "settle.sp", "clocks.sp", "noise.sp", "transfer.sp", "transfer_cf4.sp",
+                     "transfer_cf6.sp", "transfer_cf8.sp", "offset.sp"}
 
 
 @pytest.mark.parametrize("name", OTHERS)

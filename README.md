@@ -233,8 +233,10 @@ netlist at its table values, with the feedback network of each phase. Noise is
 4kT·γ·gm of each device and 4kT/R of each resistor, integrated from 1 Hz to
 1 GHz at the output of the phase. The reset term is the weighted difference
 v(SUM)·(Ctot + Cf)/Cf − v(OUT) that charge conservation carries into the
-integrate phase when the reset path opens. Flicker noise is left out, because
-it is sampled in both phases and cancels to first order.
+integrate phase when the reset path opens. The sizer has no flicker term yet.
+Flicker noise is sampled in both phases, but the two samples lie 10 us apart,
+so only its part below about 16 kHz cancels (the noise bench of section 8
+measures it).
 
 `sizing.yaml` holds every device, capacitor and resistor, the loop bench
 network and the integrator's passive blocks. Under `points` it gives each
@@ -244,24 +246,39 @@ worst for it. The sizer refuses a profile for which no Miller capacitor up to
 12 units meets the noise target within the area limit. Under `faulted`
 it holds the figures that the planted faults should produce: the INL with the
 input pair at 0.13 um, the settling error with a quarter of the tail current,
-the gain error with one Cf unit dropped, and the noise with kT halved.
+the gain error with one Cf unit dropped, and the noise with kT halved. It also
+holds the reset margin at 8 pF with one switched group's Rr at a quarter of
+its length, a mutant of a random draw that no bench catches.
 
 ## 7. Predicted figures against ngspice
 
 `erdis compare PROFILE` sizes the profile again in the current tree, renders
-its own decks and runs them through the runner at tt, ss_hot and ff_cold: the
-OTA in the integrate and the reset network under `.noise`, and the loop and
-swing benches. It prints each predicted figure, its equation, the ngspice
-figure and their ratio, and lists every ratio beyond 1.5 either way. It never
-reads a sign-off report.
+its own decks and runs them through the runner at tt, ss_hot and ff_cold: an
+operating point of the OTA in the integrate network, the integrator's noise
+bench of section 8, and the loop and swing benches. It prints each predicted
+figure, its equation, the ngspice figure and their ratio, and lists every ratio
+beyond 1.5 either way. It never reads a sign-off report.
 
-The noise is compared term by term in noise power: the OTA at the end of
-integration, the OTA frozen at the end of reset, and the reset resistor. The
-ngspice figure of each term sums the thermal sources of its devices from the
-`.noise` listing, leaving out flicker, gate and junction shot noise and the
-bench's own 1 GOhm DC path. The command exits with 1 when a noise term is
-beyond 1.5, which the planted fault kt_halved (`tests/faults/kt_halved.patch`)
-relies on.
+The noise is compared term by term in noise power, each term from the noise
+bench's own spectra of the sources it names, as listed below. Thermal sources
+only are counted, so flicker and gate and junction shot noise are left out.
+
+| Figure | Sizer | Noise bench |
+|---|---|---|
+| `noise_integrate_v2` | OTA at OUT in the integrate network | OTA sources at OUT, integrate phase |
+| `noise_reset_ota_v2` | OTA in the weighted difference, reset network | OTA sources in the charge on SUM over Cf, reset phase |
+| `noise_reset_rr_v2` | Rr in the same | The four reset resistors, reset phase |
+| `noise_drivers_v2` | 4kT·Ron·(Cs/Cf)²·(π/2)·f_c | Both drivers, both phases |
+| `noise_agnd_v2` | (2kT/C)·(1 − exp(−2π·fc·T/2))/β² | The analog-ground term with its two-sample weight |
+
+The command exits with 1 when one of the first three terms is beyond 1.5,
+which the planted fault kt_halved (`tests/faults/kt_halved.patch`) relies on.
+The drivers and analog-ground terms are listed with their ratios but do not
+set the exit code, because their equations are first estimates. At worst_load
+the first three ratios lie between 1.02 and 1.11 at the three corners, the
+drivers term reads 0.32 to 0.56 (the equation leaves out the Cref driver and
+the integrate phase) and the analog ground 0.85 to 1.54 (run of
+`erdis compare worst_load` on the schematic landing of the noise bench).
 
 ## 8. Integrator
 
@@ -294,6 +311,10 @@ the 2 pF load on OUT, the supplies and the IBIAS source are bench elements.
 | supply | `ota_current_ua`, the mean of the VDDA and IBIAS currents over the last of three clock periods |
 | settle | `error_pct` for the ±0.35 V steps, `error_full_pct` for the profile's full delta-C, `droop_uv`, the searched sensor base, and the current into SUM from the input gate, the reset switches and the dummies |
 | clocks | `nonoverlap_ns`, `dummy_delay_ns` and `dummy_margin_ns` at the integrating edge, and `return_ns` |
+| transfer | `inl_pct`, `inl_full_pct`, `gain_error_pct`, `gain_error_nominal_pct`, `sensitivity_v_per_pf`, `carry_over_pct`, and the untrimmed offset `offset_ff` that the search found |
+| transfer_cf4, transfer_cf6, transfer_cf8 | The same at CFSEL 01, 10 and 11, without the full span |
+| offset | `input_ff`, the untrimmed offset of one mismatch sample |
+| noise | `input_ff`, the noise per sample referred to the input, with its terms `reset_ff`, `integrate_ff`, `agnd_ff` and `flicker_ff`, the share of each part in both phases, and `low_band_ff` |
 
 The supply and settle benches first search the sensor base that puts OUT
 within 1 mV of AGND 5 us after the integrating edge, as the trim array of the
@@ -310,3 +331,105 @@ delta-C = 0 output from 5 us after the edge to the half period less 30 ns.
 The settle bench steps at most 5 ns with a relative tolerance of 1e-5. At tt
 its droop read 101 uV with a 20 ns step and the default tolerance, and 56 to
 66 uV with steps from 10 ns down to 2 ns, so the coarse step is not used.
+
+### 8.1 Transfer and offset benches
+
+The transfer bench runs with the readout clock. After the offset search it
+runs one transient in which delta-C changes once a clock cycle, and OUT − AGND
+is sampled 30 ns before each rising edge of CLK, at the end of the integrate
+phase. Two bench capacitors carry delta-C. Each is taken out of the sensor, and
+its far plate follows EXC times 1 + k, where k is a bench source that changes
+only in the middle of the reset phase, while EXC is low, so that a change of k
+moves no charge. At k = 0 SUM carries the sensor's charge and capacitance. The
+cycles are listed below.
+
+| Cycles | Delta-C | Used for |
+|---|---|---|
+| 1 to 11 | −0.35 V to +0.35 V of output in even steps, on the searched slope | `inl_pct`, `gain_error_pct`, `sensitivity_v_per_pf` |
+| 12 and 13 | The −0.35 V point twice | `carry_over_pct` |
+| 14 to 24 | ±half the profile's full scale in even steps | `inl_full_pct` |
+
+The INL is the largest distance of the 11 points from their end-point line,
+over 0.7 V for the locked span and over the span's own end-to-end output for
+the full span. The slope is taken between the end points. OUT falls as Cs
+rises, so `sensitivity_v_per_pf` is negative. `gain_error_pct` holds its
+magnitude against Vs/Cf, where Cf is the drawn plate area of the selected Cf
+groups times the corner's cap_carea with no perimeter term, which the deck
+reads from the kit's corner library. `gain_error_nominal_pct` holds it against
+the profile's Cf. The carry-over is the change between cycles 12 and 13 over
+the change from cycle 11 to 13. The decks at CFSEL 01, 10 and 11 run cycles 1
+to 13 only. Each transfer deck steps at most 20 ns with a relative tolerance
+of 1e-5, which leaves each sample good to about 7 uV (the straight-line case
+of tests/test_transfer.py reads 0.0008 % INL).
+
+The offset bench runs the offset search alone, and prints the searched base
+less the profile's sensor capacitance with its sign turned, in fF, as
+`input_ff`. The sign-off run takes it over 20 mismatch samples at tt.
+
+### 8.2 Noise bench
+
+The noise bench holds the integrator in each phase with a static clock and runs
+`.noise` with the contribution of every source at every point, from 1 Hz to
+1 GHz at 20 points a decade. The spectra are written as ASCII raw files into
+the run folder, and `python3 -m erdis.spectra` integrates them after the run
+(the bench's `post` in the sign-off configuration). The module needs only the
+standard library, so it runs with the machine's Python.
+
+| Run | Clock | Output | DC path of SUM |
+|---|---|---|---|
+| Reset | CLK high | v_q, the charge on SUM over Cf | The reset path |
+| Reset, unweighted | CLK high | v(SUM), for `reset_unweighted_ff` only | The reset path |
+| Integrate | CLK low | v(OUT) | 1 GOhm from SUM to OUT, noiseless |
+
+v_q is formed by a behavioural source of the bench,
+(C_all·v(SUM) − Σ C·v(far plate))/Cf, summed over Cs, Cp, Cref and the four
+Cf groups, where each capacitance is its units times the corner's cap_carea
+times the plate area plus the perimeter term, and Cf is the selected groups.
+Each term is referred to the input by Cf/Vs. The sources of each run are
+checked to add up to its total density within 1 % at every point, and the run
+fails otherwise.
+
+The white terms of each phase are the total spectrum less the sources present
+in both phases, which are every source of the agnd part and every flicker
+source. They are integrated once each and added in power. The both-phase
+sources are referred to AGND through the reset transfer from AGND to v_q, and
+weighted by |H_int − H_rst·exp(−j2πf·Δt)|², Δt being half the clock period.
+The two transfers come from AC runs with a test current into AGND. In the
+integrate AC run the 1 GOhm path is lifted, because below about 80 Hz it
+turns the integrator into a follower, and SUM is held at DC by a
+transconductance behind a lag of 1e9 s instead. A plain resistor above 1 GOhm
+lets the leakage into SUM drive OUT into the rail. Above about 65 kHz the
+weight turns faster than the grid, so its cross term is integrated in closed
+form over each interval.
+
+At tt the OTA's flicker noise referred to AGND is the same through both phases
+within 5 % from 1 kHz to 10 MHz, which supports the referral. Below 100 Hz the
+integrate run reads it low, because of the 1 GOhm path, so the reset run is
+used.
+
+## 9. Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off run applies to a
+copy of the project, with the build named in `signoff/integrator.toml`. The
+faults and what they gave on the schematic are listed below.
+
+| Fault | Patch | Must fail | Predicted | Measured |
+|---|---|---|---|---|
+| tail_width_quarter | Tail device W divided by 4 | settling | 4.43 % | 3.45 % at ss_hot |
+| input_pair_l_min | Input pair L at 0.13 um, W as sized | inl | 0.083 % | 0.183 % to 0.186 %, a listed miss |
+| input_pair_l_min_sensitivity | The same patch | sensitivity | | −4.8 % to −4.9 % |
+| kt_halved | kT divided by 2 in the sizer | `make compare` | | Noise ratios 0.51 to 0.55 |
+
+The INL of input_pair_l_min stays under its limit, because the clean INL
+(0.034 %) is a sixth of it, and cutting the pair's L raises the INL about
+5.4 times. The fault stays in, and its row in `signoff/pending` says so.
+
+A random draw of five device sizes in the integrator's netlist, made once at
+review with seed 20261223, is a score and gates nothing. One of its mutants set
+one switched group's Rr to a quarter of its length. That only makes the reset
+at 8 pF faster, and its reset margin at 8 pF, 51.3 degrees predicted and
+52.2 degrees from the loop bench at ss_hot, stays above the 45 degree row, so
+no row can catch it (tests/test_loop.py). A second mutant, a gate device under
+the kit's least width, waits for a size check in the sizer or the DRC of a
+drawn switches cell.
+
