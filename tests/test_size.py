@@ -768,7 +768,8 @@ def test_sizing_names_its_generator_and_every_equation(sized):
     data = yaml.safe_load(text)
     assert data["kit"] == kit.KIT and data["cell"] == "ota"
     assert set(data["faulted"]) == {"input_pair_l_min.inl_pct", "tail_width_quarter.settling_error_pct",
-                                    "cf_unit_dropped.gain_error_pct", "kt_halved.noise_ff"}
+                                    "cf_unit_dropped.gain_error_pct", "rr_group_quarter.pm_reset_cf8_deg",
+                                    "kt_halved.noise_ff"}
     assert len(data["predicted"]) > 20
     for group in ("predicted", "faulted"):
         for name, entry in data[group].items():

@@ -400,7 +400,8 @@ turns the integrator into a follower, and SUM is held at DC by a
 transconductance behind a lag of 1e9 s instead. A plain resistor above 1 GOhm
 lets the leakage into SUM drive OUT into the rail. Above about 65 kHz the
 weight turns faster than the grid, so its cross term is integrated in closed
-form over each interval.
+form over each interval. At ss_hot a grid of 40 points a decade moves
+`input_ff` from 0.9277 to 0.9279 fF.
 
 At tt the OTA's flicker noise referred to AGND is the same through both phases
 within 5 % from 1 kHz to 10 MHz, which supports the referral. Below 100 Hz the
