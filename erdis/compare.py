@@ -26,7 +26,7 @@ def rr_drawn(sizing):
     return sizing["integrator"]["rr"]
 
 
-def jobs(sense, sizing, result, corners):
+def jobs(sizing, corners):
     netlist = netlist_text(sizing)
     rendered = render.outputs(sizing, "sizing under comparison", sizing["profile"]["name"])
     benches = {Path(path).stem: text for path, text in rendered.items() if path.suffix == ".sp"}
@@ -34,12 +34,9 @@ def jobs(sense, sizing, result, corners):
     batch = []
     for corner in corners:
         models = runner.deck_header(corner, ())
-        caps = size.network_caps(sense, corner, sense.feedback_pf, result["ota"].cin_pf(corner))
         batch.append(runner.Job(f"{corner}/operating_point", "ota_op.sp.j2",
                                 dict(models=models, netlist=netlist, cell=sizing["cell"], corner=corner,
-                                     ibias_ua=size.IBIAS_UA, cf_pf=f"{caps['cf']:.6g}",
-                                     ctot_pf=f"{caps['ctot']:.6g}", cload_pf=size.LOAD_PF,
-                                     rdc_ohm=f"{size.BENCH_RDC_OHM:g}")))
+                                     ibias_ua=size.IBIAS_UA, rdc_ohm=f"{size.BENCH_RDC_OHM:g}")))
         for bench in ("loop", "loop_cf8", "swing", "noise"):
             title, _, body = benches[bench].partition("\n")
             cells = netlist + ("\n" + integrator if bench == "noise" else "")
@@ -91,7 +88,7 @@ EQUATIONS = {
     "noise_integrate_v2": "sum 4kT gamma gm |Z(f)|^2 df at OUT, integrate network",
     "noise_reset_ota_v2": "the same of the OTA for the charge on SUM over Cf, reset network",
     "noise_reset_rr_v2":  "the same of Rr (4kT/Rr)",
-    "noise_drivers_v2":   "4kT Ron (Cs/Cf)^2 pi/2 f_c, both phases",
+    "noise_drivers_v2":   "4kT Ron (Cs/Cf)^2 pi/2 f_c",
     "noise_agnd_v2":      "(2kT/C)(1 - exp(-2 pi fc T/2)) / beta^2, weighted between the samples",
     "gm1_us":             "gm/ID(ID/W) * Itail/2",
     "ota_current_ua":     "Itail + Iout + 3 Ibias",
@@ -227,7 +224,7 @@ def compare(name, root="build", tables="build", workers=None, profiles_folder="p
     result = size.design(sense, library)
     sizing = size.record(sense, result)
     folder = Path(root) / "runs" / "compare" / name
-    runner.run_all(jobs(sense, sizing, result, corners), folder, workers)
+    runner.run_all(jobs(sizing, corners), folder, workers)
     predicted = {corner: predictions(sense, sizing, result, corner) for corner in corners}
     measured = {corner: simulated(folder, corner) for corner in corners}
     return rows(predicted, measured)

@@ -26,9 +26,9 @@ INTEGRATE_NOISE = "integrate_noise.raw"
 INTEGRATE_AC    = "integrate_ac.raw"
 PARAMETERS      = "noise_parameters.raw"
 
-# Points per interval below which the two-sample weight is taken at the grid
-# points; above it the weight turns too fast, and its oscillating part is
-# integrated in closed form.
+# Turn of the two-sample weight over one grid interval, in radians, up to
+# which the weight is taken at the grid points. Past it the weight turns too
+# fast, and its oscillating part is integrated in closed form.
 RESOLVED_RAD = 0.5
 
 

@@ -23,14 +23,15 @@
 * Charge on SUM over Cf: the sum of C (v(SUM) - v(far plate)) over every
 * capacitor on SUM, which the reset phase hands to the integrate phase.
 Bcharge vq 0 v = ({c_all}*v(sum) - {c_sense}*v(exc){% for term in noise.terms %} - {{ '{' }}c_{{ term.name }}{{ '}' }}*v({{ term.node }}){% endfor %})/{c_selected}
-* Integrate phase: Rdc is the noise run's DC path for SUM. Gdc holds SUM at
-* DC through a lag of 1e9 s, so it is open in the AC run, where Rdc is
-* lifted; a plain resistor above 1 GOhm lets the OTA rail on the leakage.
+* Integrate phase: Rdc is the noise run's DC path for SUM. In the AC run Rdc
+* is lifted and Gdc holds SUM at DC through a lag of 1e9 s, so that the path
+* is open at every frequency; a plain resistor above 1 GOhm lets the OTA rail
+* on the leakage into SUM.
 Rdc     sum    out    1e15 noisy=0
 Edc     dcin   0      sum  out  1
 Rlag    dcin   dclag  1 noisy=0
 Clag    dclag  0      1e9
-Gdc     sum    out    dclag  0  {{ noise.dc_siemens }}
+Gdc     sum    out    dclag  0  0
 * Test current into AGND for the transfers of the analog ground
 Iagnd   vss    agnd   dc 0 ac 1
 Vnoise  nref   0      dc 0 ac 1
@@ -68,6 +69,7 @@ alter rdc resistance={{ noise.rdc_ohm }}
 noise v(out) vnoise dec {{ noise.points }} {{ noise.low_hz }} {{ noise.high_hz }} 1
 write {{ noise.files.integrate_noise }} noise5.all
 alter rdc resistance=1e15
+alter gdc gain={{ noise.dc_siemens }}
 ac dec {{ noise.points }} {{ noise.low_hz }} {{ noise.high_hz }}
 write {{ noise.files.integrate_ac }} v(vq) v(out) v(agnd)
 .endc
