@@ -13,10 +13,11 @@ DESIGN   := designs/$(PROFILE)
 BENCH    := benches/$(PROFILE)
 GDS      := build/gds/$(PROFILE)
 ERDIS    := $(VENV)/bin/python -m erdis.cli
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all install characterise timing size render views gds compare lock test clean
+.PHONY: all install characterise timing array size render views gds checks compare lock test clean
 
-all: install characterise size render gds
+all: install characterise array size render gds
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -63,18 +64,30 @@ timing: install
 
 BUILT    := build/render
 SIZING   := $(BUILT)/$(DESIGN)/sizing.yaml
-RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice) \
+WIRING   := build/array/$(PROFILE)/wiring.yaml
+PROFILES := $(basename $(notdir $(wildcard profiles/*.yaml)))
+ARRAYS   := $(addprefix build/array/, $(addsuffix /wiring.yaml, $(PROFILES)))
+RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice caparray.tcl) \
             $(addprefix $(BUILT)/$(BENCH)/, loop.sp loop_cf8.sp swing.sp supply.sp settle.sp clocks.sp \
             noise.sp transfer.sp transfer_cf4.sp transfer_cf6.sp transfer_cf8.sp offset.sp)
 
 size: $(SIZING)
 
-$(SIZING): profiles/$(PROFILE).yaml $(TABLES) $(wildcard erdis/*.py) | install
+$(SIZING): profiles/$(PROFILE).yaml $(TABLES) $(WIRING) $(wildcard erdis/*.py) $(wildcard erdis/layout/*.py) | install
 	$(ERDIS) size $(PROFILE) --root $(BUILT) --tables build
+
+# Candidate capacitor arrays of every profile, drawn and extracted, so that
+# the sizer chooses the unit from extracted capacitance. Only the writer and
+# the measurement redo them.
+array: $(ARRAYS)
+
+build/array/%/wiring.yaml: profiles/%.yaml $(TABLES) erdis/array_wiring.py erdis/wiring.py erdis/parts.py \
+                           $(wildcard erdis/layout/*.py) | install
+	$(ERDIS) array $* --root build --tables build
 
 render: $(RENDERED)
 
-$(RENDERED) &: $(SIZING) $(wildcard templates/*.j2) $(wildcard erdis/*.py) | install
+$(RENDERED) &: $(SIZING) $(wildcard templates/*.j2) $(wildcard erdis/*.py) $(wildcard erdis/layout/*.py) | install
 	$(ERDIS) render $(DESIGN)/sizing.yaml --base $(BUILT) --profile $(PROFILE) --root $(BUILT)
 
 views: render
@@ -86,15 +99,30 @@ views: render
 # Layout
 # ------------------------------------------------------------------------------
 
-gds: $(GDS)/ota.gds
+CELLS    := ota caparray
 
-$(GDS)/ota.gds: $(BUILT)/$(DESIGN)/ota.tcl
+gds: $(addprefix $(GDS)/, $(addsuffix .gds, $(CELLS)))
+
+$(GDS)/%.gds: $(BUILT)/$(DESIGN)/%.tcl
 	mkdir -p $(GDS) build/magic
 	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/$< < /dev/null > ota.log 2>&1 \
-	    || { tail -20 ota.log; exit 1; }
+	    $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Own layout checks
+# ------------------------------------------------------------------------------
+# The guard ring and centroid rules read the GDS with KLayout. The wiring
+# figure reads the capacitor array as signoff extracts it.
+
+checks: gds
+	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/ota.gds ota --sum INN
+	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/caparray.gds caparray --sum SUM
+	$(PYTHON_EXE) rules/centroid.py $(GDS)/caparray.gds caparray --groups OUT,b1,b2,b3,refdrv
+	signoff extract signoff/integrator.toml caparray
+	$(VENV)/bin/python -m erdis.wiring build/extracted/caparray.spice --sizing $(DESIGN)/sizing.yaml
 
 # ------------------------------------------------------------------------------
 # Predicted figures against ngspice
@@ -111,8 +139,8 @@ compare: characterise | install
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: all
-	$(VENV)/bin/python -m pytest -q tests
+test: all checks
+	$(VENV)/bin/python -m pytest -q tests -n auto
 	signoff run signoff/integrator.toml
 
 clean:

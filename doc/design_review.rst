@@ -63,11 +63,11 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        The reference Cf of the sensitivity row is taken from the sizing,
        never from the extracted netlist (see case 2 of section 2 for its
        exact form).
-     - The sizer writes the bank as 16 units of 125 fF for each group and
-       predicts the faulted gain error (+5.0 % for worst_load, from a clean
-       −1.6 %). The transfer bench reads a clean gain error of −1.80 % to
-       −1.93 % on the schematic at the three corners. The cf_unit_dropped
-       faults come with the layout, not built yet.
+     - The sizer now chooses 8 units of 250 fF for each group (R17), and
+       predicts the faulted gain error from the drawn one, +12.4 % for
+       worst_load at ss_hot. The transfer bench reads a clean gain error of
+       −1.49 % to −1.55 % on the schematic at the three corners. The
+       cf_unit_dropped faults come with the top assembly, not built yet.
    * - R4
      - With a cascode above the PMOS input pair, cutting its L to 0.13 um
        lowers the first-stage gain only 1.4 to 3 times, too little to move
@@ -81,8 +81,8 @@ sign-off run that covers it. Where that test does not exist yet, the entry says
        pair at 0.13 um. The schematic INL rises from 0.034 % to 0.183 % to
        0.186 %, under the 0.2 % limit, where the sizer predicted 0.083 %, so
        the fault is a listed miss. The same copy reads a gain error of
-       −4.8 % to −4.9 %, which the fault input_pair_l_min_sensitivity
-       catches against the ±3 % band.
+       −4.48 % to −4.60 % with the 8-unit bank, which the fault
+       input_pair_l_min_sensitivity catches against the ±3 % band.
    * - R5
      - A noise comparison that reads the sign-off report fails on the clean
        copy too, because the sign-off run empties its report folder, and
@@ -137,10 +137,10 @@ written. The table gives the state of each and where its rule now stands.
        parallel (bench loop_cf8, own rows pm_reset_cf8 and
        pm_integrate_cf8). The benches transfer_cf4, transfer_cf6 and
        transfer_cf8 run at CFSEL 01, 10 and 11 at tt (own rows
-       sensitivity_cf4, sensitivity_cf6 and sensitivity_cf8, −1.49 %,
-       −1.38 % and −1.33 %), and the own rows carry_over and carry_over_cf8
-       hold the charge carried between cycles at 2 and 8 pF (0.0031 % at
-       ss_hot and 0.00001 % at tt). tests/test_transfer.py checks the slope
+       sensitivity_cf4, sensitivity_cf6 and sensitivity_cf8, −1.16 %,
+       −1.04 % and −0.99 % with the 8-unit bank), and the own rows carry_over
+       and carry_over_cf8 hold the charge carried between cycles at 2 and
+       8 pF (0.0029 % at ss_hot and 0.00007 % at tt). tests/test_transfer.py checks the slope
        at CFSEL 11 against a linear amplifier.
    * - 2
      - The plan's faults section put the perimeter term into the reference Cf,
@@ -350,8 +350,8 @@ all three. The figures below are from that bench at ss_hot on the schematic
        the weighted band below 25 kHz, low_band_ff (0.312 fF).
        tests/test_spectra.py finds the weight doubling a white source and
        leaving 2K·(ln(2π·f_c·Δt) + 0.58) of a 1/f source, each within 10 %.
-       The sizer has no flicker term yet, so the comparison cannot list
-       one.
+       The sizer's flicker term, and the trade of the pair's area against
+       it, are not built yet, so the comparison cannot list one.
    * - R15
      - The weighted difference counted the noise of the far plates (driver
        outputs, held Cf plates) as charge on SUM.
@@ -375,7 +375,187 @@ all three. The figures below are from that bench at ss_hot on the schematic
        open, because the 1 GOhm path makes the integrator a follower below
        about 80 Hz.
 
-6. Random draw at review
+6. Review of the cell split and the array unit (R17 and R18)
+============================================================
+
+A reading of the changes for R14 and R15 raised R17 and R18 before the
+capacitor array was drawn. Both are built. The figures below are from the
+worst_load build of the capacitor array (``make array checks``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17
+     - At bcs the MIM perimeter of 16 units of 125 fF is 1.31 % of the
+       plate, and the array's own wiring between the plates adds about
+       1 %. With the finite gain, the 2 pF group reaches about −3 % at
+       ff_cold before any route is drawn.
+     - ``erdis array`` draws and extracts the array at 16, 14, 12, 10 and
+       8 units per group. The sizer sums perimeter, extracted array
+       capacitance, finite gain and a 5 fF routing allowance at bcs, keeps
+       the candidates within 2.7 %, and takes the one of least drawn area.
+     - The first draw of the 16-unit array added 18.9 fF between SUM and
+       OUT and summed to 3.11 %. With the top plates narrowed to one
+       TopMetal1 stripe (section 7) it adds 8.5 fF and sums to 2.53 %. The
+       sizer chose 8 units of 12.86 um, 1.95 % (0.92 perimeter, 0.29 array,
+       0.46 finite gain, 0.28 routing). The wiring check reads 5.1 fF
+       extracted on the drawn array, the figure that the sizer used. The
+       sensitivity row on the extracted block is not built yet (issue of the
+       top assembly).
+   * - R18
+     - The netlist's cfbank held the gates and the 64 Cf units while the
+       plan's cfbank cell held gates only, and the dummy units were in no
+       netlist.
+     - The subcircuit caparray (SUM OUT b1 b2 b3 refdrv VSS) holds every
+       unit and dummy. cfbank holds only the select gates, the hold devices
+       and the decoder, and exports b1 to b3. cref is no longer a
+       subcircuit. Dummy plates are tied to VSS.
+     - LVS of caparray in the sign-off run. The LVS of cfbank is not built
+       yet, because that cell is not drawn. The supply, settle and clocks
+       benches on the split netlist at the old unit read the same figures at
+       tt as before the split, except settling_full (0.02741 % before,
+       0.02753 % after).
+
+7. Floorplan of the capacitor array
+===================================
+
+The array was drawn with the decisions listed below. Each gives the reason
+and the check that reads it back from the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Decision
+     - Reason
+     - Read back by
+   * - Every place pairs with its mirror through the centre, and both take
+       the same group
+     - Each group's centroid is then the array's centre at any unit count,
+       and a linear gradient cancels in every ratio.
+     - The centroid rule, 0.000 um for every group against 3.665 um.
+   * - The Cf groups are placed first, each at the free pair farthest from
+       its own units and from the grid's edge
+     - The Cf units sit in the middle with Cref around them, and each Cf
+       group reaches both halves of both axes.
+     - ``tests/test_caparray.py``.
+   * - A 3.4 um gap between the two middle columns holds the TopMetal1 SUM
+       spine
+     - The spine must pass between two dummies with 1.64 um of TopMetal1
+       space on each side. A gap at the centre keeps the mirror symmetry.
+     - DRC of caparray; the centroid rule.
+   * - Each unit's contacts and TopMetal1 form one 1.64 um stripe down its
+       middle, and one TopMetal1 strap along each row joins the stripes
+     - TopMetal1 over the whole MIM reaches the plate's surround along every
+       edge. The stripe took the extracted SUM-to-OUT capacitance of the
+       8-unit array from 13.3 fF to 5.1 fF.
+     - The wiring check, 5.1 fF from SUM to OUT; DRC of caparray.
+   * - Nine Metal4 tracks under every row, a VSS track between each two
+       others, and two Via4 per plate in its surround
+     - Each unit sees the same tracks below its plate, whatever its group,
+       and no via lies under a MIM. The VSS tracks took the extracted OUT to
+       b1 coupling from about 145 fF to 32 fF and b3 to refdrv from about
+       200 fF to 70 fF. The second via keeps a unit connected when one via
+       is open.
+     - LVS and the centroid rule, which follows the tracks to the labels.
+   * - Dummies 5 um wide across the ring, tied to their own bottom plates
+     - Each edge unit sees a plate 0.6 um away as an inner unit does, for
+       less area than full-size dummies. The tie needs no route around the
+       ring, so the SUM spine can leave between two dummies.
+     - LVS, which drops the shorted dummies on both sides.
+   * - Cref is an even count of units
+     - An odd count leaves one unit without its mirror. For worst_load, 10 pF
+       is exactly 40 units.
+     - The writer, which refuses a group of an odd count, and ``erdis array``,
+       which rounds Cref to an even count.
+
+8. Review of the array as drawn
+===============================
+
+The array as first drawn was read once more with only the requirements and
+the plan of the floorplan, and its cases were worked with hand sums, a Magic
+extraction of a rebuilt 9 by 8 array and two small netgen runs. The findings
+are listed below with their state. Figures marked as extracted are from the
+worst_load build of this issue (``make array checks``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - State
+     - Covered by
+   * - A1
+     - The finite-gain share rests on the sizer's gain, which reads 1.4 to
+       1.9 times the simulated gain. With the schematic's 0.65 % at ff_cold
+       in place of 0.46 %, the sum reads 2.14 %, inside 2.7 %.
+     - Open. The sizer's gain model is the subject of the sizer-accuracy
+       issue.
+     - Not built yet: the sensitivity row on the extracted block.
+   * - A2
+     - The generator's TopMetal1 over the whole MIM gave most of the array's
+       SUM-to-OUT capacitance.
+     - Fixed. One 1.64 um stripe of contacts and TopMetal1 per unit.
+     - The wiring check, 13.3 fF before and 5.1 fF after.
+   * - A3
+     - The six tracks under each row coupled the bottom plates to each
+       other, OUT to b1 by about 145 fF, so an OUT step reaches SUM through
+       a held group while its hold device settles.
+     - Fixed in part. VSS tracks between the others took OUT to b1 to
+       32 fF. Plate-to-track coupling remains (OUT to refdrv 77 fF).
+     - The extraction. Not built yet: the settle and transfer benches on the
+       extracted array.
+   * - A4
+     - A unit left out of the fixed group gives 7 against 8 units, which
+       netgen reports as a match with property errors.
+     - Open. The sign-off LVS compares sizes within 1 %, so the planted
+       cf_unit_dropped_lvs fault is expected to fail it.
+     - Not built yet: the fault comes with the top assembly.
+   * - A5
+     - A dropped unit of the fixed group moves the gain by +11 % at 2 pF but
+       only +2.3 % at 6 pF and +1.3 % at 8 pF.
+     - Accepted. The locked fault drops a unit of the fixed group and is
+       judged at the profile's Cf of 2 pF, where the sizer predicts +12.4 %.
+     - Not built yet: cf_unit_dropped_sensitivity.
+   * - A6
+     - Cref as an even count of 250 fF units misses the other profiles'
+       Cref: accel 1.00 pF for 0.88 pF, humidity 6.00 for 6.125 pF, baro 8.50
+       for 8.75 pF.
+     - Open. worst_load's 10 pF is exact. The offset it leaves is of the
+       kind that the trim array of the next release nulls, and the other
+       profiles are not signed off in this release.
+     - The sizing tests of the other profiles read the drawn Cref count.
+   * - A7
+     - The area figure looked too small for the drawn array.
+     - Sound. The estimate that the drawn box replaced was 23180 um2, not the
+       first estimate of the plan, and the box is 146.04 by 154.74 um.
+     - ``tests/test_caparray.py`` reads the box from the GDS.
+   * - A8
+     - A centre taken from the cell's box would sit 4.1 um off the array
+       centre, because the buses lie on one side.
+     - Sound. The centroid rule takes the centre of the active units.
+     - ``tests/test_rules.py``.
+   * - A9
+     - Metal5 covers about 77 % of the cell.
+     - Open. The sign-off run checks density only on a finished tile.
+     - Not built yet: density of the top assembly.
+   * - A10
+     - The 5 fF routing allowance stands for wiring that the OTA cell's
+       extraction already partly shows.
+     - Open.
+     - Not built yet: the block's extracted SUM-to-OUT figure.
+   * - A11
+     - One Via4 per unit leaves a unit floating when that via is open.
+     - Fixed. Two Via4 per plate.
+     - LVS of caparray.
+
+9. Random draw at review
 ========================
 
 A draw with seed 20261223 changed five device sizes in the integrator's

@@ -30,6 +30,11 @@ def main(argv=None):
     size_command.add_argument("--root", default=".", help="folder that receives designs/PROFILE/sizing.yaml")
     size_command.add_argument("--tables", default="build", help="folder that holds gmid/")
 
+    array_command = commands.add_parser("array", help="draw and extract the candidate capacitor arrays")
+    array_command.add_argument("profile", help="profile name, such as worst_load")
+    array_command.add_argument("--root", default="build", help="folder that receives array/PROFILE/")
+    array_command.add_argument("--tables", default="build", help="folder that holds gmid/")
+
     compare_command = commands.add_parser("compare", help="predicted figures against ngspice")
     compare_command.add_argument("profile", help="profile name, such as worst_load")
     compare_command.add_argument("--root", default="build", help="folder that receives runs/compare/")
@@ -55,6 +60,9 @@ def main(argv=None):
                 print(f"wrote {path}")
         elif args.command == "size":
             print(f"wrote {size.size_profile(args.profile, args.root, args.tables)}")
+        elif args.command == "array":
+            from erdis import array_wiring
+            print(f"wrote {array_wiring.study(args.profile, args.root, args.tables)}")
         elif args.command == "compare":
             table = compare.compare(args.profile, args.root, args.tables, args.workers)
             if compare.report(table, sys.stdout):

@@ -9,6 +9,7 @@ import numpy as np
 from erdis import characterise
 from erdis import profile as profiles
 from erdis import size as sizer
+from erdis.layout import caparray as caparray_layout
 
 # Logic on VDDD
 LOGIC_L          = 0.13
@@ -38,8 +39,8 @@ PART_PORTS = {
     "agnd":     ["VDDA", "VSS", "AGND"],
     "clockgen": ["VDDD", "VSS", "CLK", "phi1", "phi1d", "phi2", "phi2b"],
     "drivers":  ["VEXC", "VSS", "phi2", "phi2b", "EXC", "refdrv"],
-    "cref":     ["SUM", "refdrv"],
-    "cfbank":   ["VDDD", "VSS", "CFSEL1", "CFSEL0", "SUM", "OUT", "sel1", "sel2", "sel3"],
+    "caparray": ["SUM", "OUT", "b1", "b2", "b3", "refdrv", "VSS"],
+    "cfbank":   ["VDDD", "VSS", "CFSEL1", "CFSEL0", "OUT", "b1", "b2", "b3", "sel1", "sel2", "sel3"],
     "switches": ["VDDD", "VSS", "phi1", "phi1d", "sel1", "sel2", "sel3", "SUM", "OUT"],
 }
 
@@ -59,9 +60,9 @@ class Part:
         self.devices.append(entry)
         self.equations[name] = equation
 
-    def capacitor(self, name, plus, minus, side, units, equation):
+    def capacitor(self, name, plus, minus, side, units, equation, length=None):
         self.capacitors.append({"name": name, "model": "cap_cmim", "plus": plus, "minus": minus,
-                                "w": side, "l": side, "units": units})
+                                "w": side, "l": side if length is None else length, "units": units})
         self.equations[name] = equation
 
     def resistor(self, name, p, n, width, length, equation):
@@ -136,6 +137,25 @@ def edge_text(load_f, widths):
 # Parts
 # ------------------------------------------------------------------------------
 
+def array_part(library, unit, units, cref_units, sense):
+    """The Cf groups and Cref in one common-centroid grid, ringed by dummies
+    with both plates on VSS."""
+    unit_ff = library.capacitance_ff("tt", unit, unit)
+    part = Part("caparray", PART_PORTS["caparray"])
+    unit_text = (f"{units} units of {unit_ff:.1f} fF per {sizer.CF_GROUP_PF:g} pF group, "
+                 f"a dropped unit moves the gain by 1/{units - 1}")
+    part.capacitor("cf0", "SUM", "OUT", unit, units, unit_text)
+    for group in range(1, sizer.CF_GROUPS):
+        part.capacitor(f"cf{group}", "SUM", f"b{group}", unit, units, unit_text)
+    part.capacitor("cref", "SUM", "refdrv", unit, cref_units,
+                   f"2 round(Cref / (2 Cunit)) = 2 round({sense.reference_pf * 1000:g} fF / (2 x {unit_ff:.1f} fF)), "
+                   "even so that every unit has its mirror")
+    for dummy in caparray_layout.dummy_capacitors(part.capacitors):
+        part.capacitor(dummy["name"], dummy["plus"], dummy["minus"], dummy["w"], dummy["units"],
+                       "dummy ring around the array, both plates on VSS", length=dummy["l"])
+    return part
+
+
 def size_parts(sense, result, integrator, cell_of):
     """Every part of the integrator but the OTA, and the predicted figures that they set."""
     library = result["library"]
@@ -160,20 +180,11 @@ def size_parts(sense, result, integrator, cell_of):
                    f"{agnd['units']} units, {agnd['c_pf']:.1f} pF, chosen with rfilter")
     parts["agnd"] = part
 
-    # Reference capacitor
-    unit = result["unit_side"]
-    unit_ff = library.capacitance_ff("tt", unit, unit)
-    part = Part("cref", PART_PORTS["cref"])
-    part.capacitor("cref", "SUM", "refdrv", unit, result["cref_units"],
-                   f"round(Cref / Cunit) = round({sense.reference_pf * 1000:g} fF / {unit_ff:.1f} fF)")
-    parts["cref"] = part
+    # Capacitor array
+    parts["caparray"] = array_part(library, result["unit_side"], result["cf_units"], result["cref_units"], sense)
 
-    # Cf bank with its decoder
+    # Cf select gates with their decoder
     part = Part("cfbank", PART_PORTS["cfbank"])
-    units = sizer.CF_UNITS
-    unit_text = (f"{units} units of {unit_ff:.1f} fF per {sizer.CF_GROUP_PF:g} pF group, "
-                 f"a dropped unit moves the gain by 1/{units - 1}")
-    part.capacitor("cf0", "SUM", "OUT", unit, units, unit_text)
     select_n, select_p, select_ron = select_widths(library)
     select_text = (f"least transmission gate with Ron <= {SELECT_RON_OHM:g} Ohm for OUT from "
                    f"{sizer.SWING_LOW_V:g} to {sizer.SWING_HIGH_V:g} V, 1/(gm_n + gm_p), Vsb = 0; "
@@ -181,7 +192,6 @@ def size_parts(sense, result, integrator, cell_of):
     hold_text = "bottom plate held at VSS while deselected, Ron Cgroup far under the clock period"
     for group in range(1, sizer.CF_GROUPS):
         bottom = f"b{group}"
-        part.capacitor(f"cf{group}", "SUM", bottom, unit, units, unit_text)
         part.mos(f"mns{group}", "sg13_lv_nmos", bottom, f"sel{group}", "OUT", "VSS", select_n, LOGIC_L, select_text)
         part.mos(f"mps{group}", "sg13_lv_pmos", bottom, f"sel{group}b", "OUT", "VDDD", select_p, LOGIC_L,
                  select_text)

@@ -86,6 +86,8 @@ def outputs(sizing, source, profile="worst_load"):
         bench_values = integrator_bench(sizing)
         texts[design / f"{top}.spice"] = render(
             "integrator.spice.j2", sizing=sizing, header=header(f"{top}.spice", source))
+        array = sizing["parts"]["caparray"]
+        texts[design / f"{array['cell']}.tcl"] = layout.caparray_tcl(array, source, sizing["kit"], profile)
         for name in ("supply", "settle", "clocks"):
             texts[bench / f"{name}.sp"] = render(
                 f"{name}.sp.j2", sizing=sizing, bench=bench_values, header=header(f"{name}.sp", source))
@@ -248,7 +250,7 @@ def transfer_bench(sizing, name="transfer", feedback_pf=None):
     try:
         profile = sizing["profile"]
         feedback = float(profile["feedback_pf"] if feedback_pf is None else feedback_pf)
-        capacitors = {item["name"]: item for item in sizing["parts"]["cfbank"]["capacitors"]}
+        capacitors = {item["name"]: item for item in sizing["parts"]["caparray"]["capacitors"]}
     except KeyError as error:
         raise RenderError(f"sizing: missing {error}") from error
     if feedback not in CFSEL:
@@ -257,12 +259,12 @@ def transfer_bench(sizing, name="transfer", feedback_pf=None):
     groups = selected_groups(dict(sizing, profile=dict(profile, feedback_pf=feedback)))
     missing = [group for group in groups if group not in capacitors]
     if missing:
-        raise RenderError(f"sizing: cfbank has no capacitor {', '.join(missing)}")
+        raise RenderError(f"sizing: caparray has no capacitor {', '.join(missing)}")
     try:
         plate_um2 = sum(capacitors[group]["units"] * capacitors[group]["w"] * capacitors[group]["l"]
                         for group in groups)
     except KeyError as error:
-        raise RenderError(f"sizing: cfbank capacitor missing {error}") from error
+        raise RenderError(f"sizing: caparray capacitor missing {error}") from error
 
     full_span = feedback_pf is None
     ramp = [round(-1 + 2 * index / (TRANSFER_POINTS - 1), 6) for index in range(TRANSFER_POINTS)]

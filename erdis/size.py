@@ -50,11 +50,16 @@ INL_POINTS        = 11
 DRIVER_RON_OHM    = 1000.0
 SWITCH_RON_SHARE  = 0.01           # reset switch Ron against Rr
 
-# Cf bank: four 2 pF groups of 16 units, one always on (R3)
+# Cf bank: four 2 pF groups, one always on (R3), of at most 16 units each
 CF_GROUP_PF       = 2.0
 CF_GROUPS         = 4
-CF_UNITS          = 16
-CF_UNIT_FF        = CF_GROUP_PF * 1000 / CF_UNITS
+CF_UNITS_MAX      = 16
+CF_UNITS_MIN      = 8              # four mirrored pairs, so that a group spreads over both axes
+UNIT_GRID_UM      = 0.01           # Magic centres a unit, so its half side lies on the 5 nm grid
+
+# Gain error of the drawn block at bcs, as the sum of its shares (R17)
+GAIN_ERROR_BUDGET_PCT = 2.7
+ROUTING_ALLOWANCE_FF  = 5.0        # SUM-to-OUT wiring of the top level
 
 CC_MIN_PF         = 4.0
 CC_UNIT_UM        = 26.0
@@ -504,12 +509,91 @@ def cascode_bias(library, branch_ua, mirror_w, cascode_w):
     return best
 
 
-def cf_unit_side(library):
-    """Square cap_cmim side whose area and edge give CF_UNIT_FF at tt."""
+def cf_unit_side(library, unit_ff):
+    """Square cap_cmim side whose area and edge give unit_ff at tt."""
     entry = library.passives["tt"]
     area, edge = entry["c_area_ff_um2"], entry["c_edge_ff_um"]
-    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * CF_UNIT_FF)) / (2 * area)
-    return snap(side)
+    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * unit_ff)) / (2 * area)
+    return round(round(side / UNIT_GRID_UM) * UNIT_GRID_UM, 4)
+
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+
+def wiring_path(root, profile_name):
+    return Path(root) / "array" / profile_name / "wiring.yaml"
+
+
+def load_wiring(path):
+    """Candidate arrays with their extracted SUM-to-OUT capacitance, by units per group."""
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+        entries = {}
+        for entry in data["candidates"]:
+            units = entry["units"]
+            if isinstance(units, bool) or not isinstance(units, int):
+                raise ValueError(f"units {units!r} is not a whole number")
+            if units in entries:
+                raise ValueError(f"two candidates of {units} units")
+            entries[units] = entry
+    except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{path}: no readable array wiring ({error})") from error
+    for units, entry in entries.items():
+        for key in ("side_um", "cref_units", "sum_out_ff", "area_um2"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizeError(f"{path}: the array of {units} units has no {key}")
+            if value < 0 or (value == 0 and key != "sum_out_ff"):
+                raise SizeError(f"{path}: the array of {units} units has {key} {value:g}, not positive")
+    if not entries:
+        raise SizeError(f"{path}: no candidate array")
+    return entries
+
+
+BUDGET_EQUATIONS = {
+    "perimeter":   "C_edge 4 s N / (C_area s^2 N), the MIM perimeter",
+    "array":       "extracted SUM-to-OUT capacitance of the drawn array / plate",
+    "finite_gain": "1 / (A beta), A the least over OUT = AGND +/- 0.35 V",
+    "routing":     f"{ROUTING_ALLOWANCE_FF:g} fF of top-level SUM-to-OUT wiring / plate",
+}
+
+
+def bcs_corner(library):
+    return min(library.corners, key=cap_scale)
+
+
+def array_budget(library, entry, gain, beta_value, corner):
+    """Shares of the drawn gain error at one corner, %: MIM perimeter,
+    extracted array capacitance, finite gain and routing."""
+    side, units = entry["side_um"], entry["units"]
+    plate = library.area_ff_um2(corner) * side ** 2 * units
+    perimeter = library.passives[corner]["c_edge_ff_um"] * 4 * side * units
+    lines = {"perimeter": perimeter / plate * 100,
+             "array": entry["sum_out_ff"] / plate * 100,
+             "finite_gain": 100 / (gain * beta_value),
+             "routing": ROUTING_ALLOWANCE_FF / plate * 100}
+    return lines, sum(lines.values())
+
+
+def choose_array(library, wiring, gains, betas):
+    """The candidate array of least drawn area whose gain error stays inside
+    the budget at bcs."""
+    corner = bcs_corner(library)
+    tried, passing = [], []
+    for units in sorted(wiring, reverse=True):
+        if not CF_UNITS_MIN <= units <= CF_UNITS_MAX or units % 2:
+            continue
+        lines, total = array_budget(library, wiring[units], gains[corner], betas[corner], corner)
+        shares = ", ".join(f"{line} {value:.2f}" for line, value in lines.items())
+        tried.append(f"{units} units {total:.2f} % ({shares})")
+        if total <= GAIN_ERROR_BUDGET_PCT:
+            passing.append((wiring[units]["area_um2"], -units, lines, total))
+    if not passing:
+        raise SizeError(f"no capacitor array holds the gain error to {GAIN_ERROR_BUDGET_PCT:g} % at {corner}: "
+                        + (", ".join(tried) or "no candidate"))
+    area, units, lines, total = min(passing, key=lambda item: item[:2])
+    return wiring[-units], lines, total, corner
 
 
 def output_stage(library, sense, base):
@@ -656,19 +740,15 @@ PLATE_PITCH_UM    = 1.8            # plate surround on both sides and the space 
 OTHER_AREA_UM2    = 15000.0        # OTA, switches, drivers, clock generator, guard ring, spacing
 
 
-def estimate_area(library, sense, ota, agnd, rr_squares):
-    unit_side = cf_unit_side(library)
-    unit_ff = library.capacitance_ff("tt", unit_side, unit_side)
-    cref_units = max(1, round(sense.reference_pf * 1000 / unit_ff))
-    side = math.ceil(math.sqrt(CF_GROUPS * CF_UNITS + cref_units)) + 2
+def estimate_area(library, sense, ota, agnd, rr_squares, array):
     parts = {
-        "array":   (side * (unit_side + PLATE_PITCH_UM)) ** 2,
+        "array":   array["area_um2"],
         "cc":      ota.cc_units * (CC_UNIT_UM + PLATE_PITCH_UM) ** 2,
         "agnd":    agnd["area_um2"],
         "rr":      CF_GROUPS * rr_squares * RESISTOR_PITCH * RR_W_UM ** 2,
         "other":   OTHER_AREA_UM2,
     }
-    return dict(parts, total=sum(parts.values()), cref_units=cref_units)
+    return dict(parts, total=sum(parts.values()))
 
 
 def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff):
@@ -786,8 +866,9 @@ def settling_error(ota, corner, caps, window_s):
 # Whole design
 # ------------------------------------------------------------------------------
 
-def design(sense, library, kt_of=kt):
-    """Size the integrator for a profile; returns the sizing record."""
+def design(sense, library, wiring, kt_of=kt):
+    """Size the integrator for a profile; returns the sizing record. wiring
+    holds the candidate arrays with their extracted capacitance."""
     figures = Figures()
     caps_at = lambda ota, corner, feedback=None: network_caps(
         sense, corner, sense.feedback_pf if feedback is None else feedback, ota.cin_pf(corner))
@@ -814,16 +895,23 @@ def design(sense, library, kt_of=kt):
         agnd = agnd_filter(library, sense, worst_beta, leak, math.sqrt(share))
         budget = noise_budget(library, sense, ota, window["nominal"], agnd, driver_ron, kt_of)
         rr_squares = library.squares("tt", window["nominal"])
-        area = estimate_area(library, sense, ota, agnd, rr_squares)
+        # The slope over the span follows the gain where OUT goes, so the
+        # budget takes the least gain over the locked swing.
+        swing = {corner: float(min(gain_curve(ota, corner, [AGND - profiles.SWING_V, AGND + profiles.SWING_V])))
+                 for corner in library.corners}
+        array = choose_array(library, wiring, swing, betas)
+        area = estimate_area(library, sense, ota, agnd, rr_squares, array[0])
         least_area = min(least_area, area["total"])
         if area["total"] <= AREA_LIMIT_UM2:
-            chosen = (ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget)
+            chosen = (ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array)
             break
     if chosen is None:
         raise SizeError(f"no Miller capacitor up to {CC_UNITS_MAX} units leaves {AGND_NOISE_LEAST_FF} fF "
                         f"of {NOISE_TARGET_FF} fF to the analog ground within {AREA_LIMIT_UM2:.0f} um2 "
                         f"(least area {least_area:.0f} um2)")
-    ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget = chosen
+    ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array = chosen
+    array_entry, array_lines, array_total, bcs = array
+    cf_units = array_entry["units"]
     rr_nominal = window["nominal"]
     rr_squares = library.squares("tt", rr_nominal)
     spread = min(library.spread(corner) for corner in library.corners)
@@ -882,15 +970,29 @@ def design(sense, library, kt_of=kt):
     figures.add("inl_pct", inl_worst, "%", "end-point INL of Vout = Videal - Vin(Vout)/beta, Vin = integral dVout/A(Vout)",
                 inl_corner)
 
-    unit_side = cf_unit_side(library)
-    unit_ff = library.capacitance_ff("tt", unit_side, unit_side)
-    drawn_ff = library.area_ff_um2("tt") * unit_side ** 2
-    perimeter_share = drawn_ff / unit_ff - 1
-    gain_errors = {corner: (1 + perimeter_share) / (1 + 1 / (gains[corner] * betas[corner])) - 1
+    unit_side = array_entry["side_um"]
+    plate = {corner: library.area_ff_um2(corner) * unit_side ** 2 for corner in library.corners}
+    edge = {corner: library.passives[corner]["c_edge_ff_um"] * 4 * unit_side for corner in library.corners}
+    gain_errors = {corner: plate[corner] / (plate[corner] + edge[corner]) / (1 + 1 / (gains[corner] * betas[corner])) - 1
                    for corner in library.corners}
     error_corner, gain_error = worst(gain_errors, key=abs, least=False)
     figures.add("gain_error_pct", gain_error * 100, "%",
-                "Cf_drawn / Cf / (1 + 1/(A beta)) - 1, Cf with its edge capacitance", error_corner)
+                "Cf_plate / Cf / (1 + 1/(A beta)) - 1, Cf with its edge capacitance, on the schematic",
+                error_corner)
+
+    # Drawn gain error: the extracted SUM-to-OUT capacitance of the array and
+    # the routing allowance join the plate's edge.
+    extra = array_entry["sum_out_ff"] + ROUTING_ALLOWANCE_FF
+    drawn_errors = {corner: cf_units * plate[corner]
+                    / (cf_units * (plate[corner] + edge[corner]) + extra) / (1 + 1 / (gains[corner] * betas[corner])) - 1
+                    for corner in library.corners}
+    for line, value in array_lines.items():
+        figures.add(f"gain_budget_{line}_pct", value, "%", BUDGET_EQUATIONS[line], bcs)
+    figures.add("gain_budget_pct", array_total, "%",
+                f"sum of the four shares, at most {GAIN_ERROR_BUDGET_PCT:g} % with {cf_units} units of "
+                f"{unit_side:g} um", bcs)
+    figures.add("array_sum_out_ff", array_entry["sum_out_ff"], "fF",
+                f"extracted SUM-to-OUT capacitance of the {cf_units}-unit array beyond the plate and edge")
 
     # --------------------------------------------------------------------------
     # Noise
@@ -935,10 +1037,10 @@ def design(sense, library, kt_of=kt):
     current = ota.current_ua + DIVIDER_UA
     figures.add("ota_current_ua", current, "uA", "Itail + Iout + 2 Ibias + Ibias(IBIAS) + Idivider")
 
-    area = estimate_area(library, sense, ota, agnd, rr_squares)
+    area = estimate_area(library, sense, ota, agnd, rr_squares, array_entry)
     figures.add("area_um2", area["total"], "um2",
-                "capacitor array with its dummy ring + Cc + AGND filter + Rr + allowance for the rest")
-    cref_units = area["cref_units"]
+                "drawn capacitor array + Cc + AGND filter + Rr + allowance for the rest")
+    cref_units = array_entry["cref_units"]
 
     # --------------------------------------------------------------------------
     # Faulted figures
@@ -956,10 +1058,10 @@ def design(sense, library, kt_of=kt):
     faulted.add("tail_width_quarter.settling_error_pct", value, "%",
                 "settling error with a quarter of the tail current", corner)
 
-    dropped = {corner: (1 + gain_errors[corner]) * CF_UNITS / (CF_UNITS - 1) - 1 for corner in library.corners}
+    dropped = {corner: (1 + drawn_errors[corner]) * cf_units / (cf_units - 1) - 1 for corner in library.corners}
     corner, value = worst(dropped, key=abs, least=False)
     faulted.add("cf_unit_dropped.gain_error_pct", value * 100, "%",
-                f"(1 + gain error) * {CF_UNITS}/{CF_UNITS - 1} - 1", corner)
+                f"(1 + drawn gain error) * {cf_units}/{cf_units - 1} - 1", corner)
 
     # One switched group's Rr at a quarter of its length leaves the reset
     # paths at 8 pF at Rr/7 in place of Rr/4. The reset phase only gets
@@ -980,7 +1082,7 @@ def design(sense, library, kt_of=kt):
 
     return {
         "library": library, "ota": ota, "figures": figures, "faulted": faulted, "rr_ohm": rr_nominal,
-        "rr_squares": rr_squares, "unit_side": unit_side, "cref_units": cref_units,
+        "rr_squares": rr_squares, "unit_side": unit_side, "cref_units": cref_units, "cf_units": cf_units,
         "switch_w": switch_w, "driver": (driver_n, driver_p), "agnd": agnd, "budget": budget,
         "window": window,
     }
@@ -1035,7 +1137,7 @@ def record(sense, result):
             "cf_unit": {"model": "cap_cmim", "w": unit, "l": unit,
                         "edge_ff_um": result["library"].passives["tt"]["c_edge_ff_um"]},
             "cf_groups": CF_GROUPS,
-            "cf_units_per_group": CF_UNITS,
+            "cf_units_per_group": result["cf_units"],
             "cref_units": result["cref_units"],
             "rr": {"model": "rppd", "w": RR_W_UM, "l": snap(result["rr_squares"] * RR_W_UM)},
             "switch": {"model": "sg13_lv_nmos", "w": result["switch_w"], "l": SWITCH_L,
@@ -1112,7 +1214,7 @@ def size_profile(name, root=".", tables="build", profiles_folder="profiles"):
     """Size one profile and write designs/NAME/sizing.yaml under root."""
     sense = profiles.load_named(name, profiles_folder)
     library = Library(tables)
-    result = design(sense, library)
+    result = design(sense, library, load_wiring(wiring_path(tables, name)))
     text = dump(record(sense, result), f"profiles/{name}.yaml")
     path = sizing_path(name, root)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -2,6 +2,7 @@
 # conftest.py   Shared fixtures of the Erdis tests
 # ==============================================================================
 
+import os
 import shutil
 from pathlib import Path
 
@@ -10,6 +11,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "designs" / "worst_load" / "sizing.yaml"
 SOURCE = "designs/worst_load/sizing.yaml"
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_xdist_auto_num_workers(config):
+    # With psutil installed, xdist counts every core of the machine, so -n auto
+    # takes the cores this run may use. PYTEST_XDIST_AUTO_NUM_WORKERS still rules.
+    if "PYTEST_XDIST_AUTO_NUM_WORKERS" in os.environ:
+        return None
+    return len(os.sched_getaffinity(0))
 
 
 def agrees(value, reference, tolerance):

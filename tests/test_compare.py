@@ -75,12 +75,17 @@ def test_report_names_noise_terms_beyond_the_limit(table, noisy):
 # ------------------------------------------------------------------------------
 
 def copy_project(target):
+    # Bytecode stays behind, because any process that imports a changed module
+    # writes it through a temporary file, and one that vanishes mid-copy fails
+    # copytree.
     def ignore(folder, names):
+        skipped = ["__pycache__"]
         if os.path.samefile(folder, ROOT):
-            return [name for name in names if name in (".venv", ".git")]
-        if os.path.samefile(folder, ROOT / "build"):
-            return [name for name in names if name in ("runs", "signoff", "gmid")]
-        return []
+            skipped += [".venv", ".git"]
+        elif os.path.samefile(folder, ROOT / "build"):
+            skipped += ["runs", "signoff", "gmid"]
+        return [name for name in names if name in skipped]
+
     shutil.copytree(ROOT, target, ignore=ignore, symlinks=True)
     (target / "build" / "gmid").symlink_to(ROOT / "build" / "gmid")
     return target

@@ -45,7 +45,7 @@ def capacitor_f(library, item):
 
 @pytest.fixture(scope="module")
 def cf(design, library):
-    return capacitor_f(library, entry(design, "cfbank", "capacitors", "cf0"))
+    return capacitor_f(library, entry(design, "caparray", "capacitors", "cf0"))
 
 
 @pytest.fixture(scope="module")
@@ -131,10 +131,10 @@ def closed_loop_tau(design, library, bench, figures):
     gain = elements["gpole"] * elements["rpole"]
     pole = 1 / (elements["rpole"] * elements["cpole"])
     sensor = (figures["base_pf"] + bench["swing_v"] / abs(figures["sensitivity_v_per_pf"])) * 1e-12
-    held = sum(capacitor_f(library, entry(design, "cfbank", "capacitors", f"cf{group}")) for group in (1, 2, 3))
+    held = sum(capacitor_f(library, entry(design, "caparray", "capacitors", f"cf{group}")) for group in (1, 2, 3))
     total = (sensor + bench["cp_pf"] * 1e-12 + held
-             + capacitor_f(library, entry(design, "cref", "capacitors", "cref")))
-    feedback = capacitor_f(library, entry(design, "cfbank", "capacitors", "cf0"))
+             + capacitor_f(library, entry(design, "caparray", "capacitors", "cref")))
+    feedback = capacitor_f(library, entry(design, "caparray", "capacitors", "cf0"))
     beta = feedback / (feedback + total)
     return 1 / (pole * (1 + gain * beta))
 

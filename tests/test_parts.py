@@ -178,6 +178,7 @@ def sized_parts(library):
                  "units": agnd["capacitors"][0]["units"], "c_pf": 25.7},
         "unit_side": design["integrator"]["cf_unit"]["w"],
         "cref_units": design["integrator"]["cref_units"],
+        "cf_units": design["integrator"]["cf_units_per_group"],
         "rr_ohm": design["network"]["rr_kohm"] * 1e3,
         "window": {"least": ("ff_cold", 188.4e3), "greatest": ("ss_hot", 562.2e3)},
     }
@@ -244,19 +245,20 @@ def test_parts_hold_their_ports_and_kit_devices_only(fresh_parts, source):
         assert record_faults(name, record) == []
 
 
-@pytest.mark.parametrize("change, fault", [
-    (lambda record: record["devices"][0].update(ng=0),                  "ng = 0"),
-    (lambda record: record["devices"][0].update(ng=2.0),                "ng = 2.0"),
-    (lambda record: record["capacitors"][0].update(units="16"),         "units = '16'"),
-    (lambda record: record["capacitors"][0].update(units=True),         "units = True"),
-    (lambda record: record["devices"][0].update(model="nokit_nmos"),    "model nokit_nmos"),
-    (lambda record: record["ports"].remove("sel3"),                     "ports"),
-    (lambda record: record["devices"].clear(),                          "port CFSEL0 is not connected"),
+@pytest.mark.parametrize("name, change, fault", [
+    ("cfbank",   lambda record: record["devices"][0].update(ng=0),          "ng = 0"),
+    ("cfbank",   lambda record: record["devices"][0].update(ng=2.0),        "ng = 2.0"),
+    ("caparray", lambda record: record["capacitors"][0].update(units="16"), "units = '16'"),
+    ("caparray", lambda record: record["capacitors"][0].update(units=True), "units = True"),
+    ("cfbank",   lambda record: record["devices"][0].update(model="nokit_nmos"), "model nokit_nmos"),
+    ("cfbank",   lambda record: record["ports"].remove("sel3"),             "ports"),
+    ("cfbank",   lambda record: record["devices"].clear(),                  "port CFSEL0 is not connected"),
+    ("caparray", lambda record: record["capacitors"].pop(0),                "port OUT is not connected"),
 ])
-def test_record_check_catches_a_broken_part(fresh_parts, change, fault):
-    record = copy.deepcopy(fresh_parts["cfbank"])
+def test_record_check_catches_a_broken_part(fresh_parts, name, change, fault):
+    record = copy.deepcopy(fresh_parts[name])
     change(record)
-    assert any(fault in text for text in record_faults("cfbank", record))
+    assert any(fault in text for text in record_faults(name, record))
 
 
 # ------------------------------------------------------------------------------

@@ -32,9 +32,9 @@ def test_render_twice_is_identical(project):
     first = rendered(project)
     second = rendered(project)
     assert first == second
-    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "integrator.spice", "loop.sp", "loop_cf8.sp",
-                                             "swing.sp", "supply.sp", "settle.sp", "clocks.sp", "noise.sp",
-                                             "transfer.sp", "transfer_cf4.sp", "transfer_cf6.sp",
+    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "integrator.spice", "caparray.tcl", "loop.sp",
+                                             "loop_cf8.sp", "swing.sp", "supply.sp", "settle.sp", "clocks.sp",
+                                             "noise.sp", "transfer.sp", "transfer_cf4.sp", "transfer_cf6.sp",
                                              "transfer_cf8.sp", "offset.sp"}
 
 
@@ -63,7 +63,7 @@ def test_missing_value_stops_render(project, group, field):
 
 
 @pytest.mark.parametrize("part, group, field", [
-    ("switches", "devices", "w"), ("cfbank", "capacitors", "units"), ("agnd", "resistors", "l"),
+    ("switches", "devices", "w"), ("caparray", "capacitors", "units"), ("agnd", "resistors", "l"),
     ("clockgen", "devices", "l")])
 def test_missing_part_value_stops_render(project, part, group, field):
     edit_sizing(project, lambda data: data["parts"][part][group][0].pop(field))

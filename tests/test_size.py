@@ -123,12 +123,18 @@ def test_agnd_noise_against_its_rc_filter(sense):
     assert_close_not_halved(value, expected, 1e-9)
 
 
-def test_cf_unit_side_gives_125_ff():
+@pytest.mark.parametrize("unit_ff, expected", [(125.0, 9.08), (250.0, 12.86)])
+def test_cf_unit_side_on_its_grid(unit_ff, expected):
+    # 1.5 s^2 + 0.16 s = C gives 9.0755 um at 125 fF and 12.8567 um at 250 fF
     library = Library()
-    side = size.cf_unit_side(library)
-    assert side == pytest.approx(9.075, abs=1e-9)
-    assert 1.5 * side ** 2 + 0.04 * 4 * side == pytest.approx(125.0, abs=0.05)
-    assert library.capacitance_ff("tt", side, side) == pytest.approx(125.0, abs=0.05)
+    side = size.cf_unit_side(library, unit_ff)
+    assert side == pytest.approx(expected, abs=1e-9)
+    assert round(side / 0.01) * 0.01 == pytest.approx(side, abs=1e-12)
+    capacitance = lambda s: 1.5 * s ** 2 + 0.04 * 4 * s
+    assert library.capacitance_ff("tt", side, side) == pytest.approx(capacitance(side), rel=1e-12)
+    assert abs(capacitance(side) - unit_ff) <= (3 * side + 0.16) * 0.005
+    for neighbour in (side - 0.01, side + 0.01):
+        assert abs(capacitance(neighbour) - unit_ff) > abs(capacitance(side) - unit_ff)
 
 
 def test_passive_methods_by_hand():
@@ -509,6 +515,149 @@ def test_gain_linear_in_vout_gives_a_bow(monkeypatch, slope):
 
 
 # ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+# At bcs (ff_cold) the plate gives 1.35 fF/um2 and the edge 0.04 fF/um, so
+# every share below can be redone on paper.
+
+CASES = ROOT / "tests" / "cases" / "size"
+
+WIRING = {
+    16: {"units": 16, "side_um": 9.08,  "cref_units": 80, "area_um2": 21000.0, "sum_out_ff": 17.5},
+    8:  {"units": 8,  "side_um": 12.86, "cref_units": 40, "area_um2": 22600.0, "sum_out_ff": 11.9},
+}
+
+FLAT_GAIN = dict.fromkeys(size.SIGN_OFF, 1e4)
+FLAT_BETA = dict.fromkeys(size.SIGN_OFF, 0.05)
+
+
+def candidate(units, area, total_pct):
+    """A candidate array whose shares at bcs, with A beta = 500, add up to total_pct."""
+    side = size.cf_unit_side(Library(), size.CF_GROUP_PF * 1000 / units)
+    plate = 1.35 * side ** 2 * units
+    fixed = 0.04 * 4 / (1.35 * side) * 100 + 5.0 / plate * 100 + 100 / 500
+    return {"units": units, "side_um": side, "cref_units": 5 * units, "area_um2": area,
+            "sum_out_ff": (total_pct - fixed) / 100 * plate}
+
+
+def choose(wiring):
+    return size.choose_array(Library(), wiring, FLAT_GAIN, FLAT_BETA)
+
+
+def test_array_budget_by_hand():
+    # 8 units of 12.86 um: plate 1.35 x 165.3796 x 8 = 1786.0997 fF and
+    # perimeter 0.04 x 4 x 12.86 x 8 = 16.4608 fF; A beta = 5000 x 0.0317 = 158.5
+    entry = {"units": 8, "side_um": 12.86, "cref_units": 40, "area_um2": 22598.2, "sum_out_ff": 11.8909}
+    lines, total = size.array_budget(Library(), entry, 5000.0, 0.0317, "ff_cold")
+    hand = {"perimeter": 0.9216059, "array": 0.6657467, "finite_gain": 0.6309148, "routing": 0.2799396}
+    assert set(lines) == set(hand)
+    for name, value in hand.items():
+        assert lines[name] == pytest.approx(value, rel=1e-6), name
+    assert total == pytest.approx(2.498207, rel=1e-6)
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+def test_budget_corner_is_bcs(corners):
+    assert size.bcs_corner(Library(corners)) == "ff_cold"
+
+
+@pytest.mark.parametrize("factor, chosen", [(0.9999, 8), (1.0001, 16)])
+def test_choose_array_just_inside_and_past_the_budget(factor, chosen):
+    # The 8-unit array is the smaller, so it is taken whenever it is inside
+    wiring = {16: candidate(16, 200.0, 2.0), 8: candidate(8, 100.0, 2.7 * factor)}
+    entry, lines, total, corner = choose(wiring)
+    assert entry["units"] == chosen and corner == "ff_cold"
+    assert total == pytest.approx(2.0 if chosen == 16 else 2.7 * factor, rel=1e-9)
+    assert total == pytest.approx(sum(lines.values()), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(16, 8), (8, 16)])
+@pytest.mark.parametrize("smaller", [16, 8])
+def test_choose_array_takes_the_least_area(order, smaller):
+    wiring = {units: candidate(units, 100.0 if units == smaller else 100.1, 2.0) for units in order}
+    assert choose(wiring)[0]["units"] == smaller
+
+
+@pytest.mark.parametrize("order", [(16, 12, 8), (8, 12, 16)])
+def test_choose_array_tie_takes_more_units(order):
+    wiring = {units: candidate(units, 100.0, 2.0) for units in order}
+    assert choose(wiring)[0]["units"] == 16
+
+
+@pytest.mark.parametrize("units", [15, 9, 18, 6])
+def test_choose_array_skips_a_unit_count_out_of_rule(units):
+    wiring = {units: candidate(units, 1.0, 2.0), 12: candidate(12, 100.0, 2.0)}
+    assert choose(wiring)[0]["units"] == 12
+    with pytest.raises(SizeError, match="no candidate$"):
+        choose({units: candidate(units, 1.0, 2.0)})
+
+
+def test_choose_array_none_inside_names_every_candidate():
+    wiring = {16: candidate(16, 100.0, 3.1), 8: candidate(8, 200.0, 2.8)}
+    with pytest.raises(SizeError, match=r"to 2\.7 % at ff_cold: 16 units 3\.10 %.*, 8 units 2\.80 %"):
+        choose(wiring)
+
+
+def test_choose_array_none_inside_names_the_shares():
+    wiring = {16: candidate(16, 100.0, 3.1), 8: candidate(8, 200.0, 2.8)}
+    with pytest.raises(SizeError) as caught:
+        choose(wiring)
+    for units, entry in wiring.items():
+        lines, total = size.array_budget(Library(), entry, 1e4, 0.05, "ff_cold")
+        shares = ", ".join(f"{name} {value:.2f}" for name, value in lines.items())
+        assert f"{units} units {total:.2f} % ({shares})" in str(caught.value)
+
+
+def test_wiring_case_loads():
+    assert size.load_wiring(CASES / "wiring.yaml") == WIRING
+
+
+def test_missing_wiring_raises(tmp_path):
+    path = tmp_path / "wiring.yaml"
+    with pytest.raises(SizeError, match="no readable array wiring") as caught:
+        size.load_wiring(path)
+    assert str(path) in str(caught.value)
+
+
+def wiring_variant(tmp_path, change):
+    path = tmp_path / "wiring.yaml"
+    path.write_text(change((CASES / "wiring.yaml").read_text()))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "candidates: [unclosed\n",                             "no readable array wiring"),
+    (lambda text: "",                                                    "no readable array wiring"),
+    (lambda text: "- units: 8\n",                                        "no readable array wiring"),
+    (lambda text: text.replace("- units: 8", "- count: 8"),              "no readable array wiring"),
+    (lambda text: text.replace("- units: 8", "- units: eight"),          "no readable array wiring"),
+    (lambda text: text.replace("  sum_out_ff: 11.9\n", ""),              "array of 8 units has no sum_out_ff"),
+    (lambda text: text.replace("sum_out_ff: 11.9", "sum_out_ff: .nan"),  "array of 8 units has no sum_out_ff"),
+    (lambda text: text.replace("area_um2: 21000.0", "area_um2: .inf"),   "array of 16 units has no area_um2"),
+    (lambda text: text.replace("side_um: 12.86", "side_um: true"),       "array of 8 units has no side_um"),
+    (lambda text: text.replace("cref_units: 80", "cref_units: many"),    "array of 16 units has no cref_units"),
+    (lambda text: "candidates: []\n",                                    "no candidate array"),
+])
+def test_garbled_wiring_raises(tmp_path, change, message):
+    path = wiring_variant(tmp_path, change)
+    with pytest.raises(SizeError, match=message) as caught:
+        size.load_wiring(path)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param(lambda text: text.replace("- units: 8", "- units: true"),          id="units_boolean"),
+    pytest.param(lambda text: text.replace("- units: 8", "- units: 8.5"),           id="units_fractional"),
+    pytest.param(lambda text: text.replace("- units: 8", "- units: 16"),            id="units_repeated"),
+    pytest.param(lambda text: text.replace("side_um: 12.86", "side_um: 0.0"),       id="side_zero"),
+    pytest.param(lambda text: text.replace("sum_out_ff: 11.9", "sum_out_ff: -11.9"), id="sum_out_negative"),
+])
+def test_wiring_out_of_range_raises(tmp_path, change):
+    with pytest.raises(SizeError):
+        size.load_wiring(wiring_variant(tmp_path, change))
+
+
+# ------------------------------------------------------------------------------
 # Whole design on stubs
 # ------------------------------------------------------------------------------
 # Each stubbed quantity takes three distinct values, laid on the corners in
@@ -575,8 +724,8 @@ def stub_design(monkeypatch, order, gain=None, noise_at=lambda cc_units: 1.0, ar
     def transfer_inl(ota, corner, b):
         return values["inl_short" if ota.pair_l == kit.LENGTH_MIN_UM else "inl"][corner]
 
-    def estimate_area(library, sense, ota, agnd, rr_squares):
-        return {"total": areas[ota.cc_units], "cref_units": 80}
+    def estimate_area(library, sense, ota, agnd, rr_squares, array):
+        return {"total": areas[ota.cc_units]}
 
     stubs = {
         "size_ota":       lambda library, sense, cc_units: (StubOta(values, cc_units), values["need"], -0.012),
@@ -607,7 +756,7 @@ FAULTED  = ["input_pair_l_min.inl_pct", "tail_width_quarter.settling_error_pct",
 def designed(request, monkeypatch, sense):
     order = request.param
     values = stub_design(monkeypatch, order)
-    return order, values, size.design(sense, Library())
+    return order, values, size.design(sense, Library(), WIRING)
 
 
 def test_least_picks_inside_design(designed):
@@ -649,29 +798,65 @@ def test_beta_and_gain_error_picks_inside_design(designed):
     assert entries["beta"]["corner"] == least
     assert entries["beta"]["value"] == pytest.approx(betas[least], rel=1e-4)
 
-    # Drawn plate over plate with its edge at the 9.075 um unit of tt
-    share = 1.5 * 9.075 ** 2 / (1.5 * 9.075 ** 2 + 0.04 * 4 * 9.075) - 1
-    errors = {corner: (1 + share) / (1 + 1 / (values["gain"][corner] * betas[corner])) - 1
-              for corner in size.SIGN_OFF}
+    # The 16-unit array is the smaller, but its shares add up to 3.2 %, so 8 units are drawn
+    assert (result["cf_units"], result["unit_side"], result["cref_units"]) == (8, 12.86, 40)
+
+    # Plate over plate with its edge at every corner's MIM, 8 units of 12.86 um
+    side, units, extra = 12.86, 8, 11.9 + 5.0
+    plate = {corner: PASSIVES[corner]["c_area_ff_um2"] * side ** 2 for corner in size.SIGN_OFF}
+    edge = 0.04 * 4 * side
+    loop = {corner: 1 + 1 / (values["gain"][corner] * betas[corner]) for corner in size.SIGN_OFF}
+    errors = {corner: plate[corner] / (plate[corner] + edge) / loop[corner] - 1 for corner in size.SIGN_OFF}
     largest = max(errors, key=lambda corner: abs(errors[corner]))
     assert entries["gain_error_pct"]["corner"] == largest
     assert entries["gain_error_pct"]["value"] == pytest.approx(errors[largest] * 100, rel=1e-4)
 
-    dropped = {corner: (1 + errors[corner]) * 16 / 15 - 1 for corner in size.SIGN_OFF}
+    # The dropped unit counts the array's SUM-to-OUT capacitance and the routing
+    drawn = {corner: units * plate[corner] / (units * (plate[corner] + edge) + extra) / loop[corner] - 1
+             for corner in size.SIGN_OFF}
+    dropped = {corner: (1 + drawn[corner]) * 8 / 7 - 1 for corner in size.SIGN_OFF}
     greatest = max(dropped, key=lambda corner: abs(dropped[corner]))
     faulted = result["faulted"].entries["cf_unit_dropped.gain_error_pct"]
     assert faulted["corner"] == greatest
     assert faulted["value"] == pytest.approx(dropped[greatest] * 100, rel=1e-4)
 
+    # Budget shares at bcs, with the least gain over the swing
+    bcs_plate = 1.35 * side ** 2 * units
+    shares = {"perimeter": edge / (1.35 * side ** 2) * 100, "array": 11.9 / bcs_plate * 100,
+              "finite_gain": 100 / (values["swing"]["ff_cold"] * betas["ff_cold"]),
+              "routing": 5.0 / bcs_plate * 100}
+    for name, value in shares.items():
+        entry = entries[f"gain_budget_{name}_pct"]
+        assert entry["corner"] == "ff_cold", name
+        assert entry["value"] == pytest.approx(value, rel=1e-4), name
+    assert entries["gain_budget_pct"]["value"] == pytest.approx(sum(shares.values()), rel=1e-4)
+    assert entries["array_sum_out_ff"]["value"] == 11.9
 
-def test_dropped_unit_from_a_clean_gain(monkeypatch, sense):
-    # No edge capacitance and a gain of 1e15 leave no gain error at all
+
+@pytest.mark.parametrize("sum_out_ff, routing_ff", [(0.0, 0.0), (17.5, 0.0), (0.0, 5.0), (17.5, 5.0)])
+def test_dropped_unit_from_a_clean_gain(monkeypatch, sense, sum_out_ff, routing_ff):
+    # No edge capacitance and a gain of 1e15 leave no gain error on the
+    # schematic, so the drawn one is the array and routing alone. Every
+    # candidate is then inside the budget and the smaller 16-unit one is drawn.
     stub_design(monkeypatch, ORDERS[0], gain=1e15)
+    monkeypatch.setattr(size, "ROUTING_ALLOWANCE_FF", routing_ff)
     passives = {corner: dict(entry, c_edge_ff_um=0.0) for corner, entry in PASSIVES.items()}
-    result = size.design(sense, Library(passives=passives))
+    wiring = {units: dict(entry, sum_out_ff=sum_out_ff) for units, entry in WIRING.items()}
+    result = size.design(sense, Library(passives=passives), wiring)
+    assert result["cf_units"] == 16
     assert abs(result["figures"].entries["gain_error_pct"]["value"]) < 1e-9
-    assert_close_not_halved(result["faulted"].entries["cf_unit_dropped.gain_error_pct"]["value"],
-                            100 / 15, 1e-4)
+
+    plate = {corner: 16 * PASSIVES[corner]["c_area_ff_um2"] * 9.08 ** 2 for corner in size.SIGN_OFF}
+    dropped = {corner: plate[corner] / (plate[corner] + sum_out_ff + routing_ff) * 16 / 15 - 1
+               for corner in size.SIGN_OFF}
+    greatest = max(dropped, key=lambda corner: abs(dropped[corner]))
+    faulted = result["faulted"].entries["cf_unit_dropped.gain_error_pct"]
+    assert_close_not_halved(faulted["value"], dropped[greatest] * 100, 1e-4)
+    if sum_out_ff + routing_ff:
+        assert faulted["corner"] == "ss_hot"
+        assert faulted["value"] < 100 / 15 - 0.01
+    else:
+        assert faulted["value"] == pytest.approx(100 / 15, rel=1e-4)
 
 
 def test_reset_window_figures_of_design(designed):
@@ -695,16 +880,16 @@ def test_noise_target_limit(monkeypatch, sense, target, fails):
     monkeypatch.setattr(size, "NOISE_TARGET_FF", target)
     if fails:
         with pytest.raises(SizeError, match="no Miller capacitor up to 12 units leaves 0.1 fF"):
-            size.design(sense, Library())
+            size.design(sense, Library(), WIRING)
     else:
-        assert size.design(sense, Library())["ota"].cc_units == 4
+        assert size.design(sense, Library(), WIRING)["ota"].cc_units == 4
 
 
 def test_least_cc_that_leaves_the_filter_its_share(monkeypatch, sense):
     # Noise falls with Cc and first leaves the filter its share at 7 units
     stub_design(monkeypatch, ORDERS[0], noise_at=lambda cc_units: math.sqrt(12.5 / cc_units),
                 areas=dict.fromkeys(range(4, 13), 50000.0))
-    assert size.design(sense, Library())["ota"].cc_units == 7
+    assert size.design(sense, Library(), WIRING)["ota"].cc_units == 7
 
 
 @pytest.mark.parametrize("areas, cc_units", [
@@ -714,7 +899,7 @@ def test_least_cc_that_leaves_the_filter_its_share(monkeypatch, sense):
 ])
 def test_least_cc_inside_the_area_limit(monkeypatch, sense, areas, cc_units):
     stub_design(monkeypatch, ORDERS[0], areas={**dict.fromkeys(range(4, 13), 90000.0), **areas})
-    result = size.design(sense, Library())
+    result = size.design(sense, Library(), WIRING)
     assert result["ota"].cc_units == cc_units
     assert result["figures"].entries["area_um2"]["value"] == pytest.approx(areas[cc_units], rel=1e-4)
 
@@ -722,7 +907,7 @@ def test_least_cc_inside_the_area_limit(monkeypatch, sense, areas, cc_units):
 def test_area_past_the_limit_at_every_cc_raises(monkeypatch, sense):
     stub_design(monkeypatch, ORDERS[0], areas=dict.fromkeys(range(4, 13), 80000.1))
     with pytest.raises(SizeError, match=r"within 80000 um2 \(least area 80000 um2\)"):
-        size.design(sense, Library())
+        size.design(sense, Library(), WIRING)
 
 
 # ------------------------------------------------------------------------------
@@ -790,13 +975,20 @@ def test_sizing_figures_agree_with_each_other(sized):
     assert value("noise_ff") == pytest.approx(math.sqrt(sum(value(name) ** 2 for name in terms)), rel=1e-4)
     assert_close_not_halved(faulted["kt_halved.noise_ff"]["value"], value("noise_ff") / math.sqrt(2), 1e-4)
 
-    gain_error = predicted["gain_error_pct"]
+    units = data["integrator"]["cf_units_per_group"]
+    budget = value("gain_budget_pct")
+    shares = [value(f"gain_budget_{line}_pct") for line in ("perimeter", "array", "finite_gain", "routing")]
+    assert budget == pytest.approx(sum(shares), abs=1e-3)
+    assert budget <= size.GAIN_ERROR_BUDGET_PCT
+
+    # Every share lowers the gain, so the drawn gain error is negative at
+    # every corner, and at bcs it is no larger than the budget, whose gain is
+    # the least over the swing. The dropped unit, reported at its own
+    # greatest corner, is then at least its bcs value and under 1/(N - 1).
     dropped = faulted["cf_unit_dropped.gain_error_pct"]
-    # The dropped unit is reported at its own greatest corner, which the
-    # corner spread of the clean gain error moves by far less than 0.5 %.
-    at_gain_corner = ((1 + gain_error["value"] / 100) * 16 / 15 - 1) * 100
-    assert dropped["value"] >= at_gain_corner - 1e-3
-    assert dropped["value"] == pytest.approx(at_gain_corner, abs=0.5)
+    at_budget = ((1 - budget / 100) * units / (units - 1) - 1) * 100
+    assert at_budget - 1e-3 <= dropped["value"] < 100 / (units - 1)
+    assert dropped["equation"].endswith(f"{units}/{units - 1} - 1")
 
     assert value("rr_kohm") == pytest.approx(math.sqrt(value("rr_least_kohm") * value("rr_greatest_kohm")),
                                              rel=1e-4)
@@ -814,9 +1006,45 @@ def test_sizing_renders_byte_for_byte(sized, tmp_path):
         outputs.append({path: (tmp_path / folder / path).read_bytes() for path in paths})
     assert outputs[0] == outputs[1]
     names = {Path(path).name for path in outputs[0]}
-    assert names == {"ota.spice", "ota.tcl", "integrator.spice", "loop.sp", "loop_cf8.sp", "swing.sp",
-                     "supply.sp", "settle.sp", "clocks.sp", "noise.sp", "transfer.sp", "transfer_cf4.sp",
-                     "transfer_cf6.sp", "transfer_cf8.sp", "offset.sp"}
+    assert names == {"ota.spice", "ota.tcl", "integrator.spice", "caparray.tcl", "loop.sp", "loop_cf8.sp",
+                     "swing.sp", "supply.sp", "settle.sp", "clocks.sp", "noise.sp", "transfer.sp",
+                     "transfer_cf4.sp", "transfer_cf6.sp", "transfer_cf8.sp", "offset.sp"}
+
+
+@pytest.mark.parametrize("key, name", [("first", "worst_load")] + [(name, name) for name in OTHERS])
+def test_sizing_draws_the_least_array_inside_the_budget(sized, key, name):
+    _, path = sizing_of(sized, key)
+    data = yaml.safe_load(path.read_text())
+    predicted, integrator = data["predicted"], data["integrator"]
+    wiring = size.load_wiring(size.wiring_path(TABLES, name))
+    units = integrator["cf_units_per_group"]
+    entry = wiring[units]
+    assert integrator["cf_unit"]["w"] == entry["side_um"]
+    assert integrator["cref_units"] == entry["cref_units"]
+    assert predicted["array_sum_out_ff"]["value"] == pytest.approx(entry["sum_out_ff"], rel=1e-4)
+    capacitors = {cap["name"]: cap for cap in data["parts"]["caparray"]["capacitors"]}
+    assert [capacitors[f"cf{group}"]["units"] for group in range(size.CF_GROUPS)] == [units] * size.CF_GROUPS
+    assert capacitors["cref"]["units"] == entry["cref_units"]
+
+    # The finite-gain share is the same for every candidate, and the rest
+    # follows from the candidate and the bcs passives.
+    passives = characterise.load_passives(characterise.passives_path(TABLES, "ff_cold"))
+    finite = predicted["gain_budget_finite_gain_pct"]["value"]
+
+    def total(other):
+        side, count = other["side_um"], other["units"]
+        plate = passives["c_area_ff_um2"] * side ** 2 * count
+        extra = passives["c_edge_ff_um"] * 4 * side * count + other["sum_out_ff"] + size.ROUTING_ALLOWANCE_FF
+        return extra / plate * 100 + finite
+
+    assert total(entry) == pytest.approx(predicted["gain_budget_pct"]["value"], abs=2e-3)
+    assert total(entry) <= size.GAIN_ERROR_BUDGET_PCT
+    for other in wiring.values():
+        count = other["units"]
+        if count % 2 or not size.CF_UNITS_MIN <= count <= size.CF_UNITS_MAX or count == units:
+            continue
+        if (other["area_um2"], -count) < (entry["area_um2"], -units):
+            assert total(other) > size.GAIN_ERROR_BUDGET_PCT, count
 
 
 @pytest.mark.parametrize("name", OTHERS)
@@ -871,6 +1099,14 @@ def test_garbled_table_raises(tmp_path, file, change, message):
     with pytest.raises(characterise.TableError, match=message) as caught:
         size.size_profile("worst_load", root=tmp_path, tables=tables, profiles_folder=PROFILES)
     assert str(path) in str(caught.value)
+
+
+def test_missing_wiring_stops_the_sizer(tmp_path):
+    tables = linked_tables(tmp_path / "tables")
+    with pytest.raises(SizeError, match="no readable array wiring") as caught:
+        size.size_profile("worst_load", root=tmp_path, tables=tables, profiles_folder=PROFILES)
+    assert str(size.wiring_path(tables, "worst_load")) in str(caught.value)
+    assert not (tmp_path / "designs").exists()
 
 
 @pytest.mark.parametrize("factor, fails", [(1.0101, True), (0.9899, True), (1.0099, False), (0.9901, False)])

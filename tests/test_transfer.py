@@ -54,7 +54,7 @@ def group_f(library, design, names):
 
 
 def plate_f(design, names, carea_f_um2=1.5e-15):
-    capacitors = {item["name"]: item for item in design["parts"]["cfbank"]["capacitors"]}
+    capacitors = {item["name"]: item for item in design["parts"]["caparray"]["capacitors"]}
     return sum(capacitors[name]["units"] * capacitors[name]["w"] * capacitors[name]["l"] for name in names) * carea_f_um2
 
 
@@ -115,7 +115,9 @@ def test_other_settings(design, name, feedback, groups, cfsel):
     values = render.transfer_benches(design)[name]
     assert values["cf_pf"] == feedback and values["cfsel_code"] == cfsel
     assert (values["cfsel1"], values["cfsel0"]) == tuple("1.2" if bit == "1" else "0" for bit in cfsel)
-    assert float(values["plate_um2"]) == pytest.approx(groups * 16 * 9.075 ** 2, rel=1e-5)
+    group = next(item for item in design["parts"]["caparray"]["capacitors"] if item["name"] == "cf0")
+    assert (group["units"], group["w"], group["l"]) == (8, 12.86, 12.86)
+    assert float(values["plate_um2"]) == pytest.approx(groups * 8 * 12.86 ** 2, rel=1e-5)
     assert not values["full_span"] and len(values["steps"]) == 1 and len(values["cycles"]) == 13
 
 
@@ -126,8 +128,8 @@ def test_setting_outside_the_bank_stops_render(design):
 
 def test_missing_cf_group_stops_render(design):
     parts = dict(design["parts"])
-    parts["cfbank"] = dict(parts["cfbank"], capacitors=[item for item in parts["cfbank"]["capacitors"]
-                                                        if item["name"] != "cf3"])
+    parts["caparray"] = dict(parts["caparray"], capacitors=[item for item in parts["caparray"]["capacitors"]
+                                                            if item["name"] != "cf3"])
     broken = dict(design, parts=parts)
     render.transfer_bench(broken, "transfer_cf6", 6.0)
     with pytest.raises(render.RenderError, match="cf3"):
@@ -213,13 +215,14 @@ def test_carry_over_between_the_repeated_cycles(tmp_path, step_uv, over):
     assert (figures["carry_over_pct"] > 0.05) == over
 
 
-@pytest.mark.parametrize("carea, expected_pct", [(1.5e-15, -3.9184), (1.65e-15, 5.6897), (1.35e-15, -13.5266)])
+@pytest.mark.parametrize("carea, expected_pct", [(1.5e-15, -3.5286), (1.65e-15, 6.1186), (1.35e-15, -13.1757)])
 def test_gain_error_against_the_plate_at_the_corner(tmp_path, carea, expected_pct):
-    # 0.7 V over 2 x 0.6 pF is 0.58333 V/pF, and the plate of 16 units is
-    # 1317.69 um2, so 1.5 fF/um2 reads 100 (0.58333 x 1.97654 / 1.2 - 1) %.
+    # 0.7 V over 2 x 0.6 pF is 0.58333 V/pF, and the plate of 8 units of
+    # 12.86 um is 1323.04 um2 as the deck writes it, so 1.5 fF/um2 reads
+    # 100 (0.58333 x 1.98456 / 1.2 - 1) %.
     figures = figures_of(tmp_path, transfer_samples(), carea=carea)
     assert figures["sensitivity_v_per_pf"] == pytest.approx(-0.7 / 1.2, rel=1e-6)
-    assert figures["cf_plate_pf"] == pytest.approx(1317.69 * carea * 1e12, rel=1e-6)
+    assert figures["cf_plate_pf"] == pytest.approx(1323.0368 * carea * 1e12, rel=1e-5)
     assert figures["gain_error_pct"] == pytest.approx(expected_pct, abs=1e-3)
     assert figures["gain_error_nominal_pct"] == pytest.approx(100 * (0.7 / 1.2 * 2.0 / 1.2 - 1), abs=1e-4)
 
@@ -246,7 +249,7 @@ def test_cf_setting_block_has_no_full_span(tmp_path):
     figures = figures_of(tmp_path, samples, locked_f=1.2e-12, deck=BENCHES / "transfer_cf4.sp")
     assert "inl_full_pct" not in figures
     assert figures["sensitivity_v_per_pf"] == pytest.approx(-0.7 / 2.4, rel=1e-5)
-    assert figures["cf_plate_pf"] == pytest.approx(2 * 1.97654, rel=1e-5)
+    assert figures["cf_plate_pf"] == pytest.approx(2 * 1.984555, rel=1e-5)
 
 
 # ------------------------------------------------------------------------------
@@ -407,14 +410,16 @@ def test_transient_short_of_the_samples_fails(bench, tmp_path):
 
 
 def test_offset_of_a_short_cref(design, library, tmp_path):
-    # Four Cref units left out put the nulling base about 500 fF below the
-    # nominal sensor.
+    # The last Cref units left out, 0.5 pF of them, put the nulling base
+    # about 500 fF below the nominal sensor.
     netlist = NETLIST.read_text()
-    units = re.compile(r"^Xcref_(77|78|79|80) .*\n", re.MULTILINE)
-    assert len(units.findall(netlist)) == 4
+    count = design["integrator"]["cref_units"]
+    dropped = round(count / 20)
+    units = re.compile(r"^Xcref_(%s) .*\n" % "|".join(str(count - k) for k in range(dropped)), re.MULTILINE)
+    assert len(units.findall(netlist)) == dropped
     (tmp_path / "integrator.spice").write_text(units.sub("", netlist))
     figures = run(BENCHES / "offset.sp", tmp_path / "run", LINEAR, tmp_path / "integrator.spice")
-    cref = group_f(library, design, ["cref"]) * 76 / 80
+    cref = group_f(library, design, ["cref"]) * (count - dropped) / count
     expected_ff = (design["profile"]["sense_pf"] * 1e-12 - cref) * 1e15
     assert expected_ff == pytest.approx(500, rel=0.01)
     # The search stops within 1 mV of AGND, 1.7 fF at 0.58 V/pF.

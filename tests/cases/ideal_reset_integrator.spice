@@ -10,14 +10,10 @@ Cf0     SUM     OUT  2p
 Vexc    EXC     VSS  0
 Cref    SUM     refdrv  10p
 Vref    refdrv  VSS  1.2
-Xcfbank SUM     VSS  cfbank
+C1      SUM     b1   2p
+C2      SUM     b2   2p
+C3      SUM     b3   2p
+Vb1     b1      VSS  0
+Vb2     b2      VSS  0
+Vb3     b3      VSS  0
 .ends integrator
-
-.subckt cfbank SUM VSS
-C1  SUM  b1  2p
-C2  SUM  b2  2p
-C3  SUM  b3  2p
-Vb1 b1   VSS 0
-Vb2 b2   VSS 0
-Vb3 b3   VSS 0
-.ends cfbank

@@ -1,0 +1,176 @@
+# ==============================================================================
+# test_caparray.py   Layout package move and the capacitor array writer
+# ==============================================================================
+
+import copy
+import json
+import hashlib
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from conftest import ROOT, SIZING, SOURCE
+from erdis import layout, sizing
+from erdis.layout import caparray
+
+CASES = ROOT / "tests" / "cases" / "layout"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def digest(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def recorded():
+    lines = (line.split() for line in (CASES / "ota_before_move.txt").read_text().splitlines()
+             if line and not line.startswith("#"))
+    return dict(lines)
+
+
+def draw(tcl_text, cell, folder):
+    """Magic runs the script in folder/magic and writes folder/gds/worst_load/CELL.gds."""
+    magic = folder / "magic"
+    magic.mkdir(parents=True, exist_ok=True)
+    (folder / "gds" / "worst_load").mkdir(parents=True, exist_ok=True)
+    script = magic / f"{cell}.tcl"
+    script.write_text(tcl_text)
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
+                   cwd=magic, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=300)
+    gds = folder / "gds" / "worst_load" / f"{cell}.gds"
+    assert gds.exists(), f"magic wrote no {gds}"
+    return gds
+
+
+@pytest.fixture(scope="module")
+def array_part():
+    return sizing.load(SIZING)["parts"]["caparray"]
+
+
+# ------------------------------------------------------------------------------
+# The OTA through the move
+# ------------------------------------------------------------------------------
+
+def test_ota_tcl_and_gds_are_those_of_the_single_module_writer(tmp_path):
+    before = yaml.safe_load((CASES / "ota_sizing_before_move.yaml").read_text())
+    text = layout.ota_tcl(before, SOURCE)
+    assert digest(text.encode()) == recorded()["ota.tcl"]
+    assert digest(draw(text, "ota", tmp_path).read_bytes()) == recorded()["ota.gds"]
+
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+
+def test_array_renders_and_draws_twice_alike(array_part, tmp_path):
+    first = layout.caparray_tcl(array_part, SOURCE, "ihp-sg13g2")
+    second = layout.caparray_tcl(copy.deepcopy(array_part), SOURCE, "ihp-sg13g2")
+    assert first == second
+    one = draw(first, "caparray", tmp_path / "one").read_bytes()
+    two = draw(second, "caparray", tmp_path / "two").read_bytes()
+    assert digest(one) == digest(two)
+
+
+def test_committed_array_tcl_is_the_writer_output(array_part):
+    committed = (ROOT / "designs" / "worst_load" / "caparray.tcl").read_text()
+    assert committed == layout.caparray_tcl(array_part, SOURCE, "ihp-sg13g2")
+
+
+def test_every_group_pairs_about_the_centre(array_part):
+    plan = caparray.Plan(array_part)
+    for group in plan.nets:
+        x, y = plan.centroid(group)
+        assert abs(x) < 1e-9 and abs(y) < 1e-9, group
+    counts = {group: sum(1 for unit in plan.units if unit.group == group) for group in plan.nets}
+    assert counts == {cap["name"]: cap["units"] for cap in array_part["capacitors"] if cap["plus"] == "SUM"}
+    assert len(plan.units) == plan.rows * plan.columns and plan.columns % 2 == 0
+
+
+def test_each_cf_group_reaches_both_halves_of_both_axes(array_part):
+    plan = caparray.Plan(array_part)
+    for group in ("cf0", "cf1", "cf2", "cf3"):
+        units = [unit for unit in plan.units if unit.group == group]
+        assert {unit.x > 0 for unit in units} == {True, False}
+        assert {unit.y > 0 for unit in units} == {True, False}
+        assert len({round(unit.y, 3) for unit in units}) >= len(units) // 2, group
+
+
+def test_netlist_holds_every_unit_and_dummy(array_part):
+    netlist = (ROOT / "designs" / "worst_load" / "integrator.spice").read_text()
+    body = netlist.split(".subckt caparray ")[1].split(".ends caparray")[0]
+    instances = [line.split() for line in body.splitlines()[1:] if line.startswith("X")]
+    plan = caparray.Plan(array_part)
+    assert len(instances) == len(plan.units) + len(plan.dummies)
+    dummies = [words for words in instances if words[1:3] == ["VSS", "VSS"]]
+    assert len(dummies) == len(plan.dummies)
+    assert all(words[1] == "SUM" for words in instances if words not in dummies)
+    assert body.splitlines()[0].split() == ["SUM", "OUT", "b1", "b2", "b3", "refdrv", "VSS"]
+
+
+def test_drawn_box_is_the_plan_outline(array_part, tmp_path):
+    gds = draw(layout.caparray_tcl(array_part, SOURCE, "ihp-sg13g2"), "caparray", tmp_path)
+    script = ("import sys, klayout.db as db\n"
+              "layout = db.Layout(); layout.read(sys.argv[1]); box = layout.top_cell().dbbox()\n"
+              "print(box.left, box.bottom, box.right, box.top)\n")
+    result = subprocess.run([KLAYOUT_PYTHON, "-c", script, str(gds)], capture_output=True, text=True,
+                            check=True, timeout=120)
+    drawn = [float(word) for word in result.stdout.split()]
+    assert drawn == pytest.approx(list(caparray.Plan(array_part).bounds), abs=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda part: part["capacitors"][0].update(units=7), "only an even count"),
+    (lambda part: part["capacitors"][1].update(w=11.0), "same square unit"),
+    (lambda part: part["capacitors"][0].update(minus="VSS"), "bottom plate on VSS"),
+    (lambda part: next(cap for cap in part["capacitors"] if cap["name"] == "dummy_side").update(units=3),
+     "dummy_side must be"),
+    (lambda part: part["capacitors"].pop(), "no dummy_corner"),
+    (lambda part: part["ports"].remove("b3"), "ports must be"),
+    (lambda part: [cap.update(plus="VSS") for cap in part["capacitors"]], "no capacitor on SUM"),
+])
+def test_broken_array_part_is_refused(array_part, change, message):
+    broken = copy.deepcopy(array_part)
+    change(broken)
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.caparray_tcl(broken, SOURCE, "ihp-sg13g2")
+
+
+def test_array_shape_is_nearest_square_with_even_columns():
+    assert caparray.shape(72) == (9, 8)
+    assert caparray.shape(144) == (12, 12)
+    with pytest.raises(layout.LayoutError, match="fill no grid"):
+        caparray.shape(63)
+
+
+def test_magic_is_on_the_path():
+    assert shutil.which("magic"), "magic is not installed"
+
+
+def test_drawn_centroids_are_the_writer_placement(array_part, tmp_path):
+    gds = draw(layout.caparray_tcl(array_part, SOURCE, "ihp-sg13g2"), "caparray", tmp_path)
+    plan = caparray.Plan(array_part)
+    script = ("import json, sys\n"
+              f"sys.path.insert(0, {str(ROOT / 'rules')!r})\n"
+              "import centroid\n"
+              f"print(json.dumps(centroid.centroids({str(gds)!r}, 'caparray', "
+              f"{[plan.nets[name] for name in plan.nets]!r})))\n")
+    result = subprocess.run([KLAYOUT_PYTHON, "-c", script], capture_output=True, text=True, check=True, timeout=300)
+    measured = json.loads(result.stdout)
+    assert measured["pitch"] == pytest.approx(plan.pitch, abs=0.01)
+    for group, net in plan.nets.items():
+        units = [unit for unit in plan.units if unit.group == group]
+        hand = (sum(unit.x for unit in units) / len(units), sum(unit.y for unit in units) / len(units))
+        assert measured["groups"][net]["units"] == len(units)
+        assert measured["groups"][net]["x"] == pytest.approx(hand[0] + measured["centre"][0], abs=0.01)
+        assert measured["groups"][net]["y"] == pytest.approx(hand[1] + measured["centre"][1], abs=0.01)
+
+
+def test_ota_draws_twice_alike(tmp_path):
+    text = layout.ota_tcl(yaml.safe_load(SIZING.read_text()), SOURCE)
+    first = draw(text, "ota", tmp_path / "one").read_bytes()
+    second = draw(text, "ota", tmp_path / "two").read_bytes()
+    assert digest(first) == digest(second)

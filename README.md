@@ -4,9 +4,10 @@ Erdis sizes switched-capacitor readouts for capacitive sensors on the IHP
 SG13G2 process at 1.2 V. It renders ngspice netlists and benches from Jinja2
 templates, writes the Magic Tcl that draws each cell, and hands the result to
 the sign-off run. The first block is the single-ended charge integrator, built
-around a two-stage Miller OTA. The OTA is laid out and signed off on its
-extracted layout. The integrator is drawn at schematic level, and its rows are
-held to the schematic until its layout exists.
+around a two-stage Miller OTA. The OTA and the capacitor array of Cf and Cref
+are laid out and pass DRC and LVS on their own. The other parts of the
+integrator are not drawn yet, so its rows are held to the schematic until its
+layout exists.
 
 ## 1. Set-up and use
 
@@ -14,8 +15,9 @@ Two commands do all the work on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | Installs Erdis into `.venv`, writes the device tables and their charts into `build/gmid`, sizes the worst_load profile, renders its sizing, netlists, Tcl and benches into `build/render`, and draws `build/gds/worst_load/ota.gds` with Magic |
-| `make test` | Runs the pytest tests and then `signoff run signoff/integrator.toml` |
+| `make` | Installs Erdis into `.venv`, writes the device tables and their charts into `build/gmid`, draws and extracts the candidate capacitor arrays of every profile into `build/array`, sizes the worst_load profile, renders its sizing, netlists, Tcl and benches into `build/render`, and draws `ota.gds` and `caparray.gds` into `build/gds/worst_load` with Magic |
+| `make checks` | Runs the own layout checks of section 10 on the drawn cells |
+| `make test` | Runs the own layout checks, the pytest tests on every core the run may use, and then `signoff run signoff/integrator.toml` |
 | `make compare` | Sizes the profile again and prints every predicted figure beside its ngspice figure |
 | `make timing` | Runs the whole characterisation with one worker and with all, and prints both times |
 
@@ -33,7 +35,7 @@ under `$PDK_ROOT` (default `/opt/pdk`).
 | Python 3.11 | Erdis itself, with Jinja2, PyYAML, NumPy and Matplotlib from `requirements.txt` |
 | ngspice | Benches and the tests that run them |
 | Magic | Layout from the generated Tcl, extraction |
-| KLayout, Netgen | DRC and LVS inside the sign-off run |
+| KLayout, Netgen | DRC and LVS inside the sign-off run; KLayout's Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) for the rules in `rules/` |
 | signoff | The project's sign-off command |
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -50,6 +52,7 @@ prints at the end of every run.
 | `designs/worst_load/` | Generated sizing, netlist and Magic Tcl, committed |
 | `benches/worst_load/` | Generated benches that the sign-off run reads, committed |
 | `signoff/` | Sign-off configuration, the locked specification and the pending list |
+| `rules/` | Own layout checks in KLayout Python: guard ring and common centroid |
 | `tests/` | pytest tests, with own inputs in `tests/cases` and planted faults in `tests/faults` |
 | `scripts/` | The characterisation timing script |
 | `doc/` | Design review table |
@@ -221,7 +224,7 @@ sign-off corner, and the corner that is worst for each constraint sets it.
 | Miller capacitor | Least number of 26 um units that leaves at least 0.1 fF of the 0.7 fF noise target to the analog-ground filter and keeps the area under 80000 um2 |
 | Reset resistor | Geometric mean of the least Rr for 45° in reset and the greatest Rr that leaves 0.1 % on Cf after the reset time |
 | Analog-ground filter | rppd and cap_cmim of least area whose noise, differenced over the half period, fills the rest of the target |
-| Capacitor bank | 16 units of 125 fF for each 2 pF group, Cref in the same units |
+| Capacitor array | The candidate array of least drawn area whose gain error at bcs stays within 2.7 % (section 10.2), with 8 to 16 units per 2 pF group and Cref in the same units as an even count |
 | Switches and drivers | On-resistance as 1/gm at the switch's Vgs, the reset switch under 1 % of Rr and the drivers under 1 kOhm |
 | Cf select gates | Least transmission gate (PMOS twice the NMOS) under 2 kOhm for OUT from 0.2 to 1.0 V |
 | Logic | Least widths for a 2 ns edge, C·VDD/(2·Ion) at the slowest corner, with minimum devices of 0.5 and 1 um |
@@ -290,8 +293,8 @@ that set it. The OTA is included from its own netlist.
 | Part | Contents |
 |---|---|
 | agnd | rppd divider of 1 uA from VDDA, rppd filter into cap_cmim units |
-| cref | Cref units between SUM (top plate) and the far-plate driver |
-| cfbank | 2 pF group on OUT, three switched 2 pF groups whose bottom plates go to OUT through a transmission gate or are held at VSS, and the thermometer decoder of CFSEL1 and CFSEL0 |
+| caparray | The Cf groups cf0 (on OUT) and cf1 to cf3 (on b1 to b3), Cref (on refdrv) and a ring of dummies with both plates on VSS, every top plate on SUM |
+| cfbank | For each switched group, a transmission gate from OUT to its bottom plate b1, b2 or b3 and an NMOS that holds the plate at VSS while deselected, and the thermometer decoder of CFSEL1 and CFSEL0 |
 | switches | For each group, an NMOS reset switch on SUM in series with Rr to OUT, its half-width dummy on SUM, and their gating by phi1, phi1d and the group select |
 | drivers | Inverters on VEXC that drive EXC and the far plate of Cref in antiphase |
 | clockgen | phi1 from CLK, phi2 as phi1 delayed by the non-overlap and inverted, phi1d as the dummy phase |
@@ -418,7 +421,7 @@ faults and what they gave on the schematic are listed below.
 |---|---|---|---|---|
 | tail_width_quarter | Tail device W divided by 4 | settling | 4.43 % | 3.45 % at ss_hot |
 | input_pair_l_min | Input pair L at 0.13 um, W as sized | inl | 0.083 % | 0.183 % to 0.186 %, a listed miss |
-| input_pair_l_min_sensitivity | The same patch | sensitivity | | −4.8 % to −4.9 % |
+| input_pair_l_min_sensitivity | The same patch | sensitivity | | −4.48 % to −4.60 % |
 | kt_halved | kT divided by 2 in the sizer | `make compare` | | Noise ratios 0.51 to 0.55 |
 
 The INL of input_pair_l_min stays under its limit, because the clean INL
@@ -434,3 +437,91 @@ no row can catch it (tests/test_loop.py). A second mutant, a gate device under
 the kit's least width, waits for a size check in the sizer or the DRC of a
 drawn switches cell.
 
+## 10. Layout
+
+`erdis render` writes one Magic Tcl script for each drawn cell into
+`designs/PROFILE/`, and `make gds` runs each in `build/magic`, where it writes
+`build/gds/PROFILE/CELL.gds`. The writer is the package `erdis/layout`, with
+one module of drawing primitives (the Tcl procedures, rectangles, vias, pins,
+MOS rows, tap strips and rings) and one module for each cell. Magic's random
+seed is fixed and the GDS dates are set to 1970, so one sizing gives one GDS.
+
+| Cell | Module | Drawn |
+|---|---|---|
+| ota | `erdis/layout/ota.py` | PMOS row with the interdigitated pair in its own substrate guard ring, NMOS row, Metal4 channel, Miller capacitor above |
+| caparray | `erdis/layout/caparray.py` | Common-centroid array of the Cf and Cref units with its dummy ring and guard ring |
+
+The OTA's Tcl and GDS are byte-identical to those of the single-module writer
+that came before the package (`tests/test_caparray.py`).
+
+### 10.1 Capacitor array
+
+The array holds every unit of the four Cf groups and of Cref in one grid of
+square cap_cmim units drawn by the kit's generator, with a pitch of the Metal5
+plate plus 0.6 um. Every grid place pairs with its mirror through the centre,
+and both take the same group, so every group's centroid lies on the array's
+centre. The Cf groups take turns at the free pair farthest from their own
+units and from the grid's edge, so they spread through the middle of the
+array, and Cref fills the rest. The floorplan is listed below.
+
+| Item | Drawn as |
+|---|---|
+| Top plates | Every top plate is SUM. Each unit's generator draws its MIM contacts and TopMetal1 as one 1.64 um stripe down the unit's middle (the generator's contact coverage), not over the whole MIM. A TopMetal1 strap along each row joins the row to a vertical TopMetal1 spine in a 3.4 um gap between the two middle columns, which ends in the SUM pin at the top edge |
+| Bottom plates | Nine Metal4 tracks under each row, OUT, b1, b2, b3 and refdrv with a VSS track between each two. Each plate drops to its group's track with two Via4, one in each side of its surround, outside the MIM. The tracks end on six Metal3 buses left of the array, pinned at the bottom edge |
+| Dummies | A ring of 5 um wide MIM units, each with its top plate tied to its own bottom plate by a TopVia1 on a Metal5 tab outside the ring, and its bottom plate on VSS |
+| Guard ring | p+ substrate tap ring with Metal1 around everything, tied to the VSS bus |
+
+The worst_load array holds 8 units of 12.86 um per 2 pF group and 40 Cref
+units, 72 in 9 rows and 8 columns at a 14.66 um pitch, and measures 146.0 by
+154.7 um (22598 um2, the area figure of the sign-off run's LVS).
+
+### 10.2 Unit size
+
+The MIM perimeter (40 aF/um) and the wiring that the array adds between SUM
+and OUT do not scale with the cap corner, so they weigh most at bcs, where the
+plate is 0.9 times nominal. `make array` (`erdis array PROFILE`) therefore
+draws the array for 16, 14, 12, 10 and 8 units per group, extracts each with
+Magic (capacitance only) and writes `build/array/PROFILE/wiring.yaml` with the
+extracted SUM-to-OUT capacitance of the fixed group beyond the device and the
+drawn area. The sizer sums the shares listed below at bcs, keeps the
+candidates within 2.7 %, and takes the one of least drawn area. Each share is
+printed in `predicted` of the sizing with its equation.
+
+| Share | Equation | 8 units of 12.86 um at ff_cold |
+|---|---|---|
+| `gain_budget_perimeter_pct` | C_edge·4s·N over the plate C_area·s²·N | 0.92 % |
+| `gain_budget_array_pct` | Extracted SUM-to-OUT capacitance of the array over the plate | 0.29 % |
+| `gain_budget_finite_gain_pct` | 1/(A·β), A the least gain over OUT = AGND ± 0.35 V | 0.46 % |
+| `gain_budget_routing_pct` | 5 fF of top-level SUM-to-OUT wiring over the plate | 0.28 % |
+| `gain_budget_pct` | Their sum, at most 2.7 % | 1.95 % |
+
+The candidates of 10, 12, 14 and 16 units read 2.10, 2.19, 2.39 and 2.53 %,
+so every candidate meets the budget and the least area decides. At 16 units
+of 9.08 um the array adds 8.5 fF between SUM and OUT (0.53 fF per unit), and
+8 units of 12.86 um add 5.1 fF (0.64 fF per unit). With the generator's
+TopMetal1 over the whole MIM, an earlier draw of the same arrays read 18.9 fF
+at 16 units (1.18 fF per unit, 3.11 % in all) and 13.3 fF at 8 units, because
+TopMetal1 then reaches the plate's surround along every edge. The finite-gain share rests on the
+sizer's gain, which reads 1.4 to 1.9 times the simulated gain, so the
+measured finite-gain share is larger (section 7).
+
+### 10.3 Own layout checks
+
+`make checks` runs the checks listed below on the drawn cells. Each exits
+non-zero with its reason on any failure, including a missing or unreadable
+input.
+
+| Check | Command | Passes when |
+|---|---|---|
+| Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN) and caparray (SUM) |
+| Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
+| Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
+
+On the worst_load array (`make checks` on this build) the ring encloses all
+72 MIM units on SUM and every group's centroid offset is 0.000 um against a
+limit of 3.665 um. SUM to OUT beyond the plate term reads 21.6 fF, of which
+16.5 fF is the perimeter term and 5.1 fF extracted, 2.70 fF per unit. SUM's
+extracted wiring to every other net is 149 fF, mostly to VSS (119 fF) and to
+refdrv (15.7 fF). `tests/test_wiring.py` checks the wiring figure
+against a hand calculation of a TopMetal1 plate over a Metal5 plate: 2500 um2
+at the kit's 42.708 aF/um2 is 106.8 fF, and Magic extracts 116.1 fF.
