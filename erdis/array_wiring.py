@@ -2,7 +2,6 @@
 # array_wiring.py   Extracted wiring of candidate capacitor arrays
 # ==============================================================================
 
-import math
 import os
 import subprocess
 from pathlib import Path
@@ -39,19 +38,13 @@ def magicrc():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.KIT / "libs.tech" / "magic" / f"{kit.KIT}.magicrc"
 
 
-def candidate(library, sense, units):
-    """Unit side and Cref count for a group of this many units. Cref takes an
-    even count, because the array pairs every unit with its mirror."""
-    unit_ff = sizer.CF_GROUP_PF * 1000 / units
-    side = sizer.cf_unit_side(library, unit_ff)
-    cref_units = max(2, 2 * round(sense.reference_pf * 1000 / library.capacitance_ff("tt", side, side) / 2))
-    return side, cref_units
-
-
 def run_magic(script, folder, log):
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=MAGIC_LIMIT_S)
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=MAGIC_LIMIT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise sizer.SizeError(f"magic did not run {script}: {error}") from error
     (folder / log).write_text(result.stdout + result.stderr)
     if result.returncode:
         raise sizer.SizeError(f"magic failed on {script}, see {folder / log}")
@@ -59,7 +52,7 @@ def run_magic(script, folder, log):
 
 def measure(library, sense, units, folder, profile_name):
     """Draw the array of one candidate, extract it and return its wiring."""
-    side, cref_units = candidate(library, sense, units)
+    side, cref_units = sizer.array_candidate(library, sense, units)
     cell = f"caparray_{units}"
     part = parts.array_part(library, side, units, cref_units, sense).record(cell)
     magic = folder / "magic"

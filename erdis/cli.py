@@ -59,7 +59,12 @@ def main(argv=None):
             for path in paths:
                 print(f"wrote {path}")
         elif args.command == "size":
-            print(f"wrote {size.size_profile(args.profile, args.root, args.tables)}")
+            path = size.size_profile(args.profile, args.root, args.tables)
+            print(f"wrote {path}")
+            predicted = sizing.load(path)["predicted"]
+            for name in size.BUDGET_LINES:
+                entry = predicted[name]
+                print(f"  {name:<30}{entry['value']:8.3f} {entry['unit']:<3} {entry['equation']}")
         elif args.command == "array":
             from erdis import array_wiring
             print(f"wrote {array_wiring.study(args.profile, args.root, args.tables)}")

@@ -221,7 +221,7 @@ def compare(name, root="build", tables="build", workers=None, profiles_folder="p
     """Size the profile again, run the decks, and return the comparison table."""
     sense = profiles.load_named(name, profiles_folder)
     library = size.Library(tables)
-    result = size.design(sense, library, size.load_wiring(size.wiring_path(tables, name)))
+    result = size.design(sense, library, size.profile_wiring(library, sense, tables))
     sizing = size.record(sense, result)
     folder = Path(root) / "runs" / "compare" / name
     runner.run_all(jobs(sizing, corners), folder, workers)

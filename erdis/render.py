@@ -86,6 +86,8 @@ def outputs(sizing, source, profile="worst_load"):
         bench_values = integrator_bench(sizing)
         texts[design / f"{top}.spice"] = render(
             "integrator.spice.j2", sizing=sizing, header=header(f"{top}.spice", source))
+        if "caparray" not in sizing["parts"]:
+            raise RenderError(f"{source}: the parts have no caparray")
         array = sizing["parts"]["caparray"]
         texts[design / f"{array['cell']}.tcl"] = layout.caparray_tcl(array, source, sizing["kit"], profile)
         for name in ("supply", "settle", "clocks"):

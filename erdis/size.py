@@ -521,8 +521,34 @@ def cf_unit_side(library, unit_ff):
 # Capacitor array
 # ------------------------------------------------------------------------------
 
+def array_candidate(library, sense, units):
+    """Unit side and Cref count for a group of this many units. Cref takes an
+    even count, because the array pairs every unit with its mirror."""
+    side = cf_unit_side(library, CF_GROUP_PF * 1000 / units)
+    cref_units = max(2, 2 * round(sense.reference_pf * 1000 / library.capacitance_ff("tt", side, side) / 2))
+    return side, cref_units
+
+
+def check_wiring(library, sense, wiring, path):
+    """Each candidate must be the array that these tables and this profile give."""
+    for units, entry in wiring.items():
+        side, cref_units = array_candidate(library, sense, units)
+        if abs(entry["side_um"] - side) > UNIT_GRID_UM / 2 or entry["cref_units"] != cref_units:
+            raise SizeError(f"{path}: the array of {units} units was drawn with {entry['side_um']:g} um and "
+                            f"{entry['cref_units']} Cref units, where the tables give {side:g} um and "
+                            f"{cref_units}; run make array")
+
+
 def wiring_path(root, profile_name):
     return Path(root) / "array" / profile_name / "wiring.yaml"
+
+
+def profile_wiring(library, sense, root):
+    """The profile's candidate arrays from root/array, checked against the tables."""
+    path = wiring_path(root, sense.name)
+    wiring = load_wiring(path)
+    check_wiring(library, sense, wiring, path)
+    return wiring
 
 
 def load_wiring(path):
@@ -557,6 +583,9 @@ BUDGET_EQUATIONS = {
     "finite_gain": "1 / (A beta), A the least over OUT = AGND +/- 0.35 V",
     "routing":     f"{ROUTING_ALLOWANCE_FF:g} fF of top-level SUM-to-OUT wiring / plate",
 }
+
+
+BUDGET_LINES = [f"gain_budget_{line}_pct" for line in BUDGET_EQUATIONS] + ["gain_budget_pct"]
 
 
 def bcs_corner(library):
@@ -1214,7 +1243,7 @@ def size_profile(name, root=".", tables="build", profiles_folder="profiles"):
     """Size one profile and write designs/NAME/sizing.yaml under root."""
     sense = profiles.load_named(name, profiles_folder)
     library = Library(tables)
-    result = design(sense, library, load_wiring(wiring_path(tables, name)))
+    result = design(sense, library, profile_wiring(library, sense, tables))
     text = dump(record(sense, result), f"profiles/{name}.yaml")
     path = sizing_path(name, root)
     path.parent.mkdir(parents=True, exist_ok=True)

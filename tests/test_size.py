@@ -1139,3 +1139,25 @@ def test_missing_profile_raises(tmp_path):
     shutil.copy(PROFILES / "accel.yaml", tmp_path)
     with pytest.raises(profile.ProfileError, match="no profile named 'worst_load', .* holds accel"):
         size.size_profile("worst_load", root=tmp_path, tables=TABLES, profiles_folder=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Candidate arrays against the tables
+# ------------------------------------------------------------------------------
+
+def test_array_candidate_by_hand(sense):
+    # 250 fF at 1.5 fF/um2 and 0.04 fF/um: 1.5 s^2 + 0.16 s = 250 gives
+    # 12.857 um, and 10 pF over its 249.97 fF is 40.0 units.
+    side, cref_units = size.array_candidate(Library(), sense, 8)
+    assert side == 12.86 and cref_units == 40
+    assert size.array_candidate(Library(), sense, 16) == (9.08, 80)
+
+
+@pytest.mark.parametrize("field, value", [("side_um", 12.87), ("side_um", 12.85), ("cref_units", 38),
+                                          ("cref_units", 42)])
+def test_stale_candidate_array_raises(sense, field, value):
+    wiring = {units: dict(entry) for units, entry in WIRING.items()}
+    size.check_wiring(Library(), sense, wiring, "wiring.yaml")
+    wiring[8][field] = value
+    with pytest.raises(SizeError, match="run make array"):
+        size.check_wiring(Library(), sense, wiring, "wiring.yaml")

@@ -42,7 +42,6 @@ TOP_VIA           = 0.62    # TopVia1 region
 # Common floorplan
 # ------------------------------------------------------------------------------
 
-
 VIA               = 0.2     # via region; Magic cuts it with its own surround
 SIDE              = 0.045   # metal beside a via region
 END               = 0.05    # metal beyond a via region at a line end
