@@ -78,7 +78,8 @@ $(SIZING): profiles/$(PROFILE).yaml $(TABLES) $(WIRING) $(wildcard erdis/*.py) $
 
 # Candidate capacitor arrays of every profile, drawn and extracted, so that
 # the sizer chooses the unit from extracted capacitance. Only the writer and
-# the measurement redo them.
+# the measurement redo them, and the sizer refuses a candidate whose unit the
+# tables no longer give.
 array: $(ARRAYS)
 
 build/array/%/wiring.yaml: profiles/%.yaml $(TABLES) erdis/array_wiring.py erdis/wiring.py erdis/parts.py \

@@ -217,13 +217,6 @@ class Plan:
         return (sum(unit.x for unit in units) / len(units), sum(unit.y for unit in units) / len(units))
 
 
-def outline(part):
-    """Drawn width and height of the cell, in um."""
-    plan = Plan(part)
-    left, bottom, right, top = plan.bounds
-    return right - left, top - bottom
-
-
 def dummy_capacitors(part_capacitors):
     """The three dummy entries that the plan of these groups needs."""
     groups, side = groups_of({"capacitors": part_capacitors})
