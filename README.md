@@ -246,7 +246,9 @@ network and the integrator's passive blocks. Under `points` it gives each
 device's current with its gm/ID, gm/gds and Vdsat at every sign-off corner, and
 under `predicted` every figure with its unit, equation and the corner that is
 worst for it. The sizer refuses a profile for which no Miller capacitor up to
-12 units meets the noise target within the area limit. Under `faulted`
+12 units meets the noise target within the area limit, no candidate array
+holds the gain-error budget, or the candidate arrays in `build/array` were
+drawn at a unit that the tables no longer give. Under `faulted`
 it holds the figures that the planted faults should produce: the INL with the
 input pair at 0.13 um, the settling error with a quarter of the tail current,
 the gain error with one Cf unit dropped, and the noise with kT halved. It also
