@@ -67,7 +67,8 @@ SIZING   := $(BUILT)/$(DESIGN)/sizing.yaml
 WIRING   := build/array/$(PROFILE)/wiring.yaml
 PROFILES := $(basename $(notdir $(wildcard profiles/*.yaml)))
 ARRAYS   := $(addprefix build/array/, $(addsuffix /wiring.yaml, $(PROFILES)))
-RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice caparray.tcl) \
+RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice caparray.tcl \
+            switches.tcl cfbank.tcl drivers.tcl clockgen.tcl agnd.tcl) \
             $(addprefix $(BUILT)/$(BENCH)/, loop.sp loop_cf8.sp swing.sp supply.sp settle.sp clocks.sp \
             noise.sp transfer.sp transfer_cf4.sp transfer_cf6.sp transfer_cf8.sp offset.sp)
 
@@ -100,7 +101,7 @@ views: render
 # Layout
 # ------------------------------------------------------------------------------
 
-CELLS    := ota caparray
+CELLS    := ota caparray switches cfbank drivers clockgen agnd
 
 gds: $(addprefix $(GDS)/, $(addsuffix .gds, $(CELLS)))
 
@@ -116,14 +117,22 @@ $(GDS)/%.gds: $(BUILT)/$(DESIGN)/%.tcl
 # Own layout checks
 # ------------------------------------------------------------------------------
 # The guard ring and centroid rules read the GDS with KLayout. The wiring
-# figure reads the capacitor array as signoff extracts it.
+# figure reads the capacitor array as signoff extracts it, and the resistor
+# check reads each drawn rppd from its cell's extracted netlist.
+
+RESISTIVE := switches clockgen agnd
 
 checks: gds
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/ota.gds ota --sum INN
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/caparray.gds caparray --sum SUM
+	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/switches.gds switches --sum SUM
 	$(PYTHON_EXE) rules/centroid.py $(GDS)/caparray.gds caparray --groups OUT,b1,b2,b3,refdrv
-	signoff extract signoff/integrator.toml caparray
+	signoff extract signoff/integrator.toml caparray $(RESISTIVE)
 	$(VENV)/bin/python -m erdis.wiring build/extracted/caparray.spice --sizing $(DESIGN)/sizing.yaml
+	for cell in $(RESISTIVE); do \
+	    $(VENV)/bin/python -m erdis.resistors build/extracted/$$cell.spice --sizing $(DESIGN)/sizing.yaml \
+	        --part $$cell --tables build || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Predicted figures against ngspice

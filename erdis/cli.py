@@ -62,9 +62,9 @@ def main(argv=None):
             path = size.size_profile(args.profile, args.root, args.tables)
             print(f"wrote {path}")
             predicted = sizing.load(path)["predicted"]
-            for name in size.BUDGET_LINES:
+            for name in size.BUDGET_LINES + [name for name in predicted if name.startswith("area_")]:
                 entry = predicted[name]
-                print(f"  {name:<30}{entry['value']:8.3f} {entry['unit']:<3} {entry['equation']}")
+                print(f"  {name:<30}{entry['value']:10.3f} {entry['unit']:<4} {entry['equation']}")
         elif args.command == "array":
             from erdis import array_wiring
             print(f"wrote {array_wiring.study(args.profile, args.root, args.tables)}")

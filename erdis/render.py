@@ -90,6 +90,11 @@ def outputs(sizing, source, profile="worst_load"):
             raise RenderError(f"{source}: the parts have no caparray")
         array = sizing["parts"]["caparray"]
         texts[design / f"{array['cell']}.tcl"] = layout.caparray_tcl(array, source, sizing["kit"], profile)
+        for name in layout.PART_WRITERS:
+            if name not in sizing["parts"]:
+                raise RenderError(f"{source}: the parts have no {name}")
+            part = sizing["parts"][name]
+            texts[design / f"{part['cell']}.tcl"] = layout.part_tcl(name, part, source, sizing["kit"], profile)
         for name in ("supply", "settle", "clocks"):
             texts[bench / f"{name}.sp"] = render(
                 f"{name}.sp.j2", sizing=sizing, bench=bench_values, header=header(f"{name}.sp", source))

@@ -767,6 +767,7 @@ RESISTOR_PITCH    = 2.0            # meander pitch over resistor width
 DIVIDER_UA        = 1.0
 PLATE_PITCH_UM    = 1.8            # plate surround on both sides and the space between plates
 OTHER_AREA_UM2    = 15000.0        # OTA, switches, drivers, clock generator, guard ring, spacing
+ROUTING_SHARE     = 0.15           # top routes, spacing between cells and the SUM guard ring
 
 
 def estimate_area(library, sense, ota, agnd, rr_squares, array):
@@ -778,6 +779,27 @@ def estimate_area(library, sense, ota, agnd, rr_squares, array):
         "other":   OTHER_AREA_UM2,
     }
     return dict(parts, total=sum(parts.values()))
+
+
+def drawn_area(data):
+    """Drawn box of every cell, from the Tcl writer's own floorplan, and the
+    routing allowance of the top assembly."""
+    from erdis import layout
+    boxes = {"ota": layout.ota_box(data), "caparray": layout.caparray_box(data["parts"]["caparray"])}
+    boxes.update({name: layout.part_box(name, data["parts"][name]) for name in layout.PART_WRITERS})
+    figures = Figures()
+    cells = 0.0
+    for name, (left, bottom, right, top) in boxes.items():
+        cells += figures.add(f"area_{name}_um2", (right - left) * (top - bottom), "um2",
+                             f"drawn box of the {name} cell, {right - left:.2f} x {top - bottom:.2f} um")
+    routing = figures.add("area_routing_um2", ROUTING_SHARE * cells, "um2",
+                          f"routing allowance, {100 * ROUTING_SHARE:g} % of the drawn cells, for the top's "
+                          "routes, the spacing between cells and the SUM guard ring")
+    total = figures.add("area_um2", cells + routing, "um2", "drawn boxes of every cell + routing allowance")
+    if total > AREA_LIMIT_UM2:
+        raise SizeError(f"the drawn cells and the routing allowance take {total:.0f} um2, "
+                        f"over {AREA_LIMIT_UM2:.0f} um2")
+    return figures
 
 
 def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff):
@@ -1067,8 +1089,8 @@ def design(sense, library, wiring, kt_of=kt):
     figures.add("ota_current_ua", current, "uA", "Itail + Iout + 2 Ibias + Ibias(IBIAS) + Idivider")
 
     area = estimate_area(library, sense, ota, agnd, rr_squares, array_entry)
-    figures.add("area_um2", area["total"], "um2",
-                "drawn capacitor array + Cc + AGND filter + Rr + allowance for the rest")
+    figures.add("area_estimate_um2", area["total"], "um2",
+                "drawn capacitor array + Cc + AGND filter + Rr + allowance for the rest, which chooses Cc")
     cref_units = array_entry["cref_units"]
 
     # --------------------------------------------------------------------------
@@ -1188,7 +1210,7 @@ def record(sense, result):
     data["parts"], figures = parts.size_parts(sense, result, data["integrator"],
                                               lambda base: cell_name(base, sense.name))
     data["top"] = {"cell": cell_name("integrator", sense.name), "ports": parts.TOP_PORTS}
-    data["predicted"] = {**data["predicted"], **figures.entries}
+    data["predicted"] = {**data["predicted"], **figures.entries, **drawn_area(data).entries}
     return data
 
 

@@ -32,7 +32,9 @@ def test_render_twice_is_identical(project):
     first = rendered(project)
     second = rendered(project)
     assert first == second
-    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "integrator.spice", "caparray.tcl", "loop.sp",
+    assert {path.name for path in first} == {"ota.spice", "ota.tcl", "integrator.spice", "caparray.tcl",
+                                             "switches.tcl", "cfbank.tcl", "drivers.tcl", "clockgen.tcl",
+                                             "agnd.tcl", "loop.sp",
                                              "loop_cf8.sp", "swing.sp", "supply.sp", "settle.sp", "clocks.sp",
                                              "noise.sp", "transfer.sp", "transfer_cf4.sp", "transfer_cf6.sp",
                                              "transfer_cf8.sp", "offset.sp"}

@@ -901,7 +901,7 @@ def test_least_cc_inside_the_area_limit(monkeypatch, sense, areas, cc_units):
     stub_design(monkeypatch, ORDERS[0], areas={**dict.fromkeys(range(4, 13), 90000.0), **areas})
     result = size.design(sense, Library(), WIRING)
     assert result["ota"].cc_units == cc_units
-    assert result["figures"].entries["area_um2"]["value"] == pytest.approx(areas[cc_units], rel=1e-4)
+    assert result["figures"].entries["area_estimate_um2"]["value"] == pytest.approx(areas[cc_units], rel=1e-4)
 
 
 def test_area_past_the_limit_at_every_cc_raises(monkeypatch, sense):
@@ -1006,7 +1006,8 @@ def test_sizing_renders_byte_for_byte(sized, tmp_path):
         outputs.append({path: (tmp_path / folder / path).read_bytes() for path in paths})
     assert outputs[0] == outputs[1]
     names = {Path(path).name for path in outputs[0]}
-    assert names == {"ota.spice", "ota.tcl", "integrator.spice", "caparray.tcl", "loop.sp", "loop_cf8.sp",
+    assert names == {"ota.spice", "ota.tcl", "integrator.spice", "caparray.tcl", "switches.tcl", "cfbank.tcl",
+                     "drivers.tcl", "clockgen.tcl", "agnd.tcl", "loop.sp", "loop_cf8.sp",
                      "swing.sp", "supply.sp", "settle.sp", "clocks.sp", "noise.sp", "transfer.sp",
                      "transfer_cf4.sp", "transfer_cf6.sp", "transfer_cf8.sp", "offset.sp"}
 

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from erdis.layout.primitives import (
-    DIFFUSION_END, END, PLATE_SPACE, PLATE_SURROUND, SIDE, TOP_STRAP, TOP_VIA, VIA, Cells, LayoutError,
+    DIFFUSION_END, END, IMPLANT_GROWTH, PLATE_SPACE, PLATE_SURROUND, SIDE, TOP_STRAP, TOP_VIA, VIA, Cells, LayoutError,
     Piece, Script, cell_script, number, ring)
 
 
@@ -29,7 +29,6 @@ BUS_MARGIN       = 2.0     # dummy plate to the nearest bus
 RING_MARGIN      = 2.0     # outermost drawn metal to the guard ring centre line
 PIN_REACH        = 1.5     # guard ring centre line to a pin's outer edge
 PIN_SIZE         = 0.4
-IMPLANT_GROWTH   = 0.03    # Magic's GDS grows pSD beyond the tap diffusion
 MIM_CONTACT_SURROUND = 0.2 # MIM edge to the generator's contact region
 
 BOTTOM_NETS = ["OUT", "b1", "b2", "b3", "refdrv", "VSS"]
@@ -350,6 +349,11 @@ class Drawing:
 # ------------------------------------------------------------------------------
 # Writer
 # ------------------------------------------------------------------------------
+
+def caparray_box(part):
+    """Drawn bounding box (left, bottom, right, top) in um."""
+    return Plan(part).bounds
+
 
 def caparray_tcl(part, source, kit_name, profile="worst_load"):
     if sorted(part.get("ports", [])) != sorted([SUM, *BOTTOM_NETS]):

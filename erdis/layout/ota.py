@@ -278,6 +278,8 @@ class Layout:
             x = k * step_x + plate_w / 2
             y = bottom + count * step_y / 2 - PLATE_SPACE / 2
             self.array.append(Piece(self.cells.get(capacitor["model"], parameters), f"{capacitor['name']}_{k + 1}", x, y))
+            script.cover(x - plate_w / 2, y - count * step_y / 2 + PLATE_SPACE / 2,
+                         x + plate_w / 2, y + count * step_y / 2 - PLATE_SPACE / 2)
             tops.append((x, y + (count - 1) * step_y / 2))
         array_right = columns * step_x - PLATE_SPACE
         array_top = bottom + rows * step_y - PLATE_SPACE
@@ -355,3 +357,10 @@ def ota_tcl(sizing, source, profile="worst_load"):
     layout = Layout(sizing)
     layout.draw()
     return cell_script(sizing["cell"], source, sizing["kit"], profile, layout.cells, layout.instances(), layout.script)
+
+
+def ota_box(sizing):
+    """Drawn bounding box (left, bottom, right, top) in um."""
+    layout = Layout(sizing)
+    layout.draw()
+    return layout.script.extent

@@ -2,6 +2,7 @@
 # primitives.py   Drawing primitives of the Magic Tcl writer
 # ==============================================================================
 
+import math
 from dataclasses import dataclass
 
 from erdis import kit
@@ -31,6 +32,8 @@ METAL1_SPACE      = 0.18
 
 RESISTOR_HEAD     = 0.28    # resistor body end to terminal contact centre
 RESISTOR_POLY     = 0.43    # resistor body end to the end of its poly
+RESISTOR_SPACE    = 0.48    # between the bodies of neighbouring segments
+SALBLOCK_SURROUND = 0.2     # generator's SalBlock beyond the resistor poly
 EXTBLOCK_SURROUND = 0.18
 
 PLATE_SURROUND    = 0.6     # Metal5 bottom plate beyond the MIM
@@ -53,6 +56,7 @@ COLUMN_VIA        = 0.165   # channel-side diffusion edge to the column via
 COLUMN_VIA_SHORT  = 0.18    # the same beside short gates
 COLUMN_PAD        = 0.75    # Metal2 pad along a column, for minimum area
 TAP_OFFSET        = 0.65    # diffusion edge to the centre of a tap strip
+IMPLANT_GROWTH    = 0.03    # Magic's GDS grows pSD and nSD beyond tap diffusion
 SEED              = 12345
 
 MINIMUM_FINGER    = 0.5
@@ -159,6 +163,7 @@ proc fixed_dates {path} {
 class Script:
     def __init__(self):
         self.lines = []
+        self.extent = None
 
     def add(self, line=""):
         self.lines.append(line)
@@ -166,9 +171,19 @@ class Script:
     def section(self, title):
         self.lines += ["", f"# {title}"]
 
+    def cover(self, left, bottom, right, top):
+        """Grows the drawn extent by a box that no rectangle of the script draws."""
+        box = (snap(left), snap(bottom), snap(right), snap(top))
+        if self.extent is None:
+            self.extent = box
+        else:
+            self.extent = (min(self.extent[0], box[0]), min(self.extent[1], box[1]),
+                           max(self.extent[2], box[2]), max(self.extent[3], box[3]))
+
     def rect(self, layer, left, bottom, right, top):
         left, right = sorted((left, right))
         bottom, top = sorted((bottom, top))
+        self.cover(left, bottom, right, top)
         self.add(f"rect {layer} {number(left)} {number(bottom)} {number(right)} {number(top)}")
 
     def via(self, layer, x, y, size=VIA):
@@ -292,6 +307,8 @@ class Row:
 
 
 def tap_strip(script, contact, diffusion, left, right, y):
+    reach = CONTACT_INSET + IMPLANT_GROWTH
+    script.cover(left - reach, y - DIFFUSION_END - IMPLANT_GROWTH, right + reach, y + DIFFUSION_END + IMPLANT_GROWTH)
     script.rect(diffusion, left - CONTACT_INSET, y - DIFFUSION_END, right + CONTACT_INSET, y + DIFFUSION_END)
     script.rect(contact, left, y - 0.08, right, y + 0.08)
     script.rect("m1", left - END, y - 0.08, right + END, y + 0.08)
@@ -307,6 +324,93 @@ def ring(script, contact, diffusion, left, bottom, right, top):
         script.rect(contact, x - 0.08, bottom + 0.3, x + 0.08, top - 0.3)
         script.rect("m1", x - 0.08, bottom, x + 0.08, top)
 
+
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+
+def resistor_parameters(width, length):
+    return [("w", number(width)), ("l", number(length)), ("m", 1), ("nx", 1),
+            ("bar", 0), ("guard", 0), ("vias", 0), ("doports", 0)]
+
+
+def segments(resistor, most, even=False):
+    """Count and length of the straight segments of a meander, none longer
+    than most by more than the 10 nm step of a segment's length. An even
+    count ends the meander on the side it starts."""
+    width, length = resistor["w"], resistor["l"]
+    if min(length, width) < MINIMUM_RESISTOR:
+        raise LayoutError(f"{resistor['name']}: rppd needs w and l of {MINIMUM_RESISTOR} um or more")
+    count = math.ceil(length / most - 1e-9)
+    count += count % 2 if even else 0
+    piece = round(length / count / (2 * GRID)) * 2 * GRID   # half on the grid, as the generator centres it
+    if piece < MINIMUM_RESISTOR:
+        raise LayoutError(f"{resistor['name']}: {count} segments of {piece} um are under {MINIMUM_RESISTOR} um")
+    return count, piece
+
+
+@dataclass
+class Meander:
+    """A resistor drawn as straight segments of the kit generator side by side,
+    joined end to end on Metal1. No poly is bent, so each segment extracts at
+    the length the generator drew."""
+    name: str
+    count: int
+    piece: float
+    left: float
+    bottom: float
+    width: float
+
+    @property
+    def pitch(self):
+        return self.width + RESISTOR_SPACE
+
+    @property
+    def right(self):
+        return self.left + self.count * self.pitch - RESISTOR_SPACE
+
+    @property
+    def top(self):
+        return self.bottom + self.piece + 2 * RESISTOR_POLY
+
+    def x(self, k):
+        return self.left + self.width / 2 + k * self.pitch
+
+    def head_y(self, upper):
+        middle = self.bottom + RESISTOR_POLY + self.piece / 2
+        return middle + (1 if upper else -1) * (self.piece / 2 + RESISTOR_HEAD)
+
+    def terminals(self):
+        """Contact centres of the first and the last segment's free heads."""
+        last_upper = self.count % 2 == 0
+        return (self.x(0), self.head_y(False)), (self.x(self.count - 1), self.head_y(not last_upper))
+
+    def extblock(self):
+        reach = EXTBLOCK_SURROUND + 2 * GRID
+        return (self.left - reach, self.bottom - reach, self.right + reach, self.top + reach)
+
+    def draw(self, script, cells, model):
+        cell = cells.get(model, resistor_parameters(self.width, self.piece))
+        middle = self.bottom + RESISTOR_POLY + self.piece / 2
+        pieces = [Piece(cell, f"{self.name}_{k + 1}", self.x(k), middle) for k in range(self.count)]
+        for k in range(self.count - 1):
+            y = self.head_y(k % 2 == 0)
+            script.rect("m1", self.x(k) - COLUMN_METAL, y - COLUMN_METAL, self.x(k + 1) + COLUMN_METAL, y + COLUMN_METAL)
+        return pieces
+
+
+def meander(resistor, left, bottom, most, even=False):
+    count, piece = segments(resistor, most, even)
+    return Meander(resistor["name"], count, piece, left, bottom, resistor["w"])
+
+
+def extblock_hint(script, boxes):
+    """Magic's GDS has no EXTBlock over rppd, so it goes in as a mask hint."""
+    if boxes:
+        script.section("Resistor implant block")
+        text = " ".join(number(value) for box in boxes for value in box)
+        script.add(f'property MASKHINTS_EXTBLOCK "{text}"')
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,316 @@
+# ==============================================================================
+# logic.py   Gate-level cells: switches, Cf select, drivers, clocks
+# ==============================================================================
+
+from dataclasses import dataclass
+
+from erdis.layout.primitives import (
+    COLUMN_PAD, CONTACT_INSET, DEVICE_GAP, DIFFUSION_END, END, GATE_CONTACT, GATE_OFFSET, IMPLANT_GROWTH,
+    PLATE_SURROUND, RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA,
+    VIA, Cells, LayoutError, Piece, Row, Script, cell_script, column_nets, extblock_hint, finger_width, meander,
+    number, pitch, ring, snap, tap_strip)
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+TRACK             = 0.15    # half height of a Metal4 track
+TRACK_PITCH       = 0.6
+TRACK_END         = 0.25
+CHANNEL_MARGIN    = 0.5
+UPPER_GAP         = 0.8     # channel top to the PMOS diffusion edge
+WELL_MARGIN       = 0.5
+ROW_START         = 1.0     # cell edge to the first column
+ISLAND_GAP        = 0.75    # island diffusion to its guard ring centre line
+ISLAND_TOP        = 1.0     # NMOS diffusion edge to the guard ring's top centre line
+ISLAND_SPACE      = 1.2     # guard ring centre line to the next device's first column
+RESISTOR_GAP      = 2.0     # rows or the previous meander to a meander
+CAP_GAP           = 4.0     # meanders or the previous plate to a plate
+LANDING           = 1.5     # plate edge to the TopVia1 landing of its top plate
+LANDING_RISE      = 1.2     # top plate track to its TopVia1
+PLATE_VIA         = 0.3     # plate edge to the bottom plate's Via4, in the surround
+SUM = "SUM"
+GROUND = "VSS"
+
+
+@dataclass
+class Plate:
+    capacitor: dict
+    left: float
+    bottom: float
+
+    @property
+    def width(self):
+        return self.capacitor["w"] + 2 * PLATE_SURROUND
+
+    @property
+    def height(self):
+        return self.capacitor["l"] + 2 * PLATE_SURROUND
+
+    @property
+    def centre(self):
+        return self.left + self.width / 2, self.bottom + self.height / 2
+
+
+# ------------------------------------------------------------------------------
+# Sizing checks
+# ------------------------------------------------------------------------------
+
+def split(part):
+    """NMOS, PMOS and the n-well net of a gate-level part."""
+    devices = part["devices"]
+    nmos = [one for one in devices if one["model"] == "sg13_lv_nmos"]
+    pmos = [one for one in devices if one["model"] == "sg13_lv_pmos"]
+    if len(nmos) + len(pmos) != len(devices):
+        raise LayoutError(f"{part['cell']}: only sg13_lv_nmos and sg13_lv_pmos are drawn in rows")
+    if not nmos or not pmos:
+        raise LayoutError(f"{part['cell']}: a row cell needs NMOS and PMOS")
+    if any(one["b"] != GROUND for one in nmos):
+        raise LayoutError(f"{part['cell']}: every NMOS bulk must be on {GROUND}")
+    wells = {one["b"] for one in pmos}
+    if len(wells) != 1:
+        raise LayoutError(f"{part['cell']}: the PMOS share one n-well, not {', '.join(sorted(wells))}")
+    if any(one["model"] != "rppd" or one["b"] != GROUND for one in part["resistors"]):
+        raise LayoutError(f"{part['cell']}: resistors are rppd with their body on {GROUND}")
+    for capacitor in part["capacitors"]:
+        if capacitor["model"] != "cap_cmim" or capacitor["minus"] != GROUND or capacitor["units"] != 1:
+            raise LayoutError(f"{part['cell']}: {capacitor['name']} must be one cap_cmim unit to {GROUND}")
+    return nmos, pmos, wells.pop()
+
+
+def channel_nets(part):
+    """Ports first, then the inner nets in order of appearance."""
+    found = []
+    for device in part["devices"]:
+        found += [device["d"], device["g"], device["s"]]
+    for resistor in part["resistors"]:
+        found += [resistor["p"], resistor["n"]]
+    for capacitor in part["capacitors"]:
+        found += [capacitor["plus"], capacitor["minus"]]
+    ports = list(part["ports"])
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise LayoutError(f"{part['cell']}: port {', '.join(missing)} is on no device")
+    return ports + [net for net in dict.fromkeys(found) if net not in ports]
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+class Layout:
+    """NMOS row below a Metal4 channel with one track for each net, PMOS row in
+    one n-well above it, then the resistor meanders and the capacitors to the
+    right. Devices with a terminal on SUM stand at the start of the NMOS row
+    inside a substrate guard ring."""
+
+    def __init__(self, part, segment_most=None):
+        self.part = part
+        self.nmos, self.pmos, self.well = split(part)
+        self.script = Script()
+        self.cells = Cells()
+        self.nets = channel_nets(part)
+        self.pieces = []
+        self.blocks = []
+
+        self.channel_bottom = GATE_CONTACT + VIA / 2 + SIDE + END + 0.25 + CHANNEL_MARGIN
+        self.track_y = {net: self.channel_bottom + TRACK + k * TRACK_PITCH for k, net in enumerate(self.nets)}
+        self.channel_top = self.channel_bottom + len(self.nets) * TRACK_PITCH + CHANNEL_MARGIN
+        self.lower = Row(self.script, self.cells, True, 0.0)
+        self.upper = Row(self.script, self.cells, False, self.channel_top + UPPER_GAP)
+        self.segment_most = segment_most
+        self.bounds = None
+
+    def lower_row(self):
+        row, script = self.lower, self.script
+        island = [one for one in self.nmos if SUM in (one["d"], one["s"])]
+        # Only NMOS diffusion on SUM sits inside the guard ring, so a gate or
+        # a PMOS on SUM would be drawn outside it.
+        outside = [one["name"] for one in self.pmos if SUM in (one["d"], one["s"])] + \
+                  [one["name"] for one in self.nmos + self.pmos if one["g"] == SUM]
+        if outside:
+            raise LayoutError(f"{self.part['cell']}: {', '.join(outside)} would reach {SUM} outside the guard ring, "
+                              f"which holds NMOS drains and sources only")
+        others = [one for one in self.nmos if one not in island]
+        widths = [finger_width(one, one["ng"]) for one in self.nmos]
+        strip_y = -max(widths) - TAP_OFFSET
+        next_x, ties = ROW_START, []
+
+        def place(devices, first):
+            for device in devices:
+                step = pitch(device["l"])
+                width = finger_width(device, device["ng"])
+                ties.extend((first + k * step, row.far_edge(width))
+                            for k, net in enumerate(column_nets(device)) if net == GROUND)
+                first = row.device(device, first)
+            return first
+
+        if island:
+            script.section(f"Devices on {SUM}")
+            left = next_x
+            next_x = place(island, left + ISLAND_GAP + DIFFUSION_END)
+            right = next_x - DEVICE_GAP + GATE_OFFSET + ISLAND_GAP
+            script.section(f"Guard ring around the devices on {SUM}")
+            ring(script, "psc", "psd", left, strip_y, right, ISLAND_TOP)
+            next_x = right + ISLAND_SPACE
+
+        script.section("NMOS")
+        next_x = place(others, next_x)
+        right = next_x - DEVICE_GAP + GATE_OFFSET + STUB
+        if not ties and not island:
+            raise LayoutError(f"{self.part['cell']}: no NMOS column is on {GROUND}")
+        script.section("Substrate tap strip")
+        tap_strip(script, "psc", "psd", ROW_START, right, strip_y)
+        row.tie(ties, strip_y)
+        return right + CONTACT_INSET + IMPLANT_GROWTH, strip_y - DIFFUSION_END - IMPLANT_GROWTH
+
+    def upper_row(self):
+        row, script = self.upper, self.script
+        script.section(f"PMOS in the n-well on {self.well}")
+        next_x, ties, far = ROW_START, [], row.edge
+        for device in self.pmos:
+            width = finger_width(device, device["ng"])
+            step, first = pitch(device["l"]), next_x
+            next_x = row.device(device, first)
+            far = max(far, row.far_edge(width))
+            ties += [(first + k * step, row.far_edge(width))
+                     for k, net in enumerate(column_nets(device)) if net == self.well]
+        if not ties:
+            raise LayoutError(f"{self.part['cell']}: no PMOS column is on the well net {self.well}")
+        right = next_x - DEVICE_GAP + GATE_OFFSET + STUB
+        strip_y = far + TAP_OFFSET
+        well_top = strip_y + DIFFUSION_END + WELL_MARGIN
+        tap_strip(script, "nsc", "nsd", ROW_START, right, strip_y)
+        row.tie(ties, strip_y)
+        script.rect("nwell", ROW_START - DIFFUSION_END - WELL_MARGIN, row.edge - WELL_MARGIN,
+                    right + WELL_MARGIN, well_top)
+        return right + WELL_MARGIN, well_top
+
+    def plates(self, left, bottom, top):
+        """Capacitors side by side, centred on the channel."""
+        plates = []
+        for capacitor in self.part["capacitors"]:
+            plate = Plate(capacitor, left, 0.0)
+            middle = (self.channel_bottom + self.channel_top) / 2
+            plate.bottom = snap(middle - plate.height / 2)
+            plates.append(plate)
+            left += plate.width + CAP_GAP
+        return plates
+
+    def terminal(self, net, x, y, upper):
+        """Via stack from a resistor head to the channel."""
+        script = self.script
+        outward = 1 if upper else -1
+        script.via_pad("m1", x, y)
+        script.via("via1", x, y)
+        start = y - outward * (VIA / 2 + SIDE)
+        script.rect("m2", x - VIA / 2, start, x + VIA / 2, start + outward * COLUMN_PAD)
+        (self.upper if upper else self.lower).stack(net, x, y)
+
+    def resistors(self, left, bottom, top):
+        """Meanders between the cell's bottom and top, each terminal's Metal2
+        pad inside them."""
+        script = self.script
+        reach = COLUMN_PAD - VIA / 2 - SIDE - (RESISTOR_POLY - RESISTOR_HEAD)
+        bottom, top = bottom + reach, top - reach
+        most = self.segment_most or top - bottom - 2 * RESISTOR_POLY
+        left += SALBLOCK_SURROUND
+        for resistor in self.part["resistors"]:
+            shape = meander(resistor, left, bottom, most)
+            script.section(f"Resistor {resistor['name']}, {shape.count} segments of {number(shape.piece)} um")
+            self.pieces += shape.draw(script, self.cells, resistor["model"])
+            first, last = shape.terminals()
+            self.terminal(resistor["p"], *first, upper=False)
+            self.terminal(resistor["n"], *last, upper=last[1] > first[1])
+            self.blocks.append(shape.extblock())
+            left = shape.right + RESISTOR_GAP
+        return left - RESISTOR_GAP + SALBLOCK_SURROUND
+
+    def capacitors(self, plates):
+        script = self.script
+        landings = []
+        for plate in plates:
+            capacitor = plate.capacitor
+            x, y = plate.centre
+            parameters = [("w", number(capacitor["w"])), ("l", number(capacitor["l"])), ("nx", 1), ("ny", 1),
+                          ("bconnect", 1), ("tconnect", 1), ("doports", 0)]
+            self.pieces.append(Piece(self.cells.get(capacitor["model"], parameters), capacitor["name"], x, y))
+            script.section(f"Capacitor {capacitor['name']}")
+            plus_y, minus_y = self.track_y[capacitor["plus"]], self.track_y[capacitor["minus"]]
+            inside = plate.bottom + PLATE_SURROUND, plate.bottom + plate.height - PLATE_SURROUND
+            if not (inside[0] < min(plus_y, minus_y) and max(minus_y, plus_y + LANDING_RISE + TOP_STRAP / 2) < inside[1]):
+                raise LayoutError(f"{self.part['cell']}: {capacitor['name']} is too short for its tracks")
+            via_x = plate.left + PLATE_VIA
+            script.via("via4", via_x, minus_y)
+            landing_x = plate.left - LANDING
+            rise = plus_y + LANDING_RISE
+            script.rect("m5", landing_x - TOP_VIA / 2, plus_y - TRACK, landing_x + TOP_VIA / 2, rise + TOP_VIA / 2)
+            script.via("via4", landing_x, plus_y)
+            script.via("via5", landing_x, rise, TOP_VIA)
+            script.rect("m6", landing_x - TOP_STRAP / 2, rise - TOP_STRAP / 2, x, rise + TOP_STRAP / 2)
+            landings += [(capacitor["minus"], via_x), (capacitor["plus"], landing_x)]
+        return landings
+
+    def channel(self, left, landings):
+        script = self.script
+        script.section("Channel")
+        stubs = self.upper.stubs + self.lower.stubs
+        for stub in stubs:
+            y = self.track_y[stub.net]
+            if stub.upward:
+                script.rect("m5", stub.x - STUB, stub.y - VIA / 2 - END, stub.x + STUB, y + VIA / 2 + END)
+                script.via("via4", stub.x, y)
+            else:
+                script.rect("m3", stub.x - STUB, y - VIA / 2 - END, stub.x + STUB, stub.y + VIA / 2 + END)
+                script.via("via3", stub.x, y)
+        ends = {}
+        for net in self.nets:
+            xs = [stub.x for stub in stubs if stub.net == net] + [x for name, x in landings if name == net]
+            start = left if net in self.part["ports"] else min(xs) - TRACK_END
+            ends[net] = start
+            script.rect("m4", start, self.track_y[net] - TRACK, max(xs) + TRACK_END, self.track_y[net] + TRACK)
+
+        script.section("Ports")
+        for port in self.part["ports"]:
+            y = self.track_y[port]
+            script.pin(port, "m4", left, y - TRACK, left + 0.3, y + TRACK)
+
+    def draw(self):
+        lower_right, bottom = self.lower_row()
+        upper_right, top = self.upper_row()
+        rows_right = max(lower_right, upper_right)
+        plates = self.plates(0.0, bottom, top)
+        if plates:
+            bottom = min(bottom, plates[0].bottom)
+            top = max(top, plates[0].bottom + max(plate.height for plate in plates))
+        right = rows_right
+        if self.part["resistors"]:
+            right = self.resistors(rows_right + RESISTOR_GAP, bottom, top)
+        plates = self.plates(right + CAP_GAP, bottom, top)
+        landings = self.capacitors(plates)
+        if plates:
+            right = plates[-1].left + plates[-1].width
+        self.channel(0.0, landings)
+        extblock_hint(self.script, self.blocks)
+        self.bounds = (0.0, bottom, right, top)
+
+    def instances(self):
+        return [piece.line() for piece in self.lower.pieces + self.upper.pieces + self.pieces]
+
+
+# ------------------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------------------
+
+def logic_tcl(part, source, kit_name, profile="worst_load"):
+    layout = Layout(part)
+    layout.draw()
+    return cell_script(part["cell"], source, kit_name, profile, layout.cells, layout.instances(), layout.script)
+
+
+def logic_box(part):
+    """Drawn bounding box (left, bottom, right, top) in um."""
+    layout = Layout(part)
+    layout.draw()
+    return layout.bounds

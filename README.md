@@ -4,10 +4,12 @@ Erdis sizes switched-capacitor readouts for capacitive sensors on the IHP
 SG13G2 process at 1.2 V. It renders ngspice netlists and benches from Jinja2
 templates, writes the Magic Tcl that draws each cell, and hands the result to
 the sign-off run. The first block is the single-ended charge integrator, built
-around a two-stage Miller OTA. The OTA and the capacitor array of Cf and Cref
-are laid out and pass DRC and LVS on their own. The other parts of the
-integrator are not drawn yet, so its rows are held to the schematic until its
-layout exists.
+around a two-stage Miller OTA. Every part of the integrator (the OTA, the
+capacitor array of Cf and Cref, the switches, the Cf select bank, the drivers,
+the clock generator and the analog ground) is laid out as its own cell and
+passes DRC and LVS on its own. The top assembly that places and routes them is
+not drawn yet, so the integrator's rows are held to the schematic until it
+exists.
 
 ## 1. Set-up and use
 
@@ -15,7 +17,7 @@ Two commands do all the work on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | Installs Erdis into `.venv`, writes the device tables and their charts into `build/gmid`, draws and extracts the candidate capacitor arrays of every profile into `build/array`, sizes the worst_load profile, renders its sizing, netlists, Tcl and benches into `build/render`, and draws `ota.gds` and `caparray.gds` into `build/gds/worst_load` with Magic |
+| `make` | Installs Erdis into `.venv`, writes the device tables and their charts into `build/gmid`, draws and extracts the candidate capacitor arrays of every profile into `build/array`, sizes the worst_load profile, renders its sizing, netlists, Tcl and benches into `build/render`, and draws the seven cells of section 10 into `build/gds/worst_load` with Magic |
 | `make checks` | Runs the own layout checks of section 10 on the drawn cells |
 | `make test` | Runs the own layout checks, the pytest tests on every core the run may use, and then `signoff run signoff/integrator.toml` |
 | `make compare` | Sizes the profile again and prints every predicted figure beside its ngspice figure |
@@ -221,7 +223,7 @@ sign-off corner, and the corner that is worst for each constraint sets it.
 | PMOS mirror finger | Narrowest finger whose Vdsat fits between VDD and the pair's source at every corner |
 | NMOS mirror and cascode | gm/ID of 13 and 17 at ss_hot, and the cascode bias width that centres vcn in the low-voltage cascode window |
 | Output stage | Least current whose phase margin holds 65° in the integrate network at Cf = 2 and 8 pF, with 2900 of gain and Vdsat under 0.2 V, Rz = 1/gm6 |
-| Miller capacitor | Least number of 26 um units that leaves at least 0.1 fF of the 0.7 fF noise target to the analog-ground filter and keeps the area under 80000 um2 |
+| Miller capacitor | Least number of 26 um units that leaves at least 0.1 fF of the 0.7 fF noise target to the analog-ground filter and keeps a first estimate of the area (`area_estimate_um2`) under 80000 um2 |
 | Reset resistor | Geometric mean of the least Rr for 45° in reset and the greatest Rr that leaves 0.1 % on Cf after the reset time |
 | Analog-ground filter | rppd and cap_cmim of least area whose noise, differenced over the half period, fills the rest of the target |
 | Capacitor array | The candidate array of least drawn area whose gain error at bcs stays within 2.7 % (section 10.2), with 8 to 16 units per 2 pF group and Cref in the same units as an even count |
@@ -248,7 +250,8 @@ under `predicted` every figure with its unit, equation and the corner that is
 worst for it. The sizer refuses a profile for which no Miller capacitor up to
 12 units meets the noise target within the area limit, no candidate array
 holds the gain-error budget, or the candidate arrays in `build/array` were
-drawn at a unit that the tables no longer give. Under `faulted`
+drawn at a unit that the tables no longer give. It also refuses a sizing whose
+drawn cells and routing allowance exceed the area limit (section 10.5). Under `faulted`
 it holds the figures that the planted faults should produce: the INL with the
 input pair at 0.13 um, the settling error with a quarter of the tail current,
 the gain error with one Cf unit dropped, and the noise with kT halved. It also
@@ -452,6 +455,8 @@ seed is fixed and the GDS dates are set to 1970, so one sizing gives one GDS.
 |---|---|---|
 | ota | `erdis/layout/ota.py` | PMOS row with the interdigitated pair in its own substrate guard ring, NMOS row, Metal4 channel, Miller capacitor above |
 | caparray | `erdis/layout/caparray.py` | Common-centroid array of the Cf and Cref units with its dummy ring and guard ring |
+| switches, cfbank, drivers, clockgen | `erdis/layout/logic.py` | NMOS row, Metal4 channel and PMOS row, then rppd meanders and cap_cmim units to the right (section 10.4) |
+| agnd | `erdis/layout/agnd.py` | Filter capacitor units with the rppd divider and filter resistor under them (section 10.4) |
 
 The OTA's Tcl and GDS are byte-identical to those of the single-module writer
 that came before the package (`tests/test_caparray.py`).
@@ -515,9 +520,10 @@ input.
 
 | Check | Command | Passes when |
 |---|---|---|
-| Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN) and caparray (SUM) |
+| Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN), caparray (SUM) and switches (SUM) |
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
+| Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
 
 On the worst_load array (`make checks` on this build) the ring encloses all
 72 MIM units on SUM and every group's centroid offset is 0.000 um against a
@@ -527,3 +533,78 @@ extracted wiring to every other net is 149 fF, mostly to VSS (119 fF) and to
 refdrv (15.7 fF). `tests/test_wiring.py` checks the wiring figure
 against a hand calculation of a TopMetal1 plate over a Metal5 plate: 2500 um2
 at the kit's 42.708 aF/um2 is 106.8 fF, and Magic extracts 116.1 fF.
+
+### 10.4 Part cells
+
+The switches, cfbank, drivers and clockgen cells share one floorplan. The NMOS
+stand in a row with their diffusion edge on one line and a p+ tap strip below
+them, and the PMOS stand in a row above in one n-well with an n+ tap strip
+above it. Between the rows runs a Metal4 channel with one track for each net,
+which the NMOS reach on Metal5 and the PMOS on Metal3, and each port's track
+reaches the cell's left edge, where it is pinned. Every device is drawn by the
+kit's generator and wired by the writer, and no standard cell of the kit is
+used. In switches the reset switches and their half-width dummies, the only
+devices with a terminal on SUM, stand at the start of the NMOS row inside a p+
+guard ring that shares the row's tap strip. The writer refuses a part that
+puts a gate or a PMOS on SUM, because the ring holds NMOS diffusion only.
+
+A long rppd is drawn as a meander of straight segments of the kit's generator,
+side by side at the body width plus 0.48 um, joined end to end on Metal1. No
+poly is bent, so each segment extracts at the length the generator drew, and
+the drawn length equals the sizer's to within 10 nm a segment. Each segment
+adds one pair of ends (70 Ohm in the tables), which is the 0.1 to 0.5 % by
+which the drawn values read high. The writer adds EXTBlock over each meander,
+because Magic writes rppd without it. In agnd the meanders lie under the
+filter capacitor units, whose Metal5 bottom plate is VSS, and the kit's deck
+accepts them there.
+
+The cells of the worst_load design are listed below (`make gds`, DRC and LVS
+of `signoff run signoff/integrator.toml --only drc,lvs`, extraction time of
+`signoff extract` on this build).
+
+| Cell | Box (um) | Area (um2) | Devices | DRC, LVS | Extraction |
+|---|---|---|---|---|---|
+| switches | 150.34 x 31.51 | 4738 | 32 NMOS, 24 PMOS, 4 Rr of 22 segments | clean, match | 1.0 s |
+| cfbank | 24.59 x 18.70 | 460 | 14 NMOS, 11 PMOS | clean, match | 0.9 s |
+| drivers | 4.46 x 14.20 | 63 | 2 NMOS, 2 PMOS | clean, match | 0.8 s |
+| clockgen | 99.91 x 27.20 | 2718 | 9 NMOS, 9 PMOS, 2 rppd of 14 and 4 segments, 2 cap_cmim of 26 um | clean, match | 0.9 s |
+| agnd | 162.04 x 133.02 | 21555 | 19 cap_cmim of 30 um in 5 columns, 3 rppd of 10, 10 and 70 segments | clean, match | 1.7 s |
+
+The resistor check on the same build reads the values listed below.
+
+| Resistor | Drawn (kOhm) | Sizer (kOhm) | Difference |
+|---|---|---|---|
+| rr0 to rr3 | 324.17 | 322.69 | +0.46 % |
+| rlong | 170.97 | 170.04 | +0.55 % |
+| rshort | 42.72 | 42.51 | +0.50 % |
+| rtop, rbottom | 600.65 | 600.00 | +0.11 % |
+| rfilter | 4361.75 | 4356.89 | +0.11 % |
+
+The DC resistance from AGND to the divider, the filter resistor and the two
+halves in parallel, is 4.662 MOhm drawn at tt and 5.185 MOhm at ss_hot. The
+sizer's greatest gate current of the input pair, 53.9 pA, moves AGND by
+0.280 mV through it at ss_hot, against a limit of 5 mV.
+
+### 10.5 Area
+
+The sizer takes the area of each cell from the Tcl writer's own floorplan,
+which gives the same box as the drawn GDS (`tests/test_cells.py`), and adds a
+routing allowance of 15 % of the cells for the top's routes, the spacing
+between cells and the SUM guard ring. Each share is a figure of `predicted`,
+and `erdis size` prints them.
+
+| Figure | Area (um2) |
+|---|---|
+| `area_ota_um2` | 12196 |
+| `area_caparray_um2` | 22598 |
+| `area_switches_um2` | 4738 |
+| `area_cfbank_um2` | 460 |
+| `area_drivers_um2` | 63 |
+| `area_clockgen_um2` | 2718 |
+| `area_agnd_um2` | 21555 |
+| `area_routing_um2` | 9649 |
+| `area_um2` | 73976 |
+
+The cells take 64327 um2, 0.80 of the 80000 um2 row, and 0.92 with the
+routing allowance.
+
