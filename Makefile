@@ -129,9 +129,11 @@ checks: gds
 	$(PYTHON_EXE) rules/centroid.py $(GDS)/caparray.gds caparray --groups OUT,b1,b2,b3,refdrv
 	signoff extract signoff/integrator.toml caparray $(RESISTIVE)
 	$(VENV)/bin/python -m erdis.wiring build/extracted/caparray.spice --sizing $(DESIGN)/sizing.yaml
+	$(VENV)/bin/python -m erdis.wiring build/extracted/switches.spice --sizing $(DESIGN)/sizing.yaml \
+	    --no-plates --joined r0,r1,r2,r3
 	for cell in $(RESISTIVE); do \
 	    $(VENV)/bin/python -m erdis.resistors build/extracted/$$cell.spice --sizing $(DESIGN)/sizing.yaml \
-	        --part $$cell --tables build || exit 1; \
+	        --part $$cell --tables build --model-tolerance 2 || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -578,9 +578,156 @@ gate, so no test is built on it. The two that matter are listed below.
        51.3 degrees at ss_hot, and tests/test_loop.py, which runs the loop
        bench with Rr/7 at 8 pF (52.2 degrees against 59.5 degrees clean).
    * - gate_width_under_minimum: a gate device at 0.125 um
-     - Open. ngspice accepts the device.
-     - The pending row erdis:mutant:gate_width_under_minimum, until a size
-       check of the sizer or the DRC of the drawn switches cell refuses it.
+     - Caught at layout. ngspice accepts the device, but the Tcl writer
+       draws no finger under 0.5 um and refuses the part, naming the device.
+       A width changed in the netlist alone would differ from the drawn
+       cell, which LVS compares within 1 %.
+     - tests/test_cells.py, which sets an NMOS of every part with NMOS to
+       0.125 um and requires the writer's refusal. The sizer's own check
+       against the kit's least width is not built yet.
 
 The other three, two NAND devices at a quarter of their width and one of the
 19 filter capacitors at 0.7 of its side, moved no row.
+
+10. Floorplan of the part cells
+===============================
+
+The switches, cfbank, drivers, clockgen and agnd cells were drawn with the
+decisions listed below. Each gives the reason and the check that reads it
+back from the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Decision
+     - Reason
+     - Read back by
+   * - A long rppd is a meander of straight segments of the kit's generator,
+       joined end to end on Metal1, not a bent resistor
+     - Magic's own snake option for rppd (snake 1, nx 4, l 40 um) extracted
+       as one device with both terminals on one net, l = 324.68 um and
+       w = 9.58 um, in a probe of this session. Straight segments extract at
+       the generator's l, so LVS and the extracted netlist read the sizer's
+       length to within 10 nm a segment. Each segment adds one pair of ends.
+     - The resistor check, 0.11 to 0.55 % over the sizer's values; LVS,
+       which merges the series segments.
+   * - The filter and divider resistors lie under the filter plates
+     - The kit's deck accepts rppd under MIM, and the VSS bottom plate
+       shields the resistors from the nets above. The meanders take
+       91.5 x 122.4 um (about 11200 um2) under the plates, which would otherwise
+       be drawn beside them.
+     - DRC of agnd.
+   * - The devices with a terminal on SUM stand at the start of the NMOS row
+       inside a p+ ring that shares the row's tap strip, and the writer
+       refuses a gate or a PMOS on SUM
+     - The ring holds NMOS diffusion only, so anything else on SUM would be
+       drawn outside it without a word.
+     - The guard ring rule on switches; ``tests/test_cells.py``.
+   * - Each port's Metal4 track reaches the cell's left edge, where it is
+       pinned
+     - The top assembly reaches every port at one edge of each cell.
+     - LVS, which matches the ports by their labels.
+   * - The writer computes each cell's box from its own floorplan
+     - The sizer needs the drawn area before Magic runs. The box equals the
+       drawn GDS box within 0.01 um for every part.
+     - ``tests/test_cells.py``; the sign-off run's area figure of each cell.
+
+11. Review of the part cells as drawn
+=====================================
+
+The five part cells as first drawn were read once more with only the
+requirements, the plan as built and the drawn GDS. The reviewer extracted each
+cell, ran its own ngspice decks on the extracted netlists and probed the
+writers with other sizes. Each finding below gives the case, its severity, the
+change made and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Case
+     - Severity
+     - Change
+     - Covered by
+   * - P1
+     - The switches cell added 12.18 fF between SUM and OUT (an AC run on
+       the extracted cell). The SUM track ran 0.29 um from the OUT track,
+       because the tracks followed the port order, and each switch's SUM
+       and far-side stubs rose side by side. The far sides reach OUT through
+       Rr, so all four count. 12.2 fF is 0.68 % of the 2 pF group at
+       ff_cold, outside the gain-error budget.
+     - Medium
+     - SUM takes the track nearest the NMOS row and VSS the track above it.
+       The cell now reads 6.08 fF from SUM to OUT and the far sides, 1.5 fF
+       a switch from its own columns, about 0.34 % at ff_cold.
+     - The wiring check of switches in ``make checks``. The share of the
+       part cells in the sizer's budget is not built yet; the top assembly
+       measures the whole block against the budget.
+   * - P2
+     - The agnd writer drew a generator column of zero units and an AGND
+       strap out of the cell for 5 filter units, and let the meanders run
+       under the short column's empty places for other unit counts and
+       longer filter resistors. worst_load was not affected.
+     - Medium
+     - The writer takes only arrangements with no empty column whose full
+       columns cover the meanders, and refuses a part that fits none.
+     - ``tests/test_cells.py``, over 1 to 40 units and three filter
+       lengths.
+   * - P3
+     - The resistor check valued 0.5 um segments with the sizer's table,
+       which is measured at 1 um. In the kit's model the ends of a 0.5 um
+       segment are 140 Ohm, not 70 Ohm, and the sheet is 1.2 % lower, so
+       the long resistors read about 1 % under the sizer's value in
+       simulation, and the check's own 2 % could hide a 3 % error.
+     - Low
+     - The check also values each segment with the kit's model formula and
+       holds that value to 2 % of the sizer's. The sizer's table at the drawn
+       width is left to the sizer's accuracy work.
+     - ``tests/test_resistors.py``, against an ngspice operating point of
+       single segments within 0.1 %; ``make checks``.
+   * - P4
+     - Wiring coupled the dummy phases to SUM by 1.99 fF and the reset
+       phases by 1.00 fF, which leaves about 1.2 fC per group when reset
+       opens, more than the dummies cancel. It is about 1 fF at the input,
+       against the 150 fF offset row.
+     - Low
+     - The track change of P1 took the couplings to 0.66 fF (dummies 0 to
+       2), 0.38 fF (dummy 3) and 0.35 fF (reset phases).
+     - Not built yet: the offset bench on the extracted block.
+   * - P5
+     - Magic writes a source or drain area of zero where a shared diffusion
+       was counted on another device, and the kit's model reads zero as
+       "compute a default", so the dummies' SUM diffusion is counted twice,
+       about 10 fF on SUM.
+     - Low
+     - None. 10 fF against about 55 pF on SUM moves beta by under 0.02 %.
+     - Named here; every extracted shared diffusion is affected.
+   * - P6
+     - The clock timing with the extracted clockgen, switches and drivers
+       reads a non-overlap of 105.0 to 162.7 ns and a dummy delay of 25.7 to
+       40.4 ns over the three corners, with at least 79.3 ns of margin.
+     - Low
+     - None.
+     - The clocks rows on the extracted block, not built yet.
+   * - P7
+     - agnd with its resistors under the plates: the filter corner moves by
+       under 0.4 % and the two-sample AGND noise rises 6 %, about 0.30 fF
+       against 0.29 fF. The 5 mV AGND budget allows about 0.97 nA of DC
+       load, and only the OTA's gate current is counted.
+     - Low
+     - None.
+     - The noise rows on the extracted block, not built yet.
+   * - P8
+     - The SUM pin lay 0.29 um from the OUT pin at the cell's edge. The
+       drivers' supply tracks are 0.3 um wide and carry about 1.2 mA peaks
+       (hand estimate).
+     - Low
+     - SUM is now pinned beside VSS (P1). The supply routes are left to the
+       top assembly.
+     - Not built yet: the top assembly.
+
+The reviewer also noted that no meander of worst_load had an odd segment
+count, so the writer's path for a terminal at the top had never been drawn.
+Every meander now has an even count and both terminals at the bottom.

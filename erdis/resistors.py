@@ -25,6 +25,11 @@ KAPPA          = 1.85
 WIDTH_GROWTH   = 0.006
 BEND_SPACING   = 0.18
 
+# Width terms of the same model: the subcircuit and r3_cmc (xw) each widen
+# the body by 6 nm, and each end has rzspec / w of contact resistance.
+MODEL_GROWTH   = 0.012     # um
+END_OHM_UM     = 35.0      # ohm um, each end
+
 # Analog ground: the filter resistor's far net, the sizer's shift figure and
 # the limit of the shift from the input pair's gate current
 FILTERED       = "AGND"
@@ -47,6 +52,13 @@ class ResistorError(ValueError):
 def resistance(passives, width, length):
     """The sizer's rppd value: sheet squares plus one pair of ends, in ohm."""
     return passives["r_square_ohm"] * length / width + passives["r_end_ohm"]
+
+
+def kit_resistance(sheet, width, length):
+    """rppd value as the kit's model gives it at 27 C, in ohm. The sizer's
+    table is measured at 1 um, where the two agree, and at 0.5 um the model
+    reads about 1 % less for long bodies."""
+    return sheet * length / (width + MODEL_GROWTH) + 2 * END_OHM_UM / width
 
 
 def bent_length(length, width, bends, spacing=BEND_SPACING):
@@ -104,6 +116,11 @@ class Element:
         if not self.segment:
             return self.ohms
         return resistance(passives, self.width, self.length) / self.count
+
+    def model_value(self, sheet):
+        if not self.segment:
+            return self.ohms
+        return kit_resistance(sheet, self.width, self.length) / self.count
 
     def squares(self):
         return self.length / self.width / self.count if self.segment else 0.0
@@ -307,10 +324,14 @@ def part_record(data, part, path):
     raise ResistorError(f"{path}: no part {part} (parts are {', '.join([data['cell'], *parts])})")
 
 
-def check(netlist_path, sizing_path=SIZING, part=None, tables=TABLES, tolerance=TOLERANCE):
-    """Drawn rppd values of a part beside the sizer's, at tt."""
-    if not (math.isfinite(tolerance) and tolerance > 0):
-        raise ResistorError(f"the tolerance must be a positive percentage, not {tolerance:g}")
+def check(netlist_path, sizing_path=SIZING, part=None, tables=TABLES, tolerance=TOLERANCE, model_tolerance=None):
+    """Drawn rppd values of a part beside the sizer's, at tt. The drawn value
+    takes the sizer's table, so that only the drawing differs; the model
+    value takes the kit's formula, as ngspice reads the segments, and is held
+    to model_tolerance when it is given."""
+    for value in (tolerance, model_tolerance):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            raise ResistorError(f"the tolerance must be a positive percentage, not {value:g}")
     try:
         data = sizing.load(sizing_path)
     except sizing.SizingError as error:
@@ -333,6 +354,7 @@ def check(netlist_path, sizing_path=SIZING, part=None, tables=TABLES, tolerance=
     if netlist.cell.lower() != str(record["cell"]).lower():
         raise ResistorError(f"{netlist_path}: holds cell {netlist.cell}, not {record['cell']}")
 
+    sheet = sheet_resistance(CORNER)
     nets = schematic_nets(record)
     rows, claimed = {}, set()
     for entry in resistors:
@@ -342,6 +364,8 @@ def check(netlist_path, sizing_path=SIZING, part=None, tables=TABLES, tolerance=
         drawn = sum(element.value(passives) for element in elements)
         sized = resistance(passives, entry["w"], entry["l"])
         error = drawn / sized - 1
+        model = sum(element.model_value(sheet) for element in elements)
+        model_error = model / sized - 1
         rows[entry["name"]] = {
             "p": str(entry["p"]), "n": str(entry["n"]),
             "segments": len(segments), "wires": len(elements) - len(segments),
@@ -349,17 +373,20 @@ def check(netlist_path, sizing_path=SIZING, part=None, tables=TABLES, tolerance=
             "drawn_squares": sum(element.squares() for element in segments),
             "sized_squares": entry["l"] / entry["w"],
             "drawn_ohm": drawn, "sized_ohm": sized, "error": error,
-            "passes": abs(error) <= tolerance / 100,
+            "model_ohm": model, "model_error": model_error,
+            "passes": abs(error) <= tolerance / 100
+            and (model_tolerance is None or abs(model_error) <= model_tolerance / 100),
         }
         rows[entry["name"]]["elements"] = elements
     worst = max(rows, key=lambda name: abs(rows[name]["error"]))
     loose = [element.name for element in netlist.elements if element.segment and id(element) not in claimed]
     result = {"netlist": str(netlist_path), "part": part, "cell": netlist.cell,
               "table": str(characterise.passives_path(tables, CORNER)), "passives": passives,
-              "tolerance": tolerance, "rows": rows, "worst": worst,
+              "tolerance": tolerance, "model_tolerance": model_tolerance, "sheet": sheet,
+              "rows": rows, "worst": worst,
               "failed": [name for name, row in rows.items() if not row["passes"]], "loose": loose}
     if any(FILTERED in (row["p"], row["n"]) for row in rows.values()):
-        result["ground"] = ground_shift(rows, data, tables)
+        result["ground"] = ground_shift(rows, data, tables, passives)
         if result["ground"]["worst_mv"] > SHIFT_MAX_MV:
             result["failed"].append(FILTERED)
     return result
@@ -378,9 +405,10 @@ def divider_resistance(rows, value):
     return value(filters[0]) + one * two / (one + two)
 
 
-def ground_shift(rows, data, tables):
+def ground_shift(rows, data, tables, passives):
     """DC resistance from AGND to the divider at each corner, and the AGND
-    shift from the gate current that the sizer's figure implies."""
+    shift from the gate current that the sizer's figure implies. Each
+    resistor takes its model value at tt, scaled by the tables' spread."""
     figure = (data.get("predicted") or {}).get(SHIFT_FIGURE)
     if not figure or not figure.get("value"):
         raise ResistorError(f"the sizing has no {SHIFT_FIGURE} figure")
@@ -388,8 +416,10 @@ def ground_shift(rows, data, tables):
     current = figure["value"] * 1e-3 / sized
     drawn = {}
     for corner in SHIFT_CORNERS:
-        passives = load_table(tables, corner)
-        drawn[corner] = divider_resistance(rows, lambda row: sum(element.value(passives) for element in row["elements"]))
+        table = load_table(tables, corner)
+        spread = lambda row: (sum(element.value(table) for element in row["elements"])
+                              / sum(element.value(passives) for element in row["elements"]))
+        drawn[corner] = divider_resistance(rows, lambda row: row["model_ohm"] * spread(row))
     worst = max(drawn, key=drawn.get)
     return {"sized_ohm": sized, "drawn_ohm": drawn, "current_a": current, "worst": worst,
             "worst_mv": current * drawn[worst] * 1e3, "sized_mv": figure["value"]}
@@ -401,18 +431,25 @@ def ground_shift(rows, data, tables):
 
 def report(result):
     passives, tolerance = result["passives"], result["tolerance"]
+    model_tolerance = result["model_tolerance"]
     lines = [f"{MODEL} of part {result['part']} in {result['netlist']} at {CORNER}",
-             f"{passives['r_square_ohm']:.3f} ohm per square, {passives['r_end_ohm']:.3f} ohm of ends per segment "
-             f"({result['table']}), tolerance {tolerance:g} %",
+             f"drawn: the sizer's table, {passives['r_square_ohm']:.3f} ohm per square, "
+             f"{passives['r_end_ohm']:.3f} ohm "
+             f"of ends per segment ({result['table']}), tolerance {tolerance:g} %",
+             f"model: the kit's formula, {result['sheet']:g} ohm per square over w + {MODEL_GROWTH:g} um, "
+             f"{END_OHM_UM:g} ohm um at each end, "
+             + (f"tolerance {model_tolerance:g} %" if model_tolerance is not None else "not held to a tolerance"),
              ""]
     texts = [text for name, row in result["rows"].items() for text in (name, row["p"], row["n"])]
     width = max(len(text) for text in [*texts, "resistor"]) + 2
     lines.append(f"{'resistor':<{width}}{'p':<{width}}{'n':<{width}}{'segments':>9}{'wire_ohm':>10}"
-                 f"{'drawn_sq':>11}{'sized_sq':>11}{'drawn_ohm':>13}{'sized_ohm':>13}{'error_%':>9}  result")
+                 f"{'drawn_sq':>11}{'sized_sq':>11}{'drawn_ohm':>13}{'sized_ohm':>13}{'error_%':>9}"
+                 f"{'model_ohm':>13}{'model_%':>9}  result")
     for name, row in result["rows"].items():
         lines.append(f"{name:<{width}}{row['p']:<{width}}{row['n']:<{width}}{row['segments']:>9}"
                      f"{row['wire_ohm']:>10.2f}{row['drawn_squares']:>11.2f}{row['sized_squares']:>11.2f}"
-                     f"{row['drawn_ohm']:>13.1f}{row['sized_ohm']:>13.1f}{100 * row['error']:>+9.3f}  "
+                     f"{row['drawn_ohm']:>13.1f}{row['sized_ohm']:>13.1f}{100 * row['error']:>+9.3f}"
+                     f"{row['model_ohm']:>13.1f}{100 * row['model_error']:>+9.3f}  "
                      f"{'pass' if row['passes'] else 'FAIL'}")
     lines.append("")
     if result["loose"]:
@@ -420,9 +457,16 @@ def report(result):
     worst = result["rows"][result["worst"]]
     lines.append(f"worst {result['worst']} at {100 * worst['error']:+.3f} %")
     for name in result["failed"]:
-        error = result["rows"][name]["error"]
-        lines.append(f"{name} is drawn {100 * abs(error):.3f} % {'above' if error > 0 else 'below'} "
-                     f"the sizer's value, beyond {tolerance:g} %")
+        if name not in result["rows"]:
+            continue
+        row = result["rows"][name]
+        if abs(row["error"]) > tolerance / 100:
+            lines.append(f"{name} is drawn {100 * abs(row['error']):.3f} % {'above' if row['error'] > 0 else 'below'} "
+                         f"the sizer's value, beyond {tolerance:g} %")
+        if model_tolerance is not None and abs(row["model_error"]) > model_tolerance / 100:
+            lines.append(f"{name} reads {100 * abs(row['model_error']):.3f} % "
+                         f"{'above' if row['model_error'] > 0 else 'below'} the sizer's value in the kit's model, "
+                         f"beyond {model_tolerance:g} %")
     if not result["failed"]:
         lines.append(f"every {MODEL} resistor is within {tolerance:g} % of the sizer's value")
     if "ground" in result:
@@ -430,7 +474,8 @@ def report(result):
         lines += ["", f"DC resistance from {FILTERED} to the divider, the filter resistor and both halves "
                       f"in parallel: {ground['sized_ohm'] / 1e6:.4f} MOhm sized at {CORNER}"]
         for corner, ohms in ground["drawn_ohm"].items():
-            lines.append(f"  drawn at {corner:<8} {ohms / 1e6:.4f} MOhm, shift {ground['current_a'] * ohms * 1e3:.3f} mV")
+            shift = ground["current_a"] * ohms * 1e3
+            lines.append(f"  drawn at {corner:<8} {ohms / 1e6:.4f} MOhm, shift {shift:.3f} mV")
         lines.append(f"{FILTERED} shift {ground['worst_mv']:.3f} mV at {ground['worst']} from "
                      f"{ground['current_a'] * 1e12:.1f} pA of gate current (sizer {ground['sized_mv']:.3f} mV "
                      f"at {CORNER}), limit {SHIFT_MAX_MV:g} mV: "
@@ -447,9 +492,12 @@ def main(argv=None):
     parser.add_argument("--tables", default=TABLES, help=f"characterised tables (default {TABLES})")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE,
                         help=f"allowed difference in percent (default {TOLERANCE:g})")
+    parser.add_argument("--model-tolerance", type=float, default=None,
+                        help="allowed difference of the kit model's value in percent (default: printed only)")
     options = parser.parse_args(argv)
     try:
-        result = check(options.netlist, options.sizing, options.part, options.tables, options.tolerance)
+        result = check(options.netlist, options.sizing, options.part, options.tables, options.tolerance,
+                       options.model_tolerance)
     except ResistorError as error:
         print(f"resistors: {error}", file=sys.stderr)
         return 1

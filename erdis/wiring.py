@@ -226,11 +226,14 @@ def place(netlist):
 # Figures
 # ------------------------------------------------------------------------------
 
-def wiring(path, sum_net=SUM, unit=None, densities=None, out_net=OUT):
+def wiring(path, sum_net=SUM, unit=None, densities=None, out_net=OUT, plates=True, joined=()):
     """Capacitance between SUM and every other net beyond the cap_cmim plate terms, in fF.
 
     unit is the sized (w, l) in um that every unit on SUM must be. densities
     is (plate fF/um2, perimeter fF/um), the kit's tt values unless given.
+    Without plates a cell may hold no unit on SUM. joined names nets that
+    sit at OUT through a resistor while the charge is integrated, so their
+    capacitance to SUM adds to SUM-to-OUT.
     """
     netlist = read_netlist(path)
     net_of = place(netlist)
@@ -240,6 +243,12 @@ def wiring(path, sum_net=SUM, unit=None, densities=None, out_net=OUT):
     if out_net.lower() not in nets:
         raise WiringError(f"{path}: no net {out_net}")
     sum_net, out_net = nets[sum_net.lower()], nets[out_net.lower()]
+    missing = [name for name in joined if name.lower() not in nets]
+    if missing:
+        raise WiringError(f"{path}: no net {', '.join(missing)}")
+    joined = [nets[name.lower()] for name in joined]
+    if sum_net in joined or out_net in joined:
+        raise WiringError(f"{path}: {sum_net} and {out_net} cannot be joined to {out_net}")
     plate_density, edge_density = densities or model_densities()
 
     rows = defaultdict(lambda: {"units": 0, "plate_ff": 0.0, "perimeter_ff": 0.0, "wiring_ff": 0.0})
@@ -260,7 +269,7 @@ def wiring(path, sum_net=SUM, unit=None, densities=None, out_net=OUT):
         row["units"] += one.count
         row["plate_ff"] += one.count * plate_density * one.w_um * one.l_um
         row["perimeter_ff"] += one.count * edge_density * 2 * (one.w_um + one.l_um)
-    if not rows:
+    if not rows and plates:
         raise WiringError(f"{path}: no {MIM} has its top plate on {sum_net}")
 
     # Extracted capacitors on SUM
@@ -271,17 +280,18 @@ def wiring(path, sum_net=SUM, unit=None, densities=None, out_net=OUT):
 
     # Listed nets first, then the rest by size
     listed = [nets[name.lower()] for name in LISTED if name.lower() in nets and nets[name.lower()] != sum_net]
+    listed += [name for name in joined if name not in listed]
     rest = sorted((name for name in rows if name not in listed),
                   key=lambda name: (-rows[name]["perimeter_ff"] - rows[name]["wiring_ff"], name))
     ordered = {name: dict(rows[name]) for name in [*listed, *rest]}
     for row in ordered.values():
         row["beyond_ff"] = row["perimeter_ff"] + row["wiring_ff"]
         row["per_unit_ff"] = row["beyond_ff"] / row["units"] if row["units"] else None
-    others = [row for name, row in ordered.items() if name != out_net]
-    return {"netlist": str(path), "sum": sum_net, "out": out_net,
+    others = [row for name, row in ordered.items() if name != out_net and name not in joined]
+    return {"netlist": str(path), "sum": sum_net, "out": out_net, "joined": joined,
             "plate_ff_um2": plate_density, "edge_ff_um": edge_density, "unit_um": unit,
             "nets": ordered,
-            "out_beyond_ff": ordered[out_net]["beyond_ff"],
+            "out_beyond_ff": ordered[out_net]["beyond_ff"] + sum(ordered[name]["beyond_ff"] for name in joined),
             "others_beyond_ff": sum(row["beyond_ff"] for row in others),
             "others_wiring_ff": sum(row["wiring_ff"] for row in others)}
 
@@ -316,7 +326,8 @@ def report(result):
         per_unit = f"{row['per_unit_ff']:.4f}" if row["per_unit_ff"] is not None else "-"
         lines.append(f"{name:<{width}}{row['units']:>6}{row['plate_ff']:>12.3f}{row['perimeter_ff']:>14.4f}"
                      f"{row['wiring_ff']:>12.4f}{row['beyond_ff']:>12.4f}{per_unit:>13}")
-    totals = [(f"{sum_net} to {out_net} beyond the plate term", result["out_beyond_ff"]),
+    through = f" and {', '.join(result['joined'])}" if result["joined"] else ""
+    totals = [(f"{sum_net} to {out_net}{through} beyond the plate term", result["out_beyond_ff"]),
               (f"{sum_net} to every other net beyond the plate terms", result["others_beyond_ff"]),
               (f"{sum_net} wiring to every other net", result["others_wiring_ff"])]
     label = max(len(text) for text, _ in totals) + 2
@@ -330,9 +341,13 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--sum", default=SUM, help="the summing net (default SUM)")
     parser.add_argument("--sizing", default=SIZING, help=f"sizing with the cf_unit (default {SIZING})")
+    parser.add_argument("--no-plates", action="store_true", help="the cell may hold no unit on SUM")
+    parser.add_argument("--joined", default="", help="nets at OUT through a resistor, comma separated")
     options = parser.parse_args(argv)
+    joined = [name for name in options.joined.split(",") if name]
     try:
-        result = wiring(options.netlist, options.sum, sized_unit(options.sizing))
+        result = wiring(options.netlist, options.sum, sized_unit(options.sizing),
+                        plates=not options.no_plates, joined=joined)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

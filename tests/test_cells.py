@@ -15,6 +15,7 @@ import pytest
 
 from conftest import ROOT, SIZING, SOURCE, agrees, assert_close_not_halved
 from erdis import layout, resistors, sizing
+from erdis.layout import agnd, primitives
 from erdis.layout.primitives import GRID, LayoutError, segments
 from test_caparray import draw
 
@@ -403,3 +404,28 @@ def test_rr_matches_sheet_resistance_times_squares(extracted):
     hand = hand_value(sheet, length, widths.pop())
     assert_close_not_halved(row["drawn_ohm"], hand, SHARE)
     assert not agrees(row["drawn_ohm"], hand_value(sheet, entry["w"], length), SHARE)
+
+
+# ------------------------------------------------------------------------------
+# Filter plate arrangements
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("units", range(1, 41))
+@pytest.mark.parametrize("filter_um", [3000.0, 8479.035, 14000.0])
+def test_filter_plates_leave_no_empty_column_and_cover_the_meanders(units, filter_um):
+    part = copy.deepcopy(PARTS["agnd"])
+    part["capacitors"][0]["units"] = units
+    next(one for one in part["resistors"] if one["name"] == "rfilter")["l"] = filter_um
+    try:
+        drawing = agnd.Layout(part)
+    except LayoutError as error:
+        assert "fit under no arrangement" in str(error)
+        return
+    rows, columns = drawing.rows, drawing.columns
+    counts = [min(rows, units - k * rows) for k in range(columns)]
+    assert min(counts) >= 1 and sum(counts) == units
+    drawing.draw()
+    full = units // rows
+    covered = full * drawing.step_x - primitives.PLATE_SPACE
+    assert max(block[2] for block in drawing.blocks) <= covered
+    assert "ny 0" not in agnd.agnd_tcl(part, SOURCE, KIT)

@@ -346,3 +346,70 @@ def test_chain_by_hand_from_the_kit_sheet():
     width, length = 0.5, 600.0
     assert_close_not_halved(drawn, sheet * length / width, 0.05)
     assert not agrees(drawn, sheet * width / length, 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Kit model value
+# ------------------------------------------------------------------------------
+
+MODEL_DECK = """\
+* rppd segments at tt
+.lib {models}/cornerRES.lib res_typ
+{lines}
+.control
+op
+{prints}
+.endc
+.end
+"""
+SEGMENTS = [(0.5, 28.54), (0.5, 121.13), (1.0, 40.0), (2.0, 5.0)]
+
+
+def test_kit_formula_is_the_model_in_ngspice(tmp_path):
+    models = PDK / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = "\n".join(f"V{k} n{k} 0 1\nX{k} n{k} 0 0 rppd w={w}u l={l}u" for k, (w, l) in enumerate(SEGMENTS))
+    prints = "\n".join(f"print 1/abs(i(V{k}))" for k in range(len(SEGMENTS)))
+    deck = tmp_path / "segments.sp"
+    deck.write_text(MODEL_DECK.format(models=models, lines=lines, prints=prints))
+    (tmp_path / ".spiceinit").write_text((models.parent / ".spiceinit").read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env={**os.environ, "PDK": "ihp-sg13g2"})
+    values = [float(value) for value in re.findall(r"1/abs\(i\(v\d+\)\) = (\S+)", result.stdout)]
+    assert len(values) == len(SEGMENTS), result.stdout + result.stderr
+    sheet = resistors.sheet_resistance("tt")
+    for (width, length), simulated in zip(SEGMENTS, values):
+        assert_close_not_halved(resistors.kit_resistance(sheet, width, length), simulated, 0.001)
+
+
+def test_model_constants_are_the_kit_subcircuit():
+    text = (PDK / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "resistors_mod.lib").read_text()
+    body = text[text.index(".subckt rppd"):text.index(".ends rppd")]
+    assert re.search(r"weff=w\+0\.006e-6", body)
+    assert re.search(r"^\+xw=0\.006\s", body, re.MULTILINE)
+    assert re.search(r"rzspec=35e-6", body) and re.search(r"rz=rzspec/w", body)
+    assert resistors.MODEL_GROWTH == pytest.approx(0.012) and resistors.END_OHM_UM == 35.0
+
+
+@pytest.mark.parametrize("share, passes", [(0.019, True), (0.021, False), (-0.019, True), (-0.021, False)])
+def test_model_value_just_past_its_tolerance_fails(tmp_path, share, passes):
+    # Sized so that the kit model of the drawn 20 um segment misses it by share.
+    sheet = resistors.sheet_resistance("tt")
+    model = resistors.kit_resistance(sheet, 1.0, 20.0)
+
+    def change(data):
+        entry = data["resistors"][0]
+        entry["l"] = (model / (1 + share) - R_END) * entry["w"] / R_SQUARE
+
+    sizing = resized(tmp_path, change)
+    result = resistors.check(CASES / "single.spice", sizing, "single", CASES, tolerance=50, model_tolerance=2)
+    row = next(iter(result["rows"].values()))
+    assert row["model_error"] == pytest.approx(share, abs=1e-6)
+    assert bool(result["failed"]) != passes
+
+
+def test_model_value_is_printed_but_not_held_without_its_tolerance():
+    result = run()
+    assert result["model_tolerance"] is None
+    for row in result["rows"].values():
+        assert "model_ohm" in row
+    assert "not held to a tolerance" in resistors.report(result)

@@ -349,3 +349,37 @@ def test_magic_overlap_matches_the_plate_capacitance(tmp_path):
     assert result["nets"]["b1"]["units"] == 1
     assert result["nets"]["OUT"]["units"] == 0
     assert_close_not_halved(result["nets"]["OUT"]["wiring_ff"], OVERLAP_UM2 * M6_OVER_M5_AF_UM2 * 1e-3, 0.20)
+
+
+# ------------------------------------------------------------------------------
+# Cells with no unit on SUM
+# ------------------------------------------------------------------------------
+
+SWITCHES = CASES / "switches.spice"
+
+
+def test_cell_without_plates_needs_the_flag():
+    with pytest.raises(WiringError, match="no cap_cmim has its top plate on SUM"):
+        wiring.wiring(SWITCHES, unit=UNIT)
+    result = wiring.wiring(SWITCHES, unit=UNIT, plates=False)
+    assert result["out_beyond_ff"] == pytest.approx(0.002, rel=1e-9)
+
+
+def test_joined_net_adds_to_sum_to_out():
+    result = wiring.wiring(SWITCHES, unit=UNIT, plates=False, joined=["r0"])
+    assert result["out_beyond_ff"] == pytest.approx(0.002 + 1.5, rel=1e-9)
+    assert result["others_wiring_ff"] == pytest.approx(4.4 + 0.35, rel=1e-9)
+    assert list(result["nets"])[:3] == ["OUT", "VSS", "r0"]
+
+
+@pytest.mark.parametrize("joined, message", [(["r9"], "no net r9"), (["SUM"], "cannot be joined"),
+                                             (["OUT"], "cannot be joined")])
+def test_bad_joined_net_fails(joined, message):
+    with pytest.raises(WiringError, match=message):
+        wiring.wiring(SWITCHES, unit=UNIT, plates=False, joined=joined)
+
+
+def test_joined_total_is_printed(capsys, sized):
+    assert wiring.main([str(SWITCHES), "--sizing", sized, "--no-plates", "--joined", "r0"]) == 0
+    line = [line for line in capsys.readouterr().out.splitlines() if line.startswith("SUM to OUT and r0")][0]
+    assert float(re.search(r"(-?\d+\.\d+) fF$", line)[1]) == pytest.approx(1.502, abs=1e-4)

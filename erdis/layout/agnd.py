@@ -64,22 +64,28 @@ def nets_of(part):
 
 def shape(capacitor, resistors):
     """Columns and rows of plates of the least box, no longer than MOST_ASPECT
-    times its width, that still covers the meanders."""
+    times its width and with no empty column, whose full columns cover the
+    meanders."""
     step_x = capacitor["w"] + 2 * PLATE_SURROUND + PLATE_SPACE
     step_y = capacitor["l"] + 2 * PLATE_SURROUND + PLATE_SPACE
     units = capacitor["units"]
     best = None
     for columns in range(1, units + 1):
         rows = math.ceil(units / columns)
+        full = units // rows
+        if full + (units % rows > 0) != columns:
+            continue
         height = rows * step_y - PLATE_SPACE
         most = height - 2 * (MEANDER_INSET + RESISTOR_POLY)
         if most < 1.0:
             continue
         width = columns * step_x - PLATE_SPACE
+
+        # The short column stands last, so the meanders must end under the full ones.
         needed = MEANDER_START + TIE_GAP + sum(
             segments(resistor, most, even=True)[0] * (resistor["w"] + RESISTOR_SPACE) + MEANDER_GAP
             for resistor in resistors)
-        if needed > width:
+        if needed > full * step_x - PLATE_SPACE:
             continue
         box = (width + STRAP_MARGIN + TOP_STRAP, height + TOP_BAR_GAP + TOP_STRAP)
         if max(box) > MOST_ASPECT * min(box):

@@ -80,7 +80,8 @@ def split(part):
 
 
 def channel_nets(part):
-    """Ports first, then the inner nets in order of appearance."""
+    """SUM nearest the NMOS row with the VSS track above it as a shield, then
+    the other ports, then the inner nets in order of appearance."""
     found = []
     for device in part["devices"]:
         found += [device["d"], device["g"], device["s"]]
@@ -92,6 +93,8 @@ def channel_nets(part):
     missing = [port for port in ports if port not in found]
     if missing:
         raise LayoutError(f"{part['cell']}: port {', '.join(missing)} is on no device")
+    if SUM in ports:
+        ports = [SUM, GROUND] + [port for port in ports if port not in (SUM, GROUND)]
     return ports + [net for net in dict.fromkeys(found) if net not in ports]
 
 
@@ -105,7 +108,7 @@ class Layout:
     right. Devices with a terminal on SUM stand at the start of the NMOS row
     inside a substrate guard ring."""
 
-    def __init__(self, part, segment_most=None):
+    def __init__(self, part):
         self.part = part
         self.nmos, self.pmos, self.well = split(part)
         self.script = Script()
@@ -119,7 +122,6 @@ class Layout:
         self.channel_top = self.channel_bottom + len(self.nets) * TRACK_PITCH + CHANNEL_MARGIN
         self.lower = Row(self.script, self.cells, True, 0.0)
         self.upper = Row(self.script, self.cells, False, self.channel_top + UPPER_GAP)
-        self.segment_most = segment_most
         self.bounds = None
 
     def lower_row(self):
@@ -187,26 +189,25 @@ class Layout:
                     right + WELL_MARGIN, well_top)
         return right + WELL_MARGIN, well_top
 
-    def plates(self, left, bottom, top):
+    def plates(self, left):
         """Capacitors side by side, centred on the channel."""
         plates = []
+        middle = (self.channel_bottom + self.channel_top) / 2
         for capacitor in self.part["capacitors"]:
             plate = Plate(capacitor, left, 0.0)
-            middle = (self.channel_bottom + self.channel_top) / 2
             plate.bottom = snap(middle - plate.height / 2)
             plates.append(plate)
             left += plate.width + CAP_GAP
         return plates
 
-    def terminal(self, net, x, y, upper):
-        """Via stack from a resistor head to the channel."""
+    def terminal(self, net, x, y):
+        """Via stack from a resistor's lower head up to the channel."""
         script = self.script
-        outward = 1 if upper else -1
         script.via_pad("m1", x, y)
         script.via("via1", x, y)
-        start = y - outward * (VIA / 2 + SIDE)
-        script.rect("m2", x - VIA / 2, start, x + VIA / 2, start + outward * COLUMN_PAD)
-        (self.upper if upper else self.lower).stack(net, x, y)
+        start = y + VIA / 2 + SIDE
+        script.rect("m2", x - VIA / 2, start, x + VIA / 2, start - COLUMN_PAD)
+        self.lower.stack(net, x, y)
 
     def resistors(self, left, bottom, top):
         """Meanders between the cell's bottom and top, each terminal's Metal2
@@ -214,15 +215,15 @@ class Layout:
         script = self.script
         reach = COLUMN_PAD - VIA / 2 - SIDE - (RESISTOR_POLY - RESISTOR_HEAD)
         bottom, top = bottom + reach, top - reach
-        most = self.segment_most or top - bottom - 2 * RESISTOR_POLY
+        most = top - bottom - 2 * RESISTOR_POLY
         left += SALBLOCK_SURROUND
         for resistor in self.part["resistors"]:
-            shape = meander(resistor, left, bottom, most)
+            shape = meander(resistor, left, bottom, most, even=True)
             script.section(f"Resistor {resistor['name']}, {shape.count} segments of {number(shape.piece)} um")
             self.pieces += shape.draw(script, self.cells, resistor["model"])
             first, last = shape.terminals()
-            self.terminal(resistor["p"], *first, upper=False)
-            self.terminal(resistor["n"], *last, upper=last[1] > first[1])
+            self.terminal(resistor["p"], *first)
+            self.terminal(resistor["n"], *last)
             self.blocks.append(shape.extblock())
             left = shape.right + RESISTOR_GAP
         return left - RESISTOR_GAP + SALBLOCK_SURROUND
@@ -238,8 +239,8 @@ class Layout:
             self.pieces.append(Piece(self.cells.get(capacitor["model"], parameters), capacitor["name"], x, y))
             script.section(f"Capacitor {capacitor['name']}")
             plus_y, minus_y = self.track_y[capacitor["plus"]], self.track_y[capacitor["minus"]]
-            inside = plate.bottom + PLATE_SURROUND, plate.bottom + plate.height - PLATE_SURROUND
-            if not (inside[0] < min(plus_y, minus_y) and max(minus_y, plus_y + LANDING_RISE + TOP_STRAP / 2) < inside[1]):
+            lowest, highest = min(plus_y, minus_y), max(minus_y, plus_y + LANDING_RISE + TOP_STRAP / 2)
+            if not plate.bottom + PLATE_SURROUND < lowest < highest < plate.bottom + plate.height - PLATE_SURROUND:
                 raise LayoutError(f"{self.part['cell']}: {capacitor['name']} is too short for its tracks")
             via_x = plate.left + PLATE_VIA
             script.via("via4", via_x, minus_y)
@@ -264,11 +265,9 @@ class Layout:
             else:
                 script.rect("m3", stub.x - STUB, y - VIA / 2 - END, stub.x + STUB, stub.y + VIA / 2 + END)
                 script.via("via3", stub.x, y)
-        ends = {}
         for net in self.nets:
             xs = [stub.x for stub in stubs if stub.net == net] + [x for name, x in landings if name == net]
             start = left if net in self.part["ports"] else min(xs) - TRACK_END
-            ends[net] = start
             script.rect("m4", start, self.track_y[net] - TRACK, max(xs) + TRACK_END, self.track_y[net] + TRACK)
 
         script.section("Ports")
@@ -280,14 +279,12 @@ class Layout:
         lower_right, bottom = self.lower_row()
         upper_right, top = self.upper_row()
         rows_right = max(lower_right, upper_right)
-        plates = self.plates(0.0, bottom, top)
-        if plates:
-            bottom = min(bottom, plates[0].bottom)
-            top = max(top, plates[0].bottom + max(plate.height for plate in plates))
+        for plate in self.plates(0.0):
+            bottom, top = min(bottom, plate.bottom), max(top, plate.bottom + plate.height)
         right = rows_right
         if self.part["resistors"]:
             right = self.resistors(rows_right + RESISTOR_GAP, bottom, top)
-        plates = self.plates(right + CAP_GAP, bottom, top)
+        plates = self.plates(right + CAP_GAP)
         landings = self.capacitors(plates)
         if plates:
             right = plates[-1].left + plates[-1].width

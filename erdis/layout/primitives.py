@@ -396,7 +396,8 @@ class Meander:
         pieces = [Piece(cell, f"{self.name}_{k + 1}", self.x(k), middle) for k in range(self.count)]
         for k in range(self.count - 1):
             y = self.head_y(k % 2 == 0)
-            script.rect("m1", self.x(k) - COLUMN_METAL, y - COLUMN_METAL, self.x(k + 1) + COLUMN_METAL, y + COLUMN_METAL)
+            script.rect("m1", self.x(k) - COLUMN_METAL, y - COLUMN_METAL,
+                        self.x(k + 1) + COLUMN_METAL, y + COLUMN_METAL)
         return pieces
 
 

@@ -56,8 +56,8 @@ prints at the end of every run.
 | `signoff/` | Sign-off configuration, the locked specification and the pending list |
 | `rules/` | Own layout checks in KLayout Python: guard ring and common centroid |
 | `tests/` | pytest tests, with own inputs in `tests/cases` and planted faults in `tests/faults` |
-| `scripts/` | The characterisation timing script |
-| `doc/` | Design review table |
+| `scripts/` | The characterisation timing script and the settle bench on the extracted switches cell |
+| `doc/` | Design review table and the record of the extracted switches run |
 
 The locked specification is copied from the shared lock with `make lock`.
 
@@ -438,9 +438,9 @@ review with seed 20261223, is a score and gates nothing. One of its mutants set
 one switched group's Rr to a quarter of its length. That only makes the reset
 at 8 pF faster, and its reset margin at 8 pF, 51.3 degrees predicted and
 52.2 degrees from the loop bench at ss_hot, stays above the 45 degree row, so
-no row can catch it (tests/test_loop.py). A second mutant, a gate device under
-the kit's least width, waits for a size check in the sizer or the DRC of a
-drawn switches cell.
+no row can catch it (tests/test_loop.py). A second mutant, a gate device at
+0.125 um, under the kit's least width, is refused by the Tcl writer, which
+draws no finger under 0.5 um (tests/test_cells.py).
 
 ## 10. Layout
 
@@ -448,7 +448,8 @@ drawn switches cell.
 `designs/PROFILE/`, and `make gds` runs each in `build/magic`, where it writes
 `build/gds/PROFILE/CELL.gds`. The writer is the package `erdis/layout`, with
 one module of drawing primitives (the Tcl procedures, rectangles, vias, pins,
-MOS rows, tap strips and rings) and one module for each cell. Magic's random
+MOS rows, tap strips and rings, rppd meanders) and one module for each cell
+or family of cells. Magic's random
 seed is fixed and the GDS dates are set to 1970, so one sizing gives one GDS.
 
 | Cell | Module | Drawn |
@@ -523,7 +524,8 @@ input.
 | Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN), caparray (SUM) and switches (SUM) |
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
-| Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
+| Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL --model-tolerance 2` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt twice: valued with the sizer's own table, so that only the drawing differs, and valued with the kit's model formula, as ngspice reads it. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
+| Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. The far sides of the reset switches sit at OUT through Rr while the charge is integrated, so they count with OUT |
 
 On the worst_load array (`make checks` on this build) the ring encloses all
 72 MIM units on SUM and every group's centroid offset is 0.000 um against a
@@ -551,10 +553,11 @@ puts a gate or a PMOS on SUM, because the ring holds NMOS diffusion only.
 A long rppd is drawn as a meander of straight segments of the kit's generator,
 side by side at the body width plus 0.48 um, joined end to end on Metal1. No
 poly is bent, so each segment extracts at the length the generator drew, and
-the drawn length equals the sizer's to within 10 nm a segment. Each segment
-adds one pair of ends (70 Ohm in the tables), which is the 0.1 to 0.5 % by
-which the drawn values read high. The writer adds EXTBlock over each meander,
-because Magic writes rppd without it. In agnd the meanders lie under the
+the drawn length equals the sizer's to within 10 nm a segment. Every meander
+has an even count of segments, so both its terminals lie at the bottom of the
+cell. Each segment adds one pair of ends, which the kit's model puts at
+2 x 35 Ohm um / w. The writer adds EXTBlock over each meander, because Magic
+writes rppd without it. In agnd the meanders lie under the
 filter capacitor units, whose Metal5 bottom plate is VSS, and the kit's deck
 accepts them there.
 
@@ -570,20 +573,43 @@ of `signoff run signoff/integrator.toml --only drc,lvs`, extraction time of
 | clockgen | 99.91 x 27.20 | 2718 | 9 NMOS, 9 PMOS, 2 rppd of 14 and 4 segments, 2 cap_cmim of 26 um | clean, match | 0.9 s |
 | agnd | 162.04 x 133.02 | 21555 | 19 cap_cmim of 30 um in 5 columns, 3 rppd of 10, 10 and 70 segments | clean, match | 1.7 s |
 
-The resistor check on the same build reads the values listed below.
+The resistor check on the same build (`make checks`) reads the values listed
+below. The sizer's table is measured at w = 1 um, where it agrees with the
+kit's model. At 0.5 um the model's ends are twice as large and its sheet
+1.2 % lower, so the long resistors read about 1 % under the sizer's value in
+simulation. An ngspice operating point of single segments agrees with the
+model column within 0.1 % (`tests/test_resistors.py`).
 
-| Resistor | Drawn (kOhm) | Sizer (kOhm) | Difference |
-|---|---|---|---|
-| rr0 to rr3 | 324.17 | 322.69 | +0.46 % |
-| rlong | 170.97 | 170.04 | +0.55 % |
-| rshort | 42.72 | 42.51 | +0.50 % |
-| rtop, rbottom | 600.65 | 600.00 | +0.11 % |
-| rfilter | 4361.75 | 4356.89 | +0.11 % |
+| Resistor | Segments | Drawn, sizer's table (kOhm) | Kit model (kOhm) | Sizer (kOhm) | Model against sizer |
+|---|---|---|---|---|---|
+| rr0 to rr3 | 22 | 324.17 | 321.93 | 322.69 | −0.24 % |
+| rlong | 14 | 170.97 | 169.95 | 170.04 | −0.05 % |
+| rshort | 4 | 42.72 | 42.51 | 42.51 | −0.01 % |
+| rtop, rbottom | 10 | 600.65 | 594.32 | 600.00 | −0.95 % |
+| rfilter | 70 | 4361.75 | 4315.59 | 4356.89 | −0.95 % |
 
 The DC resistance from AGND to the divider, the filter resistor and the two
-halves in parallel, is 4.662 MOhm drawn at tt and 5.185 MOhm at ss_hot. The
-sizer's greatest gate current of the input pair, 53.9 pA, moves AGND by
-0.280 mV through it at ss_hot, against a limit of 5 mV.
+halves in parallel, is 4.613 MOhm in the kit's model at tt and 5.130 MOhm at
+ss_hot. The sizer's greatest gate current of the input pair, 53.9 pA, moves
+AGND by 0.277 mV through it at ss_hot, against a limit of 5 mV.
+
+The reset switches add capacitance between SUM and their far sides, which
+reach OUT through Rr. With SUM on the track nearest the NMOS row and VSS on
+the track above it, `make checks` reads 6.08 fF from SUM to OUT and r0 to r3
+in the switches cell (1.5 fF a switch, from the switch's own columns), and
+4.42 fF from SUM to VSS. The first figure is about 0.34 % of the 2 pF group at
+ff_cold, outside the sizer's gain-error budget of section 10.2, whose routing
+share is 5 fF of top-level wiring.
+
+`scripts/extracted_parts.py` runs the settle bench at tt with the extracted
+switches cell in place of its subcircuit, beside the schematic run and a
+schematic run whose switches carry the extracted devices' model setting
+pre_layout=0. Droop and settling must lie within 10 % of the schematic run.
+It takes about 5 minutes on one core, so it runs outside CI, and its last run
+is recorded in `doc/extracted_parts.rst`. Droop reads 1.000 and the settling
+error 1.097 of the schematic figures, and the full-scale settling error 1.104,
+a listed miss. The model setting alone gives 1.112, and against that run the
+drawn cell moves every settling figure by under 1 %.
 
 ### 10.5 Area
 
