@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from erdis import characterise, kit, sizing, wiring
+from erdis.size import rppd_ohms
 
 MODEL     = "rppd"
 CORNER    = "tt"
@@ -48,11 +49,6 @@ class ResistorError(ValueError):
 # ------------------------------------------------------------------------------
 # Values
 # ------------------------------------------------------------------------------
-
-def resistance(passives, width, length):
-    """The sizer's rppd value: sheet squares plus one pair of ends, in ohm."""
-    return passives["r_square_ohm"] * length / width + passives["r_end_ohm"]
-
 
 def kit_resistance(sheet, width, length):
     """rppd value as the kit's model gives it at 27 C, in ohm. The sizer's
@@ -115,7 +111,7 @@ class Element:
     def value(self, passives):
         if not self.segment:
             return self.ohms
-        return resistance(passives, self.width, self.length) / self.count
+        return rppd_ohms(passives, self.width, self.length) / self.count
 
     def model_value(self, sheet):
         if not self.segment:
@@ -362,7 +358,7 @@ def check(netlist_path, sizing_path=SIZING, part=None, tables=TABLES, tolerance=
         claimed.update(id(element) for element in elements)
         segments = [element for element in elements if element.segment]
         drawn = sum(element.value(passives) for element in elements)
-        sized = resistance(passives, entry["w"], entry["l"])
+        sized = rppd_ohms(passives, entry["w"], entry["l"])
         error = drawn / sized - 1
         model = sum(element.model_value(sheet) for element in elements)
         model_error = model / sized - 1

@@ -151,8 +151,7 @@ class Library:
         return self.passives[corner]["c_area_ff_um2"]
 
     def resistance(self, corner, width, length):
-        entry = self.passives[corner]
-        return entry["r_square_ohm"] * length / width + entry["r_end_ohm"]
+        return rppd_ohms(self.passives[corner], width, length)
 
     def spread(self, corner):
         """rppd resistance at a corner over its value at tt."""
@@ -161,6 +160,11 @@ class Library:
     def squares(self, corner, ohms):
         entry = self.passives[corner]
         return (ohms - entry["r_end_ohm"]) / entry["r_square_ohm"]
+
+
+def rppd_ohms(passives, width, length):
+    """rppd value from one corner's passive table: sheet squares plus one pair of ends."""
+    return passives["r_square_ohm"] * length / width + passives["r_end_ohm"]
 
 
 POINT_COLUMNS = ("gm_id", "gm_gds", "cgg_f", "vgs_v", "vth_v", "vdsat_v", "gamma", "ig_a", "ft_hz")

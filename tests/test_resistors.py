@@ -116,7 +116,7 @@ def test_formula_is_the_sizer_one():
     library = sizer.Library(BUILD)
     passives = resistors.load_table(BUILD)
     for width, length in ((0.5, 627.86), (1.0, 18.92), (2.0, 3.0)):
-        assert resistors.resistance(passives, width, length) == pytest.approx(
+        assert resistors.rppd_ohms(passives, width, length) == pytest.approx(
             library.resistance("tt", width, length), rel=1e-12)
 
 

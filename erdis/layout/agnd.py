@@ -5,9 +5,9 @@
 import math
 
 from erdis.layout.primitives import (
-    COLUMN_METAL, DIFFUSION_END, END, IMPLANT_GROWTH, PLATE_SPACE, PLATE_SURROUND, RESISTOR_POLY,
-    RESISTOR_SPACE, SALBLOCK_SURROUND, SIDE, STUB, TOP_STRAP, TOP_VIA, VIA, Cells, LayoutError, Piece,
-    Script, cell_script, extblock_hint, meander, number, segments, tap_strip)
+    COLUMN_METAL, DIFFUSION_END, END, PLATE_SPACE, PLATE_SURROUND, RESISTOR_POLY, RESISTOR_SPACE,
+    SALBLOCK_SURROUND, STUB, TOP_STRAP, TOP_VIA, TRACK, TRACK_PITCH, VIA, Cells, LayoutError, Piece, Script,
+    cell_script, channel, extblock_hint, head_via, meander, mim_parameters, number, segments, tap_strip)
 
 
 # ------------------------------------------------------------------------------
@@ -15,9 +15,6 @@ from erdis.layout.primitives import (
 # ------------------------------------------------------------------------------
 
 PLATE_BAR         = 1.0     # Metal5 bar under the bottom plates
-TRACK             = 0.15    # half height of a Metal4 track
-TRACK_PITCH       = 0.6
-TRACK_END         = 0.25
 MEANDER_INSET     = 1.0     # plate row edge to the meander's poly
 MEANDER_START     = 1.0     # cell edge to the first meander
 MEANDER_GAP       = 2.0
@@ -117,8 +114,7 @@ class Layout:
         self.blocks = []
         self.nets = nets_of(part)
         self.track_y = {net: -PLATE_BAR / 2 - k * TRACK_PITCH for k, net in enumerate(self.nets)}
-        self.stubs = []
-        self.bounds = None
+        self.reach = {}
 
         capacitor = self.capacitor
         self.plate_w = capacitor["w"] + 2 * PLATE_SURROUND
@@ -135,13 +131,13 @@ class Layout:
         for k in range(self.columns):
             count = min(self.rows, left)
             left -= count
-            parameters = [("w", number(capacitor["w"])), ("l", number(capacitor["l"])), ("nx", 1), ("ny", count),
-                          ("bconnect", 1), ("tconnect", 1), ("doports", 0)]
+            parameters = mim_parameters(capacitor["w"], capacitor["l"], count)
             x = k * self.step_x + self.plate_w / 2
             y = count * self.step_y / 2 - PLATE_SPACE / 2
             self.pieces.append(Piece(self.cells.get(capacitor["model"], parameters),
                                      f"{capacitor['name']}_{k + 1}", x, y))
             tops.append((x, (count - 1) * self.step_y + self.plate_h / 2))
+            script.cover(x - self.plate_w / 2, 0.0, x + self.plate_w / 2, count * self.step_y - PLATE_SPACE)
 
         script.section("Bottom plates")
         script.rect("m5", 0.0, -PLATE_BAR, self.array_right, 0.0)
@@ -151,7 +147,7 @@ class Layout:
 
     def via4(self, x, y):
         self.script.via("via4", x, y)
-        self.stubs.append((GROUND, x))
+        self.reach.setdefault(GROUND, []).append(x)
 
     def top_plates(self, tops):
         script = self.script
@@ -168,20 +164,17 @@ class Layout:
         script.via("via5", riser, via_y, TOP_VIA)
         script.rect("m5", riser - TOP_VIA / 2, track - TRACK, riser + TOP_VIA / 2, via_y + TOP_VIA / 2)
         script.via("via4", riser, track)
-        self.stubs.append((plus, riser))
-        return riser + TOP_STRAP / 2, bar + TOP_STRAP
+        self.reach.setdefault(plus, []).append(riser)
 
     def terminal(self, net, x, y):
         """Head contact down to its track on Metal3."""
         script = self.script
-        script.via_pad("m1", x, y)
-        script.via("via1", x, y)
-        script.rect("m2", x - VIA / 2, y - VIA / 2 - SIDE, x + VIA / 2, y - VIA / 2 - SIDE + 0.75)
+        head_via(script, x, y, upward=True)
         script.via("via2", x, y)
         track = self.track_y[net]
         script.rect("m3", x - STUB, track - VIA / 2 - END, x + STUB, y + VIA / 2 + END)
         script.via("via3", x, track)
-        self.stubs.append((net, x))
+        self.reach.setdefault(net, []).append(x)
 
     def meanders(self):
         script = self.script
@@ -209,39 +202,29 @@ class Layout:
         script.section("Substrate tap")
         tap_strip(script, "psc", "psd", MEANDER_START, self.array_right - 1.0, y)
         script.rect("m1", x - COLUMN_METAL, y - 0.08, x + COLUMN_METAL, y + 0.08)
-        script.via_pad("m1", x, y)
-        script.via("via1", x, y)
-        script.rect("m2", x - VIA / 2, y - VIA / 2 - SIDE, x + VIA / 2, y - VIA / 2 - SIDE + 0.75)
+        head_via(script, x, y, upward=True)
         script.via("via2", x, y)
         track = self.track_y[GROUND]
         script.rect("m3", x - STUB, y - VIA / 2 - END, x + STUB, track + VIA / 2 + END)
         script.via("via3", x, track)
-        self.stubs.append((GROUND, x))
-        return y - DIFFUSION_END - IMPLANT_GROWTH
+        self.reach.setdefault(GROUND, []).append(x)
 
     def channel(self):
         script = self.script
-        script.section("Channel")
-        for net in self.nets:
-            xs = [x for name, x in self.stubs if name == net]
-            if not xs:
-                raise LayoutError(f"agnd: net {net} reaches no track")
-            start = 0.0 if net in PORTS else min(xs) - TRACK_END
-            y = self.track_y[net]
-            script.rect("m4", start, y - TRACK, max(xs) + TRACK_END, y + TRACK)
+        ends = channel(script, [], self.track_y, self.nets, self.reach, dict.fromkeys(PORTS, 0.0))
+        missing = [net for net in self.nets if net not in ends]
+        if missing:
+            raise LayoutError(f"agnd: net {', '.join(missing)} reaches no track")
         script.section("Ports")
         for port in PORTS:
             y = self.track_y[port]
             script.pin(port, "m4", 0.0, y - TRACK, PIN_LENGTH, y + TRACK)
 
     def draw(self):
-        tops = self.plates()
-        right, top = self.top_plates(tops)
-        start = self.meanders()
-        bottom = self.substrate_tap(start)
+        self.top_plates(self.plates())
+        self.substrate_tap(self.meanders())
         self.channel()
         extblock_hint(self.script, self.blocks)
-        self.bounds = (0.0, bottom, right, top)
 
     def instances(self):
         return [piece.line() for piece in self.pieces]
@@ -261,4 +244,4 @@ def agnd_box(part):
     """Drawn bounding box (left, bottom, right, top) in um."""
     layout = Layout(part)
     layout.draw()
-    return layout.bounds
+    return layout.script.extent

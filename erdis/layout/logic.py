@@ -5,19 +5,16 @@
 from dataclasses import dataclass
 
 from erdis.layout.primitives import (
-    COLUMN_PAD, CONTACT_INSET, DEVICE_GAP, DIFFUSION_END, END, GATE_CONTACT, GATE_OFFSET, IMPLANT_GROWTH,
-    PLATE_SURROUND, RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA,
-    VIA, Cells, LayoutError, Piece, Row, Script, cell_script, column_nets, extblock_hint, finger_width, meander,
-    number, pitch, ring, snap, tap_strip)
+    CONTACT_INSET, DEVICE_GAP, DIFFUSION_END, END, GATE_CONTACT, GATE_OFFSET, IMPLANT_GROWTH, PLATE_SURROUND,
+    RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK,
+    TRACK_PITCH, VIA, COLUMN_PAD, Cells, LayoutError, Piece, Row, Script, cell_script, channel, column_nets,
+    extblock_hint, finger_width, head_via, meander, mim_parameters, number, pitch, ring, snap, tap_strip)
 
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-TRACK             = 0.15    # half height of a Metal4 track
-TRACK_PITCH       = 0.6
-TRACK_END         = 0.25
 CHANNEL_MARGIN    = 0.5
 UPPER_GAP         = 0.8     # channel top to the PMOS diffusion edge
 WELL_MARGIN       = 0.5
@@ -122,7 +119,6 @@ class Layout:
         self.channel_top = self.channel_bottom + len(self.nets) * TRACK_PITCH + CHANNEL_MARGIN
         self.lower = Row(self.script, self.cells, True, 0.0)
         self.upper = Row(self.script, self.cells, False, self.channel_top + UPPER_GAP)
-        self.bounds = None
 
     def lower_row(self):
         row, script = self.lower, self.script
@@ -202,11 +198,7 @@ class Layout:
 
     def terminal(self, net, x, y):
         """Via stack from a resistor's lower head up to the channel."""
-        script = self.script
-        script.via_pad("m1", x, y)
-        script.via("via1", x, y)
-        start = y + VIA / 2 + SIDE
-        script.rect("m2", x - VIA / 2, start, x + VIA / 2, start - COLUMN_PAD)
+        head_via(self.script, x, y, upward=False)
         self.lower.stack(net, x, y)
 
     def resistors(self, left, bottom, top):
@@ -234,9 +226,9 @@ class Layout:
         for plate in plates:
             capacitor = plate.capacitor
             x, y = plate.centre
-            parameters = [("w", number(capacitor["w"])), ("l", number(capacitor["l"])), ("nx", 1), ("ny", 1),
-                          ("bconnect", 1), ("tconnect", 1), ("doports", 0)]
+            parameters = mim_parameters(capacitor["w"], capacitor["l"], 1)
             self.pieces.append(Piece(self.cells.get(capacitor["model"], parameters), capacitor["name"], x, y))
+            script.cover(plate.left, plate.bottom, plate.left + plate.width, plate.bottom + plate.height)
             script.section(f"Capacitor {capacitor['name']}")
             plus_y, minus_y = self.track_y[capacitor["plus"]], self.track_y[capacitor["minus"]]
             lowest, highest = min(plus_y, minus_y), max(minus_y, plus_y + LANDING_RISE + TOP_STRAP / 2)
@@ -255,20 +247,14 @@ class Layout:
 
     def channel(self, left, landings):
         script = self.script
-        script.section("Channel")
-        stubs = self.upper.stubs + self.lower.stubs
-        for stub in stubs:
-            y = self.track_y[stub.net]
-            if stub.upward:
-                script.rect("m5", stub.x - STUB, stub.y - VIA / 2 - END, stub.x + STUB, y + VIA / 2 + END)
-                script.via("via4", stub.x, y)
-            else:
-                script.rect("m3", stub.x - STUB, y - VIA / 2 - END, stub.x + STUB, stub.y + VIA / 2 + END)
-                script.via("via3", stub.x, y)
-        for net in self.nets:
-            xs = [stub.x for stub in stubs if stub.net == net] + [x for name, x in landings if name == net]
-            start = left if net in self.part["ports"] else min(xs) - TRACK_END
-            script.rect("m4", start, self.track_y[net] - TRACK, max(xs) + TRACK_END, self.track_y[net] + TRACK)
+        reach = {}
+        for net, x in landings:
+            reach.setdefault(net, []).append(x)
+        ends = channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, reach,
+                       dict.fromkeys(self.part["ports"], left))
+        missing = [net for net in self.nets if net not in ends]
+        if missing:
+            raise LayoutError(f"{self.part['cell']}: {', '.join(missing)} reach no track")
 
         script.section("Ports")
         for port in self.part["ports"]:
@@ -286,11 +272,8 @@ class Layout:
             right = self.resistors(rows_right + RESISTOR_GAP, bottom, top)
         plates = self.plates(right + CAP_GAP)
         landings = self.capacitors(plates)
-        if plates:
-            right = plates[-1].left + plates[-1].width
         self.channel(0.0, landings)
         extblock_hint(self.script, self.blocks)
-        self.bounds = (0.0, bottom, right, top)
 
     def instances(self):
         return [piece.line() for piece in self.lower.pieces + self.upper.pieces + self.pieces]
@@ -310,4 +293,4 @@ def logic_box(part):
     """Drawn bounding box (left, bottom, right, top) in um."""
     layout = Layout(part)
     layout.draw()
-    return layout.bounds
+    return layout.script.extent

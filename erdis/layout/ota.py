@@ -8,17 +8,15 @@ from erdis import sizing as sizing_file
 from erdis.layout.primitives import (
     COLUMN_PAD, Cells, DEVICE_GAP, DIFFUSION_END, END, EXTBLOCK_SURROUND, GATE_CONTACT, GATE_OFFSET,
     LayoutError, MINIMUM_RESISTOR, PLATE_SPACE, PLATE_SURROUND, Piece, RESISTOR_HEAD, RESISTOR_POLY,
-    Row, SIDE, STUB, Script, Stub, TAP_OFFSET, TOP_STRAP, TOP_VIA, VIA, cell_script, column_nets,
-    finger_width, mos_parameters, number, pitch, ring, short_gate, tap_strip)
+    Row, SIDE, STUB, Script, Stub, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_PITCH, VIA, cell_script,
+    channel, column_nets, extblock_hint, finger_width, mim_parameters, mos_parameters, number, pitch, ring,
+    short_gate, tap_strip)
 
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-TRACK             = 0.15    # half height of a Metal4 track
-TRACK_PITCH       = 0.6
-TRACK_END         = 0.25
 CHANNEL_MARGIN    = 0.5
 WELL_MARGIN       = 0.5
 RING_GAP          = 0.6     # pair diffusion to the well tie ring
@@ -273,8 +271,7 @@ class Layout:
         for k in range(columns):
             count = min(rows, left)
             left -= count
-            parameters = [("w", number(capacitor["w"])), ("l", number(capacitor["l"])), ("nx", 1), ("ny", count),
-                          ("bconnect", 1), ("tconnect", 1), ("doports", 0)]
+            parameters = mim_parameters(capacitor["w"], capacitor["l"], count)
             x = k * step_x + plate_w / 2
             y = bottom + count * step_y / 2 - PLATE_SPACE / 2
             self.array.append(Piece(self.cells.get(capacitor["model"], parameters), f"{capacitor['name']}_{k + 1}", x, y))
@@ -306,22 +303,7 @@ class Layout:
 
     def channel(self):
         script = self.script
-        script.section("Channel")
-        stubs = self.upper.stubs + self.lower.stubs
-        for stub in stubs:
-            y = self.track_y[stub.net]
-            if stub.upward:
-                script.rect("m5", stub.x - STUB, stub.y - VIA / 2 - END, stub.x + STUB, y + VIA / 2 + END)
-                script.via("via4", stub.x, y)
-            else:
-                script.rect("m3", stub.x - STUB, y - VIA / 2 - END, stub.x + STUB, stub.y + VIA / 2 + END)
-                script.via("via3", stub.x, y)
-        ends = {}
-        for net in self.nets:
-            xs = [stub.x for stub in stubs if stub.net == net] + self.straps.get(net, [])
-            if xs:
-                ends[net] = min(xs) - TRACK_END
-                script.rect("m4", ends[net], self.track_y[net] - TRACK, max(xs) + TRACK_END, self.track_y[net] + TRACK)
+        ends = channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, self.straps)
 
         script.section("Ports")
         for port in self.sizing["ports"]:
@@ -338,11 +320,7 @@ class Layout:
         block = (max(right, lower_right), block_top - lower_bottom)
         self.capacitor_array(block, block_top + ARRAY_GAP + PLATE_BAR)
         self.channel()
-        if self.blocks:
-            # Magic's GDS has no EXTBlock over rppd, so it goes in as a mask hint.
-            self.script.section("Resistor implant block")
-            boxes = " ".join(number(value) for block in self.blocks for value in block)
-            self.script.add(f'property MASKHINTS_EXTBLOCK "{boxes}"')
+        extblock_hint(self.script, self.blocks)
 
     def instances(self):
         return [piece.line() for piece in self.upper.pieces + self.lower.pieces + self.array]

@@ -56,6 +56,9 @@ COLUMN_VIA        = 0.165   # channel-side diffusion edge to the column via
 COLUMN_VIA_SHORT  = 0.18    # the same beside short gates
 COLUMN_PAD        = 0.75    # Metal2 pad along a column, for minimum area
 TAP_OFFSET        = 0.65    # diffusion edge to the centre of a tap strip
+TRACK             = 0.15    # half height of a Metal4 channel track
+TRACK_PITCH       = 0.6
+TRACK_END         = 0.25    # track beyond its last stub
 IMPLANT_GROWTH    = 0.03    # Magic's GDS grows pSD and nSD beyond tap diffusion
 SEED              = 12345
 
@@ -306,6 +309,44 @@ class Row:
             self.script.rect("m1", x - COLUMN_METAL, strip_y, x + COLUMN_METAL, end)
 
 
+def channel(script, stubs, track_y, nets, reach=None, start=None):
+    """Each stub up on Metal5 or down on Metal3 to its net's Metal4 track, and
+    one track for each net from its first stub or reach to its last, or from
+    start where one is given. Returns the left end of every track drawn."""
+    reach, start = reach or {}, start or {}
+    script.section("Channel")
+    for stub in stubs:
+        y = track_y[stub.net]
+        if stub.upward:
+            script.rect("m5", stub.x - STUB, stub.y - VIA / 2 - END, stub.x + STUB, y + VIA / 2 + END)
+            script.via("via4", stub.x, y)
+        else:
+            script.rect("m3", stub.x - STUB, y - VIA / 2 - END, stub.x + STUB, stub.y + VIA / 2 + END)
+            script.via("via3", stub.x, y)
+    ends = {}
+    for net in nets:
+        xs = [stub.x for stub in stubs if stub.net == net] + reach.get(net, [])
+        if xs:
+            ends[net] = start.get(net, min(xs) - TRACK_END)
+            script.rect("m4", ends[net], track_y[net] - TRACK, max(xs) + TRACK_END, track_y[net] + TRACK)
+    return ends
+
+
+def head_via(script, x, y, upward):
+    """Metal1 to Metal2 over a contact, its Metal2 pad running up or down from
+    the via for minimum area."""
+    sense = 1 if upward else -1
+    script.via_pad("m1", x, y)
+    script.via("via1", x, y)
+    start = y - sense * (VIA / 2 + SIDE)
+    script.rect("m2", x - VIA / 2, start, x + VIA / 2, start + sense * COLUMN_PAD)
+
+
+def mim_parameters(width, length, rows):
+    return [("w", number(width)), ("l", number(length)), ("nx", 1), ("ny", rows),
+            ("bconnect", 1), ("tconnect", 1), ("doports", 0)]
+
+
 def tap_strip(script, contact, diffusion, left, right, y):
     reach = CONTACT_INSET + IMPLANT_GROWTH
     script.cover(left - reach, y - DIFFUSION_END - IMPLANT_GROWTH, right + reach, y + DIFFUSION_END + IMPLANT_GROWTH)
@@ -391,6 +432,8 @@ class Meander:
         return (self.left - reach, self.bottom - reach, self.right + reach, self.top + reach)
 
     def draw(self, script, cells, model):
+        block = self.extblock()
+        script.cover(self.left - SALBLOCK_SURROUND, block[1], self.right + SALBLOCK_SURROUND, block[3])
         cell = cells.get(model, resistor_parameters(self.width, self.piece))
         middle = self.bottom + RESISTOR_POLY + self.piece / 2
         pieces = [Piece(cell, f"{self.name}_{k + 1}", self.x(k), middle) for k in range(self.count)]

@@ -567,10 +567,10 @@ of `signoff run signoff/integrator.toml --only drc,lvs`, extraction time of
 
 | Cell | Box (um) | Area (um2) | Devices | DRC, LVS | Extraction |
 |---|---|---|---|---|---|
-| switches | 150.34 x 31.51 | 4738 | 32 NMOS, 24 PMOS, 4 Rr of 22 segments | clean, match | 1.0 s |
+| switches | 150.34 x 31.52 | 4738 | 32 NMOS, 24 PMOS, 4 Rr of 22 segments | clean, match | 1.0 s |
 | cfbank | 24.59 x 18.70 | 460 | 14 NMOS, 11 PMOS | clean, match | 0.9 s |
 | drivers | 4.46 x 14.20 | 63 | 2 NMOS, 2 PMOS | clean, match | 0.8 s |
-| clockgen | 99.91 x 27.20 | 2718 | 9 NMOS, 9 PMOS, 2 rppd of 14 and 4 segments, 2 cap_cmim of 26 um | clean, match | 0.9 s |
+| clockgen | 99.92 x 27.20 | 2718 | 9 NMOS, 9 PMOS, 2 rppd of 14 and 4 segments, 2 cap_cmim of 26 um | clean, match | 0.9 s |
 | agnd | 162.04 x 133.02 | 21555 | 19 cap_cmim of 30 um in 5 columns, 3 rppd of 10, 10 and 70 segments | clean, match | 0.9 s |
 
 The resistor check on the same build (`make checks`) reads the values listed
