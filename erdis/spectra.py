@@ -305,6 +305,7 @@ def noise(folder):
     grid, h_integrate = transfer(folder, INTEGRATE_AC, "v(out)")
     same_grid(frequency, grid, folder)
     names, columns = read_raw(folder / RESET_SUM)
+    same_grid(frequency, column(names, columns, "frequency", RESET_SUM), folder)
     sum_density = [value ** 2 for value in column(names, columns, "onoise_spectrum", RESET_SUM)]
     length = len(frequency)
 

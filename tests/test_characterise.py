@@ -125,11 +125,11 @@ def test_clean_sweep_gives_table_rows():
     assert len(table) == characterise.POINTS
     row = dict(zip(characterise.COLUMNS, table[50]))
     assert (row["l_um"], row["vgs_v"]) == (1.0, pytest.approx(0.5))
-    assert row["id_a"] == pytest.approx(1e-12 * math.exp(10))
-    assert row["gds_s"] == pytest.approx(row["id_a"])
+    assert row["id_a"] == pytest.approx(1e-12 * math.exp(10), rel=1e-6, abs=0)
+    assert row["gds_s"] == pytest.approx(row["id_a"], rel=1e-6, abs=0)
     assert row["ig_a"] == 2e-12
     assert row["gamma"] == pytest.approx(0.8)
-    assert row["sid_a2_hz"] == pytest.approx(0.8 * 4 * BOLTZMANN * 300.15 * row["gm_s"])
+    assert row["sid_a2_hz"] == pytest.approx(0.8 * 4 * BOLTZMANN * 300.15 * row["gm_s"], rel=1e-6, abs=0)
 
 
 def test_gamma_takes_the_corner_temperature():
@@ -577,7 +577,7 @@ def test_white_noise_against_a_resistor_load(swept, tmp_path, device):
     expected = tabled["gamma"] * 4 * BOLTZMANN * 300.15 * tabled["gm_s"] * figures["transfer"] ** 2
     assert_close_not_halved(figures["white"], expected, 0.10)
     assert tabled["sid_a2_hz"] == pytest.approx(
-        tabled["gamma"] * 4 * BOLTZMANN * 300.15 * tabled["gm_s"], rel=1e-5)
+        tabled["gamma"] * 4 * BOLTZMANN * 300.15 * tabled["gm_s"], rel=1e-5, abs=0)
 
 
 @pytest.fixture(scope="module")

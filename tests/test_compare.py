@@ -36,7 +36,7 @@ def test_ratio_limit_both_ways(ratio, outside):
 @pytest.mark.parametrize("predicted, simulated, ratio", [(3.0, 2.0, 1.5), (2.0, 3.0, 2 / 3), (-3.0, 2.0, -1.5)])
 def test_ratio_is_predicted_over_simulated(predicted, simulated, ratio):
     table = compare.rows({"tt": {"gm1_us": predicted}}, {"tt": {"gm1_us": simulated}})
-    assert table[0]["ratio"] == pytest.approx(ratio, rel=1e-12)
+    assert table[0]["ratio"] == pytest.approx(ratio, rel=1e-12, abs=0)
     assert table[0]["equation"] == compare.EQUATIONS["gm1_us"]
 
 

@@ -413,3 +413,108 @@ def test_model_value_is_printed_but_not_held_without_its_tolerance():
     for row in result["rows"].values():
         assert "model_ohm" in row
     assert "not held to a tolerance" in resistors.report(result)
+
+
+# ------------------------------------------------------------------------------
+# Analog ground shift
+# ------------------------------------------------------------------------------
+# agnd.spice holds the divider halves (40 squares each) and the filter
+# resistor (100 squares), all 1 um wide. The case tables put ss_hot 12 % above
+# tt and ff_cold 8 % below.
+
+AGND       = CASES / "agnd.spice"
+KIT_SHEET  = 260.0          # rsh_rppd of the kit at tt
+CASE_TABLE = {"tt": (250.0, 80.0), "ss_hot": (280.0, 90.0), "ff_cold": (230.0, 70.0)}
+HALF_L     = 40.0
+FILTER_L   = 100.0
+
+
+def hand_divider_ohm(corner, table=CASE_TABLE):
+    """Filter plus the halves in parallel: the kit value at tt times the table's spread."""
+    def drawn(length):
+        model = KIT_SHEET * length / (1.0 + 0.012) + 2 * 35.0 / 1.0
+        square, end = table[corner]
+        return model * (square * length + end) / (table["tt"][0] * length + table["tt"][1])
+    return drawn(FILTER_L) + drawn(HALF_L) / 2
+
+
+def sized_divider_ohm():
+    square, end = CASE_TABLE["tt"]
+    return square * FILTER_L + end + (square * HALF_L + end) / 2
+
+
+def shifted(tmp_path, shift_mv, corner="ss_hot", table=CASE_TABLE):
+    """A sizing whose shift figure puts the drawn shift at shift_mv at corner."""
+    figure = shift_mv * sized_divider_ohm() / hand_divider_ohm(corner, table)
+    return resized(tmp_path, lambda data: data["predicted"]["agnd_shift_mv"].update(value=figure))
+
+
+def swapped_tables(tmp_path):
+    """The case tables with ss_hot and ff_cold exchanged."""
+    tables = tmp_path / "tables"
+    for corner, source in (("tt", "tt"), ("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")):
+        (tables / "gmid" / corner).mkdir(parents=True)
+        text = (CASES / "gmid" / source / "passives.csv").read_text()
+        (tables / "gmid" / corner / "passives.csv").write_text(text)
+    return tables
+
+
+def test_agnd_divider_against_a_hand_sum():
+    # ss_hot: 25761.7 * 28090 / 25080 + 10346.7 * 11290 / 10080 / 2 = 34648 ohm
+    ground = resistors.check(AGND, SIZING, "agnd", CASES)["ground"]
+    assert ground["sized_ohm"] == pytest.approx(30120.0, rel=1e-12)
+    assert hand_divider_ohm("ss_hot") == pytest.approx(34648, rel=1e-4)
+    for corner in resistors.SHIFT_CORNERS:
+        assert ground["drawn_ohm"][corner] == pytest.approx(hand_divider_ohm(corner), rel=1e-9), corner
+    assert ground["current_a"] == pytest.approx(1e-3 / 30120.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("shift_mv, passes", [(4.9, True), (5.1, False)])
+def test_agnd_shift_just_past_its_limit(tmp_path, capsys, shift_mv, passes):
+    sizing_path = shifted(tmp_path, shift_mv)
+    result = resistors.check(AGND, sizing_path, "agnd", CASES)
+    assert result["ground"]["worst"] == "ss_hot"
+    assert result["ground"]["worst_mv"] == pytest.approx(shift_mv, rel=1e-9)
+    assert ("AGND" in result["failed"]) is not passes
+    assert not [name for name in result["failed"] if name != "AGND"]
+
+    code = resistors.main([str(AGND), "--sizing", str(sizing_path), "--part", "agnd", "--tables", str(CASES)])
+    out = capsys.readouterr().out
+    assert code == (0 if passes else 1)
+    assert f"AGND shift {shift_mv:.3f} mV at ss_hot" in out
+    assert out.rstrip().endswith("pass" if passes else "FAIL")
+
+
+@pytest.mark.parametrize("order", ["ss_hot greatest", "ff_cold greatest"])
+def test_agnd_worst_corner_either_order(tmp_path, order):
+    if order == "ss_hot greatest":
+        tables, table, worst = CASES, CASE_TABLE, "ss_hot"
+    else:
+        tables = swapped_tables(tmp_path)
+        table = {**CASE_TABLE, "ss_hot": CASE_TABLE["ff_cold"], "ff_cold": CASE_TABLE["ss_hot"]}
+        worst = "ff_cold"
+    result = resistors.check(AGND, shifted(tmp_path, 5.1, worst, table), "agnd", tables)
+    assert result["ground"]["worst"] == worst
+    assert result["ground"]["worst_mv"] == pytest.approx(5.1, rel=1e-9)
+    assert result["failed"] == ["AGND"]
+
+
+def test_agnd_without_the_shift_figure_fails(tmp_path):
+    path = resized(tmp_path, lambda data: data.pop("predicted"))
+    with pytest.raises(ResistorError, match="no agnd_shift_mv"):
+        resistors.check(AGND, path, "agnd", CASES)
+
+
+def test_agnd_without_a_corner_table_fails(tmp_path):
+    tables = swapped_tables(tmp_path)
+    (tables / "gmid" / "ff_cold" / "passives.csv").unlink()
+    with pytest.raises(ResistorError, match="passives.csv"):
+        resistors.check(AGND, SIZING, "agnd", tables)
+
+
+def test_agnd_with_one_divider_half_fails(tmp_path):
+    def change(data):
+        data["parts"]["agnd"]["resistors"] = [entry for entry in data["parts"]["agnd"]["resistors"]
+                                              if entry["name"] != "rbottom"]
+    with pytest.raises(ResistorError, match="1 resistors reach the divider node mid, not 2"):
+        resistors.check(AGND, resized(tmp_path, change), "agnd", CASES)

@@ -90,8 +90,8 @@ def test_worst_of_nothing_raises():
 # ------------------------------------------------------------------------------
 
 def test_kt_at_300_kelvin():
-    assert size.kt(26.85) == pytest.approx(BOLTZMANN * 300, rel=1e-12)
-    assert size.kt(85) / size.kt(27) == pytest.approx(358.15 / 300.15, rel=1e-12)
+    assert size.kt(26.85) == pytest.approx(BOLTZMANN * 300, rel=1e-12, abs=0)
+    assert size.kt(85) / size.kt(27) == pytest.approx(358.15 / 300.15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("corner, expected", [
@@ -187,10 +187,10 @@ def test_point_at_a_swept_length(tmp_path):
     library.tables["tt", "sg13_lv_nmos"] = point_table(tmp_path)
     point = size.Library.point(library, "tt", "sg13_lv_nmos", 1.0, 8.0, 8.0)
     # ID/W = 1 uA/um is the second row: gm/ID 16, gm/gds 50, Cgg 2 fF per 4 um
-    assert point["gm"] == pytest.approx(16 * 8e-6)
-    assert point["gds"] == pytest.approx(16 * 8e-6 / 50)
-    assert point["cgg"] == pytest.approx(4e-15)
-    assert point["ig"] == pytest.approx(2e-12)
+    assert point["gm"] == pytest.approx(16 * 8e-6, rel=1e-6, abs=0)
+    assert point["gds"] == pytest.approx(16 * 8e-6 / 50, rel=1e-6, abs=0)
+    assert point["cgg"] == pytest.approx(4e-15, rel=1e-6, abs=0)
+    assert point["ig"] == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_point_between_lengths_takes_the_geometric_mean(tmp_path):
@@ -237,7 +237,7 @@ def test_pair_size_by_hand(sense, cc_pf):
     assert result[0] == units
     assert result[1] == pytest.approx(width)
     for corner in size.SIGN_OFF:
-        assert result[2][corner] == pytest.approx(needs[corner], rel=1e-9)
+        assert result[2][corner] == pytest.approx(needs[corner], rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------

@@ -53,7 +53,7 @@ def test_output_weight_scales_noise_power_by_its_square():
     network = low_pass(1e6, 1e-12)
     plain = network.output_noise(FREQUENCIES, {"OUT": 1.0})["r"]
     weighted = network.output_noise(FREQUENCIES, {"OUT": -3.0})["r"]
-    assert weighted == pytest.approx(9 * plain, rel=1e-9)
+    assert weighted == pytest.approx(9 * plain, rel=1e-9, abs=0)
 
 
 def test_sources_of_one_label_add_in_power():

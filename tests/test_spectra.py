@@ -53,7 +53,7 @@ def test_raw_file_reads_names_and_values(tmp_path):
     names, columns = spectra.read_raw(path)
     assert names == NAMES
     assert columns[0] == [1.0, 10.0, 100.0]
-    assert columns[4][1] == pytest.approx(4e-8 / math.sqrt(10), rel=1e-12)
+    assert columns[4][1] == pytest.approx(4e-8 / math.sqrt(10), rel=1e-12, abs=0)
 
 
 def test_complex_raw_file(tmp_path):
@@ -94,7 +94,7 @@ def test_sources_leave_out_device_totals_and_keep_repeated_names(tmp_path):
     names = [name for name, _ in entries]
     assert "onoise_n.xdut.xota.xmp1.nsg13_lv_pmos" not in names
     assert names.count("onoise_n.xdut.xota.xmp1.nsg13_lv_pmos_flicker") == 2
-    assert sum(density[2] for _, density in entries) == pytest.approx(total[2], rel=1e-12)
+    assert sum(density[2] for _, density in entries) == pytest.approx(total[2], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("scale", [1.02, 0.98])
@@ -109,6 +109,20 @@ def test_sources_within_the_tolerance_pass(tmp_path):
     path = tmp_path / "run.raw"
     path.write_text(raw_text(NAMES, listing_rows(1.004)))
     spectra.sources(*spectra.read_raw(path))
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_source_tolerance_in_power_either_side(tmp_path, ratio, passes):
+    # ratio is the sources' power over the listed total, limit 1 % either way.
+    path = tmp_path / "run.raw"
+    path.write_text(raw_text(NAMES, listing_rows(1 / math.sqrt(ratio))))
+    names, columns = spectra.read_raw(path)
+    if not passes:
+        with pytest.raises(SpectraError, match="add up"):
+            spectra.sources(names, columns)
+        return
+    total, entries = spectra.sources(names, columns)
+    assert sum(density[0] for _, density in entries) / total[0] == pytest.approx(ratio, rel=1e-9)
 
 
 @pytest.mark.parametrize("name, kind, part, slow", [
@@ -142,14 +156,14 @@ def test_source_kinds_and_parts(name, kind, part, slow):
 def test_band_power_is_exact_for_power_laws(exponent, expected):
     frequency = grid(1, 1e6)
     density = [1e-12 * f ** exponent for f in frequency]
-    assert spectra.band_power(frequency, density) == pytest.approx(expected, rel=1e-9)
+    assert spectra.band_power(frequency, density) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_band_power_between_limits():
     frequency = grid(1, 1e6)
     density = [1e-12] * len(frequency)
-    assert spectra.band_power(frequency, density, high=25e3) == pytest.approx(1e-12 * (25e3 - 1), rel=1e-9)
-    assert spectra.band_power(frequency, density, low=1e3, high=25e3) == pytest.approx(1e-12 * 24e3, rel=1e-9)
+    assert spectra.band_power(frequency, density, high=25e3) == pytest.approx(1e-12 * (25e3 - 1), rel=1e-9, abs=0)
+    assert spectra.band_power(frequency, density, low=1e3, high=25e3) == pytest.approx(1e-12 * 24e3, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("frequency, density", [
@@ -171,7 +185,7 @@ def test_bad_grid_is_refused(frequency, density):
 def test_weight_is_four_sine_squared_for_equal_transfers():
     for frequency in (1e3, 25e3, 50e3, 77e3):
         expected = 4 * math.sin(math.pi * frequency * DELAY_S) ** 2
-        assert spectra.two_sample_weight(frequency, 1.0, 1.0, DELAY_S) == pytest.approx(expected, rel=1e-12)
+        assert spectra.two_sample_weight(frequency, 1.0, 1.0, DELAY_S) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_weight_delays_the_reset_sample():
@@ -200,9 +214,9 @@ def test_flicker_source_keeps_its_logarithm():
     ones = [1.0] * len(frequency)
     weighted = spectra.weighted_power(frequency, density, ones, ones, DELAY_S)
     expected = 2 * coefficient * (math.log(2 * math.pi * corner * DELAY_S) + 0.58)
-    assert weighted == pytest.approx(expected, rel=0.10)
-    assert weighted != pytest.approx(2 * expected, rel=0.10)
-    assert weighted != pytest.approx(spectra.band_power(frequency, density), rel=0.10)
+    assert weighted == pytest.approx(expected, rel=0.10, abs=0)
+    assert weighted != pytest.approx(2 * expected, rel=0.10, abs=0)
+    assert weighted != pytest.approx(spectra.band_power(frequency, density), rel=0.10, abs=0)
 
 
 def test_weight_matches_a_fine_grid():
@@ -223,4 +237,74 @@ def test_weighted_band_stops_at_its_limit():
     low = spectra.weighted_power(frequency, density, ones, ones, DELAY_S, high=25e3)
     # 4 sin^2(pi f dt) integrated from 0 to 25 kHz, in closed form
     expected = 1e-15 * (2 * 25e3 - math.sin(2 * math.pi * 25e3 * DELAY_S) / (math.pi * DELAY_S))
-    assert low == pytest.approx(expected, rel=0.01)
+    assert low == pytest.approx(expected, rel=0.01, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+# A noise bench's run folder made by the test: flat spectra on one grid, the
+# parameters of worst_load and transfers that pass the analog ground alike.
+
+CF_F     = 2e-12
+CTOTAL_F = 52.5e-12
+VS_V     = 1.2
+SUM_V    = 3e-8            # reset_sum density, V/sqrt(Hz)
+LOW_HZ   = 1.0
+HIGH_HZ  = 1e7
+THERMAL  = "onoise_n.xdut.xota.xmp1.nsg13_lv_pmos_idid"
+
+
+def run_folder(folder, sum_v=SUM_V, sum_grid=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = grid(LOW_HZ, HIGH_HZ)
+    sum_grid = sum_grid or frequency
+
+    def write(name, names, rows, complex_values=False):
+        (folder / name).write_text(raw_text(names, rows, complex_values))
+
+    write(spectra.PARAMETERS, ["v(cf_value)", "v(vs_value)", "v(dt_value)", "v(ctotal_value)"],
+          [[CF_F, VS_V, DELAY_S, CTOTAL_F]])
+    for name in (spectra.RESET_NOISE, spectra.INTEGRATE_NOISE):
+        write(name, ["frequency", THERMAL, "onoise_spectrum"], [[f, 1e-8, 1e-8] for f in frequency])
+    write(spectra.RESET_SUM, ["frequency", "onoise_spectrum"], [[f, sum_v] for f in sum_grid])
+    write(spectra.RESET_AC, ["frequency", "v(vq)", "v(out)", "v(agnd)"],
+          [[f, 1 + 0j, 1 + 0j, 1 + 0j] for f in frequency], complex_values=True)
+    write(spectra.INTEGRATE_AC, ["frequency", "v(vq)", "v(out)", "v(agnd)"],
+          [[f, 1 + 0j, 1 + 0j, 1 + 0j] for f in frequency], complex_values=True)
+    return folder
+
+
+def test_unweighted_reset_sum_against_a_hand_sum(tmp_path):
+    # density^2 * bandwidth * (Ctotal / Cf)^2: 9e-16 * (1e7 - 1) * 26.25^2 = 6.2016e-6 V^2
+    terms, _ = spectra.noise(run_folder(tmp_path / "run"))
+    hand = SUM_V ** 2 * (HIGH_HZ - LOW_HZ) * (CTOTAL_F / CF_F) ** 2
+    assert hand == pytest.approx(6.2016e-6, rel=1e-4, abs=0)
+    assert terms["sum_unweighted"] == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+def test_unweighted_reset_sum_in_femtofarads(tmp_path):
+    # sqrt(6.2016e-6 V^2) * Cf / Vs = 4.15 fF
+    figures = spectra.figures(run_folder(tmp_path / "run"))
+    hand_ff = SUM_V * math.sqrt(HIGH_HZ - LOW_HZ) * CTOTAL_F / VS_V * 1e15
+    assert hand_ff == pytest.approx(4.150, rel=1e-3)
+    assert figures["reset_unweighted_ff"] == pytest.approx(hand_ff, rel=1e-9)
+
+
+def test_unweighted_reset_sum_scales_with_density_squared(tmp_path):
+    single = spectra.noise(run_folder(tmp_path / "single"))[0]["sum_unweighted"]
+    double = spectra.noise(run_folder(tmp_path / "double", 2 * SUM_V))[0]["sum_unweighted"]
+    assert double / single == pytest.approx(4.0, rel=1e-9)
+
+
+def test_reset_sum_on_another_grid_is_refused(tmp_path):
+    moved = [f * 1.01 for f in grid(LOW_HZ, HIGH_HZ)]
+    with pytest.raises(SpectraError, match="one frequency grid"):
+        spectra.noise(run_folder(tmp_path / "run", sum_grid=moved))
+
+
+def test_missing_reset_sum_is_refused(tmp_path):
+    folder = run_folder(tmp_path / "run")
+    (folder / spectra.RESET_SUM).unlink()
+    with pytest.raises(SpectraError, match="cannot read"):
+        spectra.noise(folder)

@@ -83,9 +83,10 @@ def plate_gain_error_pct(design, bench, slope_v_per_pf, selected):
 
 def test_cycles_step_the_locked_then_the_full_span(bench):
     assert len(bench["cycles"]) == 24
-    assert [k1 for k1, _ in bench["cycles"][:11]] == pytest.approx([-1 + 0.2 * index for index in range(11)])
+    span = [-1 + 0.2 * index for index in range(11)]
+    assert [k1 for k1, _ in bench["cycles"][:11]] == pytest.approx(span, rel=1e-6, abs=0)
     assert bench["cycles"][11:13] == [(-1.0, 0.0), (-1.0, 0.0)]
-    assert [k2 for _, k2 in bench["cycles"][13:]] == pytest.approx([-1 + 0.2 * index for index in range(11)])
+    assert [k2 for _, k2 in bench["cycles"][13:]] == pytest.approx(span, rel=1e-6, abs=0)
     assert all(k2 == 0 for _, k2 in bench["cycles"][:13]) and all(k1 == 0 for k1, _ in bench["cycles"][13:])
     assert [step["start_pf"] for step in bench["steps"]] == ["0.583333", "0.583"]
 
@@ -371,7 +372,7 @@ def test_carry_over_of_a_slow_reset(design, library, bench, slow_reset):
     feedback = group_f(library, design, ["cf0"])
     tau = CARRY_RR_OHM * (feedback + feedback * (1 / beta - 1) / (gain + 1))
     returned, closed = slow_reset["m_return"], slow_reset["m_closed"]
-    assert returned == pytest.approx(0.14e-6, rel=0.2) and closed == pytest.approx(10e-6, rel=0.01)
+    assert returned == pytest.approx(0.14e-6, rel=0.2, abs=0) and closed == pytest.approx(10e-6, rel=0.01, abs=0)
     kept = (1 - math.exp(-returned / tau)) * math.exp(-(closed - returned) / tau)
     held = math.exp(-(closed - returned) / tau)
 

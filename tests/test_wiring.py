@@ -54,7 +54,7 @@ def same_rows(first, second, tolerance=1e-9):
     for net, row in first.items():
         for key, value in row.items():
             other = second[net][key]
-            assert other is None if value is None else other == pytest.approx(value, rel=tolerance), (net, key)
+            assert other is None if value is None else other == pytest.approx(value, rel=tolerance, abs=0), (net, key)
 
 
 # ------------------------------------------------------------------------------
@@ -62,7 +62,7 @@ def same_rows(first, second, tolerance=1e-9):
 # ------------------------------------------------------------------------------
 
 def test_kit_densities_are_the_tt_model():
-    assert wiring.model_densities() == pytest.approx((1.5, 0.04), rel=1e-12)
+    assert wiring.model_densities() == pytest.approx((1.5, 0.04), rel=1e-12, abs=0)
 
 
 def test_kit_without_the_model_fails(tmp_path):
@@ -116,10 +116,10 @@ def test_hand_netlist_figures():
     for net, expected in HAND_ROWS.items():
         row = result["nets"][net]
         for key, value in zip(FIELDS, expected):
-            assert row[key] == (None if value is None else pytest.approx(value, rel=1e-12)), (net, key)
-    assert result["out_beyond_ff"] == pytest.approx(HAND_OUT, rel=1e-12)
-    assert result["others_beyond_ff"] == pytest.approx(HAND_OTHERS, rel=1e-12)
-    assert result["others_wiring_ff"] == pytest.approx(HAND_WIRING, rel=1e-12)
+            assert row[key] == (None if value is None else pytest.approx(value, rel=1e-12, abs=0)), (net, key)
+    assert result["out_beyond_ff"] == pytest.approx(HAND_OUT, rel=1e-12, abs=0)
+    assert result["others_beyond_ff"] == pytest.approx(HAND_OTHERS, rel=1e-12, abs=0)
+    assert result["others_wiring_ff"] == pytest.approx(HAND_WIRING, rel=1e-12, abs=0)
 
 
 def test_printed_figures_are_the_hand_sums(capsys, sized):

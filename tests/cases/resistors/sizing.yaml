@@ -25,3 +25,14 @@ parts:
       - {name: mn, model: sg13_lv_nmos, d: OUT, g: IN, s: VSS, b: VSS, w: 1.5, l: 0.13, ng: 1}
     capacitors: []
     resistors: []
+  agnd:
+    cell: agnd
+    ports: [VDDA, VSS, AGND]
+    devices: []
+    capacitors: []
+    resistors:
+      - {name: rtop, model: rppd, p: VDDA, n: mid, b: VSS, w: 1.0, l: 40.0}
+      - {name: rbottom, model: rppd, p: mid, n: VSS, b: VSS, w: 1.0, l: 40.0}
+      - {name: rfilter, model: rppd, p: mid, n: AGND, b: VSS, w: 1.0, l: 100.0}
+predicted:
+  agnd_shift_mv: {value: 1.0, unit: mV, equation: Ig(INP) * (R_filter + R_divider/2)}

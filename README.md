@@ -61,6 +61,13 @@ prints at the end of every run.
 
 The locked specification is copied from the shared lock with `make lock`.
 
+Every `pytest.approx` in the tests states `abs` where an expected value is
+under 1e-6, or where pytest's default absolute tolerance of 1e-12 would exceed
+the relative one. The default would otherwise set the bound, so that a band
+power of 1.4e-11 V² at rel = 1e-9 is held to 7 %. `tests/conftest.py` fails a
+test that omits it, xfail or not, and also one that gives `abs=0` without
+`rel`, which pytest reads as exact equality.
+
 ## 4. Device tables
 
 `erdis characterise` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice, one run
@@ -394,8 +401,9 @@ v_q is formed by a behavioural source of the bench,
 Cf groups, where each capacitance is its units times the corner's cap_carea
 times the plate area plus the perimeter term, and Cf is the selected groups.
 Each term is referred to the input by Cf/Vs. The sources of each run are
-checked to add up to its total density within 1 % at every point, and the run
-fails otherwise.
+checked to add up to its total density within 1 % at every point, and the
+unweighted run must share the reset run's frequency grid. The run fails
+otherwise.
 
 The white terms of each phase are the total spectrum less the sources present
 in both phases, which are every source of the agnd part and every flicker
