@@ -54,7 +54,7 @@ def magnitudes(expected):
     elif isinstance(expected, dict):
         for value in expected.values():
             yield from magnitudes(value)
-    elif hasattr(expected, "tolist") and not isinstance(expected, numbers.Number):
+    elif hasattr(expected, "tolist"):
         yield from magnitudes(expected.tolist())
     elif isinstance(expected, (list, tuple, set, frozenset)):
         for value in expected:
@@ -69,19 +69,20 @@ def unheld(expected, rel=None):
     return min(small) if small else None
 
 
+def breach(message):
+    BREACHES.append(message)
+    raise ApproxError(message)
+
+
 def stated_approx(expected, rel=None, abs=None, nan_ok=False):
     # pytest drops the relative tolerance when only abs is given.
     if abs == 0 and rel is None:
-        message = f"pytest.approx of {expected!r} states abs=0 and no rel, which asks for exact equality"
-        BREACHES.append(message)
-        raise ApproxError(message)
+        breach(f"pytest.approx of {expected!r} states abs=0 and no rel, which asks for exact equality")
     if abs is None:
         least = unheld(expected, rel)
         if least is not None:
-            message = (f"pytest.approx of {expected!r} states no abs, and {least:g} lies where the default "
-                       f"absolute tolerance of {DEFAULT_ABS:g} would hold it")
-            BREACHES.append(message)
-            raise ApproxError(message)
+            breach(f"pytest.approx of {expected!r} states no abs, and {least:g} lies where the default "
+                   f"absolute tolerance of {DEFAULT_ABS:g} would hold it")
     return APPROX(expected, rel=rel, abs=abs, nan_ok=nan_ok)
 
 
