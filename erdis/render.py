@@ -119,24 +119,56 @@ LEAK_TERMINALS = {"d": "ide", "g": "ige", "s": "ise"}
 # The PSP103 OSDI model gives an NMOS terminal current as flowing into the
 # device and a PMOS one as flowing out of it, so a PMOS current is negated to
 # read as the current drawn from SUM.
-DRAWN_SIGN = {"sg13_lv_nmos": "", "sg13_lv_pmos": "-"}
+DRAWN_SIGN = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+
+# The model also swaps its drain and source currents where the channel is
+# reversed (an NMOS drain below its source, a PMOS drain above it), so the
+# current of a channel terminal is taken from the vector that the terminal
+# holds at each time point.
+FORWARD = {"sg13_lv_nmos": "ge", "sg13_lv_pmos": "le"}
 
 
 def leak_probes(sizing, net="SUM"):
-    """Terminal currents of every device with a terminal on SUM, grouped by source."""
-    places = [("ota", "input", sizing, "INN")]
-    places += [("switches", None, sizing["parts"]["switches"], net)]
+    """Current drawn from SUM by each device with a terminal on it, as ngspice expressions."""
+    places = [("ota", "input", sizing, "INN", sizing["ports"])]
+    switches = sizing["parts"]["switches"]
+    places += [("switches", None, switches, net, switches["ports"])]
+    top_ports = sizing["top"]["ports"]
     probes = []
-    for instance, group, part, node in places:
+    for instance, group, part, node, ports in places:
         for dev in part["devices"]:
-            for terminal, current in LEAK_TERMINALS.items():
-                if dev[terminal] != node:
-                    continue
-                kind = group or ("dummy" if dev["d"] == dev["s"] else "switch")
-                probes.append({"name": f"{dev['name']}_{current}", "group": kind,
-                               "sign": DRAWN_SIGN[dev["model"]],
-                               "vector": f"@n.xdut.x{instance}.x{dev['name']}.n{dev['model']}[{current}]"})
+            on_net = [terminal for terminal in LEAK_TERMINALS if dev[terminal] == node]
+            if not on_net:
+                continue
+            base = f"@n.xdut.x{instance}.x{dev['name']}.n{dev['model']}"
+            terms, saves = [], []
+            if "g" in on_net:
+                terms.append(f"{base}[ige]")
+                saves.append(f"{base}[ige]")
+            channel = [terminal for terminal in ("d", "s") if terminal in on_net]
+            if channel:
+                saves += [f"{base}[ide]", f"{base}[ise]"]
+            if len(channel) == 2:
+                terms.append(f"({base}[ide] + {base}[ise])")
+            elif channel:
+                drain = bench_node(dev["d"], instance, ports, top_ports)
+                source = bench_node(dev["s"], instance, ports, top_ports)
+                saves += [f"v({drain})", f"v({source})"]
+                forward = f"(v({drain}) {FORWARD[dev['model']]} v({source}))"
+                own, other = ("ide", "ise") if channel == ["d"] else ("ise", "ide")
+                terms.append(f"({forward}*{base}[{own}] + (1 - {forward})*{base}[{other}])")
+            kind = group or ("dummy" if dev["d"] == dev["s"] else "switch")
+            sign = DRAWN_SIGN[dev["model"]]
+            probes.append({"name": dev["name"], "group": kind,
+                           "expression": f"{-sign}*({' + '.join(terms)})", "saves": saves})
     return probes
+
+
+def excitation_source(profile):
+    """VEXC of the benches: tied to the supply where the profile's excitation is the supply."""
+    if abs(profile["excitation_v"] - profile["supply_v"]) < 1e-9:
+        return "{vdd}"
+    return f"{profile['excitation_v']:g}"
 
 
 def integrator_bench(sizing):
@@ -153,7 +185,8 @@ def integrator_bench(sizing):
         for probe in probes:
             groups.setdefault(probe["group"], []).append(probe)
         return {
-            "excitation_v": profile["excitation_v"], "ibias_ua": network["ibias_ua"],
+            "excitation_v": profile["excitation_v"], "excitation_source": excitation_source(profile),
+            "ibias_ua": network["ibias_ua"],
             "cfsel1": f"{cfsel1 * profile['supply_v']:g}", "cfsel0": f"{cfsel0 * profile['supply_v']:g}",
             "cs_pf": profile["sense_pf"], "cp_pf": profile["parasitic_pf"], "cload_pf": network["cload_pf"],
             "cf_pf": feedback, "delta_full_pf": round(profile["full_scale_pf"] / 2, 6),
@@ -166,7 +199,6 @@ def integrator_bench(sizing):
             "supply_from_us": CLOCK_FALL_US + (PERIODS - 1) * 2 * half_us,
             "supply_stop_us": CLOCK_FALL_US + PERIODS * 2 * half_us,
             "clocks_stop_us": CLOCK_FALL_US + half_us + 2 * profiles.NONOVERLAP_MAX_US,
-            "logic_v": profile["supply_v"],
             "settle_us": settle_us, "hold_us": HOLD_US,
             "droop_end_us": round(half_us - profiles.NONOVERLAP_MIN_US, 6),
             "search_stop_us": CLOCK_FALL_US + profiles.NONOVERLAP_MAX_US + settle_us + 0.2,

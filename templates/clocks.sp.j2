@@ -5,15 +5,18 @@
 
 .control
 set num_threads=1
-save v(exc) v(xdut.phi1) v(xdut.phi1d) v(xdut.phi2)
+save v(vddd) v(vexc) v(exc) v(xdut.phi1) v(xdut.phi1d) v(xdut.phi2)
 tran 2n {{ bench.clocks_stop_us }}u
 
-* Integrating edge, and the return of the excitations after reset closes
-meas tran m_open when v(xdut.phi1)={{ bench.logic_v / 2 }} fall=1
-meas tran m_dummy when v(xdut.phi1d)={{ bench.logic_v / 2 }} rise=1
-meas tran m_edge when v(exc)={{ bench.excitation_v / 2 }} rise=1
-meas tran m_close when v(xdut.phi1)={{ bench.logic_v / 2 }} rise=1
-meas tran m_return when v(exc)={{ bench.excitation_v / 2 }} fall=1
+* Integrating edge, and the return of the excitations after reset closes,
+* each at half its own supply
+let logic_half = 0.5*v(vddd)[0]
+let excitation_half = 0.5*v(vexc)[0]
+meas tran m_open when v(xdut.phi1)=$&logic_half fall=1
+meas tran m_dummy when v(xdut.phi1d)=$&logic_half rise=1
+meas tran m_edge when v(exc)=$&excitation_half rise=1
+meas tran m_close when v(xdut.phi1)=$&logic_half rise=1
+meas tran m_return when v(exc)=$&excitation_half fall=1
 let nonoverlap_ns = 1e9*(m_edge - m_open)
 let dummy_delay_ns = 1e9*(m_dummy - m_open)
 let dummy_margin_ns = nonoverlap_ns - dummy_delay_ns

@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 Vdda   vdda   0  {vdd}
 Vddd   vddd   0  {vdd}
-Vexc   vexc   0  {{ bench.excitation_v }}
+Vexc   vexc   0  {{ bench.excitation_source }}
 Vss    vss    0  0
 Vbias  vbias  0  {vdd}
 Ibias  vbias  ibias  {{ bench.ibias_ua }}u

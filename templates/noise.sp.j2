@@ -37,7 +37,7 @@ Iagnd   vss    agnd   dc 0 ac 1
 Vnoise  nref   0      dc 0 ac 1
 * Values that erdis.spectra reads back
 Vcf     cf_value     0  {c_selected}
-Vvs     vs_value     0  {{ bench.excitation_v }}
+Vvs     vs_value     0  {{ bench.excitation_source }}
 Vdt     dt_value     0  {{ noise.delay_s }}
 Vctotal ctotal_value 0  {c_all - c_selected}
 

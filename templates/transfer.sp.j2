@@ -59,6 +59,7 @@ let vo = v(out) - v(agnd)
 meas tran m_out{{ loop.index0 }} find vo at={{ sample }}u
 {%- endfor %}
 meas tran m_carea find v(carea) at={{ bench.samples[0] }}u
+meas tran m_vexc find v(vexc) at={{ bench.samples[0] }}u
 set run = $curplot
 setplot $control
 let out = vector({{ bench.cycles | length }})
@@ -66,6 +67,7 @@ let out = vector({{ bench.cycles | length }})
 let out[{{ loop.index0 }}] = {$run}.m_out{{ loop.index0 }}
 {%- endfor %}
 let carea = {$run}.m_carea
+let excitation = {$run}.m_vexc
 destroy $run
 
 * ------------------------------------------------------------------------------
@@ -82,8 +84,8 @@ let line = out[0] + (out[{{ last }}] - out[0])*fraction
 let inl_pct = 100*vecmax(abs(out[0,{{ last }}] - line))/{{ 2 * bench.swing_v }}
 let sensitivity_v_per_pf = 1e-12*(out[{{ last }}] - out[0])/(2*locked)
 let cf_plate = {{ bench.plate_um2 }}*carea
-let gain_error_pct = 100*(1e12*abs(sensitivity_v_per_pf)*cf_plate/{{ bench.excitation_v }} - 1)
-let gain_error_nominal_pct = 100*(abs(sensitivity_v_per_pf)*{{ bench.cf_pf }}/{{ bench.excitation_v }} - 1)
+let gain_error_pct = 100*(1e12*abs(sensitivity_v_per_pf)*cf_plate/excitation - 1)
+let gain_error_nominal_pct = 100*(abs(sensitivity_v_per_pf)*{{ bench.cf_pf }}/excitation - 1)
 let carry_over_pct = 100*abs(out[{{ last + 2 }}] - out[{{ last + 1 }}])/abs(out[{{ last }}] - out[{{ last + 2 }}])
 {%- if bench.full_span %}
 {%- set first = last + 3 %}
