@@ -48,7 +48,7 @@ SWING_LOW_V       = 0.2            # output stage range
 SWING_HIGH_V      = 1.0
 INL_POINTS        = 11
 DRIVER_RON_OHM    = 1000.0
-SWITCH_RON_SHARE  = 0.01           # reset switch Ron against Rr
+SWITCH_RON_SHARE  = 0.01           # Ron of each device of the reset series pair against Rr
 
 # Cf bank: four 2 pF groups, one always on (R3), of at most 16 units each
 CF_GROUP_PF       = 2.0
@@ -1084,6 +1084,7 @@ def design(sense, library, wiring, kt_of=kt):
                 "t_reset / (ln(1000) Cf), at the corner's Cf and rppd spread", window["greatest"][0])
     figures.add("rr_kohm", rr_nominal / 1e3, "kOhm", "sqrt(Rr_least Rr_greatest) at tt")
     figures.add("switch_ron_ohm", switch_ron, "Ohm", "1/gm of the NMOS at Vgs = VDD - AGND, Vsb = 0 in the tables", None)
+    figures.add("reset_pair_ron_ohm", 2 * switch_ron, "Ohm", "both devices of the series pair, 2 Ron", None)
     _, charge = switch_on(library, "tt", "sg13_lv_nmos", VDD - AGND, SWITCH_L, switch_w)
     figures.add("injection_undummied_mv", charge / 2 / (sense.feedback_pf * 1e-12) * 1e3, "mV",
                 "Cgg (Vgs - Vth) / 2 / Cf without the half-width dummy", "tt")

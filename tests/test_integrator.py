@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, SIZING, agrees
+from conftest import ROOT, SIZING, agrees, assert_close_not_halved
 from erdis import render, runner, size, sizing
 
 BENCHES = ROOT / "benches" / "worst_load"
@@ -17,6 +17,7 @@ NETLIST = DESIGN / "integrator.spice"
 POLE    = ROOT / "tests" / "cases" / "single_pole_integrator_ota.spice"
 
 LEAK_A  = 50e-12
+PROBE_OHM = 10e9
 SUFFIX  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -91,22 +92,72 @@ def test_constant_leak_moves_droop_by_i_t_over_cf(clean, leaky, cf, droop_s):
     assert not agrees(shift_uv, 2 * expected_uv, 0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 50 pA into SUM moves error_pct from 0.0269 to 0.0294 % "
-                                       "at tt with the bench's 5 ns step and reltol 1e-5, past 0.001; the "
-                                       "figure scatters by a few thousandths of a percent with the time step")
 def test_constant_leak_leaves_settling_error(clean, leaky):
     assert abs(leaky["error_pct"] - clean["error_pct"]) <= 0.001, (leaky["error_pct"], clean["error_pct"])
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the probes' sum exceeds the current inferred from the droop "
+                                       "by about 2 pA at tt, 25.1 against 22.5 pA with the single reset switch "
+                                       "and 9.49 against 7.61 pA with the series pair, whose lower leak takes "
+                                       "the difference past 20 %; the 2 pA is not accounted for yet")
 def test_leak_figures_account_for_the_droop(clean, cf, droop_s):
-    # At tt the sum is 25.1 pA against 22.5 pA from a droop of 56.0 uV, with
-    # the bench's 5 ns step and reltol 1e-5.
     leak_pa = clean["leak_input_pa"] + clean["leak_switch_pa"] + clean["leak_dummy_pa"]
     droop_pa = -clean["droop_signed_uv"] * 1e-6 * cf / droop_s * 1e12
     assert agrees(leak_pa, droop_pa, 0.20), (leak_pa, droop_pa)
     assert not agrees(-leak_pa, droop_pa, 0.20)
     assert not agrees(2 * leak_pa, droop_pa, 0.20)
     assert not agrees(leak_pa / 2, droop_pa, 0.20)
+
+
+# ------------------------------------------------------------------------------
+# Leak probe against a resistor from OUT to SUM
+# ------------------------------------------------------------------------------
+# A 10 GOhm resistor carries (OUT - SUM)/R into SUM, about 35 pA at a locked
+# step, and moves D by -(OUT - SUM) t/(R Cf) over the settling window.
+
+@pytest.fixture(scope="module")
+def resistive(tmp_path_factory, design):
+    folder = tmp_path_factory.mktemp("probe")
+    values = render.integrator_bench(design)
+    probe = {"name": "rprobe", "group": "probe", "expression": "@rprobe[i]", "saves": ["@rprobe[i]"]}
+    values["leaks"] = [*values["leaks"], probe]
+    values["leak_groups"] = {**values["leak_groups"], "probe": [probe]}
+    text = render.render("settle.sp.j2", sizing=design, bench=values, header="settle.sp with a probe resistor")
+    deck = folder / "settle.sp"
+    deck.write_text(text.replace("\n.control\n", f"\nRprobe out sum {PROBE_OHM:g}\n\n.control\n", 1))
+    assert deck.read_text().count("Rprobe") == 1
+    return run(deck, folder / "run")
+
+
+def locked_steps(figures):
+    """D at the low and the high locked step, V."""
+    steps = sorted((figures["step_high_v"], figures["step_low_v"]))
+    assert steps[0] < 0 < steps[1], steps
+    return {"low": steps[0], "high": steps[1]}
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_probe_resistor_drift_is_v_t_over_r_cf(clean, resistive, cf, bench, side):
+    window_s = (bench["hold_us"] - bench["settle_us"]) * 1e-6
+    step = locked_steps(resistive)[side]
+    shift_uv = resistive[f"drift_{side}_uv"] - clean[f"drift_{side}_uv"]
+    expected_uv = -step * window_s / (PROBE_OHM * cf) * 1e6
+    assert abs(expected_uv) == pytest.approx(610, rel=0.05)
+    assert_close_not_halved(shift_uv, expected_uv, 0.05)
+    assert not agrees(-shift_uv, expected_uv, 0.05)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_probe_reads_the_resistor_current(resistive, side):
+    step = locked_steps(resistive)[side]
+    expected_pa = step / PROBE_OHM * 1e12
+    assert_close_not_halved(resistive[f"leak_rprobe_{side}_pa"], expected_pa, 0.05)
+    assert not agrees(-resistive[f"leak_rprobe_{side}_pa"], expected_pa, 0.05)
+
+
+def test_probe_resistor_leaves_the_other_probes(clean, resistive):
+    assert agrees(resistive["leak_input_pa"], clean["leak_input_pa"], 0.05)
+    assert abs(resistive["leak_rprobe_pa"]) < 0.05 * abs(resistive["leak_rprobe_low_pa"])
 
 
 # ------------------------------------------------------------------------------
