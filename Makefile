@@ -15,7 +15,7 @@ GDS      := build/gds/$(PROFILE)
 ERDIS    := $(VENV)/bin/python -m erdis.cli
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all install characterise timing array size render views gds checks compare lock test clean
+.PHONY: all install characterise timing array size render views gds checks compare crossings lock test clean
 
 all: install characterise array size render gds
 
@@ -142,6 +142,15 @@ checks: gds
 
 compare: characterise | install
 	$(ERDIS) compare $(PROFILE) --root build --tables build
+
+# ------------------------------------------------------------------------------
+# Crossing study
+# ------------------------------------------------------------------------------
+# Outside CI and make test. The study runs the committed benches on the
+# schematic at the sign-off corners and the four crossings.
+
+crossings: install
+	$(ERDIS) crossings
 
 # ------------------------------------------------------------------------------
 # Lock, tests and sign-off

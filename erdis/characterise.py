@@ -26,6 +26,9 @@ WHITE_SPREAD  = 0.01
 BOLTZMANN     = 1.380649e-23
 KELVIN        = 273.15
 
+# Off state, gate and bulk grounded
+OFF_DRAINS    = 2        # drain at the source voltage, then VDS above it
+
 # Passives
 RESISTOR      = {"width": 1.0, "short": 10.0, "long": 40.0}   # rppd, um
 CAPACITOR     = {"small": 10.0, "large": 30.0}                # cap_cmim sides, um
@@ -37,10 +40,15 @@ SWEEP            = "sweep.dat"
 NOISE            = "noise.dat"
 PASSIVE_DATA     = "passives.dat"
 PASSIVES         = "passives.csv"
+OFF              = "off.dat"
+OFF_DRAIN        = "offdrain.dat"
+OFF_FOLDER       = "off"
 
 COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "gds_s", "cgg_f", "gm_id",
            "id_w_ua_um", "gm_gds", "ft_hz", "vth_v", "vdsat_v",
            "ig_a", "sid_a2_hz", "gamma")
+
+OFF_COLUMNS = ("l_um", "v_v", "terminal_a", "source_a", "drain_a")
 
 PASSIVE_UNITS = {
     "r_square_ohm":  "ohm",
@@ -82,11 +90,17 @@ def job(corner, device, length_um):
         "low":    number(NOISE_HZ / 10),
         "high":   number(NOISE_HZ * 10),
     }
+    off = {
+        "stop": number(sign * VDD),
+        "step": number(sign * VGS_STEP),
+        "vds":  number(sign * VDS),
+    }
     values = {"device": device, "corner": corner, "process": entry["process"],
               "temp": entry["temp"], "length_um": length_um, "width_um": WIDTH_UM,
-              "sweep": sweep, "noise": noise}
+              "sweep": sweep, "noise": noise, "off": off}
     return runner.Job(folder=f"gmid/{corner}/{device}/l{length_um:g}", template=TEMPLATE,
-                      values=values, outputs={SWEEP: POINTS * DRAINS, NOISE: POINTS})
+                      values=values, outputs={SWEEP: POINTS * DRAINS, NOISE: POINTS,
+                                              OFF: POINTS * OFF_DRAINS, OFF_DRAIN: POINTS})
 
 
 def jobs(corners, devices, lengths):
@@ -178,6 +192,32 @@ def rows(sweep, noise, length_um, temp_c, folder):
     return table
 
 
+def off_rows(off, drain_sweep, device, length_um, folder):
+    """Off-state rows of one run: terminal, source-swept and drain-swept channel currents."""
+    check_columns(off, ("v-sweep", "drain", "source"), POINTS * OFF_DRAINS, OFF, folder)
+    check_columns(drain_sweep, ("v-sweep", "drain", "source"), POINTS, OFF_DRAIN, folder)
+    grid = np.arange(POINTS) * VGS_STEP
+    for name, data, count in ((OFF, off, OFF_DRAINS), (OFF_DRAIN, drain_sweep, 1)):
+        scale = np.abs(np.array(data["v-sweep"], dtype=float))
+        if np.max(np.abs(scale - np.tile(grid, count))) > VGS_STEP / 100:
+            raise runner.RunError(f"{folder}: {name} is not ordered as the sweep")
+
+    # A PMOS is swept below its grounded gate and bulk, so its currents are
+    # negated to read as the NMOS ones, drawn into the terminal.
+    sign = -1 if device == "sg13_lv_pmos" else 1
+    drain = sign * np.array(off["drain"], dtype=float)
+    source = sign * np.array(off["source"], dtype=float)
+    terminal = drain[:POINTS]
+    channel_source = terminal - source[POINTS:]
+    channel_drain = -sign * np.array(drain_sweep["source"], dtype=float)
+    if np.any(channel_drain[1:] <= 0):
+        raise runner.RunError(f"{folder}: an off-state channel current with the source at 0 V "
+                              f"is not positive")
+    # Adding 0.0 turns the -0.0 of the points at 0 V into 0.0.
+    return [(length_um, grid[index], terminal[index] + 0.0, channel_source[index] + 0.0,
+             channel_drain[index] + 0.0) for index in range(POINTS)]
+
+
 # ------------------------------------------------------------------------------
 # Passives
 # ------------------------------------------------------------------------------
@@ -234,6 +274,11 @@ def passives_path(root, corner):
     return Path(root) / "gmid" / corner / PASSIVES
 
 
+def off_path(root, corner, device):
+    # Apart from the gm/ID tables, so that the charts and their readers pass it by
+    return Path(root) / "gmid" / corner / OFF_FOLDER / f"{device}.csv"
+
+
 def characterise(root="build", corners=tuple(kit.MOS_CORNERS), devices=kit.TRANSISTORS,
                  lengths=LENGTHS_UM, workers=None):
     """Sweep every device at every corner and L, measure the passives at the
@@ -242,18 +287,24 @@ def characterise(root="build", corners=tuple(kit.MOS_CORNERS), devices=kit.TRANS
     passives = passive_jobs(corners)
     results = runner.run_all(sweeps + passives, Path(root) / "runs", workers)
 
-    tables = {}
+    tables, off_tables = {}, {}
     for entry, result in zip(sweeps, results):
         values = entry.values
         key = (values["corner"], values["device"])
         folder = Path(root) / "runs" / entry.folder
         tables.setdefault(key, []).extend(
             rows(result[SWEEP], result[NOISE], values["length_um"], values["temp"], folder))
+        off_tables.setdefault(key, []).extend(
+            off_rows(result[OFF], result[OFF_DRAIN], values["device"], values["length_um"], folder))
 
     written = []
     for (corner, device), table in tables.items():
         path = table_path(root, corner, device)
         write_table(path, corner, device, table)
+        written.append(path)
+    for (corner, device), table in off_tables.items():
+        path = off_path(root, corner, device)
+        write_off_table(path, corner, device, table)
         written.append(path)
 
     for entry, result in zip(passives, results[len(sweeps):]):
@@ -278,6 +329,22 @@ def write_table(path, corner, device, table):
     for row in table:
         length, vgs, *rest = row
         lines.append(",".join([f"{length:g}", f"{vgs:.3f}", *(f"{value:.6e}" for value in rest)]))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_off_table(path, corner, device, table):
+    entry = kit.mos_corner(corner)
+    side = "below" if device == "sg13_lv_pmos" else "above"
+    lines = [f"# {device} at {corner} ({entry['process']}, {entry['temp']} C), W = {WIDTH_UM:g} um, "
+             f"gate and bulk at 0 V, v_v {side} them. terminal_a is drawn by a drain or source at v_v with the other "
+             f"at v_v too, source_a is the channel current with the source at v_v and the drain "
+             f"{VDS:g} V further, drain_a with the drain at v_v and the source at 0 V. "
+             f"Generated by erdis characterise. Do not edit.",
+             ",".join(OFF_COLUMNS)]
+    for length, voltage, *rest in table:
+        lines.append(",".join([f"{length:g}", f"{voltage:.3f}", *(f"{value:.9e}" for value in rest)]))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

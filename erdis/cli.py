@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from erdis import characterise, compare, kit, plot, profile, render, runner, size, sizing
+from erdis import characterise, compare, crossings, kit, plot, profile, render, runner, size, sizing
 
 
 def main(argv=None):
@@ -44,6 +44,12 @@ def main(argv=None):
     plot_command = commands.add_parser("plot", help="PNG charts of the gm/ID tables")
     plot_command.add_argument("--root", default="build", help="folder that holds gmid/")
 
+    crossings_command = commands.add_parser("crossings", help="benches at the sign-off corners and crossings")
+    crossings_command.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the cores)")
+    crossings_command.add_argument("--label", default=None,
+                                   help="name of the run and its table (default: the short commit)")
+    crossings_command.add_argument("--table", default=None, help="table file (default: doc/crossings_LABEL.rst)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "render":
@@ -75,8 +81,12 @@ def main(argv=None):
         elif args.command == "plot":
             for path in plot.plot_all(args.root):
                 print(f"wrote {path}")
+        elif args.command == "crossings":
+            label = args.label or crossings.git(".", "rev-parse", "--short", "HEAD")
+            print(f"wrote {crossings.study(label, args.jobs, args.table)}")
     except (render.RenderError, sizing.SizingError, kit.KitError, runner.RunError,
-            characterise.TableError, profile.ProfileError, size.SizeError, compare.CompareError) as error:
+            characterise.TableError, profile.ProfileError, size.SizeError, compare.CompareError,
+            crossings.CrossingError) as error:
         print(f"erdis: {error}", file=sys.stderr)
         return 1
     return 0

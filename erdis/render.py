@@ -114,6 +114,7 @@ def outputs(sizing, source, profile="worst_load"):
 # ------------------------------------------------------------------------------
 
 CFSEL = {2.0: (0, 0), 4.0: (0, 1), 6.0: (1, 0), 8.0: (1, 1)}
+LOGIC_LEVEL = {0: "0", 1: "{vdd}"}
 LEAK_TERMINALS = {"d": "ide", "g": "ige", "s": "ise"}
 
 # The PSP103 OSDI model gives an NMOS terminal current as flowing into the
@@ -187,7 +188,7 @@ def integrator_bench(sizing):
         return {
             "excitation_v": profile["excitation_v"], "excitation_source": excitation_source(profile),
             "ibias_ua": network["ibias_ua"],
-            "cfsel1": f"{cfsel1 * profile['supply_v']:g}", "cfsel0": f"{cfsel0 * profile['supply_v']:g}",
+            "cfsel1": LOGIC_LEVEL[cfsel1], "cfsel0": LOGIC_LEVEL[cfsel0],
             "cs_pf": profile["sense_pf"], "cp_pf": profile["parasitic_pf"], "cload_pf": network["cload_pf"],
             "cf_pf": feedback, "delta_full_pf": round(profile["full_scale_pf"] / 2, 6),
             "swing_v": sizing["swing"]["locked_v"],
@@ -331,7 +332,7 @@ def transfer_bench(sizing, name="transfer", feedback_pf=None):
                       "pwl": [(f"{round(time, 6):g}", f"{value:g}") for time, value in pwl]})
 
     return dict(bench, name=name, cf_pf=feedback, cfsel_code=f"{cfsel1}{cfsel0}",
-                cfsel1=f"{cfsel1 * profile['supply_v']:g}", cfsel0=f"{cfsel0 * profile['supply_v']:g}",
+                cfsel1=LOGIC_LEVEL[cfsel1], cfsel0=LOGIC_LEVEL[cfsel0],
                 full_span=full_span, points=TRANSFER_POINTS, cycles=cycles, samples=[f"{time:g}" for time in samples],
                 steps=steps, plate_um2=f"{plate_um2:.6g}", sample_lead_ns=f"{profiles.NONOVERLAP_MIN_US * 1e3:g}",
                 transfer_step_ns=TRANSFER_STEP_NS, transfer_reltol=TRANSFER_RELTOL,

@@ -31,7 +31,7 @@ Vcarea  carea   0  {cap_carea}
 
 .control
 set num_threads=1
-save v(out) v(exc) v(agnd) v(carea)
+save v(out) v(exc) v(agnd) v(carea) v(vexc)
 let held = {% for step in bench.steps %}{% if not loop.first %} + {% endif %}{{ step.start_pf }}e-12{% endfor %}
 {{ search(bench, bench.search_stop_us, "held") }}
 if found = 0

@@ -307,7 +307,7 @@ that set it. The OTA is included from its own netlist.
 | agnd | rppd divider of 1 uA from VDDA, rppd filter into cap_cmim units |
 | caparray | The Cf groups cf0 (on OUT) and cf1 to cf3 (on b1 to b3), Cref (on refdrv) and a ring of dummies with both plates on VSS, every top plate on SUM |
 | cfbank | For each switched group, a transmission gate from OUT to its bottom plate b1, b2 or b3 and an NMOS that holds the plate at VSS while deselected, and the thermometer decoder of CFSEL1 and CFSEL0 |
-| switches | For each group, an NMOS reset switch on SUM in series with Rr to OUT, its half-width dummy on SUM, and their gating by phi1, phi1d and the group select |
+| switches | For each group, a series pair of NMOS reset switches from SUM to Rr, whose far end is OUT, the half-width dummy on SUM, and their gating by phi1, phi1d and the group select |
 | drivers | Inverters on VEXC that drive EXC and the far plate of Cref in antiphase |
 | clockgen | phi1 from CLK, phi2 as phi1 delayed by the non-overlap and inverted, phi1d as the dummy phase |
 
@@ -324,7 +324,7 @@ the 2 pF load on OUT, the supplies and the IBIAS source are bench elements.
 | Bench | Prints |
 |---|---|
 | supply | `ota_current_ua`, the mean of the VDDA and IBIAS currents over the last of three clock periods |
-| settle | `error_pct` for the ±0.35 V steps, `error_full_pct` for the profile's full delta-C, `droop_uv`, the searched sensor base, and the current into SUM from the input gate, the reset switches and the dummies |
+| settle | `error_pct` for the ±0.35 V steps, `error_full_pct` for the profile's full delta-C, `droop_uv`, the searched sensor base, the drift of D at the low and high locked steps, and the current into SUM of every device on SUM at delta-C = 0 and at both locked steps |
 | clocks | `nonoverlap_ns`, `dummy_delay_ns` and `dummy_margin_ns` at the integrating edge, and `return_ns` |
 | transfer | `inl_pct`, `inl_full_pct`, `gain_error_pct`, `gain_error_nominal_pct`, `sensitivity_v_per_pf`, `carry_over_pct`, and the untrimmed offset `offset_ff` that the search found |
 | transfer_cf4, transfer_cf6, transfer_cf8 | The same at CFSEL 01, 10 and 11, without the full span |
@@ -342,6 +342,17 @@ scale, each with the integrate phase held for 40 us. Each step's D(t) is its
 output less the delta-C = 0 output at the same time after its own integrating
 edge, found where EXC rises through VEXC/2. The droop is the change of the
 delta-C = 0 output from 5 us after the edge to the half period less 30 ns.
+
+The leak figures are mean currents into SUM over the droop window, for the
+input gate, each reset switch on SUM and each dummy, at delta-C = 0
+(`leak_msw0_pa`) and at the locked steps whose OUT is low and high
+(`leak_msw0_low_pa`, `leak_msw0_high_pa`), with the sums by kind at delta-C = 0
+(`leak_input_pa`, `leak_switch_pa`, `leak_dummy_pa`). The kit's PSP model
+swaps its drain and source current vectors where the channel is reversed, so
+the bench takes each channel terminal's current from the vector that holds it
+at that time point. A 10 GOhm resistor from OUT to SUM in a copy of the bench
+reads within 5 % of (OUT − SUM)/R, and moves the drift by
+−(OUT − SUM)·t/(R·Cf) within 5 % (`tests/test_integrator.py`).
 
 The settle bench steps at most 5 ns with a relative tolerance of 1e-5. At tt
 its droop read 101 uV with a 20 ns step and the default tolerance, and 56 to
@@ -533,7 +544,7 @@ input.
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
 | Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL --model-tolerance 2` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt twice: valued with the sizer's own table, so that only the drawing differs, and valued with the kit's model formula, as ngspice reads it. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
-| Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. The far sides of the reset switches sit at OUT through Rr while the charge is integrated, so they count with OUT |
+| Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. r0 to r3, the far ends of the reset pairs, sit at OUT through Rr while the charge is integrated, so they count with OUT |
 
 On the worst_load array (`make checks` on this build) the ring encloses all
 72 MIM units on SUM and every group's centroid offset is 0.000 um against a
@@ -601,13 +612,14 @@ halves in parallel, is 4.613 MOhm in the kit's model at tt and 5.130 MOhm at
 ss_hot. The sizer's greatest gate current of the input pair, 53.9 pA, moves
 AGND by 0.277 mV through it at ss_hot, against a limit of 5 mV.
 
-The reset switches add capacitance between SUM and their far sides, which
-reach OUT through Rr. With SUM on the track nearest the NMOS row and VSS on
-the track above it, `make checks` reads 6.08 fF from SUM to OUT and r0 to r3
-in the switches cell (1.5 fF a switch, from the switch's own columns), and
-4.42 fF from SUM to VSS. The first figure is about 0.34 % of the 2 pF group at
-ff_cold, outside the sizer's gain-error budget of section 10.2, whose routing
-share is 5 fF of top-level wiring.
+The reset switches on SUM add capacitance between SUM and their middle
+nodes m0 to m3. With SUM on the track nearest the NMOS row and VSS on the
+track above it, `make checks` reads 1.50 to 1.53 fF from SUM to each middle
+node, 0.002 fF to OUT, none to r0 to r3, and 4.42 fF to VSS in the switches
+cell. A middle node floats while the path is off and reaches OUT only through
+the second device of its pair, so it no longer counts with OUT as the far
+side of a single switch did (6.08 fF from SUM to OUT and r0 to r3 with one
+switch a group).
 
 `scripts/extracted_parts.py` runs the settle bench at tt with the extracted
 switches cell in place of its subcircuit, beside the schematic run and a
