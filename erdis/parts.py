@@ -210,12 +210,12 @@ def size_parts(sense, result, integrator, cell_of):
     switch = integrator["switch"]
     rr = integrator["rr"]
     part = Part("switches", PART_PORTS["switches"])
-    switch_load = gate_f(library, "sg13_lv_nmos", 2 * switch["w"])
+    switch_load = gate_f(library, "sg13_lv_nmos", switch["w"])
     switch_drive = logic_widths(library, switch_load)
     dummy_load = gate_f(library, "sg13_lv_nmos", switch["dummy_w"])
     dummy_drive = logic_widths(library, dummy_load)
-    ron_text = (f"least W with Ron <= {sizer.SWITCH_RON_SHARE:g} Rr_least at every corner for each device "
-                f"of the series pair, 1/gm at Vgs = VDD - AGND, Vsb = 0")
+    ron_text = (f"least W with Ron <= {sizer.SWITCH_RON_SHARE:g} Rr_least at every corner, 1/gm at "
+                f"Vgs = VDD - AGND, Vsb = 0, because the off current that OUT drives into SUM grows with W")
     rr_text = (f"sqrt(Rr_least Rr_greatest) = {result['rr_ohm'] / 1e3:.1f} kOhm at tt, inside "
                f"{result['window']['least'][1] / 1e3:.0f} to {result['window']['greatest'][1] / 1e3:.0f} kOhm")
     for group in range(sizer.CF_GROUPS):
@@ -226,11 +226,8 @@ def size_parts(sense, result, integrator, cell_of):
         part.nand(f"nd{group}", "phi1d", enable, f"dum{group}b", "VDDD", minimum, minimum_text)
         part.inverter(f"id{group}", f"dum{group}b", f"dum{group}", "VDDD", dummy_drive,
                       edge_text(dummy_load, dummy_drive))
-        part.mos(f"msw{group}", switch["model"], "SUM", f"rst{group}", f"m{group}", "VSS", switch["w"],
+        part.mos(f"msw{group}", switch["model"], "SUM", f"rst{group}", f"r{group}", "VSS", switch["w"],
                  switch["l"], ron_text)
-        part.mos(f"msr{group}", switch["model"], f"m{group}", f"rst{group}", f"r{group}", "VSS", switch["w"],
-                 switch["l"], "second device of the series pair, so that OUT - SUM is shared by two channels "
-                 "while the reset path is off")
         part.mos(f"mdm{group}", switch["model"], "SUM", f"dum{group}", "SUM", "VSS", switch["dummy_w"],
                  switch["l"], "half the switch width, so it takes up the half of the channel charge left on SUM")
         part.resistor(f"rr{group}", f"r{group}", "OUT", rr["w"], rr["l"], rr_text)

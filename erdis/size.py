@@ -49,7 +49,7 @@ SWING_LOW_V       = 0.2            # output stage range
 SWING_HIGH_V      = 1.0
 INL_POINTS        = 11
 DRIVER_RON_OHM    = 1000.0
-SWITCH_RON_SHARE  = 0.01           # Ron of each device of the reset series pair against Rr
+SWITCH_RON_SHARE  = 0.1            # reset switch Ron against Rr
 LEAK_CORNER       = "ff_hot"       # MOS corner of the fast-hot crossing, where the off paths leak most
 LEAK_VDD          = 1.14
 
@@ -92,7 +92,7 @@ BIAS_L            = 2.0
 BIAS_W            = 2.0
 CASCODE_BIAS_WS   = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 SWITCH_L          = 0.13
-MINIMUM_SWITCH_W  = 0.5
+MINIMUM_SWITCH_W  = 1.0            # so that its half-width dummy is the least finger that the cell writer draws
 CASCODE_SLACK_LEAST_V = 0.1      # the mirror and its cascode share about 0.3 V
 CASCODE_TIE_V         = 0.005
 
@@ -1087,18 +1087,14 @@ def design(sense, library, wiring, kt_of=kt):
                 "t_reset / (ln(1000) Cf), at the corner's Cf and rppd spread", window["greatest"][0])
     figures.add("rr_kohm", rr_nominal / 1e3, "kOhm", "sqrt(Rr_least Rr_greatest) at tt")
     figures.add("switch_ron_ohm", switch_ron, "Ohm", "1/gm of the NMOS at Vgs = VDD - AGND, Vsb = 0 in the tables", None)
-    figures.add("reset_pair_ron_ohm", 2 * switch_ron, "Ohm", "both devices of the series pair, 2 Ron", None)
     leakage = Leakage(library.root, LEAK_CORNER)
     agnd_low, out_low = LEAK_VDD / 2, LEAK_VDD / 2 - profiles.SWING_V
-    where = f"DC, SUM at {agnd_low:g} V, far end at OUT = {out_low:g} V less at AGND, {LEAK_VDD:g} V"
-    figures.add("reset_leak_pa", leakage.out_dependent(switch_w, SWITCH_L, agnd_low, out_low) * 1e12, "pA",
-                f"off series pair, middle node floating, {where}", LEAK_CORNER)
-    figures.add("reset_leak_single_pa",
+    figures.add("reset_leak_pa",
                 leakage.out_dependent(switch_w, SWITCH_L, agnd_low, out_low, series=False) * 1e12, "pA",
-                f"one off switch of the same size in its place, {where}", LEAK_CORNER)
-    figures.add("reset_pair_off_pa", leakage.pair(switch_w, SWITCH_L, agnd_low, out_low).current_a * 1e12,
-                "pA", f"off series pair, all that it draws from SUM at OUT = {out_low:g} V, {LEAK_VDD:g} V",
-                LEAK_CORNER)
+                f"off reset switch, DC, SUM at {agnd_low:g} V, far end at OUT = {out_low:g} V less at AGND, "
+                f"{LEAK_VDD:g} V", LEAK_CORNER)
+    figures.add("reset_off_pa", leakage.single(switch_w, SWITCH_L, agnd_low, out_low) * 1e12, "pA",
+                f"off reset switch, all that it draws from SUM at OUT = {out_low:g} V, {LEAK_VDD:g} V", LEAK_CORNER)
     _, charge = switch_on(library, "tt", "sg13_lv_nmos", VDD - AGND, SWITCH_L, switch_w)
     figures.add("injection_undummied_mv", charge / 2 / (sense.feedback_pf * 1e-12) * 1e3, "mV",
                 "Cgg (Vgs - Vth) / 2 / Cf without the half-width dummy", "tt")

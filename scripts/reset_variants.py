@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = Path("designs/worst_load/integrator.spice")
 CONFIG  = Path("signoff/integrator.toml")
+STUDY   = Path("signoff/crossings.toml")
 COPIED  = ("designs/worst_load", "benches/worst_load", "signoff")
 OUTPUT  = ROOT / "build" / "reset_variants"
 CORNERS = "ff_cold,ff_hot_low"
@@ -104,15 +105,23 @@ def prepare(name, kind, width, length):
         shutil.copytree(ROOT / part, folder / part)
     (folder / NETLIST).write_text(variant_netlist((ROOT / NETLIST).read_text(), kind, width, length))
     (folder / CONFIG).write_text(variant_config((ROOT / CONFIG).read_text(), kind))
+    if kind == "single":
+        # The settle bench reads each switch's far node, the middle node of a pair.
+        deck = folder / "benches/worst_load/settle.sp"
+        text = deck.read_text()
+        for group in range(4):
+            text = text.replace(f"v(xdut.xswitches.m{group})", f"v(xdut.xswitches.r{group})")
+        deck.write_text(text)
     return folder
 
 
 def simulate(folder, corners):
-    command = ["signoff", "sim", str(CONFIG), "settle", "--corner", corners, "--schematic", "-j", "1",
+    command = ["signoff", "sim", str(STUDY), "settle", "--corner", corners, "--schematic", "-j", "1",
                "--out", "build/run"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits with 1 where a row misses, which a variant may do.
+    if result.returncode not in (0, 1):
         raise VariantError(f"{folder.name}: signoff sim exited with {result.returncode}, see {folder / 'sim.log'}")
     values = folder / "build" / "run" / "spec" / "values.csv"
     if not values.is_file():

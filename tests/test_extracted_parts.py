@@ -123,7 +123,7 @@ def test_setting_touches_only_the_switches_mos_lines():
     changed = [index for index, (old, new) in enumerate(zip(lines, edited)) if old != new]
     mos = [index for index in range(start + 1, end)
            if lines[index].startswith("X") and parts.device(lines[index])[2] in ("sg13_lv_nmos", "sg13_lv_pmos")]
-    assert changed == mos and len(mos) == 60
+    assert changed == mos and len(mos) == 56
     assert all(edited[index] == lines[index] + " pre_layout=0" for index in changed)
     assert sum(" pre_layout=" in line for line in lines[:start] + lines[end:]) == 0
 
@@ -159,7 +159,7 @@ def test_extracted_cell_replaces_the_schematic_one():
 def test_probed_switch_gets_its_name_and_drain_on_sum():
     _, body = parts.read_cell(substitute(drawn_copy(parts.NETLIST.read_text())), "switches", "copy")
     switch = next(line for line in body if line.startswith("Xmsw0 "))
-    assert switch.split()[1:5] == ["SUM", "rst0", "m0", "VSS"]
+    assert switch.split()[1:5] == ["SUM", "rst0", "r0", "VSS"]
     assert "as=1p" in switch and "ad=2p" in switch and "ps=3u" in switch and "pd=4u" in switch
     assert any(line.startswith("Xmdm3 SUM dum3 SUM VSS ") for line in body)
 
