@@ -322,3 +322,24 @@ def test_build_tables_match_a_fresh_sweep(tmp_path):
         stored = [line for line in path(BUILD, CORNER, leak.DEVICE).read_text().splitlines()
                   if line.startswith(f"{LENGTH:g},")]
         assert fresh == stored
+
+
+# ------------------------------------------------------------------------------
+# The sizer's figure for the sized reset switch
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at the sized 1 um the sizer reads 3.21 pA of OUT-dependent leak "
+                                       "against 2.36 pA in DC, 36 % high, because the off table is swept at 4 um and "
+                                       "scaled by W, which leaves out the narrow device's lower off current")
+def test_sized_switch_leak_against_dc(tmp_path):
+    from conftest import SIZING
+    from erdis import sizing
+
+    design = sizing.load(SIZING)
+    switch = design["integrator"]["switch"]
+    predicted = design["predicted"]["reset_leak_pa"]
+    assert predicted["corner"] == CORNER
+    low, middle = dc_run(tmp_path / "dc", [(AGND, OUT_LOW), (AGND, AGND)], width=switch["w"], length=switch["l"])
+    simulated_pa = (low["single"] - middle["single"]) * 1e12
+    assert_close_not_halved(predicted["value"], simulated_pa, TOLERANCE)
+    assert not agrees(-predicted["value"], simulated_pa, TOLERANCE)

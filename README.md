@@ -234,7 +234,7 @@ sign-off corner, and the corner that is worst for each constraint sets it.
 | Reset resistor | Geometric mean of the least Rr for 45° in reset and the greatest Rr that leaves 0.1 % on Cf after the reset time |
 | Analog-ground filter | rppd and cap_cmim of least area whose noise, differenced over the half period, fills the rest of the target |
 | Capacitor array | The candidate array of least drawn area whose gain error at bcs stays within 2.7 % (section 10.2), with 8 to 16 units per 2 pF group and Cref in the same units as an even count |
-| Switches and drivers | On-resistance as 1/gm at the switch's Vgs, the reset switch under 1 % of Rr and the drivers under 1 kOhm |
+| Switches and drivers | On-resistance as 1/gm at the switch's Vgs, the reset switch under 10 % of Rr and at least 1 um wide, and the drivers under 1 kOhm. The sizer also gives the reset switch's off current at ff, 85 C and 1.14 V from the off table (`reset_leak_pa`) |
 | Cf select gates | Least transmission gate (PMOS twice the NMOS) under 2 kOhm for OUT from 0.2 to 1.0 V |
 | Logic | Least widths for a 2 ns edge, C·VDD/(2·Ion) at the slowest corner, with minimum devices of 0.5 and 1 um |
 | Clock delays | rppd into one 26 um cap_cmim unit, R = t/(ln 2 · C) for a 120 ns non-overlap and a 30 ns dummy delay at tt |
@@ -307,7 +307,7 @@ that set it. The OTA is included from its own netlist.
 | agnd | rppd divider of 1 uA from VDDA, rppd filter into cap_cmim units |
 | caparray | The Cf groups cf0 (on OUT) and cf1 to cf3 (on b1 to b3), Cref (on refdrv) and a ring of dummies with both plates on VSS, every top plate on SUM |
 | cfbank | For each switched group, a transmission gate from OUT to its bottom plate b1, b2 or b3 and an NMOS that holds the plate at VSS while deselected, and the thermometer decoder of CFSEL1 and CFSEL0 |
-| switches | For each group, a series pair of NMOS reset switches from SUM to Rr, whose far end is OUT, the half-width dummy on SUM, and their gating by phi1, phi1d and the group select |
+| switches | For each group, an NMOS reset switch on SUM in series with Rr to OUT, its half-width dummy on SUM, and their gating by phi1, phi1d and the group select |
 | drivers | Inverters on VEXC that drive EXC and the far plate of Cref in antiphase |
 | clockgen | phi1 from CLK, phi2 as phi1 delayed by the non-overlap and inverted, phi1d as the dummy phase |
 
@@ -544,7 +544,7 @@ input.
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
 | Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL --model-tolerance 2` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt twice: valued with the sizer's own table, so that only the drawing differs, and valued with the kit's model formula, as ngspice reads it. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
-| Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. r0 to r3, the far ends of the reset pairs, sit at OUT through Rr while the charge is integrated, so they count with OUT |
+| Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. The far sides of the reset switches, r0 to r3, sit at OUT through Rr while the charge is integrated, so they count with OUT |
 
 On the worst_load array (`make checks` on this build) the ring encloses all
 72 MIM units on SUM and every group's centroid offset is 0.000 um against a
@@ -612,14 +612,14 @@ halves in parallel, is 4.613 MOhm in the kit's model at tt and 5.130 MOhm at
 ss_hot. The sizer's greatest gate current of the input pair, 53.9 pA, moves
 AGND by 0.277 mV through it at ss_hot, against a limit of 5 mV.
 
-The reset switches on SUM add capacitance between SUM and their middle
-nodes m0 to m3. With SUM on the track nearest the NMOS row and VSS on the
-track above it, `make checks` reads 1.50 to 1.53 fF from SUM to each middle
-node, 0.002 fF to OUT, none to r0 to r3, and 4.42 fF to VSS in the switches
-cell. A middle node floats while the path is off and reaches OUT only through
-the second device of its pair, so it no longer counts with OUT as the far
-side of a single switch did (6.08 fF from SUM to OUT and r0 to r3 with one
-switch a group).
+The reset switches add capacitance between SUM and their far sides, which
+reach OUT through Rr. With SUM on the track nearest the NMOS row and VSS on
+the track above it, `make checks` reads 4.26 fF from SUM to OUT and r0 to r3
+in the switches cell (1.07 fF a switch, from the switch's own columns), and
+4.13 fF from SUM to VSS. The first figure is about 0.24 % of the 2 pF group
+at ff_cold, outside the sizer's gain-error budget of section 10.2, whose
+routing share is 5 fF of top-level wiring. With the 3.72 um switches of the
+previous sizing the cell read 6.08 fF.
 
 `scripts/extracted_parts.py` runs the settle bench at tt with the extracted
 switches cell in place of its subcircuit, beside the schematic run and a
