@@ -731,3 +731,88 @@ change made and the test or run that covers it.
 The reviewer also noted that no meander of worst_load had an odd segment
 count, so the writer's path for a terminal at the top had never been drawn.
 Every meander now has an even count and both terminals at the bottom.
+
+12. Review of the reset-path mend
+=================================
+
+At ff, 85 C and 1.14 V the off reset switches leaked a current into SUM that
+grows with OUT − SUM, and the settling row read 0.207 %. The plan under
+review replaced each switch by a series pair of 3.72/0.13 um NMOS with a
+floating middle node. A middle node held at AGND, as the plan of the
+architecture suggested, had read 0.452 % in simulation, because the outer
+device's leak is integrated on the analog-ground filter and reaches OUT with
+a gain of 1/β. The reviewer read the plan with only the requirements,
+simulated the switches cell and the integrator at the corners and crossings,
+and worked the cases below. After the review the pair was dropped for one
+1/0.13 um switch a path (crossing study, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Case
+     - Severity
+     - Change
+     - Covered by
+   * - R30
+     - The deselected pairs are always off, so their middle nodes are never
+       reset and follow the recent output with a time constant of about
+       120 us at ff_hot_low. After 20 cycles at the locked step the settling
+       row read 0.0427 % against 0.0122 % from the bench's DC start.
+     - High
+     - The pair was dropped. The 1 um single switch, which has no floating
+       node, read 0.0344 % after 20 cycles and 0.0286 % from the DC start.
+     - The 20-cycle deck of the review, run outside the repository; its
+       figures are in the crossing study, section 6.2. The settle bench
+       starts from its DC point and does not cover a memory, which stays a
+       gap.
+   * - R31
+     - Both devices of a pair open on one edge, so the middle node takes the
+       charge of two channels, falls by about 0.5 V and refills from SUM and
+       OUT through the integrate phase. The dummy no longer cancels, and the
+       refill depends on OUT (+42/−26 uV at the sample at ff_hot_low).
+     - Medium
+     - Dropped with the pair.
+     - The leak probes of the settle bench, whose switch figure at OUT =
+       AGND read −19.7 pA for the selected pair against −2.8 pA for a
+       deselected one.
+   * - R32
+     - The plan's fast-hot figures came from scratch benches that held VEXC
+       at 1.2 V. With VEXC tied to the 1.14 V supply the noise row reads
+       0.965 fF, not 0.917 fF.
+     - Medium
+     - Every crossing figure in the documents comes from the project's
+       benches, except the scratch rows of the variant table, which say so.
+     - The noise row at ff_hot_low in CI; the crossing study.
+   * - R33
+     - The sizer's 1442 Ohm for the 3.72 um switch is the tt figure of its
+       1/gm measure, while a DC run read 5.68 kOhm at ss_cold. At the
+       greatest Rr of the window, 562 kOhm, the carry-over would read
+       0.054 %, because that bound is sized for 0.1 % left on Cf.
+     - Low
+     - None in this change. The carry-over rows read at most 0.0066 % at
+       the sized Rr.
+     - The carry-over rows at every corner in CI, ff_hot_low included.
+   * - R34
+     - With the pair the droop changed sign at the slow corners, because the
+       middle-node refill outweighed the OTA's gate current there.
+     - Low
+     - Dropped with the pair. With the 1 um switch the droop reads 26 to
+       134 uV over all seven corners, one sign.
+     - The droop row in CI; the crossing study.
+   * - R35
+     - The pair's thermal noise and the kT/C of its middle node add under
+       0.01 fF at the input.
+     - Low
+     - None.
+     - The noise row.
+   * - R36
+     - The plan's table left out three crossings. ss_bcs is the worst, at
+       0.034 % with the pair and 0.042 % with every single switch tried.
+       The OTA gain row misses at ff_hot_low, 65.5 dB against 69.25 dB.
+     - Low
+     - The crossing study runs all four crossings and the OTA benches. The
+       gain row is held at the sign-off corners and listed with the study.
+     - ``make crossings``, outside CI; ``erdis:part:crossings`` in
+       ``signoff/pending``.

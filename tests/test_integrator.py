@@ -4,6 +4,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -96,11 +97,9 @@ def test_constant_leak_leaves_settling_error(clean, leaky):
     assert abs(leaky["error_pct"] - clean["error_pct"]) <= 0.001, (leaky["error_pct"], clean["error_pct"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the probes' sum exceeds the current inferred from the droop "
-                                       "by about 2 pA at tt, 25.1 against 22.5 pA with the single reset switch "
-                                       "and 9.49 against 7.61 pA with the series pair, whose lower leak takes "
-                                       "the difference past 20 %; the 2 pA is not accounted for yet")
 def test_leak_figures_account_for_the_droop(clean, cf, droop_s):
+    # With the 3.72 um reset switches the sum read 25.1 pA at tt against
+    # 22.5 pA from the droop, with the bench's 5 ns step and reltol 1e-5.
     leak_pa = clean["leak_input_pa"] + clean["leak_switch_pa"] + clean["leak_dummy_pa"]
     droop_pa = -clean["droop_signed_uv"] * 1e-6 * cf / droop_s * 1e12
     assert agrees(leak_pa, droop_pa, 0.20), (leak_pa, droop_pa)
@@ -190,9 +189,25 @@ def closed_loop_tau(design, library, bench, figures):
     return 1 / (pole * (1 + gain * beta))
 
 
+def without_input_probe(text):
+    """The settle deck without the probe of the sized OTA's input gate, which the case OTA lacks."""
+    probe = "@n.xdut.xota.xmp1.nsg13_lv_pmos[ige]"
+    assert text.count(probe) > 0
+    lines = [line.replace(f" {probe}", "") if line.startswith("save ") else line for line in text.splitlines()]
+    lines = [line for line in lines if "mp1" not in line and "leak_input_pa" not in line]
+    return "\n".join(lines) + "\n"
+
+
+def pole_deck(folder, source=BENCHES / "settle.sp"):
+    deck = folder / "settle_pole.sp"
+    deck.write_text(without_input_probe(Path(source).read_text()))
+    return deck
+
+
 @pytest.fixture(scope="module")
 def single_pole(tmp_path_factory):
-    return run(BENCHES / "settle.sp", tmp_path_factory.mktemp("pole") / "run", POLE)
+    folder = tmp_path_factory.mktemp("pole")
+    return run(pole_deck(folder), folder / "run", POLE)
 
 
 def test_settling_error_of_single_pole_case(design, library, bench, single_pole):
@@ -210,7 +225,7 @@ def test_settling_error_from_the_falling_edge_fails(design, library, bench, sing
                        f"v(exc)={bench['excitation_v'] / 2} fall=1")
     expected = 100 * math.exp(-bench["settle_us"] * 1e-6 / closed_loop_tau(design, library, bench, single_pole))
     try:
-        figures = run(deck, tmp_path / "run", POLE)
+        figures = run(pole_deck(tmp_path, deck), tmp_path / "run", POLE)
     except runner.RunError as error:
         assert re.search(r"measure\s+[sm]_edge", str(error)), error
     else:

@@ -35,6 +35,7 @@ class Library(size.Library):
     """The sizer's library with fixed passive values and operating points from a function."""
 
     def __init__(self, corners=size.SIGN_OFF, passives=PASSIVES, operating=None, density=None):
+        self.root = ROOT / "build"
         self.corners = tuple(corners)
         self.passives = {corner: dict(passives[corner]) for corner in self.corners}
         self.tables = {}
