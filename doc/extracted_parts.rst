@@ -47,9 +47,9 @@ missing, garbled or older than the layout (``build/gds/worst_load/switches.gds``
 1.1 Run
 -------
 
-The run was made on Wed Dec 23 09:15 UTC 2026, on one core, from the
-project's root with ``PDK_ROOT=/opt/pdk`` and ``PDK=ihp-sg13g2``, after the
-switches cell was drawn with SUM on the track nearest the NMOS row and
+The run was made on Wed Dec 23 21:16 UTC 2026, on one core, from the
+project's root with ``PDK_ROOT=/opt/pdk`` and ``PDK=ihp-sg13g2``, on the
+switches cell with 1 um reset switches and 0.5 um dummies, drawn and
 extracted again by ``make checks``:
 
 .. code-block:: sh
@@ -64,9 +64,11 @@ are kept in ``build/extracted_parts/schematic``,
 1.2 Figures
 -----------
 
-The figures of the three runs are listed below in the units that the bench
-prints. The first ratio is the extracted figure over the schematic one. The
-second ratio is the extracted figure over the pre_layout=0 one.
+The gated figures and the sums of the leak figures are listed below in the
+units that the bench prints. The script also prints the leak of each device
+at the three output levels, which the log of the run holds. The first ratio
+is the extracted figure over the schematic one. The second ratio is the
+extracted figure over the pre_layout=0 one.
 
 .. list-table::
    :header-rows: 1
@@ -83,99 +85,51 @@ second ratio is the extracted figure over the pre_layout=0 one.
    * - error_pct
      - %
      - yes
-     - 0.0265808
-     - 0.0291511
-     - 1.0967
-     - 0.0292667
-     - 0.9961
+     - 0.028438
+     - 0.026697
+     - 0.9388
+     - 0.0269522
+     - 0.9905
    * - error_full_pct
      - %
      - yes
-     - 0.0267371
-     - 0.0295044
-     - 1.1035
-     - 0.0297326
-     - 0.9923
+     - 0.028062
+     - 0.0279192
+     - 0.9949
+     - 0.0282636
+     - 0.9878
    * - droop_uv
      - uV
      - yes
-     - 59.4
-     - 59.4
-     - 1.0000
-     - 59.8
-     - 0.9933
-   * - droop_signed_uv
-     - uV
-     - no
-     - −59.4
-     - −59.4
-     - 1.0000
-     - −59.8
-     - 0.9933
-   * - step_high_v
-     - V
-     - no
-     - −0.349876
-     - −0.349901
-     - 1.0001
-     - −0.349886
-     - 1.0000
-   * - step_low_v
-     - V
-     - no
-     - 0.35032
-     - 0.350292
-     - 0.9999
-     - 0.350303
-     - 1.0000
-   * - full_high_v
-     - V
-     - no
-     - −0.347083
-     - −0.34605
-     - 0.9970
-     - −0.347094
-     - 0.9970
-   * - full_low_v
-     - V
-     - no
-     - 0.347551
-     - 0.346474
-     - 0.9969
-     - 0.347534
-     - 0.9970
-   * - base_pf
-     - pF
-     - no
-     - 10.0053
-     - 10.0051
-     - 1.0000
-     - 10.0053
-     - 1.0000
+     - 61.9
+     - 61.5
+     - 0.9935
+     - 61.4
+     - 1.0016
    * - sensitivity_v_per_pf
      - V/pF
      - no
-     - −0.595592
-     - −0.5938
-     - 0.9970
      - −0.595593
-     - 0.9970
-   * - search_runs
-     -
+     - −0.594336
+     - 0.9979
+     - −0.595593
+     - 0.9979
+   * - drift_low_uv
+     - uV
      - no
-     - 3
-     - 3
-     - 1.0000
-     - 3
-     - 1.0000
-   * - edge_spread_ns
-     - ns
+     - −99.5
+     - −93.4
+     - 0.9387
+     - −94.3
+     - 0.9905
+   * - drift_high_uv
+     - uV
      - no
-     - 0.939
-     - 0.943
-     - 1.0043
-     - 0.939
-     - 1.0043
+     - 77.3
+     - 74.5
+     - 0.9638
+     - 72.6
+     - 1.0262
    * - leak_input_pa
      - pA
      - no
@@ -187,62 +141,31 @@ second ratio is the extracted figure over the pre_layout=0 one.
    * - leak_switch_pa
      - pA
      - no
-     - −1.33618
-     - −0.93031
-     - 0.6962
-     - −0.93031
+     - −0.364503
+     - −0.253812
+     - 0.6963
+     - −0.253811
      - 1.0000
    * - leak_dummy_pa
      - pA
      - no
-     - −0.274464
-     - −0.0210092
-     - 0.0765
-     - −0.0181114
-     - 1.1600
+     - −0.159983
+     - −0.0899311
+     - 0.5621
+     - −0.0890769
+     - 1.0096
 
 1.3 Result
 ----------
 
-The script exited with code 1, because one gated figure lies outside 10 % of
-the schematic run. droop_uv (1.0000) and error_pct (1.0967) are within 10 %.
-The miss is listed below, and it stays a listed miss.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 12 12
-
-   * - Figure
-     - Schematic (%)
-     - Extracted (%)
-     - Ratio
-     - Limit
-   * - error_full_pct
-     - 0.0267371
-     - 0.0295044
-     - 1.1035
-     - 0.90 to 1.10
-
-The miss is put down to the model setting. The pre_layout=0 run, which holds
-no layout, gives error_full_pct 0.0297326 %, or 1.1120 of the schematic run,
-and the extracted run lies at 0.9923 of it. The drawing thus moves
-error_full_pct by −0.8 %, and the setting alone by +11.2 %. The same holds
-for error_pct, where the pre_layout=0 run is 1.1010 of the schematic run and
-the extracted run 0.9961 of the pre_layout=0 run. Both figures stay far under
-the 0.05 % rows.
-
-The ungated leak figures follow the same pattern. leak_switch_pa is −0.93031 pA
-in both the extracted and the pre_layout=0 runs, against −1.33618 pA in the
-schematic run, so the drawn diffusions on SUM do not change the switches'
-leakage. leak_dummy_pa differs by 0.0029 pA between the extracted and the
-pre_layout=0 runs. The extracted run's full_high_v, full_low_v and
-sensitivity_v_per_pf lie at 0.997 of both other runs, which is the 6.1 fF that
-the drawn cell adds between SUM and OUT through the reset switches' far sides
-(README, section 10.4).
-
-An earlier drawing of the cell, with the SUM track beside the OUT track, gave
-error_full_pct 1.1047, error_pct 1.0882 and sensitivity_v_per_pf 0.9940 of
-the schematic run (run of 09:06 UTC).
+The script exited with code 0. The three gated figures lie within 10 % of the
+schematic run, the least at 0.9388 (error_pct). The leak figures of the
+switches and dummies read 0.56 to 0.88 of the schematic run in the extracted
+run, and the pre_layout=0 run, which holds no layout, reads the same within
+1 %, so the difference is the model setting and not the drawing. An earlier
+run on the cell with 3.72 um reset switches gave 1.0967 for error_pct and
+1.1035 for error_full_pct, a listed miss at the time, with the same pattern
+between the model setting and the drawing.
 
 1.4 Run times
 -------------
@@ -256,12 +179,13 @@ The run times on one core are given below.
    * - Run
      - Time (s)
    * - Schematic
-     - 51.2
+     - 95.2
    * - Extracted
-     - 190.1
+     - 419.5
    * - pre_layout=0
-     - 52.9
+     - 117.0
 
-The three runs take about 5 minutes, so the comparison is run outside CI.
+The three runs took about 10 minutes beside other runs on the same machine,
+so the comparison is run outside CI.
 ``tests/test_extracted_parts.py`` checks the gated set, the limits, the
 pre_layout edit and the inputs without ngspice.

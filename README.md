@@ -435,6 +435,22 @@ within 5 % from 1 kHz to 10 MHz, which supports the referral. Below 100 Hz the
 integrate run reads it low, because of the 1 GOhm path, so the reset run is
 used.
 
+### 8.3 Crossings
+
+Every row of the sign-off configuration is also held at ff_hot_low (ff,
+85 C, 1.14 V, typical passives), a corner of `signoff/integrator.toml` that
+CI runs, except the OTA gain row, which reads 65.5 dB there against
+69.25 dB. Where the profile's excitation equals its supply, the benches tie
+VEXC to the supply, and the gain error is taken against the VEXC that the
+transfer bench measures. `make crossings` runs the OTA and integrator benches
+on the schematic at the three sign-off corners and at four crossings (ss at
+−20 C, ff_hot_low, ss with bcs passives and ff with wcs passives), defined in
+`signoff/crossings.toml`, and writes a generated table into `doc/`. It takes
+about 13 minutes on four cores and runs outside CI. The study, the reset-path
+leak found at ff_hot_low and its mend are described in `doc/crossings.rst`.
+`scripts/reset_variants.py` runs the settle bench over the reset-path
+variants of that study.
+
 ## 9. Planted faults
 
 Each fault is a patch in `tests/faults/` that the sign-off run applies to a
@@ -625,11 +641,10 @@ previous sizing the cell read 6.08 fF.
 switches cell in place of its subcircuit, beside the schematic run and a
 schematic run whose switches carry the extracted devices' model setting
 pre_layout=0. Droop and settling must lie within 10 % of the schematic run.
-It takes about 5 minutes on one core, so it runs outside CI, and its last run
-is recorded in `doc/extracted_parts.rst`. Droop reads 1.000 and the settling
-error 1.097 of the schematic figures, and the full-scale settling error 1.104,
-a listed miss. The model setting alone gives 1.112, and against that run the
-drawn cell moves every settling figure by under 1 %.
+It takes 5 to 10 minutes on one core, so it runs outside CI, and its last run
+is recorded in `doc/extracted_parts.rst`. With the 1 um reset switches,
+droop reads 0.994 and the settling error 0.939 of the schematic figures, and
+the full-scale settling error 0.995.
 
 ### 10.5 Area
 
