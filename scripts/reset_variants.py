@@ -38,8 +38,7 @@ VARIANTS = (
     ("pair_w7.26", "pair", 7.26, 0.13),
 )
 
-PAIR = re.compile(r"^Xmsw(\d) SUM (rst\d) (m\d) VSS sg13_lv_nmos w=\S+ l=\S+ ng=1\n"
-                  r"Xmsr\d m\d rst\d (r\d) VSS sg13_lv_nmos w=\S+ l=\S+ ng=1\n"
+PATH = re.compile(r"^Xmsw(\d) SUM (rst\d) (r\d) VSS sg13_lv_nmos w=\S+ l=\S+ ng=1\n"
                   r"Xmdm\d SUM (dum\d) SUM VSS sg13_lv_nmos w=\S+ l=\S+ ng=1$", re.MULTILINE)
 SWITCHES = "switches VDDD VSS phi1 phi1d sel1 sel2 sel3 SUM OUT"
 
@@ -61,7 +60,8 @@ def replaced(text, old, new, count=1):
 def variant_netlist(text, kind, width, length):
     """The integrator netlist with every reset path of one variant."""
     def path(match):
-        group, gate, middle, far, dummy = match.groups()
+        group, gate, far, dummy = match.groups()
+        middle = f"m{group}"
         size = f"w={width:g}u l={length:g}u ng=1"
         dummy_line = f"Xmdm{group} SUM {dummy} SUM VSS sg13_lv_nmos w={width / 2:g}u l={length:g}u ng=1"
         if kind == "single":
@@ -72,7 +72,7 @@ def variant_netlist(text, kind, width, length):
             lines.append(f"Xmcl{group} {middle} {gate}b CLAMP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1")
         return "\n".join([*lines, dummy_line])
 
-    edited, count = PAIR.subn(path, text)
+    edited, count = PATH.subn(path, text)
     if count != 4:
         raise VariantError(f"{count} reset paths found, not 4")
     if kind in ("agnd", "mid"):
@@ -105,12 +105,12 @@ def prepare(name, kind, width, length):
         shutil.copytree(ROOT / part, folder / part)
     (folder / NETLIST).write_text(variant_netlist((ROOT / NETLIST).read_text(), kind, width, length))
     (folder / CONFIG).write_text(variant_config((ROOT / CONFIG).read_text(), kind))
-    if kind == "single":
-        # The settle bench reads each switch's far node, the middle node of a pair.
+    if kind != "single":
+        # The settle bench reads the far node of the switch on SUM, a pair's middle node.
         deck = folder / "benches/worst_load/settle.sp"
         text = deck.read_text()
         for group in range(4):
-            text = text.replace(f"v(xdut.xswitches.m{group})", f"v(xdut.xswitches.r{group})")
+            text = text.replace(f"v(xdut.xswitches.r{group})", f"v(xdut.xswitches.m{group})")
         deck.write_text(text)
     return folder
 
