@@ -151,9 +151,9 @@ def main(argv=None):
         results = list(pool.map(lambda folder: simulate(folder, args.corners), folders))
 
     corners = args.corners.split(",")
-    print(f"{'variant':<14}" + "".join(f"{row + ' ' + corner:>24}" for row in ROWS for corner in corners))
+    print(f"{'variant':<14}" + "".join(f"  {row + ' ' + corner:>26}" for row in ROWS for corner in corners))
     for (name, *_), figures in zip(chosen, results):
-        print(f"{name:<14}" + "".join(f"{figures[row, corner]:>24.4g}" for row in ROWS for corner in corners))
+        print(f"{name:<14}" + "".join(f"  {figures[row, corner]:>26.4g}" for row in ROWS for corner in corners))
     return 0
 
 
