@@ -138,6 +138,24 @@ current density of 1e-4 uA/um the model can give gm or gds of either sign
 (the PMOS at ss_cold does at Vgs = 0), and those points are kept as simulated.
 Gamma follows the sign of gm there and has no meaning.
 
+The same deck writes an off table of each device to
+`build/gmid/CORNER/off/DEVICE.csv`, with the gate and bulk at 0 and W = 4 um,
+121 points from 0 to 1.2 V for each L. Its columns are listed below. PMOS
+values are mirrored so that they read as the NMOS ones.
+
+| Column | Quantity |
+|---|---|
+| `l_um`, `v_v` | Drawn L and the swept voltage |
+| `terminal_a` | Current into a drain or source at v with the other channel terminal also at v |
+| `source_a` | Channel current with the source at v and the drain 0.6 V above it |
+| `drain_a` | Channel current with the drain at v and the source at 0 |
+
+`erdis.leak` reads the off table into the off current of a reset switch, or
+of two in series with a floating middle node, at any SUM and far-end
+voltage. At ff, 85 C and L = 0.13 um it lies within 2.2 % of DC runs of a
+3.72 um device and pair (`tests/test_leak.py`). At 1 um it reads 36 % high,
+because the table is scaled by W from 4 um, and that case is a listed miss.
+
 ### 4.2 Passive tables
 
 The passive run places two rppd of W = 1 um (L = 10 and 40 um) and two square
