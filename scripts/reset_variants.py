@@ -3,13 +3,14 @@
 # ==============================================================================
 
 import argparse
-import csv
 import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from erdis import crossings
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = Path("designs/worst_load/integrator.spice")
@@ -123,17 +124,13 @@ def simulate(folder, corners):
     # signoff sim exits with 1 where a row misses, which a variant may do.
     if result.returncode not in (0, 1):
         raise VariantError(f"{folder.name}: signoff sim exited with {result.returncode}, see {folder / 'sim.log'}")
-    values = folder / "build" / "run" / "spec" / "values.csv"
-    if not values.is_file():
-        raise VariantError(f"{folder.name}: no {values}")
+    values, _ = crossings.read_values(folder / "build" / "run" / "spec" / "values.csv")
     figures = {}
-    with values.open() as handle:
-        for row in csv.DictReader(handle):
-            figures[row["row"], row["where"]] = float(row["value"])
     for row in ROWS:
         for corner in corners.split(","):
-            if (row, corner) not in figures:
+            if corner not in values.get(row, {}):
                 raise VariantError(f"{folder.name}: no {row} at {corner}")
+            figures[row, corner] = max(values[row][corner])
     return figures
 
 
