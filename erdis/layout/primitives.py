@@ -163,10 +163,21 @@ proc fixed_dates {path} {
 }"""
 
 
+# Magic's obstruction types write the kit's no-fill layers (Metal1.nofill to
+# TopMetal2.nofill on 8/23 to 134/23, Activ.nofill on 1/23, GatPoly.nofill
+# on 5/23). The tech file locks them, so the script unlocks them first. The
+# kit's paint table lets obsm6 replace TopMetal1, so the cover is painted
+# ahead of every other shape of the cell; metal drawn later takes its place,
+# and the filler keeps its own distance from that metal.
+NOFILL_METALS  = ("obsm1", "obsm2", "obsm3", "obsm4", "obsm5", "obsm6", "obsm7")
+NOFILL_DEVICES = ("obsactive", "obspoly")
+
+
 class Script:
     def __init__(self):
         self.lines = []
         self.extent = None
+        self.nofill_lines = []
 
     def add(self, line=""):
         self.lines.append(line)
@@ -195,12 +206,25 @@ class Script:
     def pin(self, name, layer, left, bottom, right, top):
         self.add(f"pin {name} {layer} {number(left)} {number(bottom)} {number(right)} {number(top)}")
 
+    def nofill(self, left, bottom, right, top, devices=False):
+        """No-fill cover of every metal over a box, and of Activ and GatPoly
+        where devices are."""
+        left, right = sorted((left, right))
+        bottom, top = sorted((bottom, top))
+        self.cover(left, bottom, right, top)
+        for layer in NOFILL_METALS + (NOFILL_DEVICES if devices else ()):
+            self.nofill_lines.append(f"rect {layer} {number(left)} {number(bottom)} {number(right)} {number(top)}")
+
     def via_pad(self, metal, x, y):
         """Metal around a via region with line ends left and right."""
         self.rect(metal, x - VIA / 2 - END, y - VIA / 2 - SIDE, x + VIA / 2 + END, y + VIA / 2 + SIDE)
 
     def text(self):
-        return "\n".join(self.lines) + "\n"
+        lines = self.lines
+        if self.nofill_lines:
+            unlock = [f"tech unlock {layer}" for layer in NOFILL_METALS + NOFILL_DEVICES]
+            lines = ["", "# No-fill cover", *unlock, *self.nofill_lines] + lines
+        return "\n".join(lines) + "\n"
 
 
 class Cells:
