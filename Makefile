@@ -15,7 +15,7 @@ GDS      := build/gds/$(PROFILE)
 ERDIS    := $(VENV)/bin/python -m erdis.cli
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all install characterise timing array size render views gds checks compare crossings lock test clean
+.PHONY: all install characterise timing array size render views gds checks annotate compare crossings lock test clean
 
 all: install characterise array size render gds
 
@@ -64,6 +64,7 @@ timing: install
 
 BUILT    := build/render
 SIZING   := $(BUILT)/$(DESIGN)/sizing.yaml
+ANNOTATION := $(DESIGN)/annotation.yaml
 WIRING   := build/array/$(PROFILE)/wiring.yaml
 PROFILES := $(basename $(notdir $(wildcard profiles/*.yaml)))
 ARRAYS   := $(addprefix build/array/, $(addsuffix /wiring.yaml, $(PROFILES)))
@@ -74,8 +75,9 @@ RENDERED := $(addprefix $(BUILT)/$(DESIGN)/, ota.spice ota.tcl integrator.spice 
 
 size: $(SIZING)
 
-$(SIZING): profiles/$(PROFILE).yaml $(TABLES) $(WIRING) $(wildcard erdis/*.py) $(wildcard erdis/layout/*.py) | install
-	$(ERDIS) size $(PROFILE) --root $(BUILT) --tables build
+$(SIZING): profiles/$(PROFILE).yaml $(TABLES) $(WIRING) $(ANNOTATION) $(wildcard erdis/*.py) \
+          $(wildcard erdis/layout/*.py) | install
+	$(ERDIS) size $(PROFILE) --root $(BUILT) --tables build --annotation $(ANNOTATION)
 
 # Candidate capacitor arrays of every profile, drawn and extracted, so that
 # the sizer chooses the unit from extracted capacitance. Only the writer and
@@ -118,11 +120,13 @@ $(GDS)/%.gds: $(BUILT)/$(DESIGN)/%.tcl
 # ------------------------------------------------------------------------------
 # The guard ring and centroid rules read the GDS with KLayout. The wiring
 # figure reads the capacitor array as signoff extracts it, and the resistor
-# check reads each drawn rppd from its cell's extracted netlist.
+# check reads each drawn rppd from its cell's extracted netlist. The
+# annotation of the drawn cells is measured again into the build, where the
+# sign-off run compares it with the committed one that the sizer read.
 
 RESISTIVE := switches clockgen agnd
 
-checks: gds
+checks: gds annotate
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/ota.gds ota --sum INN
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/caparray.gds caparray --sum SUM
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/switches.gds switches --sum SUM
@@ -135,6 +139,10 @@ checks: gds
 	    $(VENV)/bin/python -m erdis.resistors build/extracted/$$cell.spice --sizing $(DESIGN)/sizing.yaml \
 	        --part $$cell --tables build --model-tolerance 2 || exit 1; \
 	done
+
+annotate: gds
+	signoff extract signoff/integrator.toml ota switches
+	$(VENV)/bin/python -m erdis.annotate $(PROFILE) --root $(BUILT)
 
 # ------------------------------------------------------------------------------
 # Predicted figures against ngspice

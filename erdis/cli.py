@@ -29,6 +29,8 @@ def main(argv=None):
     size_command.add_argument("profile", help="profile name, such as worst_load")
     size_command.add_argument("--root", default=".", help="folder that receives designs/PROFILE/sizing.yaml")
     size_command.add_argument("--tables", default="build", help="folder that holds gmid/")
+    size_command.add_argument("--annotation", default=None,
+                              help="annotation of the drawn cells (default: designs/PROFILE/annotation.yaml)")
 
     array_command = commands.add_parser("array", help="draw and extract the candidate capacitor arrays")
     array_command.add_argument("profile", help="profile name, such as worst_load")
@@ -65,10 +67,11 @@ def main(argv=None):
             for path in paths:
                 print(f"wrote {path}")
         elif args.command == "size":
-            path = size.size_profile(args.profile, args.root, args.tables)
+            path = size.size_profile(args.profile, args.root, args.tables, annotation=args.annotation)
             print(f"wrote {path}")
             predicted = sizing.load(path)["predicted"]
-            for name in size.BUDGET_LINES + [name for name in predicted if name.startswith("area_")]:
+            listed = [name for name in predicted if name.startswith(("sensitivity_", "area_"))]
+            for name in size.BUDGET_LINES + ["gain_budget_gain_db"] + listed:
                 entry = predicted[name]
                 print(f"  {name:<30}{entry['value']:10.3f} {entry['unit']:<4} {entry['equation']}")
         elif args.command == "array":

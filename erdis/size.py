@@ -261,19 +261,19 @@ class Ota:
     """Device list and operating points of the two-stage Miller OTA."""
 
     def __init__(self, library, tail_units, pair_w, source_finger, mirror_w, cascode_w,
-                 bias_w, out_units, out_w, cc_units, rz_ohm, pair_l, cc_unit_um=CC_UNIT_UM):
+                 bias_w, out_units, out_w, cc_units, rz_ohm, pair_l, cc_unit_um=CC_UNIT_UM, out_l=OUTPUT_L):
         self.library = library
         self.tail_units = tail_units
         self.pair_w, self.pair_l = pair_w, pair_l
         self.source_finger = source_finger
         self.mirror_w, self.cascode_w, self.bias_w = mirror_w, cascode_w, bias_w
-        self.out_units, self.out_w = out_units, out_w
+        self.out_units, self.out_w, self.out_l = out_units, out_w, out_l
         self.cc_units, self.cc_unit_um = cc_units, cc_unit_um
         self.rz_ohm = rz_ohm
 
     def replace(self, **changes):
         names = ("library", "tail_units", "pair_w", "source_finger", "mirror_w", "cascode_w", "bias_w",
-                 "out_units", "out_w", "cc_units", "rz_ohm", "pair_l", "cc_unit_um")
+                 "out_units", "out_w", "cc_units", "rz_ohm", "pair_l", "cc_unit_um", "out_l")
         return Ota(**{name: changes.get(name, getattr(self, name)) for name in names})
 
     @property
@@ -307,7 +307,7 @@ class Ota:
             device("mn4",  "sg13_lv_nmos", "n4",    "d1",    "VSS",  "VSS",  MIRROR_FINGER, mirror_n, MIRROR_L),
             device("mn3c", "sg13_lv_nmos", "d1",    "vcn",   "n3",   "VSS",  CASCODE_FINGER, cascode_n, CASCODE_L),
             device("mn4c", "sg13_lv_nmos", "x1",    "vcn",   "n4",   "VSS",  CASCODE_FINGER, cascode_n, CASCODE_L),
-            device("mn6",  "sg13_lv_nmos", "OUT",   "x1",    "VSS",  "VSS",  OUTPUT_FINGER, out_n, OUTPUT_L),
+            device("mn6",  "sg13_lv_nmos", "OUT",   "x1",    "VSS",  "VSS",  OUTPUT_FINGER, out_n, self.out_l),
             device("mp7",  "sg13_lv_pmos", "OUT",   "vbp",   "VDDA", "VDDA", unit, self.out_units, SOURCE_L),
             device("mnb1", "sg13_lv_nmos", "IBIAS", "IBIAS", "VSS",  "VSS",  BIAS_W, 1, BIAS_L),
             device("mnb2", "sg13_lv_nmos", "vbp",   "IBIAS", "VSS",  "VSS",  BIAS_W, 1, BIAS_L),
@@ -587,55 +587,141 @@ def load_wiring(path):
 BUDGET_EQUATIONS = {
     "perimeter":   "C_edge 4 s N / (C_area s^2 N), the MIM perimeter",
     "array":       "extracted SUM-to-OUT capacitance of the drawn array / plate",
-    "finite_gain": "1 / (A beta), A the least over OUT = AGND +/- 0.35 V",
+    "switches":    "extracted SUM-to-OUT and SUM-to-r0..r3 capacitance of the drawn switches / plate",
+    "ota":         "extracted INN-to-OUT capacitance of the drawn OTA / plate",
+    "finite_gain": "1 / (A beta), A the least of the loop and swing benches on the drawn OTA",
     "routing":     f"{ROUTING_ALLOWANCE_FF:g} fF of top-level SUM-to-OUT wiring / plate",
 }
 
-
 BUDGET_LINES = [f"gain_budget_{line}_pct" for line in BUDGET_EQUATIONS] + ["gain_budget_pct"]
+
+# The sizer's gain equation read 1.4 to 1.9 times the loop bench's. An OTA
+# that the annotation did not measure takes the equation's gain over the
+# upper end of that span.
+GAIN_MODEL_HIGH = 1.9
+OUTPUT_LENGTHS  = (2.0, 3.0)       # the output device's L, the lever that raises A beta
 
 
 def bcs_corner(library):
     return min(library.corners, key=cap_scale)
 
 
-def array_budget(library, entry, gain, beta_value, corner):
-    """Shares of the drawn gain error at one corner, %: MIM perimeter,
-    extracted array capacitance, finite gain and routing."""
+def couplings_ff(annotation):
+    """SUM-to-OUT capacitance of each drawn cell beside the array, fF."""
+    return {cell: float(entry["sum_out_ff"]) for cell, entry in annotation["couplings"].items()}
+
+
+def model_gains(ota):
+    swing = [AGND - profiles.SWING_V, AGND + profiles.SWING_V]
+    return {corner: float(min(gain_curve(ota, corner, swing))) for corner in ota.library.corners}
+
+
+def drawn_gains(annotation, ota, base=None):
+    """Least gain over the swing at each corner, with how it was found.
+
+    The annotation's gain stands where it measured this OTA. An OTA raised
+    from the measured one takes the equation's gain times the measured over
+    the equation's gain of that one, and any other OTA the equation's gain
+    over GAIN_MODEL_HIGH.
+    """
+    from erdis.annotate import ota_digest
+    measured = annotation["ota"]
+    for known in (ota, base):
+        if known is None or measured["digest"] != ota_digest(known.devices(), known.capacitors(), known.resistors()):
+            continue
+        gains = {corner: 10 ** (measured["gain"][corner]["least_db"] / 20) for corner in ota.library.corners}
+        if known is ota:
+            return gains, "the least of the loop and swing benches on the drawn OTA"
+        model, reference = model_gains(ota), model_gains(known)
+        return ({corner: model[corner] * gains[corner] / reference[corner] for corner in gains},
+                "the equation's gain times the measured over the equation's gain of the drawn OTA")
+    model = model_gains(ota)
+    return ({corner: value / GAIN_MODEL_HIGH for corner, value in model.items()},
+            f"the equation's least over the swing / {GAIN_MODEL_HIGH:g}, for an OTA that no bench measured")
+
+
+def array_budget(library, entry, couplings, gain, beta_value, corner):
+    """Shares of the drawn gain error at one corner, %: MIM perimeter, the
+    extracted SUM-to-OUT capacitance of each drawn cell, finite gain and
+    routing."""
     side, units = entry["side_um"], entry["units"]
     plate = library.area_ff_um2(corner) * side ** 2 * units
     perimeter = library.passives[corner]["c_edge_ff_um"] * 4 * side * units
     lines = {"perimeter": perimeter / plate * 100,
-             "array": entry["sum_out_ff"] / plate * 100,
-             "finite_gain": 100 / (gain * beta_value),
-             "routing": ROUTING_ALLOWANCE_FF / plate * 100}
+             "array": entry["sum_out_ff"] / plate * 100}
+    for cell in ("switches", "ota"):
+        if cell not in couplings:
+            raise SizeError(f"the gain-error budget has no extracted coupling of the {cell} cell")
+        lines[cell] = couplings[cell] / plate * 100
+    lines["finite_gain"] = 100 / (gain * beta_value)
+    lines["routing"] = ROUTING_ALLOWANCE_FF / plate * 100
     return lines, sum(lines.values())
 
 
-def choose_array(library, wiring, gains, betas):
-    """The candidate array of least drawn area whose gain error stays inside
-    the budget at bcs."""
+def drawn_sensitivity(library, entry, couplings, gains, betas):
+    """Transfer slope against Vs / Cf_plate - 1 at each corner, with every
+    extracted SUM-to-OUT term and the routing allowance on Cf."""
+    side, units = entry["side_um"], entry["units"]
+    extra = entry["sum_out_ff"] + sum(couplings.values()) + ROUTING_ALLOWANCE_FF
+    errors = {}
+    for corner in library.corners:
+        plate = library.area_ff_um2(corner) * side ** 2 * units
+        edge = library.passives[corner]["c_edge_ff_um"] * 4 * side * units
+        errors[corner] = plate / (plate + edge + extra) / (1 + 1 / (gains[corner] * betas[corner])) - 1
+    return errors
+
+
+def choose_array(library, sense, wiring, annotation, ota, betas):
+    """The array of least drawn area, with the OTA whose gain holds the
+    budget at bcs. A beta is raised first, through the output device's L;
+    then the unit, through fewer units per group. Returns the OTA, the
+    array, its shares and total, the corner and what was raised."""
     corner = bcs_corner(library)
-    tried, passing = [], []
-    for units in sorted(wiring, reverse=True):
-        if not CF_UNITS_MIN <= units <= CF_UNITS_MAX or units % 2:
-            continue
-        lines, total = array_budget(library, wiring[units], gains[corner], betas[corner], corner)
+    couplings = couplings_ff(annotation)
+    candidates = sorted((entry for units, entry in wiring.items()
+                         if CF_UNITS_MIN <= units <= CF_UNITS_MAX and not units % 2),
+                        key=lambda entry: (entry["area_um2"], -entry["units"]))
+    if not candidates:
+        raise SizeError("no candidate capacitor array of an even count within the group's limits")
+    least = candidates[0]
+    tried = []
+
+    def attempt(trial, entry, label):
+        gains, source = drawn_gains(annotation, trial, ota)
+        lines, total = array_budget(library, entry, couplings, gains[corner], betas[corner], corner)
         shares = ", ".join(f"{line} {value:.2f}" for line, value in lines.items())
-        tried.append(f"{units} units {total:.2f} % ({shares})")
-        if total <= GAIN_ERROR_BUDGET_PCT:
-            passing.append((wiring[units]["area_um2"], -units, lines, total))
-    if not passing:
-        raise SizeError(f"no capacitor array holds the gain error to {GAIN_ERROR_BUDGET_PCT:g} % at {corner}: "
-                        + (", ".join(tried) or "no candidate"))
-    area, units, lines, total = min(passing, key=lambda item: item[:2])
-    return wiring[-units], lines, total, corner
+        tried.append(f"{label}: {total:.2f} % ({shares})")
+        return (lines, total, gains, source) if total <= GAIN_ERROR_BUDGET_PCT else None
+
+    for length in OUTPUT_LENGTHS:
+        if length < ota.out_l:
+            continue
+        if length == ota.out_l:
+            trial, raised = ota, "nothing raised"
+        else:
+            try:
+                trial = size_ota(library, sense, ota.cc_units, out_l=length)[0]
+            except SizeError as error:
+                tried.append(f"output L {length:g} um: {error}")
+                continue
+            raised = f"A beta raised, output device L {length:g} um"
+        found = attempt(trial, least, f"{least['units']} units, output L {length:g} um")
+        if found:
+            return (trial, least, *found, corner, raised)
+    for entry in sorted(candidates[1:], key=lambda entry: -entry["side_um"]):
+        if entry["side_um"] <= least["side_um"]:
+            continue
+        found = attempt(ota, entry, f"{entry['units']} units, output L {ota.out_l:g} um")
+        if found:
+            return (ota, entry, *found, corner, f"unit raised to {entry['units']} units of {entry['side_um']:g} um")
+    raise SizeError(f"no capacitor array holds the gain error to {GAIN_ERROR_BUDGET_PCT:g} % at {corner}: "
+                    + "; ".join(tried))
 
 
 def output_stage(library, sense, base):
     """Least output current whose second pole, gain and swing hold at every corner."""
     for units in range(4, 33, 2):
-        out_w = width_at(library, "ss_hot", "sg13_lv_nmos", OUTPUT_L, OUTPUT_GM_ID,
+        out_w = width_at(library, "ss_hot", "sg13_lv_nmos", base.get("out_l", OUTPUT_L), OUTPUT_GM_ID,
                          units * UNIT_UA, OUTPUT_FINGER)
         trial = Ota(**dict(base, out_units=units, out_w=out_w, rz_ohm=1.0))
         rz = 1 / trial.points("tt")["mn6"]["gm"]
@@ -721,7 +807,7 @@ def pair_length(library, sense, cc_pf):
                     f"{DROOP_TARGET_UV:g} uV (least {least:.0f} uV)")
 
 
-def size_ota(library, sense, cc_units):
+def size_ota(library, sense, cc_units, out_l=OUTPUT_L):
     cc = {corner: cc_units * library.capacitance_ff(corner, CC_UNIT_UM, CC_UNIT_UM) / 1000
           for corner in library.corners}
     pair_l, tail_units, pair_w, needs, pair, cin = pair_length(library, sense, cc)
@@ -732,7 +818,7 @@ def size_ota(library, sense, cc_units):
     cascode_w = width_at(library, "ss_hot", "sg13_lv_nmos", CASCODE_L, CASCODE_GM_ID, branch, CASCODE_FINGER)
     bias_w, slack = cascode_bias(library, branch, mirror_w, cascode_w)
     base = dict(library=library, tail_units=tail_units, pair_w=pair_w, pair_l=pair_l, source_finger=finger,
-                mirror_w=mirror_w, cascode_w=cascode_w, bias_w=bias_w, cc_units=cc_units)
+                mirror_w=mirror_w, cascode_w=cascode_w, bias_w=bias_w, cc_units=cc_units, out_l=out_l)
     ota = output_stage(library, sense, base)
     return ota, needs, slack
 
@@ -924,9 +1010,10 @@ def settling_error(ota, corner, caps, window_s):
 # Whole design
 # ------------------------------------------------------------------------------
 
-def design(sense, library, wiring, kt_of=kt):
+def design(sense, library, wiring, annotation, kt_of=kt):
     """Size the integrator for a profile; returns the sizing record. wiring
-    holds the candidate arrays with their extracted capacitance."""
+    holds the candidate arrays with their extracted capacitance, annotation
+    the drawn cells' couplings and the drawn OTA's gain."""
     figures = Figures()
     caps_at = lambda ota, corner, feedback=None: network_caps(
         sense, corner, sense.feedback_pf if feedback is None else feedback, ota.cin_pf(corner))
@@ -938,8 +1025,10 @@ def design(sense, library, wiring, kt_of=kt):
     least_area = math.inf
     for cc_units in range(math.ceil(CC_MIN_PF / 1.0), CC_UNITS_MAX + 1):
         ota, needs, slack = size_ota(library, sense, cc_units)
-        window = reset_window(library, sense, ota)
         betas = {corner: beta(sense, corner, sense.feedback_pf, ota.cin_pf(corner)) for corner in library.corners}
+        array = choose_array(library, sense, wiring, annotation, ota, betas)
+        ota = array[0]
+        window = reset_window(library, sense, ota)
         _, worst_beta = worst(betas)
         driver_n, ron_n = size_driver(library, "sg13_lv_nmos")
         driver_p, ron_p = size_driver(library, "sg13_lv_pmos")
@@ -953,12 +1042,7 @@ def design(sense, library, wiring, kt_of=kt):
         agnd = agnd_filter(library, sense, worst_beta, leak, math.sqrt(share))
         budget = noise_budget(library, sense, ota, window["nominal"], agnd, driver_ron, kt_of)
         rr_squares = library.squares("tt", window["nominal"])
-        # The slope over the span follows the gain where OUT goes, so the
-        # budget takes the least gain over the locked swing.
-        swing = {corner: float(min(gain_curve(ota, corner, [AGND - profiles.SWING_V, AGND + profiles.SWING_V])))
-                 for corner in library.corners}
-        array = choose_array(library, wiring, swing, betas)
-        area = estimate_area(library, sense, ota, agnd, rr_squares, array[0])
+        area = estimate_area(library, sense, ota, agnd, rr_squares, array[1])
         least_area = min(least_area, area["total"])
         if area["total"] <= AREA_LIMIT_UM2:
             chosen = (ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array)
@@ -968,7 +1052,7 @@ def design(sense, library, wiring, kt_of=kt):
                         f"of {NOISE_TARGET_FF} fF to the analog ground within {AREA_LIMIT_UM2:.0f} um2 "
                         f"(least area {least_area:.0f} um2)")
     ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array = chosen
-    array_entry, array_lines, array_total, bcs = array
+    _, array_entry, array_lines, array_total, drawn_gain, gain_source, bcs, raised = array
     cf_units = array_entry["units"]
     rr_nominal = window["nominal"]
     rr_squares = library.squares("tt", rr_nominal)
@@ -1038,19 +1122,25 @@ def design(sense, library, wiring, kt_of=kt):
                 "Cf_plate / Cf / (1 + 1/(A beta)) - 1, Cf with its edge capacitance, on the schematic",
                 error_corner)
 
-    # Drawn gain error: the extracted SUM-to-OUT capacitance of the array and
-    # the routing allowance join the plate's edge.
-    extra = array_entry["sum_out_ff"] + ROUTING_ALLOWANCE_FF
-    drawn_errors = {corner: cf_units * plate[corner]
-                    / (cf_units * (plate[corner] + edge[corner]) + extra) / (1 + 1 / (gains[corner] * betas[corner])) - 1
-                    for corner in library.corners}
+    # Drawn gain error: every extracted SUM-to-OUT term and the routing
+    # allowance join the plate's edge, and the gain is the drawn OTA's.
+    couplings = couplings_ff(annotation)
+    drawn_errors = drawn_sensitivity(library, array_entry, couplings, drawn_gain, betas)
     for line, value in array_lines.items():
         figures.add(f"gain_budget_{line}_pct", value, "%", BUDGET_EQUATIONS[line], bcs)
     figures.add("gain_budget_pct", array_total, "%",
-                f"sum of the four shares, at most {GAIN_ERROR_BUDGET_PCT:g} % with {cf_units} units of "
-                f"{unit_side:g} um", bcs)
+                f"sum of the {len(array_lines)} shares, at most {GAIN_ERROR_BUDGET_PCT:g} %, with {cf_units} units "
+                f"of {unit_side:g} um and output device L {ota.out_l:g} um ({raised})", bcs)
+    figures.add("gain_budget_gain_db", 20 * math.log10(drawn_gain[bcs]), "dB", f"A of the budget, {gain_source}", bcs)
+    for corner in library.corners:
+        figures.add(f"sensitivity_{corner}_pct", drawn_errors[corner] * 100, "%",
+                    "Cf_plate / (Cf_plate + C_edge + extracted SUM-to-OUT + routing) / (1 + 1/(A beta)) - 1, "
+                    f"A {gain_source}", corner)
     figures.add("array_sum_out_ff", array_entry["sum_out_ff"], "fF",
                 f"extracted SUM-to-OUT capacitance of the {cf_units}-unit array beyond the plate and edge")
+    for cell, value in couplings.items():
+        figures.add(f"{cell}_sum_out_ff", value, "fF",
+                    f"extracted SUM-to-OUT capacitance of the drawn {cell} cell, from the annotation")
 
     # --------------------------------------------------------------------------
     # Noise
@@ -1276,11 +1366,25 @@ def dump(data, source):
     return head + yaml.dump(data, Dumper=Dumper, sort_keys=False, width=150, allow_unicode=False)
 
 
-def size_profile(name, root=".", tables="build", profiles_folder="profiles"):
+def annotation_path(name, profiles_folder="profiles"):
+    """The committed annotation of a profile's drawn cells, beside its profile folder."""
+    return Path(profiles_folder).parent / "designs" / name / "annotation.yaml"
+
+
+def load_annotation(path):
+    from erdis import annotate
+    try:
+        return annotate.load(path)
+    except annotate.AnnotationError as error:
+        raise SizeError(str(error)) from None
+
+
+def size_profile(name, root=".", tables="build", profiles_folder="profiles", annotation=None):
     """Size one profile and write designs/NAME/sizing.yaml under root."""
     sense = profiles.load_named(name, profiles_folder)
     library = Library(tables)
-    result = design(sense, library, profile_wiring(library, sense, tables))
+    drawn = load_annotation(annotation or annotation_path(name, profiles_folder))
+    result = design(sense, library, profile_wiring(library, sense, tables), drawn)
     text = dump(record(sense, result), f"profiles/{name}.yaml")
     path = sizing_path(name, root)
     path.parent.mkdir(parents=True, exist_ok=True)

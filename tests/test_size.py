@@ -528,12 +528,28 @@ WIRING = {
     8:  {"units": 8,  "side_um": 12.86, "cref_units": 40, "area_um2": 22600.0, "sum_out_ff": 11.9},
 }
 
-FLAT_GAIN = dict.fromkeys(size.SIGN_OFF, 1e4)
 FLAT_BETA = dict.fromkeys(size.SIGN_OFF, 0.05)
+
+# Drawn couplings beside the array: a hand set, and a smaller one that the
+# stubbed design draws with
+COUPLINGS  = {"switches": 4.0, "ota": 0.5}
+STUBBED    = {"switches": 1.5, "ota": 0.25}
+ANNOTATION = {"couplings": {cell: {"sum_out_ff": value, "sum_other_ff": 1.0} for cell, value in STUBBED.items()},
+              "ota": {"digest": "0" * 16, "gain": {}}}
+NO_COUPLING = {"couplings": {cell: {"sum_out_ff": 0.0, "sum_other_ff": 0.0} for cell in COUPLINGS},
+               "ota": {"digest": "0" * 16, "gain": {}}}
+
+
+class GainOta:
+    """An OTA that only carries its output length and Cc."""
+
+    def __init__(self, out_l=2.0, cc_units=7):
+        self.out_l, self.cc_units = out_l, cc_units
 
 
 def candidate(units, area, total_pct):
-    """A candidate array whose shares at bcs, with A beta = 500, add up to total_pct."""
+    """A candidate array whose shares at bcs, with A beta = 500 and no cell
+    coupling, add up to total_pct."""
     side = size.cf_unit_side(Library(), size.CF_GROUP_PF * 1000 / units)
     plate = 1.35 * side ** 2 * units
     fixed = 0.04 * 4 / (1.35 * side) * 100 + 5.0 / plate * 100 + 100 / 500
@@ -541,20 +557,59 @@ def candidate(units, area, total_pct):
             "sum_out_ff": (total_pct - fixed) / 100 * plate}
 
 
-def choose(wiring):
-    return size.choose_array(Library(), wiring, FLAT_GAIN, FLAT_BETA)
+def choose(monkeypatch, wiring, gains=None, annotation=NO_COUPLING, raisable=True):
+    """choose_array with a gain for each output length; A = 1e4 at 2 um."""
+    gains = gains or {2.0: 1e4, 3.0: 1e4}
+
+    def size_ota(library, sense, cc_units, out_l=size.OUTPUT_L):
+        if not raisable:
+            raise SizeError("no output current up to 80 uA meets the phase margin, gain and swing")
+        return GainOta(out_l, cc_units), None, None
+
+    monkeypatch.setattr(size, "drawn_gains",
+                        lambda annotation, ota, base=None: (dict.fromkeys(size.SIGN_OFF, gains[ota.out_l]), "stub"))
+    monkeypatch.setattr(size, "size_ota", size_ota)
+    ota, entry, lines, total, _, _, corner, raised = size.choose_array(Library(), None, wiring, annotation,
+                                                                       GainOta(), FLAT_BETA)
+    return entry, lines, total, corner, raised, ota
 
 
 def test_array_budget_by_hand():
     # 8 units of 12.86 um: plate 1.35 x 165.3796 x 8 = 1786.0997 fF and
     # perimeter 0.04 x 4 x 12.86 x 8 = 16.4608 fF; A beta = 5000 x 0.0317 = 158.5
     entry = {"units": 8, "side_um": 12.86, "cref_units": 40, "area_um2": 22598.2, "sum_out_ff": 11.8909}
-    lines, total = size.array_budget(Library(), entry, 5000.0, 0.0317, "ff_cold")
-    hand = {"perimeter": 0.9216059, "array": 0.6657467, "finite_gain": 0.6309148, "routing": 0.2799396}
-    assert set(lines) == set(hand)
+    lines, total = size.array_budget(Library(), entry, COUPLINGS, 5000.0, 0.0317, "ff_cold")
+    hand = {"perimeter": 0.9216059, "array": 0.6657467, "switches": 0.2239517, "ota": 0.02799396,
+            "finite_gain": 0.6309148, "routing": 0.2799396}
+    assert list(lines) == list(hand)
     for name, value in hand.items():
         assert lines[name] == pytest.approx(value, rel=1e-6), name
-    assert total == pytest.approx(2.498207, rel=1e-6)
+    assert total == pytest.approx(2.7501527, rel=1e-6)
+
+
+@pytest.mark.parametrize("cell, share", [("switches", 0.2239517), ("ota", 0.02799396)])
+def test_budget_without_one_cell_loses_its_share(cell, share):
+    entry = {"units": 8, "side_um": 12.86, "cref_units": 40, "area_um2": 22598.2, "sum_out_ff": 11.8909}
+    _, whole = size.array_budget(Library(), entry, COUPLINGS, 5000.0, 0.0317, "ff_cold")
+    _, without = size.array_budget(Library(), entry, dict(COUPLINGS, **{cell: 0.0}), 5000.0, 0.0317, "ff_cold")
+    assert whole - without == pytest.approx(share, rel=1e-5)
+
+
+def test_budget_with_routing_past_its_allowance(monkeypatch):
+    # One fF past the 5 fF allowance adds 1 / 1786.0997 fF of plate
+    entry = {"units": 8, "side_um": 12.86, "cref_units": 40, "area_um2": 22598.2, "sum_out_ff": 11.8909}
+    _, whole = size.array_budget(Library(), entry, COUPLINGS, 5000.0, 0.0317, "ff_cold")
+    monkeypatch.setattr(size, "ROUTING_ALLOWANCE_FF", 6.0)
+    _, past = size.array_budget(Library(), entry, COUPLINGS, 5000.0, 0.0317, "ff_cold")
+    assert past - whole == pytest.approx(0.0559879, rel=1e-5)
+
+
+@pytest.mark.parametrize("cell", ["switches", "ota"])
+def test_budget_without_a_cell_extraction_names_it(cell):
+    entry = {"units": 8, "side_um": 12.86, "cref_units": 40, "area_um2": 22598.2, "sum_out_ff": 11.8909}
+    couplings = {name: value for name, value in COUPLINGS.items() if name != cell}
+    with pytest.raises(SizeError, match=f"no extracted coupling of the {cell} cell"):
+        size.array_budget(Library(), entry, couplings, 5000.0, 0.0317, "ff_cold")
 
 
 @pytest.mark.parametrize("corners", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
@@ -562,51 +617,62 @@ def test_budget_corner_is_bcs(corners):
     assert size.bcs_corner(Library(corners)) == "ff_cold"
 
 
-@pytest.mark.parametrize("factor, chosen", [(0.9999, 8), (1.0001, 16)])
-def test_choose_array_just_inside_and_past_the_budget(factor, chosen):
-    # The 8-unit array is the smaller, so it is taken whenever it is inside
-    wiring = {16: candidate(16, 200.0, 2.0), 8: candidate(8, 100.0, 2.7 * factor)}
-    entry, lines, total, corner = choose(wiring)
-    assert entry["units"] == chosen and corner == "ff_cold"
-    assert total == pytest.approx(2.0 if chosen == 16 else 2.7 * factor, rel=1e-9)
+@pytest.mark.parametrize("factor, raised", [(0.9999, "nothing raised"), (1.0001, "A beta raised, output device L 3 um")])
+def test_choose_array_raises_a_beta_just_past_the_budget(monkeypatch, factor, raised):
+    # The 16-unit array is the smaller. Past the budget the output L of 3 um
+    # doubles A, which halves the 0.2 % finite-gain share.
+    wiring = {16: candidate(16, 100.0, 2.7 * factor), 8: candidate(8, 200.0, 2.0)}
+    entry, lines, total, corner, said, ota = choose(monkeypatch, wiring, gains={2.0: 1e4, 3.0: 2e4})
+    assert entry["units"] == 16 and corner == "ff_cold" and said == raised
+    assert ota.out_l == (2.0 if factor < 1 else 3.0)
+    assert total == pytest.approx(2.7 * factor - (0.1 if factor > 1 else 0.0), rel=1e-9)
     assert total == pytest.approx(sum(lines.values()), rel=1e-12)
+
+
+@pytest.mark.parametrize("raisable", [True, False])
+def test_choose_array_raises_the_unit_when_a_beta_is_not_enough(monkeypatch, raisable):
+    wiring = {16: candidate(16, 100.0, 2.9), 12: candidate(12, 150.0, 2.8), 8: candidate(8, 200.0, 2.0)}
+    entry, _, total, _, said, ota = choose(monkeypatch, wiring, gains={2.0: 1e4, 3.0: 2e4}, raisable=raisable)
+    assert entry["units"] == 8 and said == "unit raised to 8 units of 12.86 um"
+    assert ota.out_l == 2.0 and total == pytest.approx(2.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [(16, 8), (8, 16)])
 @pytest.mark.parametrize("smaller", [16, 8])
-def test_choose_array_takes_the_least_area(order, smaller):
+def test_choose_array_takes_the_least_area(monkeypatch, order, smaller):
     wiring = {units: candidate(units, 100.0 if units == smaller else 100.1, 2.0) for units in order}
-    assert choose(wiring)[0]["units"] == smaller
+    assert choose(monkeypatch, wiring)[0]["units"] == smaller
 
 
 @pytest.mark.parametrize("order", [(16, 12, 8), (8, 12, 16)])
-def test_choose_array_tie_takes_more_units(order):
+def test_choose_array_tie_takes_more_units(monkeypatch, order):
     wiring = {units: candidate(units, 100.0, 2.0) for units in order}
-    assert choose(wiring)[0]["units"] == 16
+    assert choose(monkeypatch, wiring)[0]["units"] == 16
 
 
 @pytest.mark.parametrize("units", [15, 9, 18, 6])
-def test_choose_array_skips_a_unit_count_out_of_rule(units):
+def test_choose_array_skips_a_unit_count_out_of_rule(monkeypatch, units):
     wiring = {units: candidate(units, 1.0, 2.0), 12: candidate(12, 100.0, 2.0)}
-    assert choose(wiring)[0]["units"] == 12
-    with pytest.raises(SizeError, match="no candidate$"):
-        choose({units: candidate(units, 1.0, 2.0)})
+    assert choose(monkeypatch, wiring)[0]["units"] == 12
+    with pytest.raises(SizeError, match="no candidate capacitor array"):
+        choose(monkeypatch, {units: candidate(units, 1.0, 2.0)})
 
 
-def test_choose_array_none_inside_names_every_candidate():
+def test_choose_array_none_inside_names_every_try(monkeypatch):
     wiring = {16: candidate(16, 100.0, 3.1), 8: candidate(8, 200.0, 2.8)}
-    with pytest.raises(SizeError, match=r"to 2\.7 % at ff_cold: 16 units 3\.10 %.*, 8 units 2\.80 %"):
-        choose(wiring)
+    with pytest.raises(SizeError, match=r"to 2\.7 % at ff_cold: 16 units, output L 2 um: 3\.10 %.*"
+                                        r"16 units, output L 3 um: 3\.00 %.*8 units, output L 2 um: 2\.80 %"):
+        choose(monkeypatch, wiring, gains={2.0: 1e4, 3.0: 2e4})
 
 
-def test_choose_array_none_inside_names_the_shares():
+def test_choose_array_none_inside_names_the_shares(monkeypatch):
     wiring = {16: candidate(16, 100.0, 3.1), 8: candidate(8, 200.0, 2.8)}
     with pytest.raises(SizeError) as caught:
-        choose(wiring)
+        choose(monkeypatch, wiring, annotation=ANNOTATION)
     for units, entry in wiring.items():
-        lines, total = size.array_budget(Library(), entry, 1e4, 0.05, "ff_cold")
+        lines, total = size.array_budget(Library(), entry, STUBBED, 1e4, 0.05, "ff_cold")
         shares = ", ".join(f"{name} {value:.2f}" for name, value in lines.items())
-        assert f"{units} units {total:.2f} % ({shares})" in str(caught.value)
+        assert f"{units} units, output L 2 um: {total:.2f} % ({shares})" in str(caught.value)
 
 
 def test_wiring_case_loads():
@@ -685,6 +751,7 @@ ORDERS = [("tt", "ss_hot", "ff_cold"), ("ff_cold", "tt", "ss_hot")]
 
 class StubOta:
     current_ua = 80.0
+    out_l = 2.0
 
     def __init__(self, values, cc_units, tail_units=20, pair_l=1.0):
         self.values, self.cc_units = values, cc_units
@@ -706,7 +773,7 @@ def stub_design(monkeypatch, order, gain=None, noise_at=lambda cc_units: 1.0, ar
     """Stubs for every step that reads the tables, with values laid on the corners in order."""
     values = {name: dict(zip(order, entries)) for name, entries in QUANTITIES.items()}
     if gain is not None:
-        values["gain"] = {corner: gain for corner in order}
+        values["gain"] = values["swing"] = {corner: gain for corner in order}
 
     def noise_budget(library, sense, ota, rr_ohm, agnd, driver_ron, kt_of=size.kt):
         budget = {}
@@ -729,7 +796,9 @@ def stub_design(monkeypatch, order, gain=None, noise_at=lambda cc_units: 1.0, ar
         return {"total": areas[ota.cc_units]}
 
     stubs = {
-        "size_ota":       lambda library, sense, cc_units: (StubOta(values, cc_units), values["need"], -0.012),
+        "size_ota":       lambda library, sense, cc_units, out_l=size.OUTPUT_L: (StubOta(values, cc_units),
+                                                                               values["need"], -0.012),
+        "drawn_gains":    lambda annotation, ota, base=None: (values["swing"], "the stubbed swing gain"),
         "reset_window":   lambda library, sense, ota: {"least": ("ff_cold", 190e3), "greatest": ("ss_hot", 560e3),
                                                        "nominal": math.sqrt(190e3 * 560e3)},
         "switch_on":      lambda library, corner, model, vgs, length, width: (600.0 / width, 2e-15 * width),
@@ -757,7 +826,7 @@ FAULTED  = ["input_pair_l_min.inl_pct", "tail_width_quarter.settling_error_pct",
 def designed(request, monkeypatch, sense):
     order = request.param
     values = stub_design(monkeypatch, order)
-    return order, values, size.design(sense, Library(), WIRING)
+    return order, values, size.design(sense, Library(), WIRING, ANNOTATION)
 
 
 def test_least_picks_inside_design(designed):
@@ -812,9 +881,15 @@ def test_beta_and_gain_error_picks_inside_design(designed):
     assert entries["gain_error_pct"]["corner"] == largest
     assert entries["gain_error_pct"]["value"] == pytest.approx(errors[largest] * 100, rel=1e-4)
 
-    # The dropped unit counts the array's SUM-to-OUT capacitance and the routing
-    drawn = {corner: units * plate[corner] / (units * (plate[corner] + edge) + extra) / loop[corner] - 1
+    # The drawn slope and the dropped unit count every cell's SUM-to-OUT
+    # capacitance and the routing, with the drawn OTA's gain
+    extra += sum(STUBBED.values())
+    drawn_loop = {corner: 1 + 1 / (values["swing"][corner] * betas[corner]) for corner in size.SIGN_OFF}
+    drawn = {corner: units * plate[corner] / (units * (plate[corner] + edge) + extra) / drawn_loop[corner] - 1
              for corner in size.SIGN_OFF}
+    for corner in size.SIGN_OFF:
+        entry = entries[f"sensitivity_{corner}_pct"]
+        assert entry["value"] == pytest.approx(drawn[corner] * 100, rel=1e-4), corner
     dropped = {corner: (1 + drawn[corner]) * 8 / 7 - 1 for corner in size.SIGN_OFF}
     greatest = max(dropped, key=lambda corner: abs(dropped[corner]))
     faulted = result["faulted"].entries["cf_unit_dropped.gain_error_pct"]
@@ -824,6 +899,7 @@ def test_beta_and_gain_error_picks_inside_design(designed):
     # Budget shares at bcs, with the least gain over the swing
     bcs_plate = 1.35 * side ** 2 * units
     shares = {"perimeter": edge / (1.35 * side ** 2) * 100, "array": 11.9 / bcs_plate * 100,
+              "switches": 1.5 / bcs_plate * 100, "ota": 0.25 / bcs_plate * 100,
               "finite_gain": 100 / (values["swing"]["ff_cold"] * betas["ff_cold"]),
               "routing": 5.0 / bcs_plate * 100}
     for name, value in shares.items():
@@ -843,7 +919,7 @@ def test_dropped_unit_from_a_clean_gain(monkeypatch, sense, sum_out_ff, routing_
     monkeypatch.setattr(size, "ROUTING_ALLOWANCE_FF", routing_ff)
     passives = {corner: dict(entry, c_edge_ff_um=0.0) for corner, entry in PASSIVES.items()}
     wiring = {units: dict(entry, sum_out_ff=sum_out_ff) for units, entry in WIRING.items()}
-    result = size.design(sense, Library(passives=passives), wiring)
+    result = size.design(sense, Library(passives=passives), wiring, NO_COUPLING)
     assert result["cf_units"] == 16
     assert abs(result["figures"].entries["gain_error_pct"]["value"]) < 1e-9
 
@@ -881,16 +957,16 @@ def test_noise_target_limit(monkeypatch, sense, target, fails):
     monkeypatch.setattr(size, "NOISE_TARGET_FF", target)
     if fails:
         with pytest.raises(SizeError, match="no Miller capacitor up to 12 units leaves 0.1 fF"):
-            size.design(sense, Library(), WIRING)
+            size.design(sense, Library(), WIRING, ANNOTATION)
     else:
-        assert size.design(sense, Library(), WIRING)["ota"].cc_units == 4
+        assert size.design(sense, Library(), WIRING, ANNOTATION)["ota"].cc_units == 4
 
 
 def test_least_cc_that_leaves_the_filter_its_share(monkeypatch, sense):
     # Noise falls with Cc and first leaves the filter its share at 7 units
     stub_design(monkeypatch, ORDERS[0], noise_at=lambda cc_units: math.sqrt(12.5 / cc_units),
                 areas=dict.fromkeys(range(4, 13), 50000.0))
-    assert size.design(sense, Library(), WIRING)["ota"].cc_units == 7
+    assert size.design(sense, Library(), WIRING, ANNOTATION)["ota"].cc_units == 7
 
 
 @pytest.mark.parametrize("areas, cc_units", [
@@ -900,7 +976,7 @@ def test_least_cc_that_leaves_the_filter_its_share(monkeypatch, sense):
 ])
 def test_least_cc_inside_the_area_limit(monkeypatch, sense, areas, cc_units):
     stub_design(monkeypatch, ORDERS[0], areas={**dict.fromkeys(range(4, 13), 90000.0), **areas})
-    result = size.design(sense, Library(), WIRING)
+    result = size.design(sense, Library(), WIRING, ANNOTATION)
     assert result["ota"].cc_units == cc_units
     assert result["figures"].entries["area_estimate_um2"]["value"] == pytest.approx(areas[cc_units], rel=1e-4)
 
@@ -908,15 +984,21 @@ def test_least_cc_inside_the_area_limit(monkeypatch, sense, areas, cc_units):
 def test_area_past_the_limit_at_every_cc_raises(monkeypatch, sense):
     stub_design(monkeypatch, ORDERS[0], areas=dict.fromkeys(range(4, 13), 80000.1))
     with pytest.raises(SizeError, match=r"within 80000 um2 \(least area 80000 um2\)"):
-        size.design(sense, Library(), WIRING)
+        size.design(sense, Library(), WIRING, ANNOTATION)
 
 
 # ------------------------------------------------------------------------------
 # Whole sizer on the real tables
 # ------------------------------------------------------------------------------
 
+# The other profiles' cells are not drawn, so they size with a stand-in
+# annotation: worst_load's couplings and a digest that matches no OTA.
+STAND_IN = CASES / "annotation_stand_in.yaml"
+
+
 def size_into(name, root):
-    return size.size_profile(name, root=root, tables=TABLES, profiles_folder=PROFILES)
+    annotation = None if name == "worst_load" else STAND_IN
+    return size.size_profile(name, root=root, tables=TABLES, profiles_folder=PROFILES, annotation=annotation)
 
 
 @pytest.fixture(scope="module")
@@ -978,7 +1060,7 @@ def test_sizing_figures_agree_with_each_other(sized):
 
     units = data["integrator"]["cf_units_per_group"]
     budget = value("gain_budget_pct")
-    shares = [value(f"gain_budget_{line}_pct") for line in ("perimeter", "array", "finite_gain", "routing")]
+    shares = [value(name) for name in size.BUDGET_LINES[:-1]]
     assert budget == pytest.approx(sum(shares), abs=1e-3)
     assert budget <= size.GAIN_ERROR_BUDGET_PCT
 
@@ -1032,11 +1114,13 @@ def test_sizing_draws_the_least_array_inside_the_budget(sized, key, name):
     # follows from the candidate and the bcs passives.
     passives = characterise.load_passives(characterise.passives_path(TABLES, "ff_cold"))
     finite = predicted["gain_budget_finite_gain_pct"]["value"]
+    cells = predicted["switches_sum_out_ff"]["value"] + predicted["ota_sum_out_ff"]["value"]
 
     def total(other):
         side, count = other["side_um"], other["units"]
         plate = passives["c_area_ff_um2"] * side ** 2 * count
-        extra = passives["c_edge_ff_um"] * 4 * side * count + other["sum_out_ff"] + size.ROUTING_ALLOWANCE_FF
+        extra = (passives["c_edge_ff_um"] * 4 * side * count + other["sum_out_ff"] + cells
+                 + size.ROUTING_ALLOWANCE_FF)
         return extra / plate * 100 + finite
 
     assert total(entry) == pytest.approx(predicted["gain_budget_pct"]["value"], abs=2e-3)
