@@ -33,10 +33,12 @@ LAYERS = {
     "topmetal1":  (126, 0),
     "polyres":    (128, 0),
     "vmim":       (129, 0),
+    "topvia2":    (133, 0),
+    "topmetal2":  (134, 0),
 }
 
 # Labels are looked for on the drawing, label, pin and text purposes of each metal.
-LABELLED = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1")
+LABELLED = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
 LABEL_TYPES = (0, 1, 2, 25)
 
 STACK = ("cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5")
@@ -92,7 +94,7 @@ def common_step(points):
 # ------------------------------------------------------------------------------
 
 class Nets:
-    """Flat nets from diffusion and poly up to TopMetal1, named by the labels."""
+    """Flat nets from diffusion and poly up to TopMetal2, named by the labels."""
 
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
@@ -113,7 +115,8 @@ class Nets:
         pairs = [("diffusion", "cont"), ("poly", "cont")]
         pairs += list(zip(STACK, STACK[1:]))
         pairs += [("metal5", "topvia1"), ("topvia1", "topmetal1"),
-                  ("mim", "capacitor_via"), ("capacitor_via", "topmetal1")]
+                  ("mim", "capacitor_via"), ("capacitor_via", "topmetal1"),
+                  ("topmetal1", "topvia2"), ("topvia2", "topmetal2")]
         for name in {name for pair in pairs for name in pair}:
             self.l2n.connect(self.layers[name])
         for lower, upper in pairs:
