@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_rules.py   Guard ring and common-centroid layout checks
+# test_rules.py   Guard ring, common-centroid and no-fill layout checks
 # ==============================================================================
 
 import json
@@ -17,6 +17,7 @@ BUILT = ROOT / "build" / "gds" / "worst_load"
 OTA = BUILT / "ota.gds"
 CAPARRAY = BUILT / "caparray.gds"
 GROUPS = "OUT,b1,b2,b3,refdrv"
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 
 PITCH = 7.0
 SPINE = 2.0
@@ -65,6 +66,10 @@ def centroid_check(python, gds, groups=GROUPS, *extra):
     return run(python, "centroid.py", gds, "caparray", "--groups", groups, *extra)
 
 
+def nofill_check(python, gds, cell="caparray", net="SUM"):
+    return run(python, "nofill.py", gds, cell, "--sum", net)
+
+
 def synthetic(python, tmp_path, name="array", grid=ARRAY, **spec):
     spec = {"rows": [" ".join(row) for row in grid], "pitch": PITCH, "spine": SPINE,
             "rings": [{}], **spec}
@@ -80,6 +85,16 @@ def edited(python, tmp_path, operation, source, cell, argument=None):
     gds = tmp_path / f"{operation}.gds"
     command = [python, str(CASES), "edit", operation, str(source), cell, str(gds)]
     subprocess.run(command + ([argument] if argument else []), check=True)
+    return gds
+
+
+def covered(python, tmp_path, source=CAPARRAY, cell="caparray", **spec):
+    return edited(python, tmp_path, "cover", source, cell, json.dumps({"net": "SUM", **spec}))
+
+
+def transistor(python, tmp_path):
+    gds = tmp_path / "mos.gds"
+    subprocess.run([python, str(CASES), "mos", str(gds)], check=True)
     return gds
 
 
@@ -179,7 +194,7 @@ def test_ring_around_no_device_is_skipped(python, tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Unreadable input, both checks
+# Unreadable input, every check
 # ------------------------------------------------------------------------------
 
 @pytest.fixture
@@ -198,12 +213,14 @@ def broken(python, tmp_path):
 def test_unreadable_gds_fails(python, broken, case, reason):
     failed(ring_check(python, broken[case]), "guard ring", reason)
     failed(centroid_check(python, broken[case]), "centroid", reason)
+    failed(nofill_check(python, broken[case]), "no-fill", reason)
 
 
 def test_missing_cell_fails(python, tmp_path):
     gds = synthetic(python, tmp_path)
     failed(ring_check(python, gds, "nocell"), "guard ring", "no cell nocell")
     failed(run(python, "centroid.py", gds, "nocell", "--groups", GROUPS), "centroid", "no cell nocell")
+    failed(nofill_check(python, gds, "nocell"), "no-fill", "no cell nocell")
 
 
 # ------------------------------------------------------------------------------
@@ -296,3 +313,98 @@ def test_caparray_edge_swap_fails(python, tmp_path):
     failed((code, lines), "centroid", "OUT")
     assert any(line.startswith("worst group OUT,") for line in lines), "\n".join(lines)
     assert table(lines) == table(before)
+
+
+# ------------------------------------------------------------------------------
+# No-fill cover
+# ------------------------------------------------------------------------------
+# Each case removes any cover the cell has and adds one box on every metal,
+# 1.0 um beyond the net's shapes unless told, with holes where the cell's own
+# metal is, as Magic writes it.
+
+PIECE = re.compile(r"(\w+) uncovered, [\d.]+ um² within \((\S+), (\S+)\) to \((\S+), (\S+)\)")
+
+
+def uncovered(lines):
+    """Layer and box of every uncovered piece printed."""
+    pieces = []
+    for line in lines:
+        found = PIECE.match(line)
+        if found:
+            pieces.append((found[1], *map(float, found.groups()[1:])))
+    return pieces
+
+
+def protected(lines):
+    spans = [line for line in lines if line.startswith("protected area spans")]
+    assert spans, "\n".join(lines)
+    return [float(value) for value in re.findall(r"-?\d+\.\d+", spans[0])]
+
+
+def test_caparray_full_cover_passes(python, tmp_path):
+    result = nofill_check(python, covered(python, tmp_path))
+    passed(result, "no-fill")
+    assert "found on SUM: 72 MIM on 72 plate shapes" in "\n".join(result[1])
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_caparray_cover_cut_back_fails(python, tmp_path, side):
+    code, lines = nofill_check(python, covered(python, tmp_path, cut=[side, 1.0]))
+    failed((code, lines), "no-fill", "uncovered piece")
+    area_left, _, _, area_top = protected(lines)
+    pieces = uncovered(lines)
+    assert {layer for layer, *_ in pieces} == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+                                               "TopMetal1", "TopMetal2"}, "\n".join(lines)
+
+    # Every piece lies in the strip that was cut away
+    for _, left, bottom, right, top in pieces:
+        if side == "left":
+            assert abs(left - area_left) < 0.0005 and right <= area_left + 1.0005, "\n".join(lines)
+        else:
+            assert abs(top - area_top) < 0.0005 and bottom >= area_top - 1.0005, "\n".join(lines)
+
+
+def test_caparray_without_cover_fails(python, tmp_path):
+    failed(nofill_check(python, covered(python, tmp_path, layers=[])), "no-fill", "no no-fill cover")
+
+
+@pytest.mark.parametrize("margin, verdict", [(0.99, "fail"), (1.0, "pass")])
+def test_cover_margin(python, tmp_path, margin, verdict):
+    code, lines = nofill_check(python, covered(python, tmp_path, margin=margin))
+    assert lines[-1].startswith(f"no-fill: {verdict}") and (code == 0) == (verdict == "pass"), "\n".join(lines)
+
+
+def test_unknown_net_fails(python, tmp_path):
+    failed(nofill_check(python, covered(python, tmp_path), net="NOSUM"), "no-fill", "no net labelled NOSUM")
+
+
+@pytest.mark.parametrize("devices, verdict", [(["gatpoly"], "fail"), (["activ", "gatpoly"], "pass")])
+def test_gate_on_sum_needs_activ_cover(python, tmp_path, devices, verdict):
+    gds = covered(python, tmp_path, transistor(python, tmp_path), "mos", layers=METALS + devices)
+    code, lines = nofill_check(python, gds, "mos")
+    assert "1 gate in 1 diffusion" in "\n".join(lines)
+    assert protected(lines) == [-1.0, -1.4, 3.0, 2.8], "\n".join(lines)
+    if verdict == "pass":
+        passed((code, lines), "no-fill")
+    else:
+        failed((code, lines), "no-fill", "on Activ")
+        assert {layer for layer, *_ in uncovered(lines)} == {"Activ"}, "\n".join(lines)
+
+
+def cover_shapes(python, gds):
+    script = ("import klayout.db as db\n"
+              "layout = db.Layout()\n"
+              f"layout.read({str(gds)!r})\n"
+              "index = layout.find_layer(126, 23)\n"
+              "print(0 if index is None else sum(cell.shapes(index).size() for cell in layout.each_cell()))\n")
+    done = subprocess.run([python, "-c", script], capture_output=True, text=True, check=True)
+    return int(done.stdout)
+
+
+@pytest.mark.parametrize("cell, net", [("caparray", "SUM"), ("switches", "SUM"), ("ota", "INN")])
+def test_drawn_cover_passes(python, cell, net):
+    gds = BUILT / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is missing (make gds writes it)"
+    if not cover_shapes(python, gds):
+        pytest.skip(f"{cell} has no TopMetal1.nofill (126/23) shape, its cover is not drawn yet")
+    passed(nofill_check(python, gds, cell, net), "no-fill")

@@ -19,8 +19,10 @@ LAYERS = {
     "mim": (36, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "vmim": (129, 0),
 }
-TEXT = {"metal3": (30, 25), "metal4": (50, 25), "topmetal1": (126, 25)}
-PIN = {"metal3": (30, 2), "topmetal1": (126, 2)}
+TEXT = {"metal1": (8, 25), "metal3": (30, 25), "metal4": (50, 25), "topmetal1": (126, 25)}
+PIN = {"metal1": (8, 2), "metal3": (30, 2), "topmetal1": (126, 2)}
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
+NOFILL = 23
 
 NETS = ("OUT", "b1", "b2", "b3", "refdrv", "VSS")
 
@@ -44,11 +46,11 @@ STRAP         = 1.0     # TopMetal1 row strap and spine width
 
 
 class Drawing:
-    def __init__(self, layout=None, cell=None):
+    def __init__(self, layout=None, cell=None, name="caparray"):
         if layout is None:
             layout = db.Layout()
             layout.dbu = 0.001
-            cell = layout.create_cell("caparray")
+            cell = layout.create_cell(name)
         self.layout, self.cell = layout, cell
 
     def box(self, layer, left, bottom, right, top, pair=None):
@@ -199,6 +201,26 @@ def guard_ring(drawing, left, bottom, right, top, ring):
 
 
 # ------------------------------------------------------------------------------
+# Synthetic transistor
+# ------------------------------------------------------------------------------
+
+def transistor():
+    """One NMOS finger whose gate is labelled SUM on Metal1."""
+    drawing = Drawing(name="mos")
+    drawing.box("activ", 0.0, 0.0, 2.0, 1.0)
+    drawing.box("nsd", -0.2, -0.2, 2.2, 1.2)
+    drawing.box("gatpoly", 0.9, -0.4, 1.1, 1.8)
+    drawing.box("gatpoly", 0.8, 1.4, 1.2, 1.8)
+    drawing.box("metal1", 0.8, 1.4, 1.2, 1.8)
+    drawing.square("cont", 1.0, 1.6, CONTACT)
+    drawing.label("metal1", "SUM", 1.0, 1.6)
+    for x in (0.4, 1.6):
+        drawing.square("cont", x, 0.5, CONTACT)
+        drawing.square("metal1", x, 0.5, 0.4)
+    return drawing
+
+
+# ------------------------------------------------------------------------------
 # Edits of a real layout
 # ------------------------------------------------------------------------------
 
@@ -308,8 +330,46 @@ def swap_edge(layout, cell, pair):
     print(f"swapped {groups[0]} at {first} with {groups[1]} at {second}")
 
 
+def cover(layout, cell, argument):
+    """No-fill cover as Magic writes it: one box over everything on a net,
+    grown by the margin and cut back on one side, with holes where the cell's
+    own shapes are. Any cover the cell already has is removed first."""
+    sys.path.insert(0, str(RULES))
+    import nets
+
+    spec = json.loads(argument)
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == NOFILL:
+            cell.shapes(index).clear()
+    layers = spec.get("layers", METALS)
+    if not layers:
+        return
+
+    # Net shapes, MIM plates and whole diffusions under its gates
+    connectivity = nets.Nets(layout, cell)
+    reach, capacitors, gates = db.Region(), db.Region(), db.Region()
+    for net in connectivity.named(spec["net"]):
+        for name in ("poly", *METALS):
+            reach += connectivity.shapes(net, name)
+        capacitors += connectivity.shapes(net, "mim")
+        gates += connectivity.shapes(net, "poly") & connectivity.drawn("activ")
+    reach += capacitors + connectivity.drawn("metal5").overlapping(capacitors)
+    reach += connectivity.drawn("activ").interacting(gates)
+
+    margin = round(spec.get("margin", 1.0) / layout.dbu)
+    box = reach.bbox().enlarged(margin, margin)
+    side, amount = spec.get("cut", [None, 0.0])
+    cut = round(amount / layout.dbu)
+    box = db.Box(box.left + cut * (side == "left"), box.bottom + cut * (side == "bottom"),
+                 box.right - cut * (side == "right"), box.top - cut * (side == "top"))
+    for name in layers:
+        number = nets.LAYERS[name][0]
+        cell.shapes(layout.layer(number, NOFILL)).insert(db.Region(box) - connectivity.drawn(name))
+
+
 EDITS = {"drop-ring-contact": drop_ring_contact, "drop-ring-tie": drop_ring_tie,
-         "diffusion-under": diffusion_under, "drop-label": drop_label, "swap-edge": swap_edge}
+         "diffusion-under": diffusion_under, "drop-label": drop_label, "swap-edge": swap_edge,
+         "cover": cover}
 
 
 def main():
@@ -318,6 +378,7 @@ def main():
     synthetic = commands.add_parser("array")
     synthetic.add_argument("spec", help="JSON description of the array")
     synthetic.add_argument("output")
+    commands.add_parser("mos").add_argument("output")
     edit = commands.add_parser("edit")
     edit.add_argument("operation", choices=sorted(EDITS))
     edit.add_argument("source")
@@ -330,6 +391,9 @@ def main():
         with open(args.spec) as handle:
             drawing = array(json.load(handle))
         drawing.layout.write(args.output)
+        return
+    if args.command == "mos":
+        transistor().layout.write(args.output)
         return
     layout = db.Layout()
     layout.read(args.source)

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# nofill.py   Fill exclusion over a summing node and its devices
+# ==============================================================================
+
+import argparse
+import sys
+
+import klayout.db as db
+
+from nets import LAYERS, LayoutError, Nets, read, where
+
+MARGIN = 1.0    # um of cover beyond each shape's bounding box
+
+# Kit name, drawn layer, no-fill layer
+METALS = (
+    ("Metal1",    "metal1",    (8, 23)),
+    ("Metal2",    "metal2",    (10, 23)),
+    ("Metal3",    "metal3",    (30, 23)),
+    ("Metal4",    "metal4",    (50, 23)),
+    ("Metal5",    "metal5",    (67, 23)),
+    ("TopMetal1", "topmetal1", (126, 23)),
+    ("TopMetal2", "topmetal2", (134, 23)),
+)
+DEVICES = (
+    ("Activ",     "activ",     (1, 23)),
+    ("GatPoly",   "gatpoly",   (5, 23)),
+)
+PIN = 2         # pin purpose of each metal
+
+
+def box_text(box):
+    return f"{where(box.p1)} to {where(box.p2)}"
+
+
+def layer_region(nets, pair, merged=True):
+    region = db.Region(nets.cell.begin_shapes_rec(nets.layout.layer(*pair)))
+    if not merged:
+        region.merged_semantics = False
+    return region
+
+
+def grown(region, margin):
+    """Bounding box of every polygon of the region, grown by the margin."""
+    boxes = db.Region()
+    for polygon in region.each():
+        boxes.insert(polygon.bbox().enlarged(margin, margin))
+    return boxes
+
+
+def shapes_on(nets, net_list):
+    """Shapes that the cover must reach, as (kind, region), the MOS kinds
+    apart, and the gates on the net."""
+    net_shapes = {}
+    for name in ("mim", "poly", *(drawn for _, drawn, _ in METALS)):
+        net_shapes[name] = db.Region()
+        for net in net_list:
+            net_shapes[name] += nets.shapes(net, name)
+        net_shapes[name].merged_semantics = False
+
+    # MIM units and their bottom plates
+    found = [("MIM", net_shapes["mim"])]
+    found.append(("plate", layer_region(nets, LAYERS["metal5"], merged=False).overlapping(net_shapes["mim"])))
+
+    # MOS with the gate on the net, each diffusion whole
+    gates = nets.drawn("activ") & net_shapes["poly"]
+    devices = [("diffusion", nets.drawn("activ").interacting(gates)),
+               ("poly", net_shapes["poly"].merged().interacting(gates))]
+
+    # Net metal and its pins, shape by shape
+    for title, drawn, _ in METALS:
+        pins = layer_region(nets, (LAYERS[drawn][0], PIN), merged=False).interacting(net_shapes[drawn])
+        found += [(title, net_shapes[drawn]), (f"{title} pin", pins)]
+    return found, devices, gates
+
+
+def check(gds, cell_name, sum_name):
+    """Uncovered pieces as (layer, area in um², box), layer by layer."""
+    layout, cell = read(gds, cell_name)
+    nets = Nets(layout, cell)
+    net_list = nets.named(sum_name)
+    print(f"cell {cell_name} of {gds}, net {sum_name}, cover {MARGIN:.3f} um beyond each shape")
+
+    covers = {title: layer_region(nets, pair) for title, _, pair in METALS + DEVICES}
+    if all(region.is_empty() for region in covers.values()):
+        pairs = ", ".join(f"{number}/{datatype}" for _, _, (number, datatype) in METALS + DEVICES)
+        raise LayoutError(f"no no-fill cover in {cell_name}, nothing on {pairs}")
+
+    found, devices, gates = shapes_on(nets, net_list)
+    counts = {kind: region.count() for kind, region in found + devices}
+    metal = sum(counts[title] + counts[f"{title} pin"] for title, _, _ in METALS)
+    print(f"found on {sum_name}: {counts['MIM']} MIM on {counts['plate']} plate shapes, "
+          f"{gates.count()} gate in {counts['diffusion']} diffusion, {metal} metal and pin shapes")
+    if not sum(counts.values()):
+        raise LayoutError(f"no shape found on {sum_name}")
+
+    # Protected area, on every metal and on Activ and GatPoly around MOS
+    margin = round(MARGIN / layout.dbu)
+    everything, device_area = db.Region(), db.Region()
+    for _, region in found + devices:
+        everything += grown(region, margin)
+    for _, region in devices:
+        device_area += grown(region, margin)
+    everything.merge()
+    device_area.merge()
+    print(f"protected area spans {box_text(everything.bbox())}")
+
+    misses = []
+    checked = [(title, drawn, everything) for title, drawn, _ in METALS]
+    if not device_area.is_empty():
+        checked += [(title, drawn, device_area) for title, drawn, _ in DEVICES]
+    for title, drawn, required in checked:
+        uncovered = required - (covers[title] + nets.drawn(drawn))
+        pieces = sorted(uncovered.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+        misses += [(title, polygon.area() * layout.dbu ** 2, polygon.bbox()) for polygon in pieces]
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Check the no-fill cover over a summing node and its devices.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--sum", required=True, help="net whose shapes the cover must reach")
+    args = parser.parse_args()
+    try:
+        misses = check(args.gds, args.cell, args.sum)
+    except LayoutError as error:
+        print(f"no-fill: fail, {error}")
+        return 1
+    for title, area, box in misses:
+        print(f"{title} uncovered, {area:.4f} um² within {box_text(box)}")
+    if misses:
+        layers = ", ".join(dict.fromkeys(title for title, _, _ in misses))
+        print(f"no-fill: fail, {len(misses)} uncovered piece(s) on {layers}")
+        return 1
+    print("no-fill: pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

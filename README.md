@@ -576,6 +576,7 @@ input.
 |---|---|---|
 | Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN), caparray (SUM) and switches (SUM) |
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
+| No-fill cover | `$PYTHON_EXE rules/nofill.py GDS CELL --sum NET` | The bounding box of every shape and pin of NET from Metal1 to TopMetal2, of every MIM whose top plate is on NET with its Metal5 plate, and of the diffusion and poly of every MOS whose gate is on NET, grown by 1.0 um, lies inside the kit's no-fill layer or the drawn metal on every metal from Metal1 to TopMetal2. Around the MOS it also lies inside Activ.nofill or Activ and inside GatPoly.nofill or GatPoly. A cell without any no-fill shape fails. Meant for caparray (SUM), switches (SUM) and ota (INN) |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
 | Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL --model-tolerance 2` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt twice: valued with the sizer's own table, so that only the drawing differs, and valued with the kit's model formula, as ngspice reads it. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
 | Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. The far sides of the reset switches, r0 to r3, sit at OUT through Rr while the charge is integrated, so they count with OUT |
