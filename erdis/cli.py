@@ -74,6 +74,11 @@ def main(argv=None):
             for name in size.BUDGET_LINES + ["gain_budget_gain_db"] + listed:
                 entry = predicted[name]
                 print(f"  {name:<30}{entry['value']:10.3f} {entry['unit']:<4} {entry['equation']}")
+            plan = sizing.load(path)["floorplan"]
+            print(f"  floorplan {plan['box_um'][0]:.2f} x {plan['box_um'][1]:.2f} um")
+            for name, place in plan["cells"].items():
+                print(f"    {name:<10} at ({place['x']:7.2f}, {place['y']:7.2f}), {place['w']:.2f} x {place['h']:.2f} um"
+                      + (", mirrored" if place["mirrored"] else ""))
         elif args.command == "array":
             from erdis import array_wiring
             print(f"wrote {array_wiring.study(args.profile, args.root, args.tables)}")

@@ -60,9 +60,12 @@ class Part:
         self.devices.append(entry)
         self.equations[name] = equation
 
-    def capacitor(self, name, plus, minus, side, units, equation, length=None):
-        self.capacitors.append({"name": name, "model": "cap_cmim", "plus": plus, "minus": minus,
-                                "w": side, "l": side if length is None else length, "units": units})
+    def capacitor(self, name, plus, minus, side, units, equation, length=None, rows=None):
+        entry = {"name": name, "model": "cap_cmim", "plus": plus, "minus": minus,
+                 "w": side, "l": side if length is None else length, "units": units}
+        if rows:
+            entry["rows"] = rows
+        self.capacitors.append(entry)
         self.equations[name] = equation
 
     def resistor(self, name, p, n, width, length, equation):
@@ -177,7 +180,8 @@ def size_parts(sense, result, integrator, cell_of):
                   f"least R C^2 for {agnd['r_ohm'] / 1e6:.2f} MOhm with sqrt((2kT/C)(1 - exp(-T/(2RC))))/beta "
                   f"inside the noise share, shift Ig(INP) R = {agnd['shift_v'] * 1e3:.2f} mV")
     part.capacitor("cfilter", "AGND", "VSS", record["filter_c"]["w"], record["filter_c"]["units"],
-                   f"{agnd['units']} units, {agnd['c_pf']:.1f} pF, chosen with rfilter")
+                   f"{agnd['units']} units, {agnd['c_pf']:.1f} pF in {agnd['rows']} rows, chosen with rfilter "
+                   "for the least width at the array's height", rows=record["filter_c"].get("rows"))
     parts["agnd"] = part
 
     # Capacitor array

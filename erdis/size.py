@@ -854,13 +854,23 @@ def agnd_noise_v2(noise_kt, agnd, sense):
 # Passive blocks, switches and drivers
 # ------------------------------------------------------------------------------
 
-FILTER_UNIT_UM    = 30.0
+FILTER_UNIT_UM    = 30.0           # plate side where the cell's height is free
+FILTER_ROWS       = range(2, 9)    # plate rows tried where it follows the array
+FILTER_SIDE_LEAST_UM = 10.0
 FILTER_UNITS_MAX  = 120
 RESISTOR_PITCH    = 2.0            # meander pitch over resistor width
 DIVIDER_UA        = 1.0
 PLATE_PITCH_UM    = 1.8            # plate surround on both sides and the space between plates
 OTHER_AREA_UM2    = 15000.0        # OTA, switches, drivers, clock generator, guard ring, spacing
-ROUTING_SHARE     = 0.15           # top routes, spacing between cells and the SUM guard ring
+
+
+def array_height(library, sense, entry):
+    """Drawn height of a candidate capacitor array, um."""
+    from erdis import parts
+    from erdis.layout import caparray_box
+    part = parts.array_part(library, entry["side_um"], entry["units"], entry["cref_units"], sense).record("caparray")
+    _, bottom, _, top = caparray_box(part)
+    return top - bottom
 
 
 def estimate_area(library, sense, ota, agnd, rr_squares, array):
@@ -874,56 +884,107 @@ def estimate_area(library, sense, ota, agnd, rr_squares, array):
     return dict(parts, total=sum(parts.values()))
 
 
-def drawn_area(data):
-    """Drawn box of every cell, from the Tcl writer's own floorplan, and the
-    routing allowance of the top assembly."""
+def drawn_boxes(data):
+    """Drawn box (left, bottom, right, top) of every cell, from the Tcl writer."""
     from erdis import layout
     boxes = {"ota": layout.ota_box(data), "caparray": layout.caparray_box(data["parts"]["caparray"])}
     boxes.update({name: layout.part_box(name, data["parts"][name]) for name in layout.PART_WRITERS})
+    return boxes
+
+
+def drawn_area(data):
+    """Each cell's drawn box and the floorplan that places them, whose
+    bounding box is the block's area."""
+    from erdis.layout import floorplan
+    boxes = drawn_boxes(data)
     figures = Figures()
     cells = 0.0
     for name, (left, bottom, right, top) in boxes.items():
         cells += figures.add(f"area_{name}_um2", (right - left) * (top - bottom), "um2",
                              f"drawn box of the {name} cell, {right - left:.2f} x {top - bottom:.2f} um")
-    routing = figures.add("area_routing_um2", ROUTING_SHARE * cells, "um2",
-                          f"routing allowance, {100 * ROUTING_SHARE:g} % of the drawn cells, for the top's "
-                          "routes, the spacing between cells and the SUM guard ring")
-    total = figures.add("area_um2", cells + routing, "um2", "drawn boxes of every cell + routing allowance")
+    try:
+        plan = floorplan.integrator(boxes)
+    except floorplan.LayoutError as error:
+        raise SizeError(str(error)) from None
+    width, height = plan.box
+    figures.add("area_channels_um2", plan.area_um2 - cells, "um2",
+                f"floorplan box less the cells: channels of {floorplan.SUM_CHANNEL:g} um beside SUM and "
+                f"{floorplan.CHANNEL:g} um elsewhere, the {floorplan.RING_WIDTH:g} um guard ring and the edges")
+    total = figures.add("area_um2", plan.area_um2, "um2", f"floorplan box, {width:.2f} x {height:.2f} um")
     if total > AREA_LIMIT_UM2:
-        raise SizeError(f"the drawn cells and the routing allowance take {total:.0f} um2, "
-                        f"over {AREA_LIMIT_UM2:.0f} um2")
-    return figures
+        raise SizeError(f"the floorplan of the drawn cells takes {total:.0f} um2, over {AREA_LIMIT_UM2:.0f} um2")
+    return figures, plan
 
 
-def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff):
-    """Filter capacitor units and resistor of least area that meet the AGND noise share."""
-    best = None
+def filter_resistor(library, sense, noise_kt, c_pf, worst_beta, divider_ohm, allowance_ff):
+    """Least filter resistance that holds the AGND noise share with c_pf at bcs, or None."""
+    scale = sense.feedback_pf * 1e-12 / sense.excitation_v * 1e15
+    smallest = min(cap_scale(corner) for corner in library.corners)
+    low, high = 1e3, 1e10
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        trial = {"r_ohm": middle + divider_ohm / 2, "c_pf": c_pf * smallest}
+        if math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale <= allowance_ff:
+            high = middle
+        else:
+            low = middle
+    trial = {"r_ohm": high + divider_ohm / 2, "c_pf": c_pf * smallest}
+    if math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale > allowance_ff * (1 + 1e-6):
+        return None
+    return high
+
+
+def filter_side(height_um, rows):
+    """Largest plate side whose rows of plates give the analog ground the array's height."""
+    from erdis.layout import agnd as agnd_layout
+    step = (height_um - agnd_layout.box_size(0.0, 1, 0)[1]) / rows
+    return math.floor((step - PLATE_PITCH_UM) / UNIT_GRID_UM + 1e-6) * UNIT_GRID_UM
+
+
+def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff, height_um=None):
+    """Filter capacitor units and resistor that meet the AGND noise share.
+
+    With the capacitor array's height, the plates take the rows and side that
+    give the cell that height, and the narrowest cell is chosen; without it,
+    30 um plates of least plate and resistor area.
+    """
+    from erdis.layout import agnd as agnd_layout
     hot = max(library.corners, key=lambda corner: kit.CORNERS[corner]["temp"])
     noise_kt = kt(kit.CORNERS[hot]["temp"])
-    scale = sense.feedback_pf * 1e-12 / sense.excitation_v * 1e15
     divider_ohm = VDD / (DIVIDER_UA * 1e-6) / 2
-    smallest = min(cap_scale(corner) for corner in library.corners)
-    for units in range(1, FILTER_UNITS_MAX + 1):
-        c_pf = units * library.capacitance_ff("tt", FILTER_UNIT_UM, FILTER_UNIT_UM) / 1000
-        low, high = 1e3, 1e10
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            trial = {"r_ohm": middle + divider_ohm / 2, "c_pf": c_pf * smallest}
-            noise = math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale
-            if noise <= allowance_ff:
-                high = middle
+    divider_l = library.squares("tt", divider_ohm / 2) * FILTER_W_UM
+    if height_um is None:
+        shapes = [(FILTER_UNIT_UM, None)]
+    else:
+        shapes = [(filter_side(height_um, rows), rows) for rows in FILTER_ROWS]
+        shapes = [(side, rows) for side, rows in shapes if side >= FILTER_SIDE_LEAST_UM]
+    best = None
+    for side, rows in shapes:
+        for units in range(1, FILTER_UNITS_MAX + 1):
+            c_pf = units * library.capacitance_ff("tt", side, side) / 1000
+            high = filter_resistor(library, sense, noise_kt, c_pf, worst_beta, divider_ohm, allowance_ff)
+            if high is None:
+                continue
+            squares = library.squares("tt", high) if high > library.passives["tt"]["r_end_ohm"] else 1.0
+            if rows is None:
+                area = units * (side + PLATE_PITCH_UM) ** 2 + squares * RESISTOR_PITCH * FILTER_W_UM ** 2
             else:
-                low = middle
-        trial = {"r_ohm": high + divider_ohm / 2, "c_pf": c_pf * smallest}
-        if math.sqrt(agnd_noise_v2(noise_kt, trial, sense)) / worst_beta * scale > allowance_ff * (1 + 1e-6):
-            continue
-        squares = library.squares("tt", high) if high > library.passives["tt"]["r_end_ohm"] else 1.0
-        area = units * (FILTER_UNIT_UM + PLATE_PITCH_UM) ** 2 + squares * RESISTOR_PITCH * FILTER_W_UM ** 2
-        if best is None or area < best["area_um2"]:
-            best = {"units": units, "c_pf": c_pf, "r_ohm": high, "squares": squares, "area_um2": area}
+                resistors = [{"w": FILTER_W_UM, "l": divider_l}] * 2 + [{"w": FILTER_W_UM, "l": squares * FILTER_W_UM}]
+                columns = agnd_layout.arrangement(units, rows)
+                if columns is None or not agnd_layout.meanders_fit(side, units, rows, resistors):
+                    continue
+                area = agnd_layout.box_size(side, columns, rows)[0] * height_um
+            # Arrangements of one width tie, and the plate nearest 30 um is taken.
+            key = (round(area, 3), abs(side - FILTER_UNIT_UM))
+            if best is None or key < best["key"]:
+                best = {"units": units, "side_um": side, "rows": rows, "c_pf": c_pf, "r_ohm": high,
+                        "squares": squares, "area_um2": area, "key": key}
+            if rows is not None:
+                break
     if best is None:
         raise SizeError(f"no analog-ground filter up to {FILTER_UNITS_MAX} units and 10 GOhm "
-                        f"reaches {allowance_ff:.3g} fF")
+                        f"reaches {allowance_ff:.3g} fF"
+                        + ("" if height_um is None else f" at the array's height of {height_um:.2f} um"))
     best["divider_ohm"] = 2 * divider_ohm
     best["shift_v"] = leak_a * (best["r_ohm"] + divider_ohm / 2)
     if best["shift_v"] > AGND_SHIFT_MAX_V:
@@ -1045,14 +1106,20 @@ def design(sense, library, wiring, annotation, kt_of=kt):
         area = estimate_area(library, sense, ota, agnd, rr_squares, array[1])
         least_area = min(least_area, area["total"])
         if area["total"] <= AREA_LIMIT_UM2:
-            chosen = (ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array)
+            chosen = (ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array,
+                      (worst_beta, leak, math.sqrt(share)))
             break
     if chosen is None:
         raise SizeError(f"no Miller capacitor up to {CC_UNITS_MAX} units leaves {AGND_NOISE_LEAST_FF} fF "
                         f"of {NOISE_TARGET_FF} fF to the analog ground within {AREA_LIMIT_UM2:.0f} um2 "
                         f"(least area {least_area:.0f} um2)")
-    ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array = chosen
+    ota, needs, slack, window, betas, agnd, driver_n, driver_p, driver_ron, budget, array, allowance = chosen
     _, array_entry, array_lines, array_total, drawn_gain, gain_source, bcs, raised = array
+
+    # The filter of 30 um plates chose Cc. The drawn filter takes the same
+    # noise share with its plates in rows that give it the array's height.
+    agnd = agnd_filter(library, sense, *allowance, array_height(library, sense, array_entry))
+    budget = noise_budget(library, sense, ota, window["nominal"], agnd, driver_ron, kt_of)
     cf_units = array_entry["units"]
     rr_nominal = window["nominal"]
     rr_squares = library.squares("tt", rr_nominal)
@@ -1303,8 +1370,8 @@ def record(sense, result):
                                  "l": snap(result["library"].squares("tt", agnd["divider_ohm"] / 2)
                                            * FILTER_W_UM)},
                      "filter_r": {"model": "rppd", "w": FILTER_W_UM, "l": snap(agnd["squares"] * FILTER_W_UM)},
-                     "filter_c": {"model": "cap_cmim", "w": FILTER_UNIT_UM, "l": FILTER_UNIT_UM,
-                                  "units": agnd["units"]}},
+                     "filter_c": {"model": "cap_cmim", "w": agnd["side_um"], "l": agnd["side_um"],
+                                  "units": agnd["units"], "rows": agnd["rows"]}},
         },
         "points": points_record(result["ota"]),
         "predicted": result["figures"].entries,
@@ -1315,7 +1382,9 @@ def record(sense, result):
     data["parts"], figures = parts.size_parts(sense, result, data["integrator"],
                                               lambda base: cell_name(base, sense.name))
     data["top"] = {"cell": cell_name("integrator", sense.name), "ports": parts.TOP_PORTS}
-    data["predicted"] = {**data["predicted"], **figures.entries, **drawn_area(data).entries}
+    area, plan = drawn_area(data)
+    data["predicted"] = {**data["predicted"], **figures.entries, **area.entries}
+    data["floorplan"] = plan.record()
     return data
 
 

@@ -1257,16 +1257,18 @@ def committed_sizing():
     return yaml.safe_load((ROOT / SOURCE).read_text())
 
 
-def test_drawn_area_sums_every_cell_and_the_allowance():
+def test_drawn_area_is_the_floorplan_box():
     data = committed_sizing()
-    entries = size.drawn_area(data).entries
+    figures, plan = size.drawn_area(data)
+    entries = figures.entries
     cells = ["ota", "caparray", "switches", "cfbank", "drivers", "clockgen", "agnd"]
-    assert [name for name in entries if name.startswith("area_") and name not in ("area_routing_um2", "area_um2")] \
+    assert [name for name in entries if name.startswith("area_") and name not in ("area_channels_um2", "area_um2")] \
         == [f"area_{cell}_um2" for cell in cells]
     total = sum(entries[f"area_{cell}_um2"]["value"] for cell in cells)
-    assert entries["area_routing_um2"]["value"] == pytest.approx(size.ROUTING_SHARE * total, rel=1e-4)
-    assert entries["area_um2"]["value"] == pytest.approx((1 + size.ROUTING_SHARE) * total, rel=1e-4)
+    assert entries["area_um2"]["value"] == pytest.approx(plan.box[0] * plan.box[1], rel=1e-4)
+    assert entries["area_channels_um2"]["value"] == pytest.approx(plan.box[0] * plan.box[1] - total, rel=1e-3)
     assert entries == {name: entry for name, entry in data["predicted"].items() if name in entries}
+    assert data["floorplan"] == plan.record()
 
 
 def test_caparray_share_is_the_array_study_box():
@@ -1277,14 +1279,13 @@ def test_caparray_share_is_the_array_study_box():
     assert data["predicted"]["area_caparray_um2"]["value"] == pytest.approx(22598, rel=1e-4)
 
 
-@pytest.mark.parametrize("margin, refused", [(-1.0, False), (1.0, True)])
+@pytest.mark.parametrize("margin, refused", [(1.0, False), (-1.0, True)])
 def test_drawn_area_just_past_the_limit_is_refused(monkeypatch, margin, refused):
     data = committed_sizing()
-    cells = sum(entry["value"] for name, entry in size.drawn_area(data).entries.items()
-                if name not in ("area_routing_um2", "area_um2"))
-    monkeypatch.setattr(size, "ROUTING_SHARE", (size.AREA_LIMIT_UM2 + margin) / cells - 1)
+    area = size.drawn_area(data)[0].entries["area_um2"]["value"]
+    monkeypatch.setattr(size, "AREA_LIMIT_UM2", area + margin)
     if refused:
-        with pytest.raises(SizeError, match="over 80000 um2"):
+        with pytest.raises(SizeError, match="floorplan of the drawn cells takes"):
             size.drawn_area(data)
     else:
-        assert size.drawn_area(data).entries["area_um2"]["value"] <= size.AREA_LIMIT_UM2
+        assert size.drawn_area(data)[0].entries["area_um2"]["value"] <= size.AREA_LIMIT_UM2

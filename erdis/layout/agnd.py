@@ -5,7 +5,7 @@
 import math
 
 from erdis.layout.primitives import (
-    COLUMN_METAL, DIFFUSION_END, END, PLATE_SPACE, PLATE_SURROUND, RESISTOR_POLY, RESISTOR_SPACE,
+    COLUMN_METAL, DIFFUSION_END, END, IMPLANT_GROWTH, PLATE_SPACE, PLATE_SURROUND, RESISTOR_POLY, RESISTOR_SPACE,
     SALBLOCK_SURROUND, STUB, TOP_STRAP, TOP_VIA, TRACK, TRACK_PITCH, VIA, Cells, LayoutError, Piece, Script,
     cell_script, channel, extblock_hint, head_via, meander, mim_parameters, number, segments, tap_strip)
 
@@ -59,32 +59,61 @@ def nets_of(part):
     return [GROUND] + [port for port in PORTS if port != GROUND] + inner
 
 
+def channel_depth():
+    """Cell bottom below the plate bar's top: the tracks of VSS, VDDA, AGND
+    and the divider's mid point, and the substrate tap under them."""
+    tracks = len(PORTS) + 1
+    return (PLATE_BAR / 2 + (tracks - 1) * TRACK_PITCH + TRACK + TAP_GAP + 2 * DIFFUSION_END
+            + IMPLANT_GROWTH)
+
+
+def box_size(side, columns, rows):
+    """Width and height of the drawn cell for plates of this side."""
+    step = side + 2 * PLATE_SURROUND + PLATE_SPACE
+    return (columns * step - PLATE_SPACE + STRAP_MARGIN + TOP_STRAP,
+            rows * step - PLATE_SPACE + TOP_BAR_GAP + TOP_STRAP + channel_depth())
+
+
+def arrangement(units, rows):
+    """Columns of a plate arrangement, or None where a column would be empty."""
+    columns = math.ceil(units / rows)
+    full = units // rows
+    return columns if full + (units % rows > 0) == columns else None
+
+
+def meanders_fit(side, units, rows, resistors):
+    """The meanders of every resistor end under the full columns of plates."""
+    columns = arrangement(units, rows)
+    step = side + 2 * PLATE_SURROUND + PLATE_SPACE
+    most = rows * step - PLATE_SPACE - 2 * (MEANDER_INSET + RESISTOR_POLY)
+    if columns is None or most < 1.0:
+        return False
+
+    # The short column stands last, so the meanders must end under the full ones.
+    needed = MEANDER_START + TIE_GAP + sum(
+        segments(resistor, most, even=True)[0] * (resistor["w"] + RESISTOR_SPACE) + MEANDER_GAP
+        for resistor in resistors)
+    return needed <= units // rows * step - PLATE_SPACE
+
+
 def shape(capacitor, resistors):
-    """Columns and rows of plates of the least box, no longer than MOST_ASPECT
-    times its width and with no empty column, whose full columns cover the
-    meanders."""
-    step_x = capacitor["w"] + 2 * PLATE_SURROUND + PLATE_SPACE
-    step_y = capacitor["l"] + 2 * PLATE_SURROUND + PLATE_SPACE
-    units = capacitor["units"]
+    """Columns and rows of plates. The sizer gives the rows where the cell's
+    height follows the capacitor array's; otherwise the least box, no longer
+    than MOST_ASPECT times its width and with no empty column, whose full
+    columns cover the meanders."""
+    units, side = capacitor["units"], capacitor["w"]
+    if capacitor.get("rows"):
+        rows = capacitor["rows"]
+        if not meanders_fit(side, units, rows, resistors):
+            raise LayoutError(f"agnd: the resistors fit under no {rows} rows of {units} plates")
+        return arrangement(units, rows), rows
     best = None
     for columns in range(1, units + 1):
         rows = math.ceil(units / columns)
-        full = units // rows
-        if full + (units % rows > 0) != columns:
+        if arrangement(units, rows) != columns or not meanders_fit(side, units, rows, resistors):
             continue
-        height = rows * step_y - PLATE_SPACE
-        most = height - 2 * (MEANDER_INSET + RESISTOR_POLY)
-        if most < 1.0:
-            continue
-        width = columns * step_x - PLATE_SPACE
-
-        # The short column stands last, so the meanders must end under the full ones.
-        needed = MEANDER_START + TIE_GAP + sum(
-            segments(resistor, most, even=True)[0] * (resistor["w"] + RESISTOR_SPACE) + MEANDER_GAP
-            for resistor in resistors)
-        if needed > full * step_x - PLATE_SPACE:
-            continue
-        box = (width + STRAP_MARGIN + TOP_STRAP, height + TOP_BAR_GAP + TOP_STRAP)
+        box = box_size(side, columns, rows)
+        box = (box[0], box[1] - channel_depth())
         if max(box) > MOST_ASPECT * min(box):
             continue
         area = box[0] * box[1]
