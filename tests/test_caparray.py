@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_caparray.py   Layout package move and the capacitor array writer
+# test_caparray.py   OTA record and the capacitor array writer
 # ==============================================================================
 
 import copy
@@ -27,7 +27,7 @@ def digest(data):
 
 
 def recorded():
-    lines = (line.split() for line in (CASES / "ota_before_move.txt").read_text().splitlines()
+    lines = (line.split() for line in (CASES / "ota_recorded.txt").read_text().splitlines()
              if line and not line.startswith("#"))
     return dict(lines)
 
@@ -52,12 +52,12 @@ def array_part():
 
 
 # ------------------------------------------------------------------------------
-# The OTA through the move
+# The OTA against its record
 # ------------------------------------------------------------------------------
 
-def test_ota_tcl_and_gds_are_those_of_the_single_module_writer(tmp_path):
-    before = yaml.safe_load((CASES / "ota_sizing_before_move.yaml").read_text())
-    text = layout.ota_tcl(before, SOURCE)
+def test_ota_tcl_and_gds_are_as_recorded(tmp_path):
+    recorded_sizing = yaml.safe_load((CASES / "ota_sizing_recorded.yaml").read_text())
+    text = layout.ota_tcl(recorded_sizing, SOURCE)
     assert digest(text.encode()) == recorded()["ota.tcl"]
     assert digest(draw(text, "ota", tmp_path).read_bytes()) == recorded()["ota.gds"]
 

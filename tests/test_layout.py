@@ -2,11 +2,14 @@
 # test_layout.py   Magic Tcl writer of the OTA layout
 # ==============================================================================
 
+import math
+
 import pytest
 import yaml
 
 from conftest import SIZING, SOURCE
 from erdis import layout, sizing
+from erdis.layout.primitives import PLATE_SPACE, PLATE_SURROUND
 
 
 def sized():
@@ -70,3 +73,143 @@ def test_pair_at_least_length_is_drawn():
 def test_pair_under_least_length_stops_writer():
     with pytest.raises(layout.LayoutError, match="mp1: fingers of .* x 0.12 um are below"):
         layout.ota_tcl(pair_at(0.12), SOURCE)
+
+
+# ------------------------------------------------------------------------------
+# Floorplan, pins and no-fill cover
+# ------------------------------------------------------------------------------
+
+EDGE_TOLERANCE = 0.005
+PIN_SPACING    = 20.0      # OUT's pin from INN's, um
+NOFILL_REACH   = 1.0
+RING_WIDTH     = 0.3       # guard ring diffusion
+UPPER_METALS   = ("m4", "m5", "m6", "m7")
+COVER_METALS   = ("obsm1", "obsm2", "obsm3", "obsm4", "obsm5", "obsm6", "obsm7")
+COVER_DEVICES  = ("obsactive", "obspoly")
+
+
+def instances(text):
+    """Generator, parameters and origin of every placed instance, by name."""
+    calls = {}
+    for line in text.splitlines():
+        if line.startswith("set cell"):
+            words = line.split("[", 1)[1].rstrip("]").split()
+            calls["$" + line.split()[1]] = (words[1].split("::")[1], dict(zip(words[2::2], words[3::2])))
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("place "):
+            _, cell, name, x, y, *_ = line.split()
+            found[name] = (*calls[cell], float(x), float(y))
+    return found
+
+
+def boxes(text, layer, section=None):
+    """Boxes of the rect lines on a layer, within one titled section if given."""
+    found, inside = [], section is None
+    for line in text.splitlines():
+        if line.startswith("# ") and section is not None:
+            inside = line == f"# {section}"
+        elif inside and line.startswith(f"rect {layer} "):
+            found.append(tuple(map(float, line.split()[2:])))
+    return found
+
+
+def pins(text):
+    return {line.split()[1]: (line.split()[2], tuple(map(float, line.split()[3:])))
+            for line in text.splitlines() if line.startswith("pin ")}
+
+
+def bounds(found):
+    return (min(box[0] for box in found), min(box[1] for box in found),
+            max(box[2] for box in found), max(box[3] for box in found))
+
+
+def covered(found, target):
+    """Whether the union of the boxes holds the target box."""
+    xs = sorted({target[0], target[2], *(value for box in found for value in (box[0], box[2]))})
+    ys = sorted({target[1], target[3], *(value for box in found for value in (box[1], box[3]))})
+    for left, right in zip(xs, xs[1:]):
+        for bottom, top in zip(ys, ys[1:]):
+            x, y = (left + right) / 2, (bottom + top) / 2
+            if not (target[0] < x < target[2] and target[1] < y < target[3]):
+                continue
+            if not any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in found):
+                return False
+    return True
+
+
+def distance(first, second):
+    dx = max(first[0] - second[2], second[0] - first[2], 0.0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0.0)
+    return (dx ** 2 + dy ** 2) ** 0.5
+
+
+def test_cc_takes_two_rows_under_the_devices():
+    text = layout.ota_tcl(sized(), SOURCE)
+    placed_instances = instances(text).values()
+    units = [(parameters, x, y) for generator, parameters, x, y in placed_instances if generator == "cap_cmim"]
+    mos = [(x, y) for generator, _, x, y in placed_instances if generator.startswith("sg13_lv_")]
+    capacitor = sized()["capacitors"][0]
+    assert sum(int(parameters["ny"]) for parameters, _, _ in units) == capacitor["units"]
+    assert max(int(parameters["ny"]) for parameters, _, _ in units) == 2
+    assert len(units) == math.ceil(capacitor["units"] / 2)
+    pitch_y = capacitor["l"] + 2 * PLATE_SURROUND + PLATE_SPACE
+    tops = [y + int(parameters["ny"]) * pitch_y / 2 for parameters, _, y in units]
+    assert max(tops) < min(y for _, y in mos), "Cc is not under the transistors"
+    plate_right = max(x + capacitor["w"] / 2 + PLATE_SURROUND for _, x, _ in units)
+    assert plate_right < max(x for x, _ in mos), "Cc is wider than the transistor rows"
+
+
+def test_inn_pin_on_the_left_edge_beside_the_pair():
+    text = layout.ota_tcl(sized(), SOURCE)
+    left = layout.ota_box(sized())[0]
+    layer, pin = pins(text)["INN"]
+    assert layer in UPPER_METALS
+    assert abs(pin[0] - left) <= EDGE_TOLERANCE, f"INN's pin starts at {pin[0]}, the cell at {left}"
+    guard = bounds(boxes(text, "psd", "Pair guard ring"))
+    assert guard[1] < pin[1] and pin[3] < guard[3], "INN's pin is not beside the input pair"
+
+
+def test_other_pins_on_the_right_or_bottom_edge_away_from_inn():
+    text = layout.ota_tcl(sized(), SOURCE)
+    left, bottom, right, _ = layout.ota_box(sized())
+    found = pins(text)
+    for name, (_, pin) in found.items():
+        edges = [abs(pin[2] - right) <= EDGE_TOLERANCE, abs(pin[1] - bottom) <= EDGE_TOLERANCE]
+        if name == "INP":
+            edges.append(abs(pin[0] - left) <= EDGE_TOLERANCE)
+        if name != "INN":
+            assert any(edges), f"{name}'s pin is on no permitted edge"
+    assert distance(found["OUT"][1], found["INN"][1]) >= PIN_SPACING
+
+
+def test_nofill_covers_the_pair_and_inn():
+    text = layout.ota_tcl(sized(), SOURCE)
+    box = layout.ota_box(sized())
+    guard = bounds(boxes(text, "psd", "Pair guard ring"))
+    reach = tuple(value + sense * NOFILL_REACH for value, sense in zip(guard, (-1, -1, 1, 1)))
+    for layer in COVER_METALS + COVER_DEVICES:
+        found = boxes(text, layer)
+        assert found, f"no {layer} cover"
+        assert all(abs(got - want) <= EDGE_TOLERANCE for got, want in zip(bounds(found), reach)), layer
+    margins = (reach[0] - box[0], reach[1] - box[1], box[2] - reach[2], box[3] - reach[3])
+    assert all(margin >= -EDGE_TOLERANCE for margin in margins), "the cover leaves the cell"
+    for layer in COVER_METALS:
+        assert covered(boxes(text, layer), reach), f"{layer} leaves part of the pair uncovered"
+
+    # The device cover frames the fingers, so at least the guard ring and the
+    # margin beyond it are covered on every side.
+    band = [(reach[0], reach[1], guard[0] + RING_WIDTH, reach[3]), (guard[2] - RING_WIDTH, reach[1], reach[2], reach[3]),
+            (reach[0], reach[1], reach[2], guard[1] + RING_WIDTH), (reach[0], guard[3] - RING_WIDTH, reach[2], reach[3])]
+    for layer in COVER_DEVICES:
+        assert all(covered(boxes(text, layer), side) for side in band), layer
+
+    _, pin = pins(text)["INN"]
+    assert covered(boxes(text, "obsm4"), (pin[0], pin[1] - NOFILL_REACH, pin[2] + NOFILL_REACH, pin[3] + NOFILL_REACH))
+
+
+def test_inn_on_another_device_stops_writer():
+    data = sized()
+    next(device for device in data["devices"] if device["name"] == "mn6")["g"] = "INN"
+    with pytest.raises(layout.LayoutError, match="INN leaves at the left edge"):
+        layout.ota_tcl(data, SOURCE)

@@ -6,9 +6,9 @@ import math
 
 from erdis import sizing as sizing_file
 from erdis.layout.primitives import (
-    COLUMN_PAD, Cells, DEVICE_GAP, DIFFUSION_END, END, EXTBLOCK_SURROUND, GATE_CONTACT, GATE_OFFSET,
+    COLUMN_PAD, Cells, DEVICE_GAP, DIFFUSION_END, END, EXTBLOCK_SURROUND, GATE_CONTACT, GATE_OFFSET, GATE_POLY,
     LayoutError, MINIMUM_RESISTOR, PLATE_SPACE, PLATE_SURROUND, Piece, RESISTOR_HEAD, RESISTOR_POLY,
-    Row, SIDE, STUB, Script, Stub, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_PITCH, VIA, cell_script,
+    Row, SIDE, STUB, Script, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_END, TRACK_PITCH, VIA, cell_script,
     channel, column_nets, extblock_hint, finger_width, mim_parameters, mos_parameters, number, pitch, ring,
     short_gate, tap_strip)
 
@@ -31,7 +31,13 @@ PLATE_BAR         = 1.0
 TOP_BAR_GAP       = 1.0     # bottom plate edge to the TopMetal1 bar
 STRAP_MARGIN      = 2.0
 STRAP_SPACE       = 2.5     # bottom plate strap to TopMetal1 strap
+NOFILL_REACH      = 1.0     # no-fill cover beyond the shapes it covers
+PIN_LENGTH        = 0.3
 PAIR_GATES = {"INN": 0, "INP": 1}
+
+# The top places the OTA beside the capacitor array, so Cc is folded into two
+# rows under the devices to keep the cell narrow rather than least in area.
+CC_ROWS           = 2
 
 
 # ------------------------------------------------------------------------------
@@ -56,6 +62,11 @@ def groups(sizing):
     substrate = {one["b"] for one in nmos + sizing["resistors"]}
     if len(substrate) != 1:
         raise LayoutError(f"one substrate net is drawn, not {', '.join(sorted(substrate)) or 'none'}")
+    terminals = [one[key] for one in devices for key in ("d", "g", "s", "b")]
+    terminals += [one[key] for one in sizing["resistors"] for key in ("p", "n", "b")]
+    terminals += [one[key] for one in sizing["capacitors"] for key in ("plus", "minus")]
+    if terminals.count(first["g"]) != 1:
+        raise LayoutError(f"{first['g']} leaves at the left edge and must reach the gate of {first['name']} alone")
     if len(sizing["capacitors"]) != 1:
         raise LayoutError("one capacitor array is drawn")
     if any(one["model"] != "rppd" for one in sizing["resistors"]):
@@ -63,8 +74,10 @@ def groups(sizing):
     return pair, others, nmos, substrate.pop()
 
 
-def channel_nets(sizing, substrate):
-    """Ports first, then the inner nets in order of appearance."""
+def channel_nets(sizing, substrate, inn):
+    """Inner nets in order of appearance from the bottom, then the ports with
+    the bottom plate's net lowest, so that the plate straps rising from the
+    array end below the other ports' pins. INN takes no track."""
     found = [substrate]
     for device in sizing["devices"]:
         found += [device["d"], device["g"], device["s"]]
@@ -72,23 +85,14 @@ def channel_nets(sizing, substrate):
         found += [resistor["p"], resistor["n"]]
     for capacitor in sizing["capacitors"]:
         found += [capacitor["plus"], capacitor["minus"]]
-    ports = [port for port in sizing["ports"] if port in found]
-    return ports + [net for net in dict.fromkeys(found) if net not in ports]
+    ports = [port for port in sizing["ports"] if port in found and port != inn]
+    ports.sort(key=lambda port: port != sizing["capacitors"][0]["minus"])
+    return [net for net in dict.fromkeys(found) if net not in ports and net != inn] + ports
 
 
-def array_shape(units, step_x, step_y, block_width, block_height):
-    """Rows and columns of the capacitor array that give the smallest box
-    above a transistor block of the given size."""
-    best = None
-    for rows in range(1, units + 1):
-        columns = math.ceil(units / rows)
-        if rows > 1 and math.ceil(units / (rows - 1)) == columns:
-            continue
-        width = max(block_width, columns * step_x) + 2 * STRAP_MARGIN + TOP_STRAP
-        height = block_height + rows * step_y + ARRAY_GAP + TOP_BAR_GAP + TOP_STRAP
-        if best is None or width * height < best[0]:
-            best = (width * height, rows, columns)
-    return best[1], best[2]
+def grown(box, reach):
+    left, bottom, right, top = box
+    return left - reach, bottom - reach, right + reach, top + reach
 
 
 # ------------------------------------------------------------------------------
@@ -97,14 +101,15 @@ def array_shape(units, step_x, step_y, block_width, block_height):
 
 class Layout:
     """PMOS row above a Metal4 channel, NMOS and resistors below it, and the
-    capacitor array above everything."""
+    capacitor array under everything."""
 
     def __init__(self, sizing):
         self.sizing = sizing
         self.pair, self.others, self.nmos, self.substrate = groups(sizing)
+        self.inn = self.pair[0]["g"]
         self.script = Script()
         self.cells = Cells()
-        self.nets = channel_nets(sizing, self.substrate)
+        self.nets = channel_nets(sizing, self.substrate, self.inn)
 
         bottom = GATE_CONTACT + VIA / 2 + SIDE + END + 0.25 + CHANNEL_MARGIN
         self.track_y = {net: bottom + TRACK + k * TRACK_PITCH for k, net in enumerate(self.nets)}
@@ -115,6 +120,10 @@ class Layout:
         self.array = []
         self.straps = {}
         self.blocks = []
+        self.right = None
+        self.pair_box = None
+        self.pair_strip = None
+        self.inn_box = None
 
     def input_pair(self):
         """ABBA units of two fingers around a shared drain, a dummy finger at
@@ -128,10 +137,11 @@ class Layout:
         tail = first["s"]
         order = [(first, second, second, first)[k % 4] for k in range(2 * units)]
         fingers = 4 * units + 2
-        start = RING_GAP + 5 * DIFFUSION_END + WELL_SURROUND + GUARD_GAP + 0.5
+        start = RING_GAP + 5 * DIFFUSION_END + WELL_SURROUND + GUARD_GAP + NOFILL_REACH
         columns = [start + k * step for k in range(fingers + 1)]
         bottom, top = row.edge, row.far_edge(width)
         gate_top = top + GATE_CONTACT
+        self.pair_strip = (columns[0] - DIFFUSION_END, bottom - GATE_POLY, columns[-1] + DIFFUSION_END, top + GATE_POLY)
 
         # A short dummy takes its gate contact on the side away from the
         # neighbouring unit's gates, which would crowd it on Metal1.
@@ -163,13 +173,19 @@ class Layout:
         script.section("Pair gates")
         a_units = [k for k, device in enumerate(order) if device is first]
         b_units = [k for k, device in enumerate(order) if device is second]
-        script.rect("m2", columns[2 * a_units[0] + 1], gate_top - VIA / 2, columns[2 * a_units[-1] + 3], gate_top + VIA / 2)
+        bar_right = columns[2 * a_units[-1] + 3]
+        script.rect("m2", columns[2 * a_units[0] + 1], gate_top - VIA / 2, bar_right, gate_top + VIA / 2)
         route_x = columns[0] - GATE_OFFSET
         via_x = columns[2 * a_units[0] + 1] + step / 2
         script.via("via2", via_x, gate_top)
-        script.rect("m3", route_x - STUB, gate_top - STUB, via_x + VIA / 2 + END, gate_top + STUB)
-        row.stubs.append(Stub(first["g"], route_x, gate_top, False))
+        script.rect("m3", route_x - VIA / 2 - END, gate_top - STUB, via_x + VIA / 2 + END, gate_top + STUB)
         row.gate(second["g"], columns[2 * b_units[0] + 1], columns[-1] + GATE_OFFSET)
+
+        script.section(f"{first['g']} to the left edge")
+        script.via("via3", route_x, gate_top)
+        script.rect("m4", 0.0, gate_top - TRACK, route_x + VIA / 2 + END, gate_top + TRACK)
+        script.pin(first["g"], "m4", 0.0, gate_top - TRACK, PIN_LENGTH, gate_top + TRACK)
+        self.inn_box = (0.0, gate_top - TRACK, max(bar_right, via_x + VIA / 2 + END), gate_top + TRACK)
 
         script.section("Pair well tie ring")
         left = columns[0] - 2 * DIFFUSION_END - RING_GAP
@@ -198,7 +214,8 @@ class Layout:
         script.via_pad("m2", tie_x, guard[1])
         script.rect("m2", tie_x - VIA / 2, guard[1] - VIA / 2, tie_x + VIA / 2 + COLUMN_PAD, guard[1] + VIA / 2)
         row.stack(self.substrate, tie_x, guard[1])
-        return guard[2] + DIFFUSION_END, guard[3] + DIFFUSION_END
+        self.pair_box = grown(guard, DIFFUSION_END)
+        return self.pair_box[2]
 
     def shared_well(self, left):
         """PMOS outside the pair in one n-well, with a well tie strip beyond them."""
@@ -213,7 +230,7 @@ class Layout:
             far = max(far, row.far_edge(width))
             ties += [(first + k * step, row.far_edge(width)) for k, net in enumerate(column_nets(device)) if net == device["b"]]
         if not self.others:
-            return left, row.edge
+            return left
         if not ties:
             raise LayoutError(f"no PMOS column is on the well net {self.others[0]['b']}")
         right = next_x - DEVICE_GAP + DIFFUSION_END + WELL_MARGIN
@@ -222,7 +239,7 @@ class Layout:
         tap_strip(script, "nsc", "nsd", left + WELL_MARGIN, right - WELL_MARGIN, strip_y)
         row.tie(ties, strip_y)
         script.rect("nwell", left, row.edge - WELL_MARGIN, right, well_top)
-        return right, well_top
+        return right
 
     def lower_row(self):
         """NMOS then resistors, above a substrate tap strip."""
@@ -258,68 +275,93 @@ class Layout:
         row.tie(ties, strip_y)
         return next_x, strip_y - DIFFUSION_END
 
-    def capacitor_array(self, block, bottom):
-        """Columns of cap_cmim units; bottom plates joined by a Metal5 bar
-        below, top plates by a TopMetal1 bar above."""
+    def capacitor_array(self, block_right, top):
+        """Columns of cap_cmim units hanging from a Metal5 bar that joins the
+        bottom plates, with the top plates joined by a TopMetal1 bar below."""
         script = self.script
         capacitor = self.sizing["capacitors"][0]
         plate_w, plate_l = capacitor["w"] + 2 * PLATE_SURROUND, capacitor["l"] + 2 * PLATE_SURROUND
         step_x, step_y = plate_w + PLATE_SPACE, plate_l + PLATE_SPACE
-        rows, columns = array_shape(capacitor["units"], step_x, step_y, block[0], block[1])
-        script.section(f"Capacitor {capacitor['name']}, {capacitor['units']} units in {columns} columns")
-        left, tops = capacitor["units"], []
+        rows = min(CC_ROWS, capacitor["units"])
+        columns = math.ceil(capacitor["units"] / rows)
+        script.section(f"Capacitor {capacitor['name']}, {capacitor['units']} units in {rows} rows of {columns} columns")
+        left, lowest = capacitor["units"], []
         for k in range(columns):
             count = min(rows, left)
             left -= count
             parameters = mim_parameters(capacitor["w"], capacitor["l"], count)
             x = k * step_x + plate_w / 2
-            y = bottom + count * step_y / 2 - PLATE_SPACE / 2
+            y = top - count * step_y / 2 + PLATE_SPACE / 2
             self.array.append(Piece(self.cells.get(capacitor["model"], parameters), f"{capacitor['name']}_{k + 1}", x, y))
-            script.cover(x - plate_w / 2, y - count * step_y / 2 + PLATE_SPACE / 2,
-                         x + plate_w / 2, y + count * step_y / 2 - PLATE_SPACE / 2)
-            tops.append((x, y + (count - 1) * step_y / 2))
+            script.cover(x - plate_w / 2, top - count * step_y + PLATE_SPACE, x + plate_w / 2, top)
+            lowest.append((x, y - (count - 1) * step_y / 2))
         array_right = columns * step_x - PLATE_SPACE
-        array_top = bottom + rows * step_y - PLATE_SPACE
-        minus_x = max(block[0], array_right) + STRAP_MARGIN
+        array_bottom = top - rows * step_y + PLATE_SPACE
+        minus_x = max(block_right, array_right) + STRAP_MARGIN
         plus_x = max(minus_x + STRAP_SPACE, array_right + STRAP_MARGIN + TOP_STRAP / 2) + TOP_STRAP / 2
         minus_y, plus_y = self.track_y[capacitor["minus"]], self.track_y[capacitor["plus"]]
 
         script.section("Bottom plates")
-        script.rect("m5", 0.0, bottom - PLATE_BAR, minus_x + 0.5, bottom)
-        script.rect("m5", minus_x - 0.5, minus_y - TRACK, minus_x + 0.5, bottom)
+        script.rect("m5", 0.0, top, minus_x + 0.5, top + PLATE_BAR)
+        script.rect("m5", minus_x - 0.5, top, minus_x + 0.5, minus_y + TRACK)
         script.via("via4", minus_x, minus_y)
 
         script.section("Top plates")
-        bar = array_top + TOP_BAR_GAP
-        script.rect("m6", tops[0][0] - TOP_STRAP / 2, bar, plus_x + TOP_STRAP / 2, bar + TOP_STRAP)
-        for x, y in tops:
-            script.rect("m6", x - TOP_STRAP / 2, y, x + TOP_STRAP / 2, bar)
-        via_y = plus_y + 1.2
-        script.rect("m6", plus_x - TOP_STRAP / 2, plus_y + 0.3, plus_x + TOP_STRAP / 2, bar)
+        bar = array_bottom - TOP_BAR_GAP
+        script.rect("m6", lowest[0][0] - TOP_STRAP / 2, bar - TOP_STRAP, plus_x + TOP_STRAP / 2, bar)
+        for x, y in lowest:
+            script.rect("m6", x - TOP_STRAP / 2, bar, x + TOP_STRAP / 2, y)
+        via_y = plus_y - 1.2
+        script.rect("m6", plus_x - TOP_STRAP / 2, bar, plus_x + TOP_STRAP / 2, plus_y - 0.3)
         script.via("via5", plus_x, via_y, TOP_VIA)
-        script.rect("m5", plus_x - TOP_VIA / 2, plus_y - TRACK, plus_x + TOP_VIA / 2, via_y + TOP_VIA / 2)
+        script.rect("m5", plus_x - TOP_VIA / 2, via_y - TOP_VIA / 2, plus_x + TOP_VIA / 2, plus_y + TRACK)
         script.via("via4", plus_x, plus_y)
         self.straps = {capacitor["minus"]: [minus_x], capacitor["plus"]: [plus_x]}
+        self.right = plus_x + TOP_STRAP / 2
 
     def channel(self):
+        """Tracks, with every port but INN run out to a pin on the right edge."""
         script = self.script
-        ends = channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, self.straps)
+        ports = [port for port in self.sizing["ports"] if port != self.inn]
+        reach = {net: list(xs) for net, xs in self.straps.items()}
+        for port in ports:
+            if port not in self.track_y:
+                raise LayoutError(f"port {port} is on no device")
+            reach.setdefault(port, []).append(self.right - TRACK_END)
+        channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, reach)
 
         script.section("Ports")
-        for port in self.sizing["ports"]:
-            if port not in ends:
-                raise LayoutError(f"port {port} is on no device")
+        for port in ports:
             y = self.track_y[port]
-            script.pin(port, "m4", ends[port], y - TRACK, ends[port] + 0.3, y + TRACK)
+            script.pin(port, "m4", self.right - PIN_LENGTH, y - TRACK, self.right, y + TRACK)
+
+    def nofill(self):
+        """Cover of every layer over the input pair, and of the metals over
+        INN from its pin to the pair. The pin sits on the cell's left edge, so
+        its cover stops there and the top's cover of SUM carries on."""
+        script = self.script
+        left, bottom, right, top = grown(self.pair_box, NOFILL_REACH)
+
+        # Magic's GDS input takes drawn Activ and GatPoly out of their no-fill
+        # layers within one cell only, so a cover over the generators' devices
+        # cuts their diffusion and gates once the cell is flattened for LVS.
+        # The device cover therefore frames the fingers' strip, where no fill
+        # would fit anyway.
+        strip_left, strip_bottom, strip_right, strip_top = self.pair_strip
+        script.nofill(strip_left, strip_bottom, strip_right, strip_top)
+        for box in ((left, bottom, strip_left, top), (strip_right, bottom, right, top),
+                    (strip_left, bottom, strip_right, strip_bottom), (strip_left, strip_top, strip_right, top)):
+            script.nofill(*box, devices=True)
+
+        left, bottom, right, top = self.inn_box
+        script.nofill(left, bottom - NOFILL_REACH, right + NOFILL_REACH, top + NOFILL_REACH)
 
     def draw(self):
-        right, top = self.input_pair()
-        right, well_top = self.shared_well(right + WELL_SPACE)
+        right = self.shared_well(self.input_pair() + WELL_SPACE)
         lower_right, lower_bottom = self.lower_row()
-        block_top = max(top, well_top)
-        block = (max(right, lower_right), block_top - lower_bottom)
-        self.capacitor_array(block, block_top + ARRAY_GAP + PLATE_BAR)
+        self.capacitor_array(max(right, lower_right), lower_bottom - ARRAY_GAP - PLATE_BAR)
         self.channel()
+        self.nofill()
         extblock_hint(self.script, self.blocks)
 
     def instances(self):

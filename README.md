@@ -507,13 +507,37 @@ seed is fixed and the GDS dates are set to 1970, so one sizing gives one GDS.
 
 | Cell | Module | Drawn |
 |---|---|---|
-| ota | `erdis/layout/ota.py` | PMOS row with the interdigitated pair in its own substrate guard ring, NMOS row, Metal4 channel, Miller capacitor above |
+| ota | `erdis/layout/ota.py` | PMOS row with the interdigitated pair in its own substrate guard ring, NMOS row, Metal4 channel, Miller capacitor in two rows below |
 | caparray | `erdis/layout/caparray.py` | Common-centroid array of the Cf and Cref units with its dummy ring and guard ring |
 | switches, cfbank, drivers, clockgen | `erdis/layout/logic.py` | NMOS row, Metal4 channel and PMOS row, then rppd meanders and cap_cmim units to the right (section 10.4) |
 | agnd | `erdis/layout/agnd.py` | Filter capacitor units with the rppd divider and filter resistor under them (section 10.4) |
 
-The OTA's Tcl and GDS are byte-identical to those of the single-module writer
-that came before the package (`tests/test_caparray.py`).
+The top places the OTA beside the capacitor array, so the OTA's Miller
+capacitor is folded into two rows of cap_cmim units under the NMOS row, and the
+cell is no wider than its transistor rows and the two plate straps. INN, the
+input pair's gate net that goes to SUM, runs from the pair's gates on Metal3
+and Metal4 straight to the left edge beside the pair and takes no channel
+track. Every other port runs its Metal4 track out to the right edge, above the
+ends of the plate straps. The worst_load cell measures 144.02 by 88.10 um, and
+its pins are listed below (cell coordinates, Metal4 pins 0.3 um long).
+
+| Port | Edge | Pin (um) |
+|---|---|---|
+| INN | left | x 0 to 0.30, y 15.935 to 16.235 |
+| OUT | right | x 143.72 to 144.02, y 5.965 to 6.265 |
+| VDDA, VSS, IBIAS, INP | right | x 143.72 to 144.02, tracks at 0.6 um pitch above OUT |
+
+The input pair with its dummies and guard ring, and INN's metal out to its pin,
+are covered by the kit's no-fill layers of Metal1 to TopMetal2 up to 1.0 um
+beyond the guard ring. The cover stops at the cell's left edge, where the top's
+cover of SUM goes on. Activ.nofill and GatPoly.nofill frame the pair's strip of
+fingers instead of covering it, because Magic's GDS input takes drawn Activ and
+GatPoly out of them within one cell only, and a cover over the generators'
+devices would cut their diffusion and gates in the flattened LVS netlist.
+Extracted, INN reads no capacitance to OUT and 8.60 fF to every other net
+(8.15 fF to tail), against 0.26 fF and 25.0 fF with Cc above the devices and
+INN on a channel track. `tests/test_caparray.py` holds the OTA's Tcl and GDS
+for a recorded sizing byte for byte.
 
 ### 10.1 Capacitor array
 
@@ -674,16 +698,16 @@ and `erdis size` prints them.
 
 | Figure | Area (um2) |
 |---|---|
-| `area_ota_um2` | 12196 |
+| `area_ota_um2` | 12689 |
 | `area_caparray_um2` | 22598 |
-| `area_switches_um2` | 4738 |
+| `area_switches_um2` | 4555 |
 | `area_cfbank_um2` | 460 |
 | `area_drivers_um2` | 63 |
 | `area_clockgen_um2` | 2718 |
 | `area_agnd_um2` | 21555 |
-| `area_routing_um2` | 9649 |
-| `area_um2` | 73976 |
+| `area_routing_um2` | 9696 |
+| `area_um2` | 74333 |
 
-The cells take 64327 um2, 0.80 of the 80000 um2 row, and 0.92 with the
+The cells take 64637 um2, 0.81 of the 80000 um2 row, and 0.93 with the
 routing allowance.
 
