@@ -12,6 +12,13 @@ from nets import LAYERS, LayoutError, Nets, read, where
 
 MARGIN = 1.0    # um of cover beyond each shape's bounding box
 
+# The kit's Activ filler keeps 0.42 um from drawn Activ (AFil.c1) and 1.1 um
+# from GatPoly and contacts; its GatPoly filler keeps 1.1 um from all three.
+# Over the devices themselves no cover can be drawn, because Magic cuts the
+# drawn Activ and GatPoly of a cell's instances with it, so the least of
+# those distances around the drawn device layers counts as cover.
+FEOL_KEEPOUT = 0.42
+
 # Kit name, drawn layer, no-fill layer
 METALS = (
     ("Metal1",    "metal1",    (8, 23)),
@@ -27,6 +34,7 @@ DEVICES = (
     ("GatPoly",   "gatpoly",   (5, 23)),
 )
 PIN = 2         # pin purpose of each metal
+METAL_TITLES = {title for title, _, _ in METALS}
 
 
 def box_text(box):
@@ -40,11 +48,27 @@ def layer_region(nets, pair, merged=True):
     return region
 
 
-def grown(region, margin):
-    """Bounding box of every polygon of the region, grown by the margin."""
+def drawn_box(layout, cell):
+    """Bounding box of the cell's drawn layers, no-fill layers left out."""
+    box = db.Box()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != 23:
+            box += cell.bbox(index)
+    return box
+
+
+def grown(region, margin, edge):
+    """Bounding box of every polygon of the region, grown by the margin. With
+    the cell's edge given, a side on that edge, where a pin is, grows no
+    further; the level above carries the cover on."""
     boxes = db.Region()
+    edge = edge or db.Box(-2 ** 30, -2 ** 30, 2 ** 30, 2 ** 30)
     for polygon in region.each():
-        boxes.insert(polygon.bbox().enlarged(margin, margin))
+        box = polygon.bbox()
+        boxes.insert(db.Box(box.left if box.left <= edge.left else box.left - margin,
+                            box.bottom if box.bottom <= edge.bottom else box.bottom - margin,
+                            box.right if box.right >= edge.right else box.right + margin,
+                            box.top if box.top >= edge.top else box.top + margin))
     return boxes
 
 
@@ -96,21 +120,25 @@ def check(gds, cell_name, sum_name):
 
     # Protected area, on every metal and on Activ and GatPoly around MOS
     margin = round(MARGIN / layout.dbu)
+    edge = drawn_box(layout, cell)
     everything, device_area = db.Region(), db.Region()
-    for _, region in found + devices:
-        everything += grown(region, margin)
+    for kind, region in found + devices:
+        everything += grown(region, margin, edge if kind.split()[0] in METAL_TITLES else None)
     for _, region in devices:
-        device_area += grown(region, margin)
+        device_area += grown(region, margin, None)
     everything.merge()
     device_area.merge()
+
     print(f"protected area spans {box_text(everything.bbox())}")
 
+    keepout = round(FEOL_KEEPOUT / layout.dbu)
+    device_layers = (nets.drawn("activ") + nets.drawn("gatpoly") + nets.drawn("cont")).sized(keepout)
     misses = []
-    checked = [(title, drawn, everything) for title, drawn, _ in METALS]
+    checked = [(title, covers[title] + nets.drawn(drawn), everything) for title, drawn, _ in METALS]
     if not device_area.is_empty():
-        checked += [(title, drawn, device_area) for title, drawn, _ in DEVICES]
-    for title, drawn, required in checked:
-        uncovered = required - (covers[title] + nets.drawn(drawn))
+        checked += [(title, covers[title] + device_layers, device_area) for title, _, _ in DEVICES]
+    for title, covered, required in checked:
+        uncovered = required - covered
         pieces = sorted(uncovered.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
         misses += [(title, polygon.area() * layout.dbu ** 2, polygon.bbox()) for polygon in pieces]
     return misses

@@ -347,21 +347,23 @@ def test_caparray_full_cover_passes(python, tmp_path):
     assert "found on SUM: 72 MIM on 72 plate shapes" in "\n".join(result[1])
 
 
-@pytest.mark.parametrize("side", ["left", "top"])
+# The array's SUM pin lies on its left edge (earlier on its top edge), where
+# the cover may end at the cell's edge, so the cut is made on the other two.
+@pytest.mark.parametrize("side", ["right", "bottom"])
 def test_caparray_cover_cut_back_fails(python, tmp_path, side):
     code, lines = nofill_check(python, covered(python, tmp_path, cut=[side, 1.0]))
     failed((code, lines), "no-fill", "uncovered piece")
-    area_left, _, _, area_top = protected(lines)
+    _, area_bottom, area_right, _ = protected(lines)
     pieces = uncovered(lines)
     assert {layer for layer, *_ in pieces} == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
                                                "TopMetal1", "TopMetal2"}, "\n".join(lines)
 
     # Every piece lies in the strip that was cut away
     for _, left, bottom, right, top in pieces:
-        if side == "left":
-            assert abs(left - area_left) < 0.0005 and right <= area_left + 1.0005, "\n".join(lines)
+        if side == "right":
+            assert abs(right - area_right) < 0.0005 and left >= area_right - 1.0005, "\n".join(lines)
         else:
-            assert abs(top - area_top) < 0.0005 and bottom >= area_top - 1.0005, "\n".join(lines)
+            assert abs(bottom - area_bottom) < 0.0005 and top <= area_bottom + 1.0005, "\n".join(lines)
 
 
 def test_caparray_without_cover_fails(python, tmp_path):
@@ -408,3 +410,14 @@ def test_drawn_cover_passes(python, cell, net):
     if not cover_shapes(python, gds):
         pytest.skip(f"{cell} has no TopMetal1.nofill (126/23) shape, its cover is not drawn yet")
     passed(nofill_check(python, gds, cell, net), "no-fill")
+
+
+# The OTA's INN pin lies on the cell's left edge, where the cover may end at
+# the edge: a cover cut back to the edge passes, a little further fails.
+@pytest.mark.parametrize("cut, verdict", [(1.0, "pass"), (1.05, "fail")])
+def test_pin_on_the_cell_edge_is_covered_to_the_edge(python, tmp_path, cut, verdict):
+    gds = BUILT / "ota.gds"
+    assert gds.is_file(), f"{gds} is missing (make gds writes it)"
+    copy = covered(python, tmp_path, gds, "ota", net="INN", layers=METALS, cut=["left", cut])
+    code, lines = nofill_check(python, copy, "ota", "INN")
+    assert lines[-1].startswith(f"no-fill: {verdict}") and (code == 0) == (verdict == "pass"), "\n".join(lines)

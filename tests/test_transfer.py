@@ -4,6 +4,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -447,3 +448,57 @@ def test_transfer_search_holds_the_bench_steps(linear, tmp_path):
     # transfer bench finds the same base as the offset bench.
     offset = run(BENCHES / "offset.sp", tmp_path / "run", LINEAR)
     assert abs(linear["offset_ff"] - offset["input_ff"]) <= 1e-3 / 0.58e12 * 1e15, (linear, offset)
+
+
+# ------------------------------------------------------------------------------
+# Gain-error budget against the bench
+# ------------------------------------------------------------------------------
+# The sizer's predicted sensitivity holds every drawn cell's extracted
+# SUM-to-OUT capacitance and the routing allowance. The same capacitance is
+# put between SUM and OUT of the schematic bench, which runs with the
+# schematic OTA at ff_cold, the budget's corner.
+
+SENSITIVITY_TOLERANCE_PCT = 0.15
+
+
+def wired_deck(path, capacitance_ff):
+    deck = Path(path).read_text()
+    head, control, tail = deck.partition("\n.control")
+    return f"{head}\nCwiring sum out {capacitance_ff:.4f}f\n{control}{tail}"
+
+
+def drawn_coupling_ff(design):
+    predicted = design["predicted"]
+    cells = sum(predicted[f"{cell}_sum_out_ff"]["value"] for cell in ("array", "switches", "ota"))
+    return cells + size.ROUTING_ALLOWANCE_FF
+
+
+@pytest.fixture(scope="module")
+def wired(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wired")
+    (folder / "transfer.sp").write_text(wired_deck(BENCHES / "transfer.sp", drawn_coupling_ff(design)))
+    return runner.run(folder / "transfer.sp", folder / "run", "ff_cold", [DESIGN / "ota.spice", NETLIST])
+
+
+def test_wired_deck_holds_one_coupling(design):
+    deck = wired_deck(BENCHES / "transfer.sp", 12.5)
+    assert deck.count("\nCwiring sum out 12.5000f\n") == 1
+    assert deck.index("Cwiring") < deck.index("\n.control")
+
+
+def test_predicted_sensitivity_against_the_bench(design, library, wired):
+    predicted = design["predicted"]["sensitivity_ff_cold_pct"]["value"]
+    measured = wired["gain_error_pct"]
+    assert abs(measured - predicted) <= SENSITIVITY_TOLERANCE_PCT, (measured, predicted)
+
+    # The couplings at twice or half their size would be seen
+    share = drawn_coupling_ff(design) / group_plate_ff(design, library.area_ff_um2("ff_cold")) * 100
+    assert share > 2 * SENSITIVITY_TOLERANCE_PCT
+    assert abs(measured - (predicted - share)) > SENSITIVITY_TOLERANCE_PCT
+    assert abs(measured - (predicted + share / 2)) > SENSITIVITY_TOLERANCE_PCT
+
+
+def group_plate_ff(design, carea_ff_um2):
+    """Plate of the fixed 2 pF group, fF."""
+    unit = design["integrator"]["cf_unit"]
+    return design["integrator"]["cf_units_per_group"] * unit["w"] * unit["l"] * carea_ff_um2
