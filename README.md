@@ -250,8 +250,8 @@ sign-off corner, and the corner that is worst for each constraint sets it.
 | Output stage | Least current whose phase margin holds 65° in the integrate network at Cf = 2 and 8 pF, with 2900 of gain and Vdsat under 0.2 V, Rz = 1/gm6 |
 | Miller capacitor | Least number of 26 um units that leaves at least 0.1 fF of the 0.7 fF noise target to the analog-ground filter and keeps a first estimate of the area (`area_estimate_um2`) under 80000 um2 |
 | Reset resistor | Geometric mean of the least Rr for 45° in reset and the greatest Rr that leaves 0.1 % on Cf after the reset time |
-| Analog-ground filter | rppd and cap_cmim of least area whose noise, differenced over the half period, fills the rest of the target |
-| Capacitor array | The candidate array of least drawn area whose gain error at bcs stays within 2.7 % (section 10.2), with 8 to 16 units per 2 pF group and Cref in the same units as an even count |
+| Analog-ground filter | rppd and cap_cmim whose noise, differenced over the half period, fills the rest of the target. Plates of 30 um of least plate and resistor area choose Cc; the drawn filter then takes the plate side and number of rows that give the cell the capacitor array's height, and of those the narrowest cell, with ties going to the plate nearest 30 um |
+| Capacitor array | The candidate array of least drawn area, with 8 to 16 units per 2 pF group and Cref in the same units as an even count. Its gain-error budget at bcs (section 10.2) must stay within 2.7 %; otherwise the sizer raises A·β through the output device's length (2 um, then 3 um), and then the unit size, and says which in the budget's equation |
 | Switches and drivers | On-resistance as 1/gm at the switch's Vgs, the reset switch under 10 % of Rr and at least 1 um wide, and the drivers under 1 kOhm. The sizer also gives the reset switch's off current at ff, 85 C and 1.14 V from the off table (`reset_leak_pa`) |
 | Cf select gates | Least transmission gate (PMOS twice the NMOS) under 2 kOhm for OUT from 0.2 to 1.0 V |
 | Logic | Least widths for a 2 ns edge, C·VDD/(2·Ion) at the slowest corner, with minimum devices of 0.5 and 1 um |
@@ -274,14 +274,39 @@ device's current with its gm/ID, gm/gds and Vdsat at every sign-off corner, and
 under `predicted` every figure with its unit, equation and the corner that is
 worst for it. The sizer refuses a profile for which no Miller capacitor up to
 12 units meets the noise target within the area limit, no candidate array
-holds the gain-error budget, or the candidate arrays in `build/array` were
+holds the gain-error budget, the annotation of the drawn cells (section 6.1)
+is missing or lacks a cell, or the candidate arrays in `build/array` were
 drawn at a unit that the tables no longer give. It also refuses a sizing whose
-drawn cells and routing allowance exceed the area limit (section 10.5). Under `faulted`
+floorplan exceeds the area limit (section 10.5). Under `faulted`
 it holds the figures that the planted faults should produce: the INL with the
 input pair at 0.13 um, the settling error with a quarter of the tail current,
 the gain error with one Cf unit dropped, and the noise with kT halved. It also
 holds the reset margin at 8 pF with one switched group's Rr at a quarter of
 its length, a mutant of a random draw that no bench catches.
+
+### 6.1 Annotation of the drawn cells
+
+The gain-error budget needs figures that only the drawn cells give, so the
+sizer reads them from `designs/PROFILE/annotation.yaml`, which
+`python -m erdis.annotate PROFILE` writes (`make annotate`, part of
+`make checks`). It holds the two figures listed below.
+
+| Figure | Source |
+|---|---|
+| SUM-to-OUT capacitance of the switches and the OTA | `erdis.wiring` on the cells that `signoff extract` writes: SUM to OUT and to r0 to r3 for the switches, INN to OUT for the OTA, with each cell's SUM wiring to every other net beside it |
+| Drawn OTA's gain at tt, ss_hot and ff_cold | `signoff sim` of the loop bench (DC gain at AGND) and the swing bench (least gain over OUT = AGND ± 0.35 V) on the extracted OTA; the budget takes the least of the two |
+
+The annotation also holds a digest of the OTA's device, capacitor and
+resistor lists. Where the sizer's OTA matches it, the measured gain stands.
+An OTA raised from the measured one takes the equation's gain times the
+measured-to-equation ratio of the measured OTA, and any other OTA the
+equation's gain over 1.9, the upper end of the equation's measured excess; the
+budget's equation names which. The build writes a fresh annotation into
+`build/render/designs/PROFILE/`, where the sign-off run's `rebuilt` check
+compares it with the committed one, so a stale annotation fails the run.
+`make views` copies it over, and the sizing is redone from it. The profiles
+other than worst_load are not drawn; their tests size them with a stand-in
+annotation under `tests/cases/size/`.
 
 ## 7. Predicted figures against ngspice
 
