@@ -18,6 +18,7 @@ CONFIG      = "signoff/integrator.toml"
 EXTRACTED   = "build/extracted"
 SIM_OUT     = "build/annotate"
 SIM_LIMIT_S = 900
+FINISHED    = "Not a sign-off."    # signoff sim's last line once every run is done
 
 # Cells with a terminal on SUM beside the array, whose extracted coupling
 # joins the gain-error budget. The array's own comes from its candidates.
@@ -27,9 +28,11 @@ CELLS = {
 }
 
 # The loop bench gives the gain at AGND, the swing bench the least over
-# OUT = AGND +/- 0.35 V.
+# OUT = AGND +/- 0.35 V and the gain at both ends and the middle.
 GAIN_BENCHES = {"loop": "dc_gain_db", "swing": "gain_min_db"}
-GAIN_CORNERS = ("tt", "ss_hot", "ff_cold")
+SWING_POINTS = ("gain_low_db", "gain_mid_db", "gain_high_db")
+GAIN_CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot_low")
+CROSSINGS    = ("ff_hot_low",)      # corners of the sign-off run that the sizer's tables do not hold
 
 
 class AnnotationError(ValueError):
@@ -79,15 +82,26 @@ def run_benches(config, out, corners=GAIN_CORNERS):
         result = subprocess.run(command, capture_output=True, text=True, timeout=SIM_LIMIT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise AnnotationError(f"signoff sim did not run: {error}") from None
-    if result.returncode:
-        raise AnnotationError(f"signoff sim failed ({result.returncode}): {result.stderr.strip()[-400:]}")
+    # A row that a bench misses, such as the OTA gain at the fast-hot
+    # crossing, ends the run with a non-zero code; the figures still stand
+    # when the run got to its closing line.
+    if result.returncode and FINISHED not in result.stdout:
+        raise AnnotationError(f"signoff sim failed ({result.returncode}): "
+                              f"{(result.stderr or result.stdout).strip()[-400:]}")
+
+
+def slope_gain_db(low_db, mid_db, high_db):
+    """Gain whose inverse is the mean of 1/A over the swing (Simpson's rule),
+    which sets the transfer slope between the ends."""
+    inverse = (10 ** (-low_db / 20) + 4 * 10 ** (-mid_db / 20) + 10 ** (-high_db / 20)) / 6
+    return -20 * math.log10(inverse)
 
 
 def read_gains(out, corners=GAIN_CORNERS):
-    """Gain at AGND and the least over the swing at each corner, dB, from the run logs."""
+    """Gain at AGND, the least over the swing and the slope's gain at each corner, dB, from the run logs."""
     gains = {}
     for corner in corners:
-        entry = {}
+        entry, points = {}, {}
         for bench, figure in GAIN_BENCHES.items():
             log = Path(out) / "spec" / bench / corner / "run.log"
             try:
@@ -96,10 +110,14 @@ def read_gains(out, corners=GAIN_CORNERS):
                 raise AnnotationError(f"{log}: {error.strerror or error}") from None
             except runner.RunError as error:
                 raise AnnotationError(str(error)) from None
-            if figure not in figures:
-                raise AnnotationError(f"{log}: no {figure} printed")
+            wanted = (figure, *SWING_POINTS) if bench == "swing" else (figure,)
+            for name in wanted:
+                if name not in figures:
+                    raise AnnotationError(f"{log}: no {name} printed")
             entry[f"{bench}_{figure}"] = round(figures[figure], 4)
+            points.update({name: figures[name] for name in wanted[1:]})
         entry["least_db"] = min(entry.values())
+        entry["slope_db"] = round(slope_gain_db(*(points[name] for name in SWING_POINTS)), 4)
         gains[corner] = entry
     return gains
 
@@ -109,7 +127,16 @@ def read_gains(out, corners=GAIN_CORNERS):
 # ------------------------------------------------------------------------------
 
 def record(sizing_path, extracted, gains):
+    """The couplings, and the gains with the sizer's equation gain of the
+    same OTA beside them, for the ratio that an unmeasured OTA takes."""
     data = sizing.load(sizing_path)
+    for corner, entry in gains.items():
+        if corner in CROSSINGS:
+            continue
+        figure = data.get("predicted", {}).get(f"gain_min_{corner}_db")
+        if not isinstance(figure, dict) or "value" not in figure:
+            raise AnnotationError(f"{sizing_path}: no gain_min_{corner}_db")
+        entry["equation_db"] = round(float(figure["value"]), 4)
     return {"ota": {"digest": sizing_digest(data), "gain": gains}, "couplings": couplings(extracted)}
 
 
@@ -167,6 +194,11 @@ def load(path):
         if not isinstance(entry, dict):
             raise AnnotationError(f"{path}: no measured OTA gain at {corner}")
         least = positive(entry.get("least_db"), f"{path}: OTA least_db at {corner}")
+        slope = positive(entry.get("slope_db"), f"{path}: OTA slope_db at {corner}")
+        if slope < least - 1e-6:
+            raise AnnotationError(f"{path}: OTA slope_db at {corner} is under its least_db")
+        if corner not in CROSSINGS:
+            positive(entry.get("equation_db"), f"{path}: OTA equation_db at {corner}")
         measured = [positive(entry.get(f"{bench}_{figure}"), f"{path}: OTA {bench} {figure} at {corner}")
                     for bench, figure in GAIN_BENCHES.items()]
         if abs(least - min(measured)) > 1e-6:

@@ -595,10 +595,9 @@ BUDGET_EQUATIONS = {
 
 BUDGET_LINES = [f"gain_budget_{line}_pct" for line in BUDGET_EQUATIONS] + ["gain_budget_pct"]
 
-# The sizer's gain equation read 1.4 to 1.9 times the loop bench's. An OTA
-# that the annotation did not measure takes the equation's gain over the
-# upper end of that span.
-GAIN_MODEL_HIGH = 1.9
+# Crossings of the sign-off run that the tables do not hold, with the corner
+# whose passives and feedback factor they share
+CROSSING_PASSIVES = {"ff_hot_low": "tt"}
 OUTPUT_LENGTHS  = (2.0, 3.0)       # the output device's L, the lever that raises A beta
 
 
@@ -616,28 +615,25 @@ def model_gains(ota):
     return {corner: float(min(gain_curve(ota, corner, swing))) for corner in ota.library.corners}
 
 
-def drawn_gains(annotation, ota, base=None):
-    """Least gain over the swing at each corner, with how it was found.
+def drawn_gains(annotation, ota, figure="least_db"):
+    """Least gain over the swing at each corner, or with figure="slope_db"
+    the gain that sets the transfer slope, with how it was found.
 
-    The annotation's gain stands where it measured this OTA. An OTA raised
-    from the measured one takes the equation's gain times the measured over
-    the equation's gain of that one, and any other OTA the equation's gain
-    over GAIN_MODEL_HIGH.
+    The annotation's gain stands where it measured this OTA. Any other OTA,
+    one raised from it or one that a fault changed, takes the equation's
+    gain times the measured over the equation's gain of the measured OTA.
     """
     from erdis.annotate import ota_digest
     measured = annotation["ota"]
-    for known in (ota, base):
-        if known is None or measured["digest"] != ota_digest(known.devices(), known.capacitors(), known.resistors()):
-            continue
-        gains = {corner: 10 ** (measured["gain"][corner]["least_db"] / 20) for corner in ota.library.corners}
-        if known is ota:
-            return gains, "the least of the loop and swing benches on the drawn OTA"
-        model, reference = model_gains(ota), model_gains(known)
-        return ({corner: model[corner] * gains[corner] / reference[corner] for corner in gains},
-                "the equation's gain times the measured over the equation's gain of the drawn OTA")
+    gains = {corner: 10 ** (measured["gain"][corner][figure] / 20) for corner in ota.library.corners}
+    what = "the least of the loop and swing benches" if figure == "least_db" else "the swing bench's slope gain"
+    if measured["digest"] == ota_digest(ota.devices(), ota.capacitors(), ota.resistors()):
+        return gains, f"{what} on the drawn OTA"
     model = model_gains(ota)
-    return ({corner: value / GAIN_MODEL_HIGH for corner, value in model.items()},
-            f"the equation's least over the swing / {GAIN_MODEL_HIGH:g}, for an OTA that no bench measured")
+    return ({corner: model[corner] * 10 ** ((measured["gain"][corner][figure]
+                                             - measured["gain"][corner]["equation_db"]) / 20)
+             for corner in gains},
+            f"the equation's gain times {what} over the equation's gain of the drawn OTA")
 
 
 def array_budget(library, entry, couplings, gain, beta_value, corner):
@@ -658,17 +654,32 @@ def array_budget(library, entry, couplings, gain, beta_value, corner):
     return lines, sum(lines.values())
 
 
-def drawn_sensitivity(library, entry, couplings, gains, betas):
-    """Transfer slope against Vs / Cf_plate - 1 at each corner, with every
-    extracted SUM-to-OUT term and the routing allowance on Cf."""
+def sensitivity_at(library, entry, couplings, gain, beta_value, passives):
+    """Transfer slope against Vs / Cf_plate - 1, with every extracted
+    SUM-to-OUT term and the routing allowance on Cf, at one passive corner."""
     side, units = entry["side_um"], entry["units"]
     extra = entry["sum_out_ff"] + sum(couplings.values()) + ROUTING_ALLOWANCE_FF
-    errors = {}
-    for corner in library.corners:
-        plate = library.area_ff_um2(corner) * side ** 2 * units
-        edge = library.passives[corner]["c_edge_ff_um"] * 4 * side * units
-        errors[corner] = plate / (plate + edge + extra) / (1 + 1 / (gains[corner] * betas[corner])) - 1
-    return errors
+    plate = library.area_ff_um2(passives) * side ** 2 * units
+    edge = library.passives[passives]["c_edge_ff_um"] * 4 * side * units
+    return plate / (plate + edge + extra) / (1 + 1 / (gain * beta_value)) - 1
+
+
+def drawn_sensitivity(library, entry, couplings, gains, betas):
+    """The drawn slope's error at each sign-off corner of the tables."""
+    return {corner: sensitivity_at(library, entry, couplings, gains[corner], betas[corner], corner)
+            for corner in library.corners}
+
+
+def crossing_gain(annotation, ota, corner, reference, figure="slope_db"):
+    """Measured gain at a crossing that the tables do not hold. Another OTA
+    than the measured one scales it by its equation gain at the reference
+    corner over the measured OTA's."""
+    from erdis.annotate import ota_digest
+    measured = annotation["ota"]
+    gain = 10 ** (measured["gain"][corner][figure] / 20)
+    if measured["digest"] == ota_digest(ota.devices(), ota.capacitors(), ota.resistors()):
+        return gain
+    return gain * model_gains(ota)[reference] / 10 ** (measured["gain"][reference]["equation_db"] / 20)
 
 
 def choose_array(library, sense, wiring, annotation, ota, betas):
@@ -687,7 +698,7 @@ def choose_array(library, sense, wiring, annotation, ota, betas):
     tried = []
 
     def attempt(trial, entry, label):
-        gains, source = drawn_gains(annotation, trial, ota)
+        gains, source = drawn_gains(annotation, trial)
         lines, total = array_budget(library, entry, couplings, gains[corner], betas[corner], corner)
         shares = ", ".join(f"{line} {value:.2f}" for line, value in lines.items())
         tried.append(f"{label}: {total:.2f} % ({shares})")
@@ -714,7 +725,8 @@ def choose_array(library, sense, wiring, annotation, ota, betas):
         found = attempt(ota, entry, f"{entry['units']} units, output L {ota.out_l:g} um")
         if found:
             return (ota, entry, *found, corner, f"unit raised to {entry['units']} units of {entry['side_um']:g} um")
-    raise SizeError(f"no capacitor array holds the gain error to {GAIN_ERROR_BUDGET_PCT:g} % at {corner}: "
+    raise SizeError(f"no capacitor array holds the gain error to {GAIN_ERROR_BUDGET_PCT:g} % at {corner}, "
+                    f"with A beta raised or with a larger unit than {least['units']} units of {least['side_um']:g} um: "
                     + "; ".join(tried))
 
 
@@ -908,7 +920,8 @@ def drawn_area(data):
         raise SizeError(str(error)) from None
     width, height = plan.box
     figures.add("area_channels_um2", plan.area_um2 - cells, "um2",
-                f"floorplan box less the cells: channels of {floorplan.SUM_CHANNEL:g} um beside SUM and "
+                f"floorplan box less the cells: channels of {floorplan.SUM_CHANNEL:g} um beside SUM, "
+                f"{floorplan.LEFT_CHANNEL:g} um on the left, {floorplan.PORT_CHANNEL:g} um for the ports and "
                 f"{floorplan.CHANNEL:g} um elsewhere, the {floorplan.RING_WIDTH:g} um guard ring and the edges")
     total = figures.add("area_um2", plan.area_um2, "um2", f"floorplan box, {width:.2f} x {height:.2f} um")
     if total > AREA_LIMIT_UM2:
@@ -938,7 +951,7 @@ def filter_side(height_um, rows):
     """Largest plate side whose rows of plates give the analog ground the array's height."""
     from erdis.layout import agnd as agnd_layout
     step = (height_um - agnd_layout.box_size(0.0, 1, 0)[1]) / rows
-    return math.floor((step - PLATE_PITCH_UM) / UNIT_GRID_UM + 1e-6) * UNIT_GRID_UM
+    return round(math.floor((step - PLATE_PITCH_UM) / UNIT_GRID_UM + 1e-6) * UNIT_GRID_UM, 4)
 
 
 def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff, height_um=None):
@@ -952,7 +965,7 @@ def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff, height_um=None
     hot = max(library.corners, key=lambda corner: kit.CORNERS[corner]["temp"])
     noise_kt = kt(kit.CORNERS[hot]["temp"])
     divider_ohm = VDD / (DIVIDER_UA * 1e-6) / 2
-    divider_l = library.squares("tt", divider_ohm / 2) * FILTER_W_UM
+    divider_l = snap(library.squares("tt", divider_ohm) * FILTER_W_UM)     # each half of the divider
     if height_um is None:
         shapes = [(FILTER_UNIT_UM, None)]
     else:
@@ -969,7 +982,8 @@ def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff, height_um=None
             if rows is None:
                 area = units * (side + PLATE_PITCH_UM) ** 2 + squares * RESISTOR_PITCH * FILTER_W_UM ** 2
             else:
-                resistors = [{"w": FILTER_W_UM, "l": divider_l}] * 2 + [{"w": FILTER_W_UM, "l": squares * FILTER_W_UM}]
+                resistors = [{"w": FILTER_W_UM, "l": divider_l}] * 2 + [{"w": FILTER_W_UM,
+                                                                          "l": snap(squares * FILTER_W_UM)}]
                 columns = agnd_layout.arrangement(units, rows)
                 if columns is None or not agnd_layout.meanders_fit(side, units, rows, resistors):
                     continue
@@ -1174,6 +1188,9 @@ def design(sense, library, wiring, annotation, kt_of=kt):
     swing_corner, swing_gain = worst(swing_gains)
     figures.add("gain_min_db", 20 * math.log10(swing_gain), "dB",
                 "the same with gds6, gds7 scaled by (VA + 0.6)/(VA + Vds) at AGND +/- 0.35 V", swing_corner)
+    for corner, value in swing_gains.items():
+        figures.add(f"gain_min_{corner}_db", 20 * math.log10(value), "dB",
+                    "the least over AGND +/- 0.35 V at this corner, which the annotation's ratio reads", corner)
     inl = {corner: transfer_inl(ota, corner, betas[corner]) for corner in library.corners}
     inl_corner, inl_worst = worst(inl, least=False)
     figures.add("inl_pct", inl_worst, "%", "end-point INL of Vout = Videal - Vin(Vout)/beta, Vin = integral dVout/A(Vout)",
@@ -1192,7 +1209,8 @@ def design(sense, library, wiring, annotation, kt_of=kt):
     # Drawn gain error: every extracted SUM-to-OUT term and the routing
     # allowance join the plate's edge, and the gain is the drawn OTA's.
     couplings = couplings_ff(annotation)
-    drawn_errors = drawn_sensitivity(library, array_entry, couplings, drawn_gain, betas)
+    slope_gain, slope_source = drawn_gains(annotation, ota, "slope_db")
+    drawn_errors = drawn_sensitivity(library, array_entry, couplings, slope_gain, betas)
     for line, value in array_lines.items():
         figures.add(f"gain_budget_{line}_pct", value, "%", BUDGET_EQUATIONS[line], bcs)
     figures.add("gain_budget_pct", array_total, "%",
@@ -1202,7 +1220,15 @@ def design(sense, library, wiring, annotation, kt_of=kt):
     for corner in library.corners:
         figures.add(f"sensitivity_{corner}_pct", drawn_errors[corner] * 100, "%",
                     "Cf_plate / (Cf_plate + C_edge + extracted SUM-to-OUT + routing) / (1 + 1/(A beta)) - 1, "
-                    f"A {gain_source}", corner)
+                    f"A {slope_source}, 1/A the mean over the swing", corner)
+    # The fast-hot crossing of the sign-off run: typical passives, and the
+    # drawn OTA's gain at ff, 85 C and 1.14 V, where it is least.
+    for crossing, reference in CROSSING_PASSIVES.items():
+        gain = crossing_gain(annotation, ota, crossing, reference)
+        value = sensitivity_at(library, array_entry, couplings, gain, betas[reference], reference)
+        figures.add(f"sensitivity_{crossing}_pct", value * 100, "%",
+                    f"the same with {reference} passives and beta, A {20 * math.log10(gain):.2f} dB, the swing bench's "
+                    f"slope gain at {crossing}; outside the budget, which holds at bcs", crossing)
     figures.add("array_sum_out_ff", array_entry["sum_out_ff"], "fF",
                 f"extracted SUM-to-OUT capacitance of the {cf_units}-unit array beyond the plate and edge")
     for cell, value in couplings.items():

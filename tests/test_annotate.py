@@ -15,6 +15,9 @@ LOG = """\
 Circuit: loop
 dc_gain_db = {gain:.10e}
 gain_min_db = {least:.10e}
+gain_low_db = {least:.10e}
+gain_mid_db = {gain:.10e}
+gain_high_db = {gain:.10e}
 """
 
 
@@ -116,8 +119,24 @@ def test_least_gain_takes_the_lower_bench(tmp_path, loop_db, swing_db):
         assert entry["least_db"] == pytest.approx(min(loop_db, swing_db - 0.1))
 
 
+def test_slope_gain_by_hand():
+    # 1/A at 60, 80 and 80 dB is 1e-3, 1e-4 and 1e-4: the mean is
+    # (1e-3 + 4e-4 + 1e-4) / 6 = 2.5e-4, which is 72.04 dB.
+    assert annotate.slope_gain_db(60.0, 80.0, 80.0) == pytest.approx(72.0412, abs=1e-4)
+    assert annotate.slope_gain_db(80.0, 80.0, 60.0) == pytest.approx(72.0412, abs=1e-4)
+    assert annotate.slope_gain_db(70.0, 70.0, 70.0) == pytest.approx(70.0, abs=1e-9)
+
+
+def test_slope_under_the_least_fails(tmp_path):
+    def change(data):
+        entry = data["ota"]["gain"]["tt"]
+        entry["slope_db"] = entry["least_db"] - 0.1
+    with pytest.raises(AnnotationError, match="slope_db at tt is under its least_db"):
+        annotate.load(variant(tmp_path, change))
+
+
 def test_missing_run_log_fails(tmp_path):
-    gain_logs(tmp_path, 75.0, 72.0, corners=("tt", "ss_hot"))
+    gain_logs(tmp_path, 75.0, 72.0, corners=("tt", "ss_hot", "ff_hot_low"))
     with pytest.raises(AnnotationError, match="ff_cold/run.log"):
         annotate.read_gains(tmp_path)
 

@@ -567,7 +567,8 @@ def choose(monkeypatch, wiring, gains=None, annotation=NO_COUPLING, raisable=Tru
         return GainOta(out_l, cc_units), None, None
 
     monkeypatch.setattr(size, "drawn_gains",
-                        lambda annotation, ota, base=None: (dict.fromkeys(size.SIGN_OFF, gains[ota.out_l]), "stub"))
+                        lambda annotation, ota, figure="least_db": (dict.fromkeys(size.SIGN_OFF, gains[ota.out_l]),
+                                                                    "stub"))
     monkeypatch.setattr(size, "size_ota", size_ota)
     ota, entry, lines, total, _, _, corner, raised = size.choose_array(Library(), None, wiring, annotation,
                                                                        GainOta(), FLAT_BETA)
@@ -660,7 +661,8 @@ def test_choose_array_skips_a_unit_count_out_of_rule(monkeypatch, units):
 
 def test_choose_array_none_inside_names_every_try(monkeypatch):
     wiring = {16: candidate(16, 100.0, 3.1), 8: candidate(8, 200.0, 2.8)}
-    with pytest.raises(SizeError, match=r"to 2\.7 % at ff_cold: 16 units, output L 2 um: 3\.10 %.*"
+    with pytest.raises(SizeError, match=r"to 2\.7 % at ff_cold, with A beta raised or with a larger unit than "
+                                        r"16 units of 9\.08 um: 16 units, output L 2 um: 3\.10 %.*"
                                         r"16 units, output L 3 um: 3\.00 %.*8 units, output L 2 um: 2\.80 %"):
         choose(monkeypatch, wiring, gains={2.0: 1e4, 3.0: 2e4})
 
@@ -798,7 +800,8 @@ def stub_design(monkeypatch, order, gain=None, noise_at=lambda cc_units: 1.0, ar
     stubs = {
         "size_ota":       lambda library, sense, cc_units, out_l=size.OUTPUT_L: (StubOta(values, cc_units),
                                                                                values["need"], -0.012),
-        "drawn_gains":    lambda annotation, ota, base=None: (values["swing"], "the stubbed swing gain"),
+        "drawn_gains":    lambda annotation, ota, figure="least_db": (values["swing"], "the stubbed swing gain"),
+        "crossing_gain":  lambda annotation, ota, corner, reference, figure="slope_db": values["swing"][reference],
         "reset_window":   lambda library, sense, ota: {"least": ("ff_cold", 190e3), "greatest": ("ss_hot", 560e3),
                                                        "nominal": math.sqrt(190e3 * 560e3)},
         "switch_on":      lambda library, corner, model, vgs, length, width: (600.0 / width, 2e-15 * width),
@@ -1289,3 +1292,56 @@ def test_drawn_area_just_past_the_limit_is_refused(monkeypatch, margin, refused)
             size.drawn_area(data)
     else:
         assert size.drawn_area(data)[0].entries["area_um2"]["value"] <= size.AREA_LIMIT_UM2
+
+
+# ------------------------------------------------------------------------------
+# Drawn OTA's gain
+# ------------------------------------------------------------------------------
+
+class DigestOta:
+    """An OTA with a device list and a library of the sign-off corners."""
+
+    def __init__(self, width):
+        self.width = width
+        self.library = Library()
+
+    def devices(self):
+        return [{"name": "mp1", "w": self.width}]
+
+    def capacitors(self):
+        return []
+
+    def resistors(self):
+        return []
+
+
+def gain_annotation(ota, least_db, equation_db):
+    from erdis.annotate import ota_digest
+    return {"ota": {"digest": ota_digest(ota.devices(), ota.capacitors(), ota.resistors()),
+                    "gain": {corner: {"least_db": least_db[corner], "equation_db": equation_db[corner]}
+                             for corner in size.SIGN_OFF}}}
+
+
+LEAST_DB    = {"tt": 71.0, "ss_hot": 70.0, "ff_cold": 72.0}
+EQUATION_DB = {"tt": 76.0, "ss_hot": 75.0, "ff_cold": 78.0}
+
+
+def test_measured_ota_takes_the_measured_gain(monkeypatch):
+    ota = DigestOta(88.0)
+    monkeypatch.setattr(size, "model_gains", lambda ota: dict.fromkeys(size.SIGN_OFF, 1e9))
+    gains, source = size.drawn_gains(gain_annotation(ota, LEAST_DB, EQUATION_DB), ota)
+    for corner, value in LEAST_DB.items():
+        assert gains[corner] == pytest.approx(10 ** (value / 20), rel=1e-9), corner
+    assert source.startswith("the least of the loop and swing benches")
+
+
+def test_other_ota_takes_the_equation_times_the_measured_ratio(monkeypatch):
+    # The equation reads 80 dB for the other OTA at every corner; the measured
+    # one read 5, 5 and 6 dB under its own equation.
+    measured, other = DigestOta(88.0), DigestOta(22.0)
+    monkeypatch.setattr(size, "model_gains", lambda ota: dict.fromkeys(size.SIGN_OFF, 1e4))
+    gains, source = size.drawn_gains(gain_annotation(measured, LEAST_DB, EQUATION_DB), other)
+    hand = {"tt": 1e4 / 10 ** (5 / 20), "ss_hot": 1e4 / 10 ** (5 / 20), "ff_cold": 1e4 / 10 ** (6 / 20)}
+    for corner, value in hand.items():
+        assert gains[corner] == pytest.approx(value, rel=1e-9), corner
+    assert source.startswith("the equation's gain times")

@@ -14,7 +14,8 @@ SUM_CHANNEL  = 10.0   # SUM column to the array: SUM on TopMetal1 between VSS sh
 CHANNEL      = 5.0    # between cells of the SUM column, and from the ring to the analog ground
 RING_WIDTH   = 1.0    # VSS guard ring around every cell with a terminal on SUM
 RING_GAP     = 1.0    # cell box to the ring
-PORT_CHANNEL = 6.0    # lower edge of the block, where the ports are labelled
+LEFT_CHANNEL = 8.0    # block edge to the ring beside the OTA's outer pins: OUT, VDDD, phi1, phi1d, sel1 to sel3
+PORT_CHANNEL = 10.0   # lower edge of the block, where the ports are labelled, with AGND and VDDA along it
 EDGE         = 2.0    # the other edges
 
 
@@ -128,7 +129,7 @@ def integrator(boxes):
     inner_height = max(column_height, size["caparray"][1])
 
     # SUM column and array inside the ring
-    ring_left, ring_bottom = EDGE, PORT_CHANNEL
+    ring_left, ring_bottom = LEFT_CHANNEL, PORT_CHANNEL
     left = ring_left + RING_WIDTH + RING_GAP
     bottom = ring_bottom + RING_WIDTH + RING_GAP
     top = bottom + inner_height

@@ -297,11 +297,11 @@ sizer reads them from `designs/PROFILE/annotation.yaml`, which
 | Drawn OTA's gain at tt, ss_hot and ff_cold | `signoff sim` of the loop bench (DC gain at AGND) and the swing bench (least gain over OUT = AGND ± 0.35 V) on the extracted OTA; the budget takes the least of the two |
 
 The annotation also holds a digest of the OTA's device, capacitor and
-resistor lists. Where the sizer's OTA matches it, the measured gain stands.
-An OTA raised from the measured one takes the equation's gain times the
-measured-to-equation ratio of the measured OTA, and any other OTA the
-equation's gain over 1.9, the upper end of the equation's measured excess; the
-budget's equation names which. The build writes a fresh annotation into
+resistor lists, and the sizer's equation gain of the same OTA at each corner
+(`gain_min_CORNER_db` of its sizing). Where the sizer's OTA matches the
+digest, the measured gain stands. Any other OTA, one raised for the budget or
+one changed by a planted fault, takes its equation gain times the measured
+over the equation gain of the measured OTA; the budget's equation names which. The build writes a fresh annotation into
 `build/render/designs/PROFILE/`, where the sign-off run's `rebuilt` check
 compares it with the committed one, so a stale annotation fails the run.
 `make views` copies it over, and the sizing is redone from it. The profiles
