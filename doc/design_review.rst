@@ -816,3 +816,118 @@ and worked the cases below. After the review the pair was dropped for one
        gain row is held at the sign-off corners and listed with the study.
      - ``make crossings``, outside CI; ``erdis:part:crossings`` in
        ``signoff/pending``.
+
+13. Review of the budget and floorplan before the top assembly
+==============================================================
+
+Before the top assembly the gain-error budget took every drawn cell's
+SUM-to-OUT coupling and the drawn OTA's measured gain, the sizer's area became
+the box of a floorplan of the drawn cells, SUM was pinned on the edges that
+face each other, and the cells over SUM took the kit's no-fill layers. A
+reviewer read the plan with only the requirements, the drawn cells and the
+sizing, computed the cases below from them, and ran no simulation. The
+fast-hot transfer figures in R37 come from the transfer bench of this
+repository, run on the schematic with the couplings added as one capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Case
+     - Severity
+     - Change
+     - Covered by
+   * - R37
+     - The sensitivity row is worst at the fast-hot crossing, ff, 85 C and
+       1.14 V, which the sign-off run holds and the budget at bcs does not
+       see. The drawn OTA's gain falls from 69.8 dB at AGND to 65.5 dB at
+       OUT = 0.95 V there. With 14.63 fF between SUM and OUT the transfer
+       bench reads −2.68 % against ±3 %; the budget's least-gain equation
+       reads −3.03 %.
+     - High
+     - The annotation measures the OTA at ff_hot_low too. The sizer prints
+       the predicted sensitivity at every corner from the swing bench's
+       slope gain, the mean of 1/A over the swing, and at ff_hot_low from
+       typical passives (−2.61 %). The budget stays at bcs with the least
+       gain, as the specification states it.
+     - The sensitivity row at ff_hot_low in CI. The predicted sensitivity
+       against the transfer bench with the couplings, at ff_cold and at
+       ff_hot_low (``tests/test_transfer.py``).
+   * - R38
+     - The A·β lever lengthens the output device, which moves the modelled
+       gain by 1.0 dB at ff_cold and does not touch mp7, which limits the
+       gain at the fast-hot crossing. The worst_load array already has the
+       largest unit allowed, so the unit lever is empty.
+     - High
+     - The lever stays on the output device, which moves the bcs figure that
+       the budget holds. The sizer's error names the corner, the largest
+       unit and every try.
+     - ``test_choose_array_raises_a_beta_just_past_the_budget``,
+       ``test_choose_array_none_inside_names_every_try``.
+   * - R39
+     - The drawn pins did not match the plan. The array pinned SUM at its
+       top centre and the switches beside VSS, phi1, phi1d and OUT, which
+       would route SUM about 400 um through 4 um strips, where it cannot be
+       shielded.
+     - High
+     - The array pins SUM on its left edge, facing the SUM channel, and the
+       switches on their right edge, away from OUT and the clocks. The SUM
+       port goes on the block's top edge above the SUM channel in the top
+       assembly.
+     - The pin tests of ``tests/test_caparray.py`` and
+       ``tests/test_cells.py``; the SUM-to-OUT figure of the extracted top
+       against the 5 fF allowance.
+   * - R40
+     - Coupling from OUT to AGND or INP is in no budget. Each fF moves the
+       gain by +0.14 % and the settling by 0.04 % at ff_cold, and the OTA
+       pinned INP 2.4 um from OUT on the edge that faces the block's left
+       strip.
+     - High
+     - The OTA pins INP, VDDA and IBIAS on its top edge, away from OUT. The
+       top assembly brings AGND in along the top edge and prints the
+       OUT-to-AGND capacitance beside SUM-to-OUT.
+     - The OTA's pin test in ``tests/test_layout.py``; the settle and
+       transfer rows on the extracted top.
+   * - R41
+     - The left strip (4 um) and the port channel (6 um) held too few tracks
+       for the nets that the pins force through them, with SUM and AGND
+       shielded.
+     - Medium
+     - The left channel is 8 um and the port channel 10 um. The box grows
+       to 447.95 by 170.74 um, 76482 um2, 4.4 % under the limit.
+     - ``tests/test_floorplan.py``; DRC of the drawn top.
+   * - R42
+     - The annotation's digest holds only the OTA's device lists, so a
+       redrawn OTA kept its old coupling (0.264 fF) in the budget.
+     - Medium
+     - The build measures the annotation again from the drawn cells, and the
+       sign-off run's rebuilt check compares it with the committed one. The
+       committed annotation was measured on the redrawn cells.
+     - The rebuilt check of ``signoff run``.
+   * - R43
+     - The kit's metal filler keeps 0.42 um from drawn metal and nothing from
+       a no-fill edge, so a tile may sit 1 um from SUM and 0.42 um from OUT
+       where the two lie apart without a shield, and the cover ends at each
+       cell's edge.
+     - Medium
+     - Each cell draws its cover as whole boxes. The top assembly covers the
+       SUM route and the array as one box.
+     - Not covered yet: a fill run on the block's GDS, extracted, in the top
+       assembly.
+   * - R44
+     - The guard ring holds the clock generator, the drivers and the Cf
+       select bank with the input pair, and each excitation edge returns
+       about 12 pC through the shared VSS.
+     - Low
+     - Accepted for the floorplan; the top assembly ties the foot's VSS
+       apart from the ring.
+     - The guard-ring rule on the drawn top.
+   * - R45
+     - Coupling between cells falls into no cell's extraction, for example
+       the switches' top edge 5 um from the OTA's Cc rows, whose bottom
+       plates are OUT on Metal5. phi1 and phi1d share the left strip with
+       OUT.
+     - Low
+     - Such couplings come out of the 5 fF allowance.
+     - The SUM-to-OUT figure of the extracted top, split by cell and route.

@@ -415,6 +415,7 @@ def test_rr_matches_sheet_resistance_times_squares(extracted):
 def test_filter_plates_leave_no_empty_column_and_cover_the_meanders(units, filter_um):
     part = copy.deepcopy(PARTS["agnd"])
     part["capacitors"][0]["units"] = units
+    part["capacitors"][0].pop("rows", None)
     next(one for one in part["resistors"] if one["name"] == "rfilter")["l"] = filter_um
     try:
         drawing = agnd.Layout(part)
@@ -429,3 +430,22 @@ def test_filter_plates_leave_no_empty_column_and_cover_the_meanders(units, filte
     covered = full * drawing.step_x - primitives.PLATE_SPACE
     assert max(block[2] for block in drawing.blocks) <= covered
     assert "ny 0" not in agnd.agnd_tcl(part, SOURCE, KIT)
+
+
+@pytest.mark.parametrize("rows", [2, 3, 4, 6])
+def test_filter_takes_the_sized_rows_and_height(rows):
+    part = copy.deepcopy(PARTS["agnd"])
+    capacitor = part["capacitors"][0]
+    capacitor["rows"] = rows
+    drawing = agnd.Layout(part)
+    assert drawing.rows == rows
+    left, bottom, right, top = agnd.agnd_box(part)
+    assert (right - left, top - bottom) == pytest.approx(
+        agnd.box_size(capacitor["w"], drawing.columns, rows), abs=0.01)
+
+
+def test_filter_rows_that_leave_the_meanders_no_room_fail():
+    part = copy.deepcopy(PARTS["agnd"])
+    part["capacitors"][0]["rows"] = part["capacitors"][0]["units"]
+    with pytest.raises(LayoutError, match="fit under no .* rows"):
+        agnd.Layout(part)

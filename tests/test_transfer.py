@@ -502,3 +502,38 @@ def group_plate_ff(design, carea_ff_um2):
     """Plate of the fixed 2 pF group, fF."""
     unit = design["integrator"]["cf_unit"]
     return design["integrator"]["cf_units_per_group"] * unit["w"] * unit["l"] * carea_ff_um2
+
+
+# The fast-hot crossing of the sign-off run (ff, 85 C, 1.14 V, typical
+# passives) is not a corner of the tables, so its header is written here
+# from the sign-off configuration.
+
+def crossing_header(name, netlists):
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "integrator.toml").read_text())
+    entry = next(corner for corner in config["corner"] if corner["name"] == name)
+    lines = [f".param vdd={entry['vdd']}", f".temp {entry['temp']}",
+             f".lib cornerMOSlv.lib mos_{entry['process']}", f".lib cornerCAP.lib cap_{entry['cap']}",
+             f".lib cornerRES.lib res_{entry['res']}"]
+    return "\n".join(lines + [f".include {Path(netlist).resolve()}" for netlist in netlists]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def wired_hot(design, tmp_path_factory):
+    folder = runner.prepare(tmp_path_factory.mktemp("wired_hot") / "run")
+    title, _, body = wired_deck(BENCHES / "transfer.sp", drawn_coupling_ff(design)).partition("\n")
+    header = crossing_header("ff_hot_low", [DESIGN / "ota.spice", NETLIST])
+    return runner.parse(runner.execute(folder, title + "\n" + header + body), folder)
+
+
+def test_crossing_header_holds_the_fast_hot_corner():
+    header = crossing_header("ff_hot_low", [NETLIST])
+    for line in (".param vdd=1.14", ".temp 85", ".lib cornerMOSlv.lib mos_ff", ".lib cornerCAP.lib cap_typ",
+                 ".lib cornerRES.lib res_typ"):
+        assert line in header.splitlines(), line
+
+
+def test_predicted_fast_hot_sensitivity_against_the_bench(design, wired_hot):
+    predicted = design["predicted"]["sensitivity_ff_hot_low_pct"]["value"]
+    measured = wired_hot["gain_error_pct"]
+    assert abs(measured - predicted) <= SENSITIVITY_TOLERANCE_PCT, (measured, predicted)

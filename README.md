@@ -593,27 +593,45 @@ plate is 0.9 times nominal. `make array` (`erdis array PROFILE`) therefore
 draws the array for 16, 14, 12, 10 and 8 units per group, extracts each with
 Magic (capacitance only) and writes `build/array/PROFILE/wiring.yaml` with the
 extracted SUM-to-OUT capacitance of the fixed group beyond the device and the
-drawn area. The sizer sums the shares listed below at bcs, keeps the
-candidates within 2.7 %, and takes the one of least drawn area. Each share is
-printed in `predicted` of the sizing with its equation.
+drawn area. The sizer sums the shares listed below at bcs for the
+candidate of least drawn area. Over 2.7 % it raises A·β through the output
+device's length and then the unit size (section 6). Each share is printed in
+`predicted` of the sizing with its equation.
 
 | Share | Equation | 8 units of 12.86 um at ff_cold |
 |---|---|---|
 | `gain_budget_perimeter_pct` | C_edge·4s·N over the plate C_area·s²·N | 0.92 % |
 | `gain_budget_array_pct` | Extracted SUM-to-OUT capacitance of the array over the plate | 0.29 % |
-| `gain_budget_finite_gain_pct` | 1/(A·β), A the least gain over OUT = AGND ± 0.35 V | 0.46 % |
+| `gain_budget_switches_pct` | Extracted SUM-to-OUT and SUM-to-r0..r3 capacitance of the switches cell (section 6.1) over the plate | 0.24 % |
+| `gain_budget_ota_pct` | Extracted INN-to-OUT capacitance of the OTA over the plate | 0.00 % |
+| `gain_budget_finite_gain_pct` | 1/(A·β), A the least of the loop and swing benches on the drawn OTA (72.52 dB) | 0.75 % |
 | `gain_budget_routing_pct` | 5 fF of top-level SUM-to-OUT wiring over the plate | 0.28 % |
-| `gain_budget_pct` | Their sum, at most 2.7 % | 1.95 % |
+| `gain_budget_pct` | Their sum, at most 2.7 % | 2.47 % |
 
-The candidates of 10, 12, 14 and 16 units read 2.10, 2.19, 2.39 and 2.53 %,
-so every candidate meets the budget and the least area decides. At 16 units
-of 9.08 um the array adds 8.5 fF between SUM and OUT (0.53 fF per unit), and
-8 units of 12.86 um add 5.1 fF (0.64 fF per unit). With the generator's
-TopMetal1 over the whole MIM, an earlier draw of the same arrays read 18.9 fF
-at 16 units (1.18 fF per unit, 3.11 % in all) and 13.3 fF at 8 units, because
-TopMetal1 then reaches the plate's surround along every edge. The finite-gain share rests on the
-sizer's gain, which reads 1.4 to 1.9 times the simulated gain, so the
-measured finite-gain share is larger (section 7).
+The predicted sensitivity at each corner, printed beside the budget, puts
+every extracted coupling and the routing allowance on Cf and takes A as the
+swing bench's slope gain, whose inverse is the mean of 1/A over OUT = AGND ±
+0.35 V (Simpson's rule on its three points), because the transfer slope
+follows that mean and not the least gain. The figures of this build and the
+transfer bench run on the schematic with the same 14.37 fF between SUM and
+OUT (`tests/test_transfer.py`) are listed below. The fast-hot crossing takes
+typical passives and the feedback factor at tt.
+
+| Corner | `sensitivity_CORNER_pct` | Transfer bench with the couplings |
+|---|---|---|
+| tt | −2.11 % | |
+| ss_hot | −2.03 % | |
+| ff_cold | −2.26 % | −2.34 % |
+| ff_hot_low | −2.61 % | −2.68 % |
+
+The budget's least gain is the conservative bound that the specification
+asks for. At the fast-hot crossing the drawn OTA's gain falls from 69.8 dB at
+AGND to 65.5 dB at OUT = 0.95 V, and the least-gain equation there would
+read −3.03 %. At 16 units of 9.08 um the array adds 8.5 fF between SUM and
+OUT (0.53 fF per unit), and 8 units of 12.86 um add 5.1 fF (0.64 fF per
+unit). With the generator's TopMetal1 over the whole MIM, an earlier draw of
+the same arrays read 18.9 fF at 16 units (1.18 fF per unit) and 13.3 fF at 8
+units, because TopMetal1 then reaches the plate's surround along every edge.
 
 ### 10.3 Own layout checks
 
@@ -625,7 +643,7 @@ input.
 |---|---|---|
 | Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN), caparray (SUM) and switches (SUM) |
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
-| No-fill cover | `$PYTHON_EXE rules/nofill.py GDS CELL --sum NET` | The bounding box of every shape and pin of NET from Metal1 to TopMetal2, of every MIM whose top plate is on NET with its Metal5 plate, and of the diffusion and poly of every MOS whose gate is on NET, grown by 1.0 um, lies inside the kit's no-fill layer or the drawn metal on every metal from Metal1 to TopMetal2. Around the MOS it also lies inside Activ.nofill or Activ and inside GatPoly.nofill or GatPoly. A cell without any no-fill shape fails. Meant for caparray (SUM), switches (SUM) and ota (INN) |
+| No-fill cover | `$PYTHON_EXE rules/nofill.py GDS CELL --sum NET` | The bounding box of every shape and pin of NET from Metal1 to TopMetal2, of every MIM whose top plate is on NET with its Metal5 plate, and of the diffusion and poly of every MOS whose gate is on NET, grown by 1.0 um, lies inside the kit's no-fill layer or the drawn metal on every metal from Metal1 to TopMetal2. A metal shape on the cell's edge, where a pin is, needs the cover only up to that edge. Around the MOS the box also lies inside Activ.nofill or GatPoly.nofill, or within 0.42 um of drawn Activ, GatPoly or contacts, the least distance that the kit's filler keeps from them; Magic cuts its instances' Activ and GatPoly with a cover drawn over them, so none is drawn there. A cell without any no-fill shape fails. Run on caparray (SUM), switches (SUM) and ota (INN) |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
 | Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL --model-tolerance 2` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt twice: valued with the sizer's own table, so that only the drawing differs, and valued with the kit's model formula, as ngspice reads it. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
 | Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. The far sides of the reset switches, r0 to r3, sit at OUT through Rr while the charge is integrated, so they count with OUT |
@@ -714,13 +732,34 @@ is recorded in `doc/extracted_parts.rst`. With the 1 um reset switches,
 droop reads 0.994 and the settling error 0.939 of the schematic figures, and
 the full-scale settling error 0.995.
 
-### 10.5 Area
+### 10.5 Floorplan and area
 
-The sizer takes the area of each cell from the Tcl writer's own floorplan,
-which gives the same box as the drawn GDS (`tests/test_cells.py`), and adds a
-routing allowance of 15 % of the cells for the top's routes, the spacing
-between cells and the SUM guard ring. Each share is a figure of `predicted`,
-and `erdis size` prints them.
+The sizer places the drawn box of each cell, as the Tcl writer's own layout
+gives it (`tests/test_cells.py` holds it to the GDS), on the floorplan of
+`erdis/layout/floorplan.py`, and the block's area is that floorplan's
+bounding box. `erdis size` prints the box and each cell's place, and the
+sizing holds them under `floorplan`. A column at the left holds the OTA on
+top, mirrored so that its input pair and INN face the array, the switches
+under it, and the clock generator, the Cf select bank and the drivers at its
+foot, beside the array's bottom-plate pins. The capacitor array follows
+across the SUM channel, and one VSS guard ring holds the column and the
+array. The analog ground stands outside the ring, as high as the array. The
+channels and the ring are listed below.
+
+| Item | Width (um) | Holds |
+|---|---|---|
+| SUM channel | 10 | SUM on TopMetal1 between VSS shields, and the bottom-plate nets at its foot |
+| Left channel | 8 | The OTA's OUT and VSS, VDDD, phi1, phi1d and sel1 to sel3 down the column |
+| Port channel | 10 | The twelve ports along the bottom edge, with AGND and VDDA along it |
+| Other channels | 5 | Between the cells of the column, and from the ring to the analog ground |
+| Guard ring | 1, 1 from the cells | p+ tap ring on VSS around every cell with a terminal on SUM |
+| Other edges | 2 | |
+
+The floorplan refuses two cells that overlap, a cell that is missing or
+placed twice, a SUM cell outside the ring, a cell across the ring, and a cell
+past the box (`tests/test_floorplan.py`, which also holds the box of one
+arrangement to a hand sum). The worst_load figures of this build are listed
+below.
 
 | Figure | Area (um2) |
 |---|---|
@@ -730,10 +769,7 @@ and `erdis size` prints them.
 | `area_cfbank_um2` | 460 |
 | `area_drivers_um2` | 63 |
 | `area_clockgen_um2` | 2718 |
-| `area_agnd_um2` | 21555 |
-| `area_routing_um2` | 9696 |
-| `area_um2` | 74333 |
-
-The cells take 64637 um2, 0.81 of the 80000 um2 row, and 0.93 with the
-routing allowance.
+| `area_agnd_um2` | 17753 |
+| `area_channels_um2` | 15646 |
+| `area_um2` | 76482, a box of 447.95 by 170.74 um |
 
