@@ -79,13 +79,17 @@ def test_pair_under_least_length_stops_writer():
 # Floorplan, pins and no-fill cover
 # ------------------------------------------------------------------------------
 
-EDGE_TOLERANCE = 0.005
-PIN_SPACING    = 20.0      # OUT's pin from INN's, um
-NOFILL_REACH   = 1.0
-RING_WIDTH     = 0.3       # guard ring diffusion
-UPPER_METALS   = ("m4", "m5", "m6", "m7")
-COVER_METALS   = ("obsm1", "obsm2", "obsm3", "obsm4", "obsm5", "obsm6", "obsm7")
-COVER_DEVICES  = ("obsactive", "obspoly")
+EDGE_TOLERANCE  = 0.005
+PIN_SPACING     = 20.0      # between the OUT, INN and top edge pins, um
+INP_TRACK_MOST  = 5.0       # INP's Metal4 track from its gate to its riser, um
+GUARD_CLEARANCE = 0.5       # top edge risers beyond the pair's guard ring, um
+NOFILL_REACH    = 1.0
+RING_WIDTH      = 0.3       # guard ring diffusion
+RIGHT_PORTS     = ("OUT", "VSS")
+TOP_PORTS       = ("INP", "VDDA", "IBIAS")
+UPPER_METALS    = ("m4", "m5", "m6", "m7")
+COVER_METALS    = ("obsm1", "obsm2", "obsm3", "obsm4", "obsm5", "obsm6", "obsm7")
+COVER_DEVICES   = ("obsactive", "obspoly")
 
 
 def instances(text):
@@ -170,17 +174,48 @@ def test_inn_pin_on_the_left_edge_beside_the_pair():
     assert guard[1] < pin[1] and pin[3] < guard[3], "INN's pin is not beside the input pair"
 
 
-def test_other_pins_on_the_right_or_bottom_edge_away_from_inn():
+def test_out_and_vss_pins_on_the_right_edge_away_from_inn():
     text = layout.ota_tcl(sized(), SOURCE)
-    left, bottom, right, _ = layout.ota_box(sized())
+    right = layout.ota_box(sized())[2]
     found = pins(text)
-    for name, (_, pin) in found.items():
-        edges = [abs(pin[2] - right) <= EDGE_TOLERANCE, abs(pin[1] - bottom) <= EDGE_TOLERANCE]
-        if name == "INP":
-            edges.append(abs(pin[0] - left) <= EDGE_TOLERANCE)
-        if name != "INN":
-            assert any(edges), f"{name}'s pin is on no permitted edge"
+    assert set(found) == {"INN", *RIGHT_PORTS, *TOP_PORTS}
+    for name in RIGHT_PORTS:
+        assert abs(found[name][1][2] - right) <= EDGE_TOLERANCE, f"{name}'s pin is not on the right edge"
     assert distance(found["OUT"][1], found["INN"][1]) >= PIN_SPACING
+
+
+def test_inp_vdda_and_ibias_pins_on_the_top_edge_away_from_out_and_inn():
+    text = layout.ota_tcl(sized(), SOURCE)
+    top = layout.ota_box(sized())[3]
+    found = pins(text)
+    for name in TOP_PORTS:
+        layer, pin = found[name]
+        assert layer in UPPER_METALS
+        assert abs(pin[3] - top) <= EDGE_TOLERANCE, f"{name}'s pin ends at {pin[3]}, the cell at {top}"
+        for other in ("OUT", "INN"):
+            assert distance(pin, found[other][1]) >= PIN_SPACING, f"{name}'s pin is near {other}'s"
+
+
+def test_top_edge_ports_rise_from_short_tracks_clear_of_out_and_the_pair():
+    text = layout.ota_tcl(sized(), SOURCE)
+    right = layout.ota_box(sized())[2]
+    found = pins(text)
+    risers = boxes(text, "m5", "Ports on the top edge")
+    tracks = boxes(text, "m4", "Channel")
+    out_pin = found["OUT"][1]
+    guard = bounds(boxes(text, "psd", "Pair guard ring"))
+    for name in TOP_PORTS:
+        pin = found[name][1]
+        riser = next(box for box in risers if box[0] == pin[0] and box[2] == pin[2] and box[3] == pin[3])
+        assert riser[1] > out_pin[3], f"{name}'s riser reaches down to OUT's track"
+        assert riser[0] >= guard[2] + GUARD_CLEARANCE, f"{name}'s riser is over the input pair"
+
+        # The riser's foot sits on its own port's track
+        track = next(box for box in tracks if abs(box[1] - riser[1]) <= EDGE_TOLERANCE
+                     and box[0] <= riser[0] and riser[2] <= box[2])
+        assert track[2] < right - 1.0, f"{name}'s track runs out to the right edge"
+        if name == "INP":
+            assert track[2] - track[0] <= INP_TRACK_MOST
 
 
 def test_nofill_covers_the_pair_and_inn():

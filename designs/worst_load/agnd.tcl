@@ -46,130 +46,131 @@ proc fixed_dates {path} {
 # Generator cells
 cellname create agnd
 load agnd
-set cell1 [magic::gencell_makecell sg13g2::cap_cmim w 30.000 l 30.000 nx 1 ny 4 bconnect 1 tconnect 1 doports 0]
-set cell2 [magic::gencell_makecell sg13g2::cap_cmim w 30.000 l 30.000 nx 1 ny 3 bconnect 1 tconnect 1 doports 0]
-set cell3 [magic::gencell_makecell sg13g2::rppd w 0.500 l 116.760 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
-set cell4 [magic::gencell_makecell sg13g2::rppd w 0.500 l 121.130 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
+set cell1 [magic::gencell_makecell sg13g2::cap_cmim w 35.430 l 35.430 nx 1 ny 4 bconnect 1 tconnect 1 doports 0]
+set cell2 [magic::gencell_makecell sg13g2::rppd w 0.500 l 116.760 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
+set cell3 [magic::gencell_makecell sg13g2::rppd w 0.500 l 143.270 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
 load agnd
 
 # Instances
-place $cell1 cfilter_1 15.600 63.300
-place $cell1 cfilter_2 47.400 63.300
-place $cell1 cfilter_3 79.200 63.300
-place $cell1 cfilter_4 111.000 63.300
-place $cell2 cfilter_5 142.800 47.400
-place $cell3 rtop_1 1.450 59.810
-place $cell3 rtop_2 2.430 59.810
-place $cell3 rtop_3 3.410 59.810
-place $cell3 rtop_4 4.390 59.810
-place $cell3 rtop_5 5.370 59.810
-place $cell3 rtop_6 6.350 59.810
-place $cell3 rtop_7 7.330 59.810
-place $cell3 rtop_8 8.310 59.810
-place $cell3 rtop_9 9.290 59.810
-place $cell3 rtop_10 10.270 59.810
-place $cell3 rbottom_1 12.970 59.810
-place $cell3 rbottom_2 13.950 59.810
-place $cell3 rbottom_3 14.930 59.810
-place $cell3 rbottom_4 15.910 59.810
-place $cell3 rbottom_5 16.890 59.810
-place $cell3 rbottom_6 17.870 59.810
-place $cell3 rbottom_7 18.850 59.810
-place $cell3 rbottom_8 19.830 59.810
-place $cell3 rbottom_9 20.810 59.810
-place $cell3 rbottom_10 21.790 59.810
-place $cell4 rfilter_1 24.490 61.995
-place $cell4 rfilter_2 25.470 61.995
-place $cell4 rfilter_3 26.450 61.995
-place $cell4 rfilter_4 27.430 61.995
-place $cell4 rfilter_5 28.410 61.995
-place $cell4 rfilter_6 29.390 61.995
-place $cell4 rfilter_7 30.370 61.995
-place $cell4 rfilter_8 31.350 61.995
-place $cell4 rfilter_9 32.330 61.995
-place $cell4 rfilter_10 33.310 61.995
-place $cell4 rfilter_11 34.290 61.995
-place $cell4 rfilter_12 35.270 61.995
-place $cell4 rfilter_13 36.250 61.995
-place $cell4 rfilter_14 37.230 61.995
-place $cell4 rfilter_15 38.210 61.995
-place $cell4 rfilter_16 39.190 61.995
-place $cell4 rfilter_17 40.170 61.995
-place $cell4 rfilter_18 41.150 61.995
-place $cell4 rfilter_19 42.130 61.995
-place $cell4 rfilter_20 43.110 61.995
-place $cell4 rfilter_21 44.090 61.995
-place $cell4 rfilter_22 45.070 61.995
-place $cell4 rfilter_23 46.050 61.995
-place $cell4 rfilter_24 47.030 61.995
-place $cell4 rfilter_25 48.010 61.995
-place $cell4 rfilter_26 48.990 61.995
-place $cell4 rfilter_27 49.970 61.995
-place $cell4 rfilter_28 50.950 61.995
-place $cell4 rfilter_29 51.930 61.995
-place $cell4 rfilter_30 52.910 61.995
-place $cell4 rfilter_31 53.890 61.995
-place $cell4 rfilter_32 54.870 61.995
-place $cell4 rfilter_33 55.850 61.995
-place $cell4 rfilter_34 56.830 61.995
-place $cell4 rfilter_35 57.810 61.995
-place $cell4 rfilter_36 58.790 61.995
-place $cell4 rfilter_37 59.770 61.995
-place $cell4 rfilter_38 60.750 61.995
-place $cell4 rfilter_39 61.730 61.995
-place $cell4 rfilter_40 62.710 61.995
-place $cell4 rfilter_41 63.690 61.995
-place $cell4 rfilter_42 64.670 61.995
-place $cell4 rfilter_43 65.650 61.995
-place $cell4 rfilter_44 66.630 61.995
-place $cell4 rfilter_45 67.610 61.995
-place $cell4 rfilter_46 68.590 61.995
-place $cell4 rfilter_47 69.570 61.995
-place $cell4 rfilter_48 70.550 61.995
-place $cell4 rfilter_49 71.530 61.995
-place $cell4 rfilter_50 72.510 61.995
-place $cell4 rfilter_51 73.490 61.995
-place $cell4 rfilter_52 74.470 61.995
-place $cell4 rfilter_53 75.450 61.995
-place $cell4 rfilter_54 76.430 61.995
-place $cell4 rfilter_55 77.410 61.995
-place $cell4 rfilter_56 78.390 61.995
-place $cell4 rfilter_57 79.370 61.995
-place $cell4 rfilter_58 80.350 61.995
-place $cell4 rfilter_59 81.330 61.995
-place $cell4 rfilter_60 82.310 61.995
-place $cell4 rfilter_61 83.290 61.995
-place $cell4 rfilter_62 84.270 61.995
-place $cell4 rfilter_63 85.250 61.995
-place $cell4 rfilter_64 86.230 61.995
-place $cell4 rfilter_65 87.210 61.995
-place $cell4 rfilter_66 88.190 61.995
-place $cell4 rfilter_67 89.170 61.995
-place $cell4 rfilter_68 90.150 61.995
-place $cell4 rfilter_69 91.130 61.995
-place $cell4 rfilter_70 92.110 61.995
+place $cell1 cfilter_1 18.315 74.160
+place $cell1 cfilter_2 55.545 74.160
+place $cell1 cfilter_3 92.775 74.160
+place $cell2 rtop_1 1.450 59.810
+place $cell2 rtop_2 2.430 59.810
+place $cell2 rtop_3 3.410 59.810
+place $cell2 rtop_4 4.390 59.810
+place $cell2 rtop_5 5.370 59.810
+place $cell2 rtop_6 6.350 59.810
+place $cell2 rtop_7 7.330 59.810
+place $cell2 rtop_8 8.310 59.810
+place $cell2 rtop_9 9.290 59.810
+place $cell2 rtop_10 10.270 59.810
+place $cell2 rbottom_1 12.970 59.810
+place $cell2 rbottom_2 13.950 59.810
+place $cell2 rbottom_3 14.930 59.810
+place $cell2 rbottom_4 15.910 59.810
+place $cell2 rbottom_5 16.890 59.810
+place $cell2 rbottom_6 17.870 59.810
+place $cell2 rbottom_7 18.850 59.810
+place $cell2 rbottom_8 19.830 59.810
+place $cell2 rbottom_9 20.810 59.810
+place $cell2 rbottom_10 21.790 59.810
+place $cell3 rfilter_1 24.490 73.065
+place $cell3 rfilter_2 25.470 73.065
+place $cell3 rfilter_3 26.450 73.065
+place $cell3 rfilter_4 27.430 73.065
+place $cell3 rfilter_5 28.410 73.065
+place $cell3 rfilter_6 29.390 73.065
+place $cell3 rfilter_7 30.370 73.065
+place $cell3 rfilter_8 31.350 73.065
+place $cell3 rfilter_9 32.330 73.065
+place $cell3 rfilter_10 33.310 73.065
+place $cell3 rfilter_11 34.290 73.065
+place $cell3 rfilter_12 35.270 73.065
+place $cell3 rfilter_13 36.250 73.065
+place $cell3 rfilter_14 37.230 73.065
+place $cell3 rfilter_15 38.210 73.065
+place $cell3 rfilter_16 39.190 73.065
+place $cell3 rfilter_17 40.170 73.065
+place $cell3 rfilter_18 41.150 73.065
+place $cell3 rfilter_19 42.130 73.065
+place $cell3 rfilter_20 43.110 73.065
+place $cell3 rfilter_21 44.090 73.065
+place $cell3 rfilter_22 45.070 73.065
+place $cell3 rfilter_23 46.050 73.065
+place $cell3 rfilter_24 47.030 73.065
+place $cell3 rfilter_25 48.010 73.065
+place $cell3 rfilter_26 48.990 73.065
+place $cell3 rfilter_27 49.970 73.065
+place $cell3 rfilter_28 50.950 73.065
+place $cell3 rfilter_29 51.930 73.065
+place $cell3 rfilter_30 52.910 73.065
+place $cell3 rfilter_31 53.890 73.065
+place $cell3 rfilter_32 54.870 73.065
+place $cell3 rfilter_33 55.850 73.065
+place $cell3 rfilter_34 56.830 73.065
+place $cell3 rfilter_35 57.810 73.065
+place $cell3 rfilter_36 58.790 73.065
+place $cell3 rfilter_37 59.770 73.065
+place $cell3 rfilter_38 60.750 73.065
+place $cell3 rfilter_39 61.730 73.065
+place $cell3 rfilter_40 62.710 73.065
+place $cell3 rfilter_41 63.690 73.065
+place $cell3 rfilter_42 64.670 73.065
+place $cell3 rfilter_43 65.650 73.065
+place $cell3 rfilter_44 66.630 73.065
+place $cell3 rfilter_45 67.610 73.065
+place $cell3 rfilter_46 68.590 73.065
+place $cell3 rfilter_47 69.570 73.065
+place $cell3 rfilter_48 70.550 73.065
+place $cell3 rfilter_49 71.530 73.065
+place $cell3 rfilter_50 72.510 73.065
+place $cell3 rfilter_51 73.490 73.065
+place $cell3 rfilter_52 74.470 73.065
+place $cell3 rfilter_53 75.450 73.065
+place $cell3 rfilter_54 76.430 73.065
+place $cell3 rfilter_55 77.410 73.065
+place $cell3 rfilter_56 78.390 73.065
+place $cell3 rfilter_57 79.370 73.065
+place $cell3 rfilter_58 80.350 73.065
+place $cell3 rfilter_59 81.330 73.065
+place $cell3 rfilter_60 82.310 73.065
+place $cell3 rfilter_61 83.290 73.065
+place $cell3 rfilter_62 84.270 73.065
+place $cell3 rfilter_63 85.250 73.065
+place $cell3 rfilter_64 86.230 73.065
+place $cell3 rfilter_65 87.210 73.065
+place $cell3 rfilter_66 88.190 73.065
+place $cell3 rfilter_67 89.170 73.065
+place $cell3 rfilter_68 90.150 73.065
+place $cell3 rfilter_69 91.130 73.065
+place $cell3 rfilter_70 92.110 73.065
+place $cell3 rfilter_71 93.090 73.065
+place $cell3 rfilter_72 94.070 73.065
+place $cell3 rfilter_73 95.050 73.065
+place $cell3 rfilter_74 96.030 73.065
+place $cell3 rfilter_75 97.010 73.065
+place $cell3 rfilter_76 97.990 73.065
+place $cell3 rfilter_77 98.970 73.065
+place $cell3 rfilter_78 99.950 73.065
 
-# Filter capacitor cfilter, 19 units in 5 columns
+# Filter capacitor cfilter, 12 units in 3 columns
 
 # Bottom plates
-rect m5 0.000 -1.000 158.400 0.000
-rect via4 15.500 -0.600 15.700 -0.400
-rect via4 47.300 -0.600 47.500 -0.400
-rect via4 79.100 -0.600 79.300 -0.400
-rect via4 110.900 -0.600 111.100 -0.400
-rect via4 142.700 -0.600 142.900 -0.400
+rect m5 0.000 -1.000 111.090 0.000
+rect via4 18.215 -0.600 18.415 -0.400
+rect via4 55.445 -0.600 55.645 -0.400
+rect via4 92.675 -0.600 92.875 -0.400
 
 # Top plates
-rect m6 14.780 127.600 162.040 129.240
-rect m6 14.780 111.000 16.420 127.600
-rect m6 46.580 111.000 48.220 127.600
-rect m6 78.380 111.000 80.020 127.600
-rect m6 110.180 111.000 111.820 127.600
-rect m6 141.980 79.200 143.620 127.600
-rect m6 160.400 -1.320 162.040 127.600
-rect via5 160.910 -0.810 161.530 -0.190
-rect m5 160.910 -1.850 161.530 -0.190
-rect via4 161.120 -1.800 161.320 -1.600
+rect m6 17.495 149.320 114.730 150.960
+rect m6 17.495 130.005 19.135 149.320
+rect m6 54.725 130.005 56.365 149.320
+rect m6 91.955 130.005 93.595 149.320
+rect m6 113.090 -1.320 114.730 149.320
+rect via5 113.600 -0.810 114.220 -0.190
+rect m5 113.600 -1.850 114.220 -0.190
+rect via4 113.810 -1.800 114.010 -1.600
 
 # Resistor rtop, 10 segments of 116.760 um
 rect m1 1.320 118.340 2.560 118.600
@@ -217,105 +218,113 @@ rect via2 21.690 1.050 21.890 1.250
 rect m3 21.645 -0.650 21.935 1.300
 rect via3 21.690 -0.600 21.890 -0.400
 
-# Resistor rfilter, 70 segments of 121.130 um
-rect m1 24.360 122.710 25.600 122.970
+# Resistor rfilter, 78 segments of 143.270 um
+rect m1 24.360 144.850 25.600 145.110
 rect m1 25.340 1.020 26.580 1.280
-rect m1 26.320 122.710 27.560 122.970
+rect m1 26.320 144.850 27.560 145.110
 rect m1 27.300 1.020 28.540 1.280
-rect m1 28.280 122.710 29.520 122.970
+rect m1 28.280 144.850 29.520 145.110
 rect m1 29.260 1.020 30.500 1.280
-rect m1 30.240 122.710 31.480 122.970
+rect m1 30.240 144.850 31.480 145.110
 rect m1 31.220 1.020 32.460 1.280
-rect m1 32.200 122.710 33.440 122.970
+rect m1 32.200 144.850 33.440 145.110
 rect m1 33.180 1.020 34.420 1.280
-rect m1 34.160 122.710 35.400 122.970
+rect m1 34.160 144.850 35.400 145.110
 rect m1 35.140 1.020 36.380 1.280
-rect m1 36.120 122.710 37.360 122.970
+rect m1 36.120 144.850 37.360 145.110
 rect m1 37.100 1.020 38.340 1.280
-rect m1 38.080 122.710 39.320 122.970
+rect m1 38.080 144.850 39.320 145.110
 rect m1 39.060 1.020 40.300 1.280
-rect m1 40.040 122.710 41.280 122.970
+rect m1 40.040 144.850 41.280 145.110
 rect m1 41.020 1.020 42.260 1.280
-rect m1 42.000 122.710 43.240 122.970
+rect m1 42.000 144.850 43.240 145.110
 rect m1 42.980 1.020 44.220 1.280
-rect m1 43.960 122.710 45.200 122.970
+rect m1 43.960 144.850 45.200 145.110
 rect m1 44.940 1.020 46.180 1.280
-rect m1 45.920 122.710 47.160 122.970
+rect m1 45.920 144.850 47.160 145.110
 rect m1 46.900 1.020 48.140 1.280
-rect m1 47.880 122.710 49.120 122.970
+rect m1 47.880 144.850 49.120 145.110
 rect m1 48.860 1.020 50.100 1.280
-rect m1 49.840 122.710 51.080 122.970
+rect m1 49.840 144.850 51.080 145.110
 rect m1 50.820 1.020 52.060 1.280
-rect m1 51.800 122.710 53.040 122.970
+rect m1 51.800 144.850 53.040 145.110
 rect m1 52.780 1.020 54.020 1.280
-rect m1 53.760 122.710 55.000 122.970
+rect m1 53.760 144.850 55.000 145.110
 rect m1 54.740 1.020 55.980 1.280
-rect m1 55.720 122.710 56.960 122.970
+rect m1 55.720 144.850 56.960 145.110
 rect m1 56.700 1.020 57.940 1.280
-rect m1 57.680 122.710 58.920 122.970
+rect m1 57.680 144.850 58.920 145.110
 rect m1 58.660 1.020 59.900 1.280
-rect m1 59.640 122.710 60.880 122.970
+rect m1 59.640 144.850 60.880 145.110
 rect m1 60.620 1.020 61.860 1.280
-rect m1 61.600 122.710 62.840 122.970
+rect m1 61.600 144.850 62.840 145.110
 rect m1 62.580 1.020 63.820 1.280
-rect m1 63.560 122.710 64.800 122.970
+rect m1 63.560 144.850 64.800 145.110
 rect m1 64.540 1.020 65.780 1.280
-rect m1 65.520 122.710 66.760 122.970
+rect m1 65.520 144.850 66.760 145.110
 rect m1 66.500 1.020 67.740 1.280
-rect m1 67.480 122.710 68.720 122.970
+rect m1 67.480 144.850 68.720 145.110
 rect m1 68.460 1.020 69.700 1.280
-rect m1 69.440 122.710 70.680 122.970
+rect m1 69.440 144.850 70.680 145.110
 rect m1 70.420 1.020 71.660 1.280
-rect m1 71.400 122.710 72.640 122.970
+rect m1 71.400 144.850 72.640 145.110
 rect m1 72.380 1.020 73.620 1.280
-rect m1 73.360 122.710 74.600 122.970
+rect m1 73.360 144.850 74.600 145.110
 rect m1 74.340 1.020 75.580 1.280
-rect m1 75.320 122.710 76.560 122.970
+rect m1 75.320 144.850 76.560 145.110
 rect m1 76.300 1.020 77.540 1.280
-rect m1 77.280 122.710 78.520 122.970
+rect m1 77.280 144.850 78.520 145.110
 rect m1 78.260 1.020 79.500 1.280
-rect m1 79.240 122.710 80.480 122.970
+rect m1 79.240 144.850 80.480 145.110
 rect m1 80.220 1.020 81.460 1.280
-rect m1 81.200 122.710 82.440 122.970
+rect m1 81.200 144.850 82.440 145.110
 rect m1 82.180 1.020 83.420 1.280
-rect m1 83.160 122.710 84.400 122.970
+rect m1 83.160 144.850 84.400 145.110
 rect m1 84.140 1.020 85.380 1.280
-rect m1 85.120 122.710 86.360 122.970
+rect m1 85.120 144.850 86.360 145.110
 rect m1 86.100 1.020 87.340 1.280
-rect m1 87.080 122.710 88.320 122.970
+rect m1 87.080 144.850 88.320 145.110
 rect m1 88.060 1.020 89.300 1.280
-rect m1 89.040 122.710 90.280 122.970
+rect m1 89.040 144.850 90.280 145.110
 rect m1 90.020 1.020 91.260 1.280
-rect m1 91.000 122.710 92.240 122.970
+rect m1 91.000 144.850 92.240 145.110
+rect m1 91.980 1.020 93.220 1.280
+rect m1 92.960 144.850 94.200 145.110
+rect m1 93.940 1.020 95.180 1.280
+rect m1 94.920 144.850 96.160 145.110
+rect m1 95.900 1.020 97.140 1.280
+rect m1 96.880 144.850 98.120 145.110
+rect m1 97.860 1.020 99.100 1.280
+rect m1 98.840 144.850 100.080 145.110
 rect m1 24.340 1.005 24.640 1.295
 rect via1 24.390 1.050 24.590 1.250
 rect m2 24.390 1.005 24.590 1.755
 rect via2 24.390 1.050 24.590 1.250
 rect m3 24.345 -2.450 24.635 1.300
 rect via3 24.390 -2.400 24.590 -2.200
-rect m1 91.960 1.005 92.260 1.295
-rect via1 92.010 1.050 92.210 1.250
-rect m2 92.010 1.005 92.210 1.755
-rect via2 92.010 1.050 92.210 1.250
-rect m3 91.965 -1.850 92.255 1.300
-rect via3 92.010 -1.800 92.210 -1.600
+rect m1 99.800 1.005 100.100 1.295
+rect via1 99.850 1.050 100.050 1.250
+rect m2 99.850 1.005 100.050 1.755
+rect via2 99.850 1.050 100.050 1.250
+rect m3 99.805 -1.850 100.095 1.300
+rect via3 99.850 -1.800 100.050 -1.600
 
 # Substrate tap
-rect psd 0.930 -3.750 157.470 -3.450
-rect psc 1.000 -3.680 157.400 -3.520
-rect m1 0.950 -3.680 157.450 -3.520
-rect m1 94.430 -3.680 94.690 -3.520
-rect m1 94.410 -3.745 94.710 -3.455
-rect via1 94.460 -3.700 94.660 -3.500
-rect m2 94.460 -3.745 94.660 -2.995
-rect via2 94.460 -3.700 94.660 -3.500
-rect m3 94.415 -3.750 94.705 -0.350
-rect via3 94.460 -0.600 94.660 -0.400
+rect psd 0.930 -3.750 110.160 -3.450
+rect psc 1.000 -3.680 110.090 -3.520
+rect m1 0.950 -3.680 110.140 -3.520
+rect m1 102.270 -3.680 102.530 -3.520
+rect m1 102.250 -3.745 102.550 -3.455
+rect via1 102.300 -3.700 102.500 -3.500
+rect m2 102.300 -3.745 102.500 -2.995
+rect via2 102.300 -3.700 102.500 -3.500
+rect m3 102.255 -3.750 102.545 -0.350
+rect via3 102.300 -0.600 102.500 -0.400
 
 # Channel
-rect m4 0.000 -0.650 143.050 -0.350
+rect m4 0.000 -0.650 102.650 -0.350
 rect m4 0.000 -1.250 1.700 -0.950
-rect m4 0.000 -1.850 161.470 -1.550
+rect m4 0.000 -1.850 114.160 -1.550
 rect m4 10.020 -2.450 24.740 -2.150
 
 # Ports
@@ -324,7 +333,7 @@ pin VSS m4 0.000 -0.650 0.300 -0.350
 pin AGND m4 0.000 -1.850 0.300 -1.550
 
 # Resistor implant block
-property MASKHINTS_EXTBLOCK "1.010 0.810 10.710 118.810 12.530 0.810 22.230 118.810 24.050 0.810 92.550 123.180"
+property MASKHINTS_EXTBLOCK "1.010 0.810 10.710 118.810 12.530 0.810 22.230 118.810 24.050 0.810 100.390 145.320"
 
 # Output
 select top cell

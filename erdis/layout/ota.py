@@ -10,7 +10,7 @@ from erdis.layout.primitives import (
     LayoutError, MINIMUM_RESISTOR, PLATE_SPACE, PLATE_SURROUND, Piece, RESISTOR_HEAD, RESISTOR_POLY,
     Row, SIDE, STUB, Script, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_END, TRACK_PITCH, VIA, cell_script,
     channel, column_nets, extblock_hint, finger_width, mim_parameters, mos_parameters, number, pitch, ring,
-    short_gate, tap_strip)
+    short_gate, snap, tap_strip)
 
 
 # ------------------------------------------------------------------------------
@@ -33,6 +33,10 @@ STRAP_MARGIN      = 2.0
 STRAP_SPACE       = 2.5     # bottom plate strap to TopMetal1 strap
 NOFILL_REACH      = 1.0     # no-fill cover beyond the shapes it covers
 PIN_LENGTH        = 0.3
+PIN_CLEARANCE     = 20.0    # top edge pins to the OUT and INN pins
+RISER_PITCH       = 2.0
+RISER_STEP        = 0.1
+METAL5_SPACE      = 0.21
 PAIR_GATES = {"INN": 0, "INP": 1}
 
 # The top places the OTA beside the capacitor array, so Cc is folded into two
@@ -75,9 +79,10 @@ def groups(sizing):
 
 
 def channel_nets(sizing, substrate, inn):
-    """Inner nets in order of appearance from the bottom, then the ports with
-    the bottom plate's net lowest, so that the plate straps rising from the
-    array end below the other ports' pins. INN takes no track."""
+    """Inner nets in order of appearance from the bottom, then the ports: the
+    bottom plate's net lowest, so that the plate straps rising from the array
+    end below the other ports' pins, then the substrate, and the ports pinned
+    on the top edge highest. INN takes no track."""
     found = [substrate]
     for device in sizing["devices"]:
         found += [device["d"], device["g"], device["s"]]
@@ -86,7 +91,8 @@ def channel_nets(sizing, substrate, inn):
     for capacitor in sizing["capacitors"]:
         found += [capacitor["plus"], capacitor["minus"]]
     ports = [port for port in sizing["ports"] if port in found and port != inn]
-    ports.sort(key=lambda port: port != sizing["capacitors"][0]["minus"])
+    rank = {sizing["capacitors"][0]["minus"]: 0, substrate: 1}
+    ports.sort(key=lambda port: rank.get(port, 2))
     return [net for net in dict.fromkeys(found) if net not in ports and net != inn] + ports
 
 
@@ -95,13 +101,20 @@ def grown(box, reach):
     return left - reach, bottom - reach, right + reach, top + reach
 
 
+def distance(first, second):
+    dx = max(first[0] - second[2], second[0] - first[2], 0.0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0.0)
+    return math.hypot(dx, dy)
+
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 
 class Layout:
     """PMOS row above a Metal4 channel, NMOS and resistors below it, and the
-    capacitor array under everything."""
+    capacitor array under everything. OUT and the substrate are pinned on the
+    right edge, INN on the left and every other port on the top edge."""
 
     def __init__(self, sizing):
         self.sizing = sizing
@@ -110,6 +123,10 @@ class Layout:
         self.script = Script()
         self.cells = Cells()
         self.nets = channel_nets(sizing, self.substrate, self.inn)
+        self.output = sizing["capacitors"][0]["minus"]
+        ports = [port for port in sizing["ports"] if port != self.inn]
+        self.side_ports = [port for port in ports if port in (self.output, self.substrate)]
+        self.top_ports = [port for port in ports if port not in self.side_ports]
 
         bottom = GATE_CONTACT + VIA / 2 + SIDE + END + 0.25 + CHANNEL_MARGIN
         self.track_y = {net: bottom + TRACK + k * TRACK_PITCH for k, net in enumerate(self.nets)}
@@ -119,6 +136,8 @@ class Layout:
         self.lower = Row(self.script, self.cells, True, 0.0)
         self.array = []
         self.straps = {}
+        self.plate_metal5 = []
+        self.risers = {}
         self.blocks = []
         self.right = None
         self.pair_box = None
@@ -305,6 +324,7 @@ class Layout:
         script.rect("m5", 0.0, top, minus_x + 0.5, top + PLATE_BAR)
         script.rect("m5", minus_x - 0.5, top, minus_x + 0.5, minus_y + TRACK)
         script.via("via4", minus_x, minus_y)
+        self.plate_metal5.append((minus_x - 0.5, minus_x + 0.5, minus_y + TRACK))
 
         script.section("Top plates")
         bar = array_bottom - TOP_BAR_GAP
@@ -316,24 +336,66 @@ class Layout:
         script.via("via5", plus_x, via_y, TOP_VIA)
         script.rect("m5", plus_x - TOP_VIA / 2, via_y - TOP_VIA / 2, plus_x + TOP_VIA / 2, plus_y + TRACK)
         script.via("via4", plus_x, plus_y)
+        self.plate_metal5.append((plus_x - TOP_VIA / 2, plus_x + TOP_VIA / 2, plus_y + TRACK))
         self.straps = {capacitor["minus"]: [minus_x], capacitor["plus"]: [plus_x]}
         self.right = plus_x + TOP_STRAP / 2
 
     def channel(self):
-        """Tracks, with every port but INN run out to a pin on the right edge."""
+        """Tracks, with OUT and the substrate run out to pins on the right
+        edge and the ports of the top edge to their risers."""
         script = self.script
-        ports = [port for port in self.sizing["ports"] if port != self.inn]
-        reach = {net: list(xs) for net, xs in self.straps.items()}
-        for port in ports:
+        for port in self.side_ports + self.top_ports:
             if port not in self.track_y:
                 raise LayoutError(f"port {port} is on no device")
+        reach = {net: list(xs) for net, xs in self.straps.items()}
+        for port in self.side_ports:
             reach.setdefault(port, []).append(self.right - TRACK_END)
+        self.risers = self.riser_places()
+        for port, x in self.risers.items():
+            reach.setdefault(port, []).append(x)
         channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, reach)
 
-        script.section("Ports")
-        for port in ports:
+        script.section("Ports on the right edge")
+        for port in self.side_ports:
             y = self.track_y[port]
             script.pin(port, "m4", self.right - PIN_LENGTH, y - TRACK, self.right, y + TRACK)
+
+    def riser_places(self):
+        """x of each top edge port's Metal5 riser, 2 um apart from just right
+        of the pair's guard ring and moved on past any Metal5 that comes up
+        from below into its span. The highest track, INP's, takes the first
+        place, so its track ends a few um past the pair's gate stub."""
+        below = [(stub.x - STUB, stub.x + STUB, self.track_y[stub.net] + VIA / 2 + END) for stub in self.lower.stubs]
+        below += self.plate_metal5
+        x = snap(self.pair_box[2] + WELL_SPACE / 2)
+        places = {}
+        for port in sorted(self.top_ports, key=self.track_y.get, reverse=True):
+            bottom = self.track_y[port] - VIA / 2 - END
+            while any(top + METAL5_SPACE > bottom and left - METAL5_SPACE < x + STUB and x - STUB < right + METAL5_SPACE
+                      for left, right, top in below):
+                x = snap(x + RISER_STEP)
+            places[port] = x
+            x = snap(x + RISER_PITCH)
+        return places
+
+    def top_pins(self):
+        """Each riser from its port's track straight up to a Metal5 pin on the
+        cell's top edge, clear of the OUT and INN pins."""
+        script = self.script
+        script.section("Ports on the top edge")
+        top = script.extent[3]
+        output = self.track_y[self.output]
+        clear_of = {self.output: (self.right - PIN_LENGTH, output - TRACK, self.right, output + TRACK),
+                    self.inn: (0.0, self.inn_box[1], PIN_LENGTH, self.inn_box[3])}
+        for port in self.top_ports:
+            x, y = self.risers[port], self.track_y[port]
+            script.via("via4", x, y)
+            script.rect("m5", x - STUB, y - VIA / 2 - END, x + STUB, top)
+            pin = (x - STUB, top - PIN_LENGTH, x + STUB, top)
+            script.pin(port, "m5", *pin)
+            for name, other in clear_of.items():
+                if distance(pin, other) < PIN_CLEARANCE:
+                    raise LayoutError(f"the {port} pin comes within {PIN_CLEARANCE:g} um of the {name} pin")
 
     def nofill(self):
         """Cover of every layer over the input pair, and of the metals over
@@ -362,6 +424,7 @@ class Layout:
         self.capacitor_array(max(right, lower_right), lower_bottom - ARRAY_GAP - PLATE_BAR)
         self.channel()
         self.nofill()
+        self.top_pins()
         extblock_hint(self.script, self.blocks)
 
     def instances(self):

@@ -542,15 +542,27 @@ capacitor is folded into two rows of cap_cmim units under the NMOS row, and the
 cell is no wider than its transistor rows and the two plate straps. INN, the
 input pair's gate net that goes to SUM, runs from the pair's gates on Metal3
 and Metal4 straight to the left edge beside the pair and takes no channel
-track. Every other port runs its Metal4 track out to the right edge, above the
-ends of the plate straps. The worst_load cell measures 144.02 by 88.10 um, and
-its pins are listed below (cell coordinates, Metal4 pins 0.3 um long).
+track. Every other port takes a Metal4 track, OUT lowest, then VSS, then the
+ports of the top edge. OUT and VSS run their tracks out to the right edge,
+above the ends of the plate straps. INP, IBIAS and VDDA each rise on Metal5
+from their own track straight up to a pin on the top edge. The risers stand
+2 um apart from just right of the pair's guard ring, so INP's track ends 3 um
+past its gate and none of these tracks runs beside OUT's. INP carries the
+analog ground, a high-impedance node, and each fF between it and OUT moves the
+gain by about 0.14 % at ff_cold. The top places the OTA mirrored, so its right
+edge faces the block's left side, where OUT runs down, and its top edge faces
+the block's top edge, where AGND comes in. The worst_load cell measures 144.02
+by 88.10 um, and its pins are listed below (cell coordinates, pins 0.3 um
+long).
 
-| Port | Edge | Pin (um) |
-|---|---|---|
-| INN | left | x 0 to 0.30, y 15.935 to 16.235 |
-| OUT | right | x 143.72 to 144.02, y 5.965 to 6.265 |
-| VDDA, VSS, IBIAS, INP | right | x 143.72 to 144.02, tracks at 0.6 um pitch above OUT |
+| Port | Edge | Layer | Pin (um) |
+|---|---|---|---|
+| INN | left | Metal4 | x 0 to 0.30, y 15.935 to 16.235 |
+| OUT | right | Metal4 | x 143.72 to 144.02, y 5.965 to 6.265 |
+| VSS | right | Metal4 | x 143.72 to 144.02, y 6.565 to 6.865 |
+| INP | top | Metal5 | x 60.335 to 60.625, y 18.865 to 19.165 |
+| IBIAS | top | Metal5 | x 62.335 to 62.625, y 18.865 to 19.165 |
+| VDDA | top | Metal5 | x 64.335 to 64.625, y 18.865 to 19.165 |
 
 The input pair with its dummies and guard ring, and INN's metal out to its pin,
 are covered by the kit's no-fill layers of Metal1 to TopMetal2 up to 1.0 um
@@ -561,8 +573,10 @@ GatPoly out of them within one cell only, and a cover over the generators'
 devices would cut their diffusion and gates in the flattened LVS netlist.
 Extracted, INN reads no capacitance to OUT and 8.60 fF to every other net
 (8.15 fF to tail), against 0.26 fF and 25.0 fF with Cc above the devices and
-INN on a channel track. `tests/test_caparray.py` holds the OTA's Tcl and GDS
-for a recorded sizing byte for byte.
+INN on a channel track. INP reads no capacitance to OUT and 10.0 fF to every
+other net, against 0.16 fF and 27.3 fF with its track run out to a pin on the
+right edge four tracks above OUT's. `tests/test_caparray.py` holds the OTA's
+Tcl and GDS for a recorded sizing byte for byte.
 
 ### 10.1 Capacitor array
 
