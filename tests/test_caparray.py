@@ -46,6 +46,32 @@ def draw(tcl_text, cell, folder):
     return gds
 
 
+PIN_SCRIPT = """\
+import json, sys, klayout.db as db
+layout = db.Layout(); layout.read(sys.argv[1]); top = layout.top_cell()
+pins = {}
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    if info.datatype != 25:
+        continue
+    boxes = [shape.dbbox() for shape in top.shapes(layout.layer(info.layer, 2)).each()]
+    for shape in top.shapes(index).each():
+        point = db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+        pins.setdefault(shape.text.string, []).extend(
+            [box.left, box.bottom, box.right, box.top] for box in boxes if box.contains(point))
+box = top.dbbox()
+print(json.dumps({"box": [box.left, box.bottom, box.right, box.top], "pins": pins}))
+"""
+
+
+def drawn_pins(gds):
+    """Cell box and the pin boxes under each port label of a drawn GDS, in um."""
+    result = subprocess.run([KLAYOUT_PYTHON, "-c", PIN_SCRIPT, str(gds)], capture_output=True, text=True,
+                            check=True, timeout=120)
+    found = json.loads(result.stdout)
+    return found["box"], found["pins"]
+
+
 @pytest.fixture(scope="module")
 def array_part():
     return sizing.load(SIZING)["parts"]["caparray"]
@@ -120,6 +146,19 @@ def test_drawn_box_is_the_plan_outline(array_part, tmp_path):
                             check=True, timeout=120)
     drawn = [float(word) for word in result.stdout.split()]
     assert drawn == pytest.approx(list(caparray.Plan(array_part).bounds), abs=1e-3)
+
+
+def test_sum_pin_is_on_the_left_edge_in_its_upper_third(array_part, tmp_path):
+    box, pins = drawn_pins(draw(layout.caparray_tcl(array_part, SOURCE, "ihp-sg13g2"), "caparray", tmp_path))
+    left, bottom, right, top = box
+    assert len(pins["SUM"]) == 1, f"SUM is pinned {len(pins['SUM'])} times"
+    pin = pins["SUM"][0]
+    assert pin[0] == pytest.approx(left, abs=1e-3)
+    assert (pin[1] + pin[3]) / 2 >= top - (top - bottom) / 3
+    for net in caparray.BOTTOM_NETS:
+        (plate,) = pins[net]
+        assert plate[1] == pytest.approx(bottom, abs=1e-3) and plate[2] < (left + right) / 2, net
+        assert pin[1] - plate[3] > (top - bottom) / 2, net
 
 
 @pytest.mark.parametrize("change, message", [

@@ -17,7 +17,7 @@ from conftest import ROOT, SIZING, SOURCE, agrees, assert_close_not_halved
 from erdis import layout, resistors, sizing
 from erdis.layout import agnd, primitives
 from erdis.layout.primitives import GRID, LayoutError, segments
-from test_caparray import draw
+from test_caparray import draw, drawn_pins
 
 KIT            = "ihp-sg13g2"
 MODELS         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
@@ -30,6 +30,7 @@ GROUND         = "VSS"
 MUTANT_WIDTH   = 0.125     # the random draw's gate device, under the kit's least width, um
 BOX_TOLERANCE  = 0.01
 SHARE          = 0.05      # hand value of Rr against the resistor check
+SUM_CLEARANCE  = 20.0      # least distance from the SUM pin to OUT and the clocks, um
 
 PARTS = sizing.load(SIZING)["parts"]
 NAMES = list(layout.PART_WRITERS)
@@ -250,6 +251,14 @@ def test_every_change_meets_some_part():
         assert any(applies(PARTS[name]) for name in NAMES), change
 
 
+def test_capacitor_in_a_cell_on_sum_is_refused():
+    part = copy.deepcopy(PARTS["switches"])
+    part["capacitors"].append({"name": "cx", "model": "cap_cmim", "plus": "OUT", "minus": GROUND,
+                               "w": 10.0, "l": 10.0, "units": 1})
+    with pytest.raises(LayoutError, match="holds no capacitor"):
+        layout.part_tcl("switches", part, SOURCE, KIT)
+
+
 PLATED_ROWS = [name for name in NAMES if PARTS[name]["capacitors"] and models(PARTS[name], "sg13_lv_nmos")]
 
 
@@ -330,6 +339,27 @@ def test_other_sum_terminals_are_ringed_or_refused(change, tmp_path):
         return
     result = guard_ring(draw(text, "switches", tmp_path), part["cell"])
     assert result.returncode == 0, result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+
+def gap(one, other):
+    dx = max(other[0] - one[2], one[0] - other[2], 0.0)
+    dy = max(other[1] - one[3], one[1] - other[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_switches_pin_sum_on_the_right_edge_away_from_out_and_clocks(drawn):
+    box, pins = drawn_pins(drawn["switches"][1])
+    left, bottom, right, top = box
+    (sum_pin,) = pins[SUM]
+    assert sum_pin[2] == pytest.approx(right, abs=1e-3)
+    for port in ("OUT", "phi1", "phi1d"):
+        (pin,) = pins[port]
+        assert pin[0] == pytest.approx(left, abs=1e-3) or pin[1] == pytest.approx(bottom, abs=1e-3), port
+        assert gap(pin, sum_pin) >= SUM_CLEARANCE, f"{port} is {gap(pin, sum_pin):.2f} um from {SUM}"
 
 
 # ------------------------------------------------------------------------------

@@ -1190,7 +1190,7 @@ def test_caparray_share_is_the_array_study_box():
     width, height = (float(text) for text in
                      data["predicted"]["area_caparray_um2"]["equation"].split(", ")[1].split(" um")[0].split(" x "))
     assert width * height == pytest.approx(data["predicted"]["area_caparray_um2"]["value"], rel=1e-4)
-    assert data["predicted"]["area_caparray_um2"]["value"] == pytest.approx(22598, rel=1e-4)
+    assert data["predicted"]["area_caparray_um2"]["value"] == pytest.approx(23091, rel=1e-4)
 
 
 @pytest.mark.parametrize("margin, refused", [(-1.0, False), (1.0, True)])

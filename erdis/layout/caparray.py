@@ -6,8 +6,8 @@ import math
 from dataclasses import dataclass
 
 from erdis.layout.primitives import (
-    DIFFUSION_END, END, IMPLANT_GROWTH, PLATE_SPACE, PLATE_SURROUND, SIDE, TOP_STRAP, TOP_VIA, VIA, Cells, LayoutError,
-    Piece, Script, cell_script, number, ring)
+    DIFFUSION_END, END, IMPLANT_GROWTH, PLATE_SPACE, PLATE_SURROUND, SIDE, TOP_STRAP, TOP_VIA, VIA,
+    Cells, LayoutError, Piece, Script, cell_script, number, ring)
 
 
 # ------------------------------------------------------------------------------
@@ -19,6 +19,7 @@ DUMMY_MIM        = 5.0     # dummy MIM across the ring
 TAB_REACH        = 1.1     # dummy tab beyond its plate
 TAB_VIA          = 0.6     # plate edge to the tab's TopVia1 centre
 TAB_TOP          = 1.4     # TopMetal1 of the tab beyond the plate
+TOP_SPACE        = 1.64    # TopMetal1 space, dummy tabs to the SUM strap
 TRACK_WIDTH      = 0.3
 TRACK_PITCH      = 1.1
 TRACK_START      = 1.0     # plate bottom to the first track centre
@@ -161,18 +162,22 @@ class Plan:
             for x in self.dummy_x:
                 self.dummies.append(Unit("dummy_corner", GROUND, x, y, DUMMY_MIM, DUMMY_MIM))
 
-        # Buses left of the dummy ring, the guard ring around everything
+        # Buses left of the dummy ring, the SUM strap above it, the guard ring around everything
         dummy_plate = DUMMY_MIM / 2 + PLATE_SURROUND
         self.plates = (self.dummy_x[0] - dummy_plate, self.dummy_y[0] - dummy_plate,
                        self.dummy_x[1] + dummy_plate, self.dummy_y[1] + dummy_plate)
         self.bus_x = {net: self.plates[0] - BUS_MARGIN - k * BUS_PITCH
                       for k, net in enumerate(reversed(BOTTOM_NETS))}
+        self.sum_y = self.plates[3] + TAB_TOP + TOP_SPACE + TOP_STRAP / 2
+        strap_top = self.sum_y + TOP_STRAP / 2
         self.ring = (min(self.bus_x.values()) - BUS_WIDTH / 2 - RING_MARGIN,
                      self.plates[1] - TAB_TOP - RING_MARGIN,
                      self.plates[2] + TAB_TOP + RING_MARGIN,
-                     self.plates[3] + TAB_TOP + RING_MARGIN)
+                     strap_top + RING_MARGIN)
+        self.pin_x = self.ring[0] - PIN_REACH
+        self.pin_y = self.ring[1] - PIN_REACH
         edge = DIFFUSION_END + IMPLANT_GROWTH
-        self.bounds = (self.ring[0] - edge, self.ring[1] - PIN_REACH, self.ring[2] + edge, self.ring[3] + PIN_REACH)
+        self.bounds = (self.pin_x, self.pin_y, self.ring[2] + edge, self.ring[3] + edge)
 
     def check_dummies(self, part):
         expected = {"dummy_side": (2 * self.rows, DUMMY_MIM, self.side),
@@ -280,17 +285,20 @@ class Drawing:
         for _, _, tracks in plan.rows_with_tracks():
             for net, track_y in tracks:
                 tops[net] = max(tops.get(net, -math.inf), track_y)
-        bottom = plan.bounds[1]
         for net, x in plan.bus_x.items():
-            script.rect("m3", x - BUS_WIDTH / 2, bottom, x + BUS_WIDTH / 2, tops[net] + VIA / 2 + END)
+            script.rect("m3", x - BUS_WIDTH / 2, plan.pin_y, x + BUS_WIDTH / 2, tops[net] + VIA / 2 + END)
 
     def top_plates(self):
+        """Row straps on the spine, which turns at the top into the SUM strap
+        along the top of the dummy ring to the left edge."""
         plan, script = self.plan, self.script
         script.section("Top plates")
         half = TOP_STRAP / 2
         for y in plan.ys:
             script.rect("m6", plan.xs[0], y - half, plan.xs[-1], y + half)
-        script.rect("m6", -half, plan.ys[0] - half, half, plan.bounds[3])
+        script.rect("m6", -half, plan.ys[0] - half, half, plan.sum_y + half)
+        script.section(f"{SUM} strap")
+        script.rect("m6", plan.pin_x, plan.sum_y - half, half, plan.sum_y + half)
 
     def dummy_ties(self):
         """Each dummy's top plate goes to its own bottom plate outward of the array."""
@@ -330,11 +338,10 @@ class Drawing:
     def pins(self):
         plan, script = self.plan, self.script
         script.section("Ports")
-        bottom = plan.bounds[1]
         for net, x in plan.bus_x.items():
-            script.pin(net, "m3", x - BUS_WIDTH / 2, bottom, x + BUS_WIDTH / 2, bottom + PIN_SIZE)
-        top = plan.bounds[3]
-        script.pin(SUM, "m6", -TOP_STRAP / 2, top - TOP_STRAP, TOP_STRAP / 2, top)
+            script.pin(net, "m3", x - BUS_WIDTH / 2, plan.pin_y, x + BUS_WIDTH / 2, plan.pin_y + PIN_SIZE)
+        half = TOP_STRAP / 2
+        script.pin(SUM, "m6", plan.pin_x, plan.sum_y - half, plan.pin_x + TOP_STRAP, plan.sum_y + half)
 
     def draw(self):
         self.units()

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from erdis.layout.primitives import (
     CONTACT_INSET, DEVICE_GAP, DIFFUSION_END, END, GATE_CONTACT, GATE_OFFSET, IMPLANT_GROWTH, PLATE_SURROUND,
-    RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK,
+    RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_END,
     TRACK_PITCH, VIA, COLUMN_PAD, Cells, LayoutError, Piece, Row, Script, cell_script, channel, column_nets,
     extblock_hint, finger_width, head_via, meander, mim_parameters, number, pitch, ring, snap, tap_strip)
 
@@ -21,7 +21,6 @@ WELL_MARGIN       = 0.5
 ROW_START         = 1.0     # cell edge to the first column
 ISLAND_GAP        = 0.75    # island diffusion to its guard ring centre line
 ISLAND_TOP        = 1.0     # NMOS diffusion edge to the guard ring's top centre line
-ISLAND_SPACE      = 1.2     # guard ring centre line to the next device's first column
 RESISTOR_GAP      = 2.0     # rows or the previous meander to a meander
 CAP_GAP           = 4.0     # meanders or the previous plate to a plate
 LANDING           = 1.5     # plate edge to the TopVia1 landing of its top plate
@@ -102,17 +101,25 @@ def channel_nets(part):
 class Layout:
     """NMOS row below a Metal4 channel with one track for each net, PMOS row in
     one n-well above it, then the resistor meanders and the capacitors to the
-    right. Devices with a terminal on SUM stand at the start of the NMOS row
-    inside a substrate guard ring."""
+    right, and every port pinned at the left edge.
+
+    A cell on SUM is drawn the other way round, so that SUM is pinned at the
+    right edge: the meanders stand left of the rows, and the devices with a
+    terminal on SUM end the NMOS row inside a substrate guard ring. Ports on a
+    meander keep the left edge, and the other ports drop to the bottom edge
+    between the meanders and the rows."""
 
     def __init__(self, part):
         self.part = part
         self.nmos, self.pmos, self.well = split(part)
+        self.island = [one for one in self.nmos if SUM in (one["d"], one["s"])]
         self.script = Script()
         self.cells = Cells()
         self.nets = channel_nets(part)
         self.pieces = []
         self.blocks = []
+        self.start = ROW_START
+        self.drops = {}
 
         self.channel_bottom = GATE_CONTACT + VIA / 2 + SIDE + END + 0.25 + CHANNEL_MARGIN
         self.track_y = {net: self.channel_bottom + TRACK + k * TRACK_PITCH for k, net in enumerate(self.nets)}
@@ -120,9 +127,15 @@ class Layout:
         self.lower = Row(self.script, self.cells, True, 0.0)
         self.upper = Row(self.script, self.cells, False, self.channel_top + UPPER_GAP)
 
+    def lower_strip(self):
+        return -max(finger_width(one, one["ng"]) for one in self.nmos) - TAP_OFFSET
+
+    def upper_strip(self):
+        row = self.upper
+        return max([row.edge] + [row.far_edge(finger_width(one, one["ng"])) for one in self.pmos]) + TAP_OFFSET
+
     def lower_row(self):
         row, script = self.lower, self.script
-        island = [one for one in self.nmos if SUM in (one["d"], one["s"])]
         # Only NMOS diffusion on SUM sits inside the guard ring, so a gate or
         # a PMOS on SUM would be drawn outside it.
         outside = [one["name"] for one in self.pmos if SUM in (one["d"], one["s"])] + \
@@ -130,10 +143,9 @@ class Layout:
         if outside:
             raise LayoutError(f"{self.part['cell']}: {', '.join(outside)} would reach {SUM} outside the guard ring, "
                               f"which holds NMOS drains and sources only")
-        others = [one for one in self.nmos if one not in island]
-        widths = [finger_width(one, one["ng"]) for one in self.nmos]
-        strip_y = -max(widths) - TAP_OFFSET
-        next_x, ties = ROW_START, []
+        others = [one for one in self.nmos if one not in self.island]
+        strip_y = self.lower_strip()
+        ties = []
 
         def place(devices, first):
             for device in devices:
@@ -144,44 +156,42 @@ class Layout:
                 first = row.device(device, first)
             return first
 
-        if island:
+        script.section("NMOS")
+        next_x = place(others, self.start)
+        right = next_x - DEVICE_GAP + GATE_OFFSET + STUB
+        if self.island:
+            left = next_x - DEVICE_GAP + GATE_OFFSET + ISLAND_GAP
             script.section(f"Devices on {SUM}")
-            left = next_x
-            next_x = place(island, left + ISLAND_GAP + DIFFUSION_END)
+            next_x = place(self.island, left + ISLAND_GAP + DIFFUSION_END)
             right = next_x - DEVICE_GAP + GATE_OFFSET + ISLAND_GAP
             script.section(f"Guard ring around the devices on {SUM}")
             ring(script, "psc", "psd", left, strip_y, right, ISLAND_TOP)
-            next_x = right + ISLAND_SPACE
-
-        script.section("NMOS")
-        next_x = place(others, next_x)
-        right = next_x - DEVICE_GAP + GATE_OFFSET + STUB
-        if not ties and not island:
+            self.ring_right = right
+        if not ties and not self.island:
             raise LayoutError(f"{self.part['cell']}: no NMOS column is on {GROUND}")
         script.section("Substrate tap strip")
-        tap_strip(script, "psc", "psd", ROW_START, right, strip_y)
+        tap_strip(script, "psc", "psd", self.start, right, strip_y)
         row.tie(ties, strip_y)
         return right + CONTACT_INSET + IMPLANT_GROWTH, strip_y - DIFFUSION_END - IMPLANT_GROWTH
 
     def upper_row(self):
         row, script = self.upper, self.script
         script.section(f"PMOS in the n-well on {self.well}")
-        next_x, ties, far = ROW_START, [], row.edge
+        strip_y = self.upper_strip()
+        next_x, ties = self.start, []
         for device in self.pmos:
             width = finger_width(device, device["ng"])
             step, first = pitch(device["l"]), next_x
             next_x = row.device(device, first)
-            far = max(far, row.far_edge(width))
             ties += [(first + k * step, row.far_edge(width))
                      for k, net in enumerate(column_nets(device)) if net == self.well]
         if not ties:
             raise LayoutError(f"{self.part['cell']}: no PMOS column is on the well net {self.well}")
         right = next_x - DEVICE_GAP + GATE_OFFSET + STUB
-        strip_y = far + TAP_OFFSET
         well_top = strip_y + DIFFUSION_END + WELL_MARGIN
-        tap_strip(script, "nsc", "nsd", ROW_START, right, strip_y)
+        tap_strip(script, "nsc", "nsd", self.start, right, strip_y)
         row.tie(ties, strip_y)
-        script.rect("nwell", ROW_START - DIFFUSION_END - WELL_MARGIN, row.edge - WELL_MARGIN,
+        script.rect("nwell", self.start - DIFFUSION_END - WELL_MARGIN, row.edge - WELL_MARGIN,
                     right + WELL_MARGIN, well_top)
         return right + WELL_MARGIN, well_top
 
@@ -203,7 +213,7 @@ class Layout:
 
     def resistors(self, left, bottom, top):
         """Meanders between the cell's bottom and top, each terminal's Metal2
-        pad inside them."""
+        pad inside them and the p terminal on the side of the rows."""
         script = self.script
         reach = COLUMN_PAD - VIA / 2 - SIDE - (RESISTOR_POLY - RESISTOR_HEAD)
         bottom, top = bottom + reach, top - reach
@@ -214,6 +224,8 @@ class Layout:
             script.section(f"Resistor {resistor['name']}, {shape.count} segments of {number(shape.piece)} um")
             self.pieces += shape.draw(script, self.cells, resistor["model"])
             first, last = shape.terminals()
+            if self.island:
+                first, last = last, first
             self.terminal(resistor["p"], *first)
             self.terminal(resistor["n"], *last)
             self.blocks.append(shape.extblock())
@@ -245,23 +257,48 @@ class Layout:
             landings += [(capacitor["minus"], via_x), (capacitor["plus"], landing_x)]
         return landings
 
-    def channel(self, left, landings):
+    def channel(self, left, landings, right=None):
+        """Tracks, and a pin for each port: SUM's at right where one is given,
+        the dropped ports' at the bottom edge, the others' at left."""
         script = self.script
         reach = {}
         for net, x in landings:
             reach.setdefault(net, []).append(x)
-        ends = channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, reach,
-                       dict.fromkeys(self.part["ports"], left))
+        for port, x in self.drops.items():
+            reach.setdefault(port, []).append(x)
+        at_right = [SUM] if right is not None else []
+        start = {port: left for port in self.part["ports"] if port not in self.drops and port not in at_right}
+        if at_right:
+            # VSS runs along the whole SUM track as its shield.
+            for net in (SUM, GROUND):
+                reach.setdefault(net, []).append(right - TRACK_END)
+        ends = channel(script, self.upper.stubs + self.lower.stubs, self.track_y, self.nets, reach, start)
         missing = [net for net in self.nets if net not in ends]
         if missing:
             raise LayoutError(f"{self.part['cell']}: {', '.join(missing)} reach no track")
+        bottom = script.extent[1]
+        if self.drops:
+            script.section("Port drops")
+            for port, x in self.drops.items():
+                y = self.track_y[port]
+                script.via("via4", x, y)
+                script.rect("m5", x - STUB, bottom, x + STUB, y + VIA / 2 + END)
 
         script.section("Ports")
         for port in self.part["ports"]:
             y = self.track_y[port]
-            script.pin(port, "m4", left, y - TRACK, left + 0.3, y + TRACK)
+            if port in self.drops:
+                x = self.drops[port]
+                script.pin(port, "m5", x - STUB, bottom, x + STUB, bottom + 2 * TRACK)
+            elif port in at_right:
+                script.pin(port, "m4", right - 0.3, y - TRACK, right, y + TRACK)
+            else:
+                script.pin(port, "m4", left, y - TRACK, left + 0.3, y + TRACK)
 
     def draw(self):
+        if self.island:
+            self.draw_on_sum()
+            return
         lower_right, bottom = self.lower_row()
         upper_right, top = self.upper_row()
         rows_right = max(lower_right, upper_right)
@@ -273,6 +310,30 @@ class Layout:
         plates = self.plates(right + CAP_GAP)
         landings = self.capacitors(plates)
         self.channel(0.0, landings)
+        extblock_hint(self.script, self.blocks)
+
+    def draw_on_sum(self):
+        """Meanders, the dropped ports and the rows from left to right, then
+        SUM pinned beyond the guard ring."""
+        if self.part["capacitors"]:
+            raise LayoutError(f"{self.part['cell']}: a cell on {SUM} holds no capacitor, which would stand "
+                              f"between the devices on {SUM} and its pin")
+        bottom = self.lower_strip() - DIFFUSION_END - IMPLANT_GROWTH
+        top = self.upper_strip() + DIFFUSION_END + WELL_MARGIN
+        right = 0.0
+        if self.part["resistors"]:
+            right = self.resistors(ROW_START, bottom, top)
+
+        # The highest track drops leftmost, so that no drop crosses another track.
+        on_meanders = {net for resistor in self.part["resistors"] for net in (resistor["p"], resistor["n"])}
+        dropped = [net for net in reversed(self.nets) if net in self.part["ports"]
+                   and net != SUM and net not in on_meanders]
+        self.drops = {port: right + ROW_START + k * TRACK_PITCH for k, port in enumerate(dropped)}
+        self.start = max(self.drops.values(), default=right) + ROW_START
+
+        lower_right, _ = self.lower_row()
+        upper_right, _ = self.upper_row()
+        self.channel(0.0, [], max(self.ring_right + ROW_START, lower_right, upper_right))
         extblock_hint(self.script, self.blocks)
 
     def instances(self):

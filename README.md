@@ -509,7 +509,7 @@ seed is fixed and the GDS dates are set to 1970, so one sizing gives one GDS.
 |---|---|---|
 | ota | `erdis/layout/ota.py` | PMOS row with the interdigitated pair in its own substrate guard ring, NMOS row, Metal4 channel, Miller capacitor above |
 | caparray | `erdis/layout/caparray.py` | Common-centroid array of the Cf and Cref units with its dummy ring and guard ring |
-| switches, cfbank, drivers, clockgen | `erdis/layout/logic.py` | NMOS row, Metal4 channel and PMOS row, then rppd meanders and cap_cmim units to the right (section 10.4) |
+| switches, cfbank, drivers, clockgen | `erdis/layout/logic.py` | NMOS row, Metal4 channel and PMOS row, then rppd meanders and cap_cmim units to the right, or in switches the meanders to the left (section 10.4) |
 | agnd | `erdis/layout/agnd.py` | Filter capacitor units with the rppd divider and filter resistor under them (section 10.4) |
 
 The OTA's Tcl and GDS are byte-identical to those of the single-module writer
@@ -527,14 +527,20 @@ array, and Cref fills the rest. The floorplan is listed below.
 
 | Item | Drawn as |
 |---|---|
-| Top plates | Every top plate is SUM. Each unit's generator draws its MIM contacts and TopMetal1 as one 1.64 um stripe down the unit's middle (the generator's contact coverage), not over the whole MIM. A TopMetal1 strap along each row joins the row to a vertical TopMetal1 spine in a 3.4 um gap between the two middle columns, which ends in the SUM pin at the top edge |
+| Top plates | Every top plate is SUM. Each unit's generator draws its MIM contacts and TopMetal1 as one 1.64 um stripe down the unit's middle (the generator's contact coverage), not over the whole MIM. A TopMetal1 strap along each row joins the row to a vertical TopMetal1 spine in a 3.4 um gap between the two middle columns. Above the dummy ring the spine turns into a TopMetal1 strap, 1.64 um clear of the dummy tabs, which runs to the SUM pin at the left edge, the edge that faces the OTA and the switches. The strap passes above the top end of every bottom-plate bus |
 | Bottom plates | Nine Metal4 tracks under each row, OUT, b1, b2, b3 and refdrv with a VSS track between each two. Each plate drops to its group's track with two Via4, one in each side of its surround, outside the MIM. The tracks end on six Metal3 buses left of the array, pinned at the bottom edge |
 | Dummies | A ring of 5 um wide MIM units, each with its top plate tied to its own bottom plate by a TopVia1 on a Metal5 tab outside the ring, and its bottom plate on VSS |
 | Guard ring | p+ substrate tap ring with Metal1 around everything, tied to the VSS bus |
 
 The worst_load array holds 8 units of 12.86 um per 2 pF group and 40 Cref
-units, 72 in 9 rows and 8 columns at a 14.66 um pitch, and measures 146.0 by
-154.7 um (22598 um2, the area figure of the sign-off run's LVS).
+units, 72 in 9 rows and 8 columns at a 14.66 um pitch, and measures 147.4 by
+156.7 um (23091 um2, the area figure of the sign-off run's LVS). Its pins are
+listed below.
+
+| Pin | Metal | Place |
+|---|---|---|
+| SUM | TopMetal1 | Left edge, a 1.64 um square at the strap's end, centred 3.0 um below the top edge |
+| OUT, b1, b2, b3, refdrv, VSS | Metal3 | Bottom edge, 3.5 to 8.9 um from the left edge, one at the foot of each bus, 152 um from SUM |
 
 ### 10.2 Unit size
 
@@ -584,7 +590,7 @@ On the worst_load array (`make checks` on this build) the ring encloses all
 72 MIM units on SUM and every group's centroid offset is 0.000 um against a
 limit of 3.665 um. SUM to OUT beyond the plate term reads 21.6 fF, of which
 16.5 fF is the perimeter term and 5.1 fF extracted, 2.70 fF per unit. SUM's
-extracted wiring to every other net is 149 fF, mostly to VSS (119 fF) and to
+extracted wiring to every other net is 156 fF, mostly to VSS (126 fF) and to
 refdrv (15.7 fF). `tests/test_wiring.py` checks the wiring figure
 against a hand calculation of a TopMetal1 plate over a Metal5 plate: 2500 um2
 at the kit's 42.708 aF/um2 is 106.8 fF, and Magic extracts 116.1 fF.
@@ -598,10 +604,26 @@ above it. Between the rows runs a Metal4 channel with one track for each net,
 which the NMOS reach on Metal5 and the PMOS on Metal3, and each port's track
 reaches the cell's left edge, where it is pinned. Every device is drawn by the
 kit's generator and wired by the writer, and no standard cell of the kit is
-used. In switches the reset switches and their half-width dummies, the only
-devices with a terminal on SUM, stand at the start of the NMOS row inside a p+
-guard ring that shares the row's tap strip. The writer refuses a part that
-puts a gate or a PMOS on SUM, because the ring holds NMOS diffusion only.
+used. The writer refuses a part that puts a gate or a PMOS on SUM, because
+the guard ring around SUM holds NMOS diffusion only.
+
+The switches cell, the only one on SUM, is drawn the other way round, so that
+its right edge can face the capacitor array. The reset meanders stand at the
+left with their Rr end toward the rows, and the reset switches and their
+half-width dummies end the NMOS row inside a p+ guard ring that shares the
+row's tap strip. The SUM track runs only across that ring, with the VSS track
+above it as its shield, to the pin at the right edge. OUT, which only the
+meanders reach, is pinned at the left edge. The other ports drop on Metal5 to
+the bottom edge in a gap between the meanders and the rows, the highest track
+leftmost so that no drop crosses another track, and no clock track runs over
+the meanders. A cell on SUM with a capacitor is refused. The pins are listed
+below.
+
+| Pin | Metal | Place |
+|---|---|---|
+| SUM | Metal4 | Right edge, centred 3.15 um above the bottom edge |
+| OUT | Metal4 | Left edge, centred 7.95 um above the bottom edge, 161.5 um from SUM |
+| sel3, sel2, sel1, phi1d, phi1, VDDD, VSS | Metal5 | Bottom edge, 100.4 to 104.3 um from the left edge on a 0.6 um pitch, 57.5 um or more from SUM (phi1 58.7 um, phi1d 59.3 um) |
 
 A long rppd is drawn as a meander of straight segments of the kit's generator,
 side by side at the body width plus 0.48 um, joined end to end on Metal1. No
@@ -620,7 +642,7 @@ of `signoff run signoff/integrator.toml --only drc,lvs`, extraction time of
 
 | Cell | Box (um) | Area (um2) | Devices | DRC, LVS | Extraction |
 |---|---|---|---|---|---|
-| switches | 150.34 x 31.52 | 4738 | 32 NMOS, 24 PMOS, 4 Rr of 22 segments | clean, match | 1.0 s |
+| switches | 162.08 x 28.80 | 4667 | 32 NMOS, 24 PMOS, 4 Rr of 24 segments | clean, match | 1.0 s |
 | cfbank | 24.59 x 18.70 | 460 | 14 NMOS, 11 PMOS | clean, match | 0.9 s |
 | drivers | 4.46 x 14.20 | 63 | 2 NMOS, 2 PMOS | clean, match | 0.8 s |
 | clockgen | 99.92 x 27.20 | 2718 | 9 NMOS, 9 PMOS, 2 rppd of 14 and 4 segments, 2 cap_cmim of 26 um | clean, match | 0.9 s |
@@ -650,7 +672,7 @@ The reset switches add capacitance between SUM and their far sides, which
 reach OUT through Rr. With SUM on the track nearest the NMOS row and VSS on
 the track above it, `make checks` reads 4.26 fF from SUM to OUT and r0 to r3
 in the switches cell (1.07 fF a switch, from the switch's own columns), and
-4.13 fF from SUM to VSS. The first figure is about 0.24 % of the 2 pF group
+4.26 fF from SUM to VSS. The first figure is about 0.24 % of the 2 pF group
 at ff_cold, outside the sizer's gain-error budget of section 10.2, whose
 routing share is 5 fF of top-level wiring. With the 3.72 um switches of the
 previous sizing the cell read 6.08 fF.
@@ -675,15 +697,15 @@ and `erdis size` prints them.
 | Figure | Area (um2) |
 |---|---|
 | `area_ota_um2` | 12196 |
-| `area_caparray_um2` | 22598 |
-| `area_switches_um2` | 4738 |
+| `area_caparray_um2` | 23091 |
+| `area_switches_um2` | 4667 |
 | `area_cfbank_um2` | 460 |
 | `area_drivers_um2` | 63 |
 | `area_clockgen_um2` | 2718 |
 | `area_agnd_um2` | 21555 |
-| `area_routing_um2` | 9649 |
-| `area_um2` | 73976 |
+| `area_routing_um2` | 9712 |
+| `area_um2` | 74462 |
 
-The cells take 64327 um2, 0.80 of the 80000 um2 row, and 0.92 with the
+The cells take 64750 um2, 0.81 of the 80000 um2 row, and 0.93 with the
 routing allowance.
 
