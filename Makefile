@@ -130,9 +130,9 @@ checks: gds annotate
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/ota.gds ota --sum INN
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/caparray.gds caparray --sum SUM
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)/switches.gds switches --sum SUM
-	$(PYTHON_EXE) rules/nofill.py $(GDS)/ota.gds ota --sum INN
-	$(PYTHON_EXE) rules/nofill.py $(GDS)/caparray.gds caparray --sum SUM
-	$(PYTHON_EXE) rules/nofill.py $(GDS)/switches.gds switches --sum SUM
+	$(PYTHON_EXE) rules/nofill.py $(GDS)/ota.gds ota --sum INN --cover $(GDS)/ota_nofill.gds
+	$(PYTHON_EXE) rules/nofill.py $(GDS)/caparray.gds caparray --sum SUM --cover $(GDS)/caparray_nofill.gds
+	$(PYTHON_EXE) rules/nofill.py $(GDS)/switches.gds switches --sum SUM --cover $(GDS)/switches_nofill.gds
 	$(PYTHON_EXE) rules/centroid.py $(GDS)/caparray.gds caparray --groups OUT,b1,b2,b3,refdrv
 	signoff extract signoff/integrator.toml caparray $(RESISTIVE)
 	$(VENV)/bin/python -m erdis.wiring build/extracted/caparray.spice --sizing $(DESIGN)/sizing.yaml

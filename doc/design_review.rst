@@ -894,8 +894,9 @@ repository, run on the schematic with the couplings added as one capacitor.
        for the nets that the pins force through them, with SUM and AGND
        shielded.
      - Medium
-     - The left channel is 8 um and the port channel 10 um. The box grows
-       to 447.95 by 170.74 um, 76482 um2, 4.4 % under the limit.
+     - The left channel is 8 um and the port channel 10 um. With the cells
+       as redrawn for their pins the box is 454.64 by 172.70 um, 78516 um2,
+       1.9 % under the limit.
      - ``tests/test_floorplan.py``; DRC of the drawn top.
    * - R42
      - The annotation's digest holds only the OTA's device lists, so a
@@ -903,7 +904,11 @@ repository, run on the schematic with the couplings added as one capacitor.
      - Medium
      - The build measures the annotation again from the drawn cells, and the
        sign-off run's rebuilt check compares it with the committed one. The
-       committed annotation was measured on the redrawn cells.
+       committed annotation was measured on the redrawn cells. Measuring
+       it showed that the no-fill cover inside a cell's GDS shields its
+       extracted couplings (INN to every other net read 8.6 fF with the
+       cover and 23.3 fF without), so the cover is written to a GDS of its
+       own.
      - The rebuilt check of ``signoff run``.
    * - R43
      - The kit's metal filler keeps 0.42 um from drawn metal and nothing from

@@ -221,7 +221,8 @@ def compare(name, root="build", tables="build", workers=None, profiles_folder="p
     """Size the profile again, run the decks, and return the comparison table."""
     sense = profiles.load_named(name, profiles_folder)
     library = size.Library(tables)
-    result = size.design(sense, library, size.profile_wiring(library, sense, tables))
+    annotation = size.load_annotation(size.annotation_path(name, profiles_folder))
+    result = size.design(sense, library, size.profile_wiring(library, sense, tables), annotation)
     sizing = size.record(sense, result)
     folder = Path(root) / "runs" / "compare" / name
     runner.run_all(jobs(sizing, corners), folder, workers)

@@ -179,9 +179,10 @@ def size_parts(sense, result, integrator, cell_of):
     part.resistor("rfilter", "mid", "AGND", record["filter_r"]["w"], record["filter_r"]["l"],
                   f"least R C^2 for {agnd['r_ohm'] / 1e6:.2f} MOhm with sqrt((2kT/C)(1 - exp(-T/(2RC))))/beta "
                   f"inside the noise share, shift Ig(INP) R = {agnd['shift_v'] * 1e3:.2f} mV")
+    rows = record["filter_c"].get("rows")
+    shape = f" in {rows} rows, the least width at the array's height" if rows else ""
     part.capacitor("cfilter", "AGND", "VSS", record["filter_c"]["w"], record["filter_c"]["units"],
-                   f"{agnd['units']} units, {agnd['c_pf']:.1f} pF in {agnd['rows']} rows, chosen with rfilter "
-                   "for the least width at the array's height", rows=record["filter_c"].get("rows"))
+                   f"{agnd['units']} units, {agnd['c_pf']:.1f} pF{shape}, chosen with rfilter", rows=rows)
     parts["agnd"] = part
 
     # Capacitor array

@@ -98,14 +98,29 @@ def shapes_on(nets, net_list):
     return found, devices, gates
 
 
-def check(gds, cell_name, sum_name):
+def overlay_covers(path, cell_name):
+    """No-fill layers of the cover GDS that the cell writer draws apart, in
+    the cell's coordinates."""
+    layout, cell = read(path, f"{cell_name}_nofill")
+    covers = {}
+    for title, _, pair in METALS + DEVICES:
+        # Copied polygon by polygon, so the region outlives the layout it was read from
+        covers[title] = db.Region(list(db.Region(cell.begin_shapes_rec(layout.layer(*pair))).each()))
+    return covers
+
+
+def check(gds, cell_name, sum_name, cover=None):
     """Uncovered pieces as (layer, area in um², box), layer by layer."""
     layout, cell = read(gds, cell_name)
     nets = Nets(layout, cell)
     net_list = nets.named(sum_name)
-    print(f"cell {cell_name} of {gds}, net {sum_name}, cover {MARGIN:.3f} um beyond each shape")
+    print(f"cell {cell_name} of {gds}, net {sum_name}, cover {MARGIN:.3f} um beyond each shape"
+          + (f", cover from {cover}" if cover else ""))
 
     covers = {title: layer_region(nets, pair) for title, _, pair in METALS + DEVICES}
+    if cover:
+        for title, region in overlay_covers(cover, cell_name).items():
+            covers[title] = covers[title] + region
     if all(region.is_empty() for region in covers.values()):
         pairs = ", ".join(f"{number}/{datatype}" for _, _, (number, datatype) in METALS + DEVICES)
         raise LayoutError(f"no no-fill cover in {cell_name}, nothing on {pairs}")
@@ -149,9 +164,10 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--sum", required=True, help="net whose shapes the cover must reach")
+    parser.add_argument("--cover", help="GDS of the cover drawn apart, with the cell CELL_nofill")
     args = parser.parse_args()
     try:
-        misses = check(args.gds, args.cell, args.sum)
+        misses = check(args.gds, args.cell, args.sum, args.cover)
     except LayoutError as error:
         print(f"no-fill: fail, {error}")
         return 1

@@ -72,6 +72,67 @@ def drawn_pins(gds):
     return found["box"], found["pins"]
 
 
+NOFILL_METALS = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NOFILL_MARGIN = 1.0
+ARRAY_SHAPES  = [(30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (36, 0), (129, 0), (125, 0), (126, 0)]
+
+# The covered shapes are either the listed layers, or with a net name the
+# net's metal and every device with a diffusion on it.
+COVER_SCRIPT = f"""\
+import json, sys, klayout.db as db
+sys.path.insert(0, {str(ROOT / "rules")!r})
+from nets import Nets, read
+gds, name, net, layers, nofill = sys.argv[1], sys.argv[2], sys.argv[3], json.loads(sys.argv[4]), json.loads(sys.argv[5])
+layout, cell = read(gds, name)
+cover_layout, cover_cell = read(gds.replace(".gds", "_nofill.gds"), name + "_nofill")
+
+def drawn(pairs, source=layout, top=cell):
+    region = db.Region()
+    for number, datatype in pairs:
+        index = source.find_layer(number, datatype)
+        if index is not None:
+            region += db.Region(top.begin_shapes_rec(index))
+    return region
+
+def outline(region):
+    box = region.bbox()
+    return None if region.is_empty() else [value * layout.dbu for value in (box.left, box.bottom, box.right, box.top)]
+
+covered = drawn(layers)
+if net:
+    nets = Nets(layout, cell)
+    for found in nets.named(net):
+        for layer in ("cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"):
+            covered += nets.shapes(found, layer)
+        active = nets.drawn("activ").interacting(nets.shapes(found, "diffusion"))
+        covered += active + nets.drawn("gatpoly").interacting(active)
+print(json.dumps({{"cell": outline(db.Region(cell.bbox())),
+                  "covered": outline(covered),
+                  "nofill": {{f"{{number}}/{{datatype}}": outline(drawn([(number, datatype)], cover_layout, cover_cell))
+                             for number, datatype in nofill}},
+                  "inside": {{f"{{number}}/{{datatype}}": outline(drawn([(number, datatype)]))
+                             for number, datatype in nofill}}}}))
+"""
+
+
+def nofill_cover(gds, cell, layers=(), net="", nofill=NOFILL_METALS):
+    """Cell box, box of the covered shapes and the box of each no-fill layer, in um."""
+    result = subprocess.run([KLAYOUT_PYTHON, "-c", COVER_SCRIPT, str(gds), cell, net, json.dumps(list(layers)),
+                             json.dumps(list(nofill))], capture_output=True, text=True, check=True, timeout=300)
+    return json.loads(result.stdout)
+
+
+def assert_cover(found):
+    """The cover GDS holds each layer 1.0 um beyond the covered shapes; the
+    cell's own GDS holds none, which its extraction would take for metal."""
+    left, bottom, right, top = found["covered"]
+    grown = [left - NOFILL_MARGIN, bottom - NOFILL_MARGIN, right + NOFILL_MARGIN, top + NOFILL_MARGIN]
+    for layer, box in found["nofill"].items():
+        assert box is not None, f"no {layer} in the cover GDS"
+        assert box == pytest.approx(grown, abs=0.006), layer
+        assert found["inside"][layer] is None, f"{layer} in the cell's own GDS"
+
+
 @pytest.fixture(scope="module")
 def array_part():
     return sizing.load(SIZING)["parts"]["caparray"]
@@ -153,12 +214,17 @@ def test_sum_pin_is_on_the_left_edge_in_its_upper_third(array_part, tmp_path):
     left, bottom, right, top = box
     assert len(pins["SUM"]) == 1, f"SUM is pinned {len(pins['SUM'])} times"
     pin = pins["SUM"][0]
-    assert pin[0] == pytest.approx(left, abs=1e-3)
+    assert left <= pin[0] <= left + NOFILL_MARGIN + 1e-3
     assert (pin[1] + pin[3]) / 2 >= top - (top - bottom) / 3
     for net in caparray.BOTTOM_NETS:
         (plate,) = pins[net]
-        assert plate[1] == pytest.approx(bottom, abs=1e-3) and plate[2] < (left + right) / 2, net
+        assert bottom <= plate[1] <= bottom + NOFILL_MARGIN + 1e-3 and plate[2] < (left + right) / 2, net
         assert pin[1] - plate[3] > (top - bottom) / 2, net
+
+
+def test_array_writes_the_nofill_cover(array_part, tmp_path):
+    gds = draw(layout.caparray_tcl(array_part, SOURCE, "ihp-sg13g2"), "caparray", tmp_path)
+    assert_cover(nofill_cover(gds, "caparray", ARRAY_SHAPES))
 
 
 @pytest.mark.parametrize("change, message", [

@@ -17,7 +17,7 @@ from conftest import ROOT, SIZING, SOURCE, agrees, assert_close_not_halved
 from erdis import layout, resistors, sizing
 from erdis.layout import agnd, primitives
 from erdis.layout.primitives import GRID, LayoutError, segments
-from test_caparray import draw, drawn_pins
+from test_caparray import NOFILL_MARGIN, NOFILL_METALS, assert_cover, draw, drawn_pins, nofill_cover
 
 KIT            = "ihp-sg13g2"
 MODELS         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
@@ -355,11 +355,17 @@ def test_switches_pin_sum_on_the_right_edge_away_from_out_and_clocks(drawn):
     box, pins = drawn_pins(drawn["switches"][1])
     left, bottom, right, top = box
     (sum_pin,) = pins[SUM]
-    assert sum_pin[2] == pytest.approx(right, abs=1e-3)
+    assert right - NOFILL_MARGIN - 1e-3 <= sum_pin[2] <= right
     for port in ("OUT", "phi1", "phi1d"):
         (pin,) = pins[port]
-        assert pin[0] == pytest.approx(left, abs=1e-3) or pin[1] == pytest.approx(bottom, abs=1e-3), port
+        assert pin[0] <= left + NOFILL_MARGIN + 1e-3 or pin[1] <= bottom + NOFILL_MARGIN + 1e-3, port
         assert gap(pin, sum_pin) >= SUM_CLEARANCE, f"{port} is {gap(pin, sum_pin):.2f} um from {SUM}"
+
+
+def test_switches_write_the_nofill_cover_over_sum(drawn):
+    found = nofill_cover(drawn["switches"][1], PARTS["switches"]["cell"], net=SUM,
+                         nofill=NOFILL_METALS + [(1, 23), (5, 23)])
+    assert_cover(found)
 
 
 # ------------------------------------------------------------------------------

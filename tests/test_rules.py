@@ -66,8 +66,8 @@ def centroid_check(python, gds, groups=GROUPS, *extra):
     return run(python, "centroid.py", gds, "caparray", "--groups", groups, *extra)
 
 
-def nofill_check(python, gds, cell="caparray", net="SUM"):
-    return run(python, "nofill.py", gds, cell, "--sum", net)
+def nofill_check(python, gds, cell="caparray", net="SUM", *options):
+    return run(python, "nofill.py", gds, cell, "--sum", net, *options)
 
 
 def synthetic(python, tmp_path, name="array", grid=ARRAY, **spec):
@@ -405,11 +405,21 @@ def cover_shapes(python, gds):
 
 @pytest.mark.parametrize("cell, net", [("caparray", "SUM"), ("switches", "SUM"), ("ota", "INN")])
 def test_drawn_cover_passes(python, cell, net):
-    gds = BUILT / f"{cell}.gds"
-    assert gds.is_file(), f"{gds} is missing (make gds writes it)"
-    if not cover_shapes(python, gds):
-        pytest.skip(f"{cell} has no TopMetal1.nofill (126/23) shape, its cover is not drawn yet")
-    passed(nofill_check(python, gds, cell, net), "no-fill")
+    gds, cover = BUILT / f"{cell}.gds", BUILT / f"{cell}_nofill.gds"
+    assert gds.is_file() and cover.is_file(), f"{gds} or {cover} is missing (make gds writes them)"
+    assert cover_shapes(python, cover), f"{cover} has no TopMetal1.nofill (126/23) shape"
+    assert not cover_shapes(python, gds), f"{gds} holds a cover, which the extraction would take for metal"
+    passed(nofill_check(python, gds, cell, net, "--cover", str(cover)), "no-fill")
+
+
+@pytest.mark.parametrize("cell, net", [("caparray", "SUM"), ("switches", "SUM"), ("ota", "INN")])
+def test_drawn_cell_without_its_cover_fails(python, cell, net):
+    failed(nofill_check(python, BUILT / f"{cell}.gds", cell, net), "no-fill", "no no-fill cover")
+
+
+def test_missing_cover_file_fails(python, tmp_path):
+    failed(nofill_check(python, BUILT / "ota.gds", "ota", "INN", "--cover", str(tmp_path / "ota_nofill.gds")),
+           "no-fill", "")
 
 
 # The OTA's INN pin lies on the cell's left edge, where the cover may end at

@@ -46,286 +46,266 @@ proc fixed_dates {path} {
 # Generator cells
 cellname create agnd
 load agnd
-set cell1 [magic::gencell_makecell sg13g2::cap_cmim w 35.430 l 35.430 nx 1 ny 4 bconnect 1 tconnect 1 doports 0]
-set cell2 [magic::gencell_makecell sg13g2::rppd w 0.500 l 116.760 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
-set cell3 [magic::gencell_makecell sg13g2::rppd w 0.500 l 143.270 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
+set cell1 [magic::gencell_makecell sg13g2::cap_cmim w 35.920 l 35.920 nx 1 ny 4 bconnect 1 tconnect 1 doports 0]
+set cell2 [magic::gencell_makecell sg13g2::rppd w 0.500 l 145.940 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
+set cell3 [magic::gencell_makecell sg13g2::rppd w 0.500 l 146.310 m 1 nx 1 bar 0 guard 0 vias 0 doports 0]
 load agnd
 
 # Instances
-place $cell1 cfilter_1 18.315 74.160
-place $cell1 cfilter_2 55.545 74.160
-place $cell1 cfilter_3 92.775 74.160
-place $cell2 rtop_1 1.450 59.810
-place $cell2 rtop_2 2.430 59.810
-place $cell2 rtop_3 3.410 59.810
-place $cell2 rtop_4 4.390 59.810
-place $cell2 rtop_5 5.370 59.810
-place $cell2 rtop_6 6.350 59.810
-place $cell2 rtop_7 7.330 59.810
-place $cell2 rtop_8 8.310 59.810
-place $cell2 rtop_9 9.290 59.810
-place $cell2 rtop_10 10.270 59.810
-place $cell2 rbottom_1 12.970 59.810
-place $cell2 rbottom_2 13.950 59.810
-place $cell2 rbottom_3 14.930 59.810
-place $cell2 rbottom_4 15.910 59.810
-place $cell2 rbottom_5 16.890 59.810
-place $cell2 rbottom_6 17.870 59.810
-place $cell2 rbottom_7 18.850 59.810
-place $cell2 rbottom_8 19.830 59.810
-place $cell2 rbottom_9 20.810 59.810
-place $cell2 rbottom_10 21.790 59.810
-place $cell3 rfilter_1 24.490 73.065
-place $cell3 rfilter_2 25.470 73.065
-place $cell3 rfilter_3 26.450 73.065
-place $cell3 rfilter_4 27.430 73.065
-place $cell3 rfilter_5 28.410 73.065
-place $cell3 rfilter_6 29.390 73.065
-place $cell3 rfilter_7 30.370 73.065
-place $cell3 rfilter_8 31.350 73.065
-place $cell3 rfilter_9 32.330 73.065
-place $cell3 rfilter_10 33.310 73.065
-place $cell3 rfilter_11 34.290 73.065
-place $cell3 rfilter_12 35.270 73.065
-place $cell3 rfilter_13 36.250 73.065
-place $cell3 rfilter_14 37.230 73.065
-place $cell3 rfilter_15 38.210 73.065
-place $cell3 rfilter_16 39.190 73.065
-place $cell3 rfilter_17 40.170 73.065
-place $cell3 rfilter_18 41.150 73.065
-place $cell3 rfilter_19 42.130 73.065
-place $cell3 rfilter_20 43.110 73.065
-place $cell3 rfilter_21 44.090 73.065
-place $cell3 rfilter_22 45.070 73.065
-place $cell3 rfilter_23 46.050 73.065
-place $cell3 rfilter_24 47.030 73.065
-place $cell3 rfilter_25 48.010 73.065
-place $cell3 rfilter_26 48.990 73.065
-place $cell3 rfilter_27 49.970 73.065
-place $cell3 rfilter_28 50.950 73.065
-place $cell3 rfilter_29 51.930 73.065
-place $cell3 rfilter_30 52.910 73.065
-place $cell3 rfilter_31 53.890 73.065
-place $cell3 rfilter_32 54.870 73.065
-place $cell3 rfilter_33 55.850 73.065
-place $cell3 rfilter_34 56.830 73.065
-place $cell3 rfilter_35 57.810 73.065
-place $cell3 rfilter_36 58.790 73.065
-place $cell3 rfilter_37 59.770 73.065
-place $cell3 rfilter_38 60.750 73.065
-place $cell3 rfilter_39 61.730 73.065
-place $cell3 rfilter_40 62.710 73.065
-place $cell3 rfilter_41 63.690 73.065
-place $cell3 rfilter_42 64.670 73.065
-place $cell3 rfilter_43 65.650 73.065
-place $cell3 rfilter_44 66.630 73.065
-place $cell3 rfilter_45 67.610 73.065
-place $cell3 rfilter_46 68.590 73.065
-place $cell3 rfilter_47 69.570 73.065
-place $cell3 rfilter_48 70.550 73.065
-place $cell3 rfilter_49 71.530 73.065
-place $cell3 rfilter_50 72.510 73.065
-place $cell3 rfilter_51 73.490 73.065
-place $cell3 rfilter_52 74.470 73.065
-place $cell3 rfilter_53 75.450 73.065
-place $cell3 rfilter_54 76.430 73.065
-place $cell3 rfilter_55 77.410 73.065
-place $cell3 rfilter_56 78.390 73.065
-place $cell3 rfilter_57 79.370 73.065
-place $cell3 rfilter_58 80.350 73.065
-place $cell3 rfilter_59 81.330 73.065
-place $cell3 rfilter_60 82.310 73.065
-place $cell3 rfilter_61 83.290 73.065
-place $cell3 rfilter_62 84.270 73.065
-place $cell3 rfilter_63 85.250 73.065
-place $cell3 rfilter_64 86.230 73.065
-place $cell3 rfilter_65 87.210 73.065
-place $cell3 rfilter_66 88.190 73.065
-place $cell3 rfilter_67 89.170 73.065
-place $cell3 rfilter_68 90.150 73.065
-place $cell3 rfilter_69 91.130 73.065
-place $cell3 rfilter_70 92.110 73.065
-place $cell3 rfilter_71 93.090 73.065
-place $cell3 rfilter_72 94.070 73.065
-place $cell3 rfilter_73 95.050 73.065
-place $cell3 rfilter_74 96.030 73.065
-place $cell3 rfilter_75 97.010 73.065
-place $cell3 rfilter_76 97.990 73.065
-place $cell3 rfilter_77 98.970 73.065
-place $cell3 rfilter_78 99.950 73.065
+place $cell1 cfilter_1 18.560 75.140
+place $cell1 cfilter_2 56.280 75.140
+place $cell1 cfilter_3 94.000 75.140
+place $cell2 rtop_1 1.450 74.400
+place $cell2 rtop_2 2.430 74.400
+place $cell2 rtop_3 3.410 74.400
+place $cell2 rtop_4 4.390 74.400
+place $cell2 rtop_5 5.370 74.400
+place $cell2 rtop_6 6.350 74.400
+place $cell2 rtop_7 7.330 74.400
+place $cell2 rtop_8 8.310 74.400
+place $cell2 rbottom_1 11.010 74.400
+place $cell2 rbottom_2 11.990 74.400
+place $cell2 rbottom_3 12.970 74.400
+place $cell2 rbottom_4 13.950 74.400
+place $cell2 rbottom_5 14.930 74.400
+place $cell2 rbottom_6 15.910 74.400
+place $cell2 rbottom_7 16.890 74.400
+place $cell2 rbottom_8 17.870 74.400
+place $cell3 rfilter_1 20.570 74.585
+place $cell3 rfilter_2 21.550 74.585
+place $cell3 rfilter_3 22.530 74.585
+place $cell3 rfilter_4 23.510 74.585
+place $cell3 rfilter_5 24.490 74.585
+place $cell3 rfilter_6 25.470 74.585
+place $cell3 rfilter_7 26.450 74.585
+place $cell3 rfilter_8 27.430 74.585
+place $cell3 rfilter_9 28.410 74.585
+place $cell3 rfilter_10 29.390 74.585
+place $cell3 rfilter_11 30.370 74.585
+place $cell3 rfilter_12 31.350 74.585
+place $cell3 rfilter_13 32.330 74.585
+place $cell3 rfilter_14 33.310 74.585
+place $cell3 rfilter_15 34.290 74.585
+place $cell3 rfilter_16 35.270 74.585
+place $cell3 rfilter_17 36.250 74.585
+place $cell3 rfilter_18 37.230 74.585
+place $cell3 rfilter_19 38.210 74.585
+place $cell3 rfilter_20 39.190 74.585
+place $cell3 rfilter_21 40.170 74.585
+place $cell3 rfilter_22 41.150 74.585
+place $cell3 rfilter_23 42.130 74.585
+place $cell3 rfilter_24 43.110 74.585
+place $cell3 rfilter_25 44.090 74.585
+place $cell3 rfilter_26 45.070 74.585
+place $cell3 rfilter_27 46.050 74.585
+place $cell3 rfilter_28 47.030 74.585
+place $cell3 rfilter_29 48.010 74.585
+place $cell3 rfilter_30 48.990 74.585
+place $cell3 rfilter_31 49.970 74.585
+place $cell3 rfilter_32 50.950 74.585
+place $cell3 rfilter_33 51.930 74.585
+place $cell3 rfilter_34 52.910 74.585
+place $cell3 rfilter_35 53.890 74.585
+place $cell3 rfilter_36 54.870 74.585
+place $cell3 rfilter_37 55.850 74.585
+place $cell3 rfilter_38 56.830 74.585
+place $cell3 rfilter_39 57.810 74.585
+place $cell3 rfilter_40 58.790 74.585
+place $cell3 rfilter_41 59.770 74.585
+place $cell3 rfilter_42 60.750 74.585
+place $cell3 rfilter_43 61.730 74.585
+place $cell3 rfilter_44 62.710 74.585
+place $cell3 rfilter_45 63.690 74.585
+place $cell3 rfilter_46 64.670 74.585
+place $cell3 rfilter_47 65.650 74.585
+place $cell3 rfilter_48 66.630 74.585
+place $cell3 rfilter_49 67.610 74.585
+place $cell3 rfilter_50 68.590 74.585
+place $cell3 rfilter_51 69.570 74.585
+place $cell3 rfilter_52 70.550 74.585
+place $cell3 rfilter_53 71.530 74.585
+place $cell3 rfilter_54 72.510 74.585
+place $cell3 rfilter_55 73.490 74.585
+place $cell3 rfilter_56 74.470 74.585
+place $cell3 rfilter_57 75.450 74.585
+place $cell3 rfilter_58 76.430 74.585
+place $cell3 rfilter_59 77.410 74.585
+place $cell3 rfilter_60 78.390 74.585
+place $cell3 rfilter_61 79.370 74.585
+place $cell3 rfilter_62 80.350 74.585
+place $cell3 rfilter_63 81.330 74.585
+place $cell3 rfilter_64 82.310 74.585
+place $cell3 rfilter_65 83.290 74.585
+place $cell3 rfilter_66 84.270 74.585
+place $cell3 rfilter_67 85.250 74.585
+place $cell3 rfilter_68 86.230 74.585
+place $cell3 rfilter_69 87.210 74.585
+place $cell3 rfilter_70 88.190 74.585
+place $cell3 rfilter_71 89.170 74.585
+place $cell3 rfilter_72 90.150 74.585
 
 # Filter capacitor cfilter, 12 units in 3 columns
 
 # Bottom plates
-rect m5 0.000 -1.000 111.090 0.000
-rect via4 18.215 -0.600 18.415 -0.400
-rect via4 55.445 -0.600 55.645 -0.400
-rect via4 92.675 -0.600 92.875 -0.400
+rect m5 0.000 -1.000 112.560 0.000
+rect via4 18.460 -0.600 18.660 -0.400
+rect via4 56.180 -0.600 56.380 -0.400
+rect via4 93.900 -0.600 94.100 -0.400
 
 # Top plates
-rect m6 17.495 149.320 114.730 150.960
-rect m6 17.495 130.005 19.135 149.320
-rect m6 54.725 130.005 56.365 149.320
-rect m6 91.955 130.005 93.595 149.320
-rect m6 113.090 -1.320 114.730 149.320
-rect via5 113.600 -0.810 114.220 -0.190
-rect m5 113.600 -1.850 114.220 -0.190
-rect via4 113.810 -1.800 114.010 -1.600
+rect m6 17.740 151.280 116.200 152.920
+rect m6 17.740 131.720 19.380 151.280
+rect m6 55.460 131.720 57.100 151.280
+rect m6 93.180 131.720 94.820 151.280
+rect m6 114.560 -1.320 116.200 151.280
+rect via5 115.070 -0.810 115.690 -0.190
+rect m5 115.070 -1.850 115.690 -0.190
+rect via4 115.280 -1.800 115.480 -1.600
 
-# Resistor rtop, 10 segments of 116.760 um
-rect m1 1.320 118.340 2.560 118.600
+# Resistor rtop, 8 segments of 145.940 um
+rect m1 1.320 147.520 2.560 147.780
 rect m1 2.300 1.020 3.540 1.280
-rect m1 3.280 118.340 4.520 118.600
+rect m1 3.280 147.520 4.520 147.780
 rect m1 4.260 1.020 5.500 1.280
-rect m1 5.240 118.340 6.480 118.600
+rect m1 5.240 147.520 6.480 147.780
 rect m1 6.220 1.020 7.460 1.280
-rect m1 7.200 118.340 8.440 118.600
-rect m1 8.180 1.020 9.420 1.280
-rect m1 9.160 118.340 10.400 118.600
+rect m1 7.200 147.520 8.440 147.780
 rect m1 1.300 1.005 1.600 1.295
 rect via1 1.350 1.050 1.550 1.250
 rect m2 1.350 1.005 1.550 1.755
 rect via2 1.350 1.050 1.550 1.250
 rect m3 1.305 -1.250 1.595 1.300
 rect via3 1.350 -1.200 1.550 -1.000
-rect m1 10.120 1.005 10.420 1.295
-rect via1 10.170 1.050 10.370 1.250
-rect m2 10.170 1.005 10.370 1.755
-rect via2 10.170 1.050 10.370 1.250
-rect m3 10.125 -2.450 10.415 1.300
-rect via3 10.170 -2.400 10.370 -2.200
+rect m1 8.160 1.005 8.460 1.295
+rect via1 8.210 1.050 8.410 1.250
+rect m2 8.210 1.005 8.410 1.755
+rect via2 8.210 1.050 8.410 1.250
+rect m3 8.165 -2.450 8.455 1.300
+rect via3 8.210 -2.400 8.410 -2.200
 
-# Resistor rbottom, 10 segments of 116.760 um
-rect m1 12.840 118.340 14.080 118.600
+# Resistor rbottom, 8 segments of 145.940 um
+rect m1 10.880 147.520 12.120 147.780
+rect m1 11.860 1.020 13.100 1.280
+rect m1 12.840 147.520 14.080 147.780
 rect m1 13.820 1.020 15.060 1.280
-rect m1 14.800 118.340 16.040 118.600
+rect m1 14.800 147.520 16.040 147.780
 rect m1 15.780 1.020 17.020 1.280
-rect m1 16.760 118.340 18.000 118.600
-rect m1 17.740 1.020 18.980 1.280
-rect m1 18.720 118.340 19.960 118.600
-rect m1 19.700 1.020 20.940 1.280
-rect m1 20.680 118.340 21.920 118.600
-rect m1 12.820 1.005 13.120 1.295
-rect via1 12.870 1.050 13.070 1.250
-rect m2 12.870 1.005 13.070 1.755
-rect via2 12.870 1.050 13.070 1.250
-rect m3 12.825 -2.450 13.115 1.300
-rect via3 12.870 -2.400 13.070 -2.200
-rect m1 21.640 1.005 21.940 1.295
-rect via1 21.690 1.050 21.890 1.250
-rect m2 21.690 1.005 21.890 1.755
-rect via2 21.690 1.050 21.890 1.250
-rect m3 21.645 -0.650 21.935 1.300
-rect via3 21.690 -0.600 21.890 -0.400
+rect m1 16.760 147.520 18.000 147.780
+rect m1 10.860 1.005 11.160 1.295
+rect via1 10.910 1.050 11.110 1.250
+rect m2 10.910 1.005 11.110 1.755
+rect via2 10.910 1.050 11.110 1.250
+rect m3 10.865 -2.450 11.155 1.300
+rect via3 10.910 -2.400 11.110 -2.200
+rect m1 17.720 1.005 18.020 1.295
+rect via1 17.770 1.050 17.970 1.250
+rect m2 17.770 1.005 17.970 1.755
+rect via2 17.770 1.050 17.970 1.250
+rect m3 17.725 -0.650 18.015 1.300
+rect via3 17.770 -0.600 17.970 -0.400
 
-# Resistor rfilter, 78 segments of 143.270 um
-rect m1 24.360 144.850 25.600 145.110
+# Resistor rfilter, 72 segments of 146.310 um
+rect m1 20.440 147.890 21.680 148.150
+rect m1 21.420 1.020 22.660 1.280
+rect m1 22.400 147.890 23.640 148.150
+rect m1 23.380 1.020 24.620 1.280
+rect m1 24.360 147.890 25.600 148.150
 rect m1 25.340 1.020 26.580 1.280
-rect m1 26.320 144.850 27.560 145.110
+rect m1 26.320 147.890 27.560 148.150
 rect m1 27.300 1.020 28.540 1.280
-rect m1 28.280 144.850 29.520 145.110
+rect m1 28.280 147.890 29.520 148.150
 rect m1 29.260 1.020 30.500 1.280
-rect m1 30.240 144.850 31.480 145.110
+rect m1 30.240 147.890 31.480 148.150
 rect m1 31.220 1.020 32.460 1.280
-rect m1 32.200 144.850 33.440 145.110
+rect m1 32.200 147.890 33.440 148.150
 rect m1 33.180 1.020 34.420 1.280
-rect m1 34.160 144.850 35.400 145.110
+rect m1 34.160 147.890 35.400 148.150
 rect m1 35.140 1.020 36.380 1.280
-rect m1 36.120 144.850 37.360 145.110
+rect m1 36.120 147.890 37.360 148.150
 rect m1 37.100 1.020 38.340 1.280
-rect m1 38.080 144.850 39.320 145.110
+rect m1 38.080 147.890 39.320 148.150
 rect m1 39.060 1.020 40.300 1.280
-rect m1 40.040 144.850 41.280 145.110
+rect m1 40.040 147.890 41.280 148.150
 rect m1 41.020 1.020 42.260 1.280
-rect m1 42.000 144.850 43.240 145.110
+rect m1 42.000 147.890 43.240 148.150
 rect m1 42.980 1.020 44.220 1.280
-rect m1 43.960 144.850 45.200 145.110
+rect m1 43.960 147.890 45.200 148.150
 rect m1 44.940 1.020 46.180 1.280
-rect m1 45.920 144.850 47.160 145.110
+rect m1 45.920 147.890 47.160 148.150
 rect m1 46.900 1.020 48.140 1.280
-rect m1 47.880 144.850 49.120 145.110
+rect m1 47.880 147.890 49.120 148.150
 rect m1 48.860 1.020 50.100 1.280
-rect m1 49.840 144.850 51.080 145.110
+rect m1 49.840 147.890 51.080 148.150
 rect m1 50.820 1.020 52.060 1.280
-rect m1 51.800 144.850 53.040 145.110
+rect m1 51.800 147.890 53.040 148.150
 rect m1 52.780 1.020 54.020 1.280
-rect m1 53.760 144.850 55.000 145.110
+rect m1 53.760 147.890 55.000 148.150
 rect m1 54.740 1.020 55.980 1.280
-rect m1 55.720 144.850 56.960 145.110
+rect m1 55.720 147.890 56.960 148.150
 rect m1 56.700 1.020 57.940 1.280
-rect m1 57.680 144.850 58.920 145.110
+rect m1 57.680 147.890 58.920 148.150
 rect m1 58.660 1.020 59.900 1.280
-rect m1 59.640 144.850 60.880 145.110
+rect m1 59.640 147.890 60.880 148.150
 rect m1 60.620 1.020 61.860 1.280
-rect m1 61.600 144.850 62.840 145.110
+rect m1 61.600 147.890 62.840 148.150
 rect m1 62.580 1.020 63.820 1.280
-rect m1 63.560 144.850 64.800 145.110
+rect m1 63.560 147.890 64.800 148.150
 rect m1 64.540 1.020 65.780 1.280
-rect m1 65.520 144.850 66.760 145.110
+rect m1 65.520 147.890 66.760 148.150
 rect m1 66.500 1.020 67.740 1.280
-rect m1 67.480 144.850 68.720 145.110
+rect m1 67.480 147.890 68.720 148.150
 rect m1 68.460 1.020 69.700 1.280
-rect m1 69.440 144.850 70.680 145.110
+rect m1 69.440 147.890 70.680 148.150
 rect m1 70.420 1.020 71.660 1.280
-rect m1 71.400 144.850 72.640 145.110
+rect m1 71.400 147.890 72.640 148.150
 rect m1 72.380 1.020 73.620 1.280
-rect m1 73.360 144.850 74.600 145.110
+rect m1 73.360 147.890 74.600 148.150
 rect m1 74.340 1.020 75.580 1.280
-rect m1 75.320 144.850 76.560 145.110
+rect m1 75.320 147.890 76.560 148.150
 rect m1 76.300 1.020 77.540 1.280
-rect m1 77.280 144.850 78.520 145.110
+rect m1 77.280 147.890 78.520 148.150
 rect m1 78.260 1.020 79.500 1.280
-rect m1 79.240 144.850 80.480 145.110
+rect m1 79.240 147.890 80.480 148.150
 rect m1 80.220 1.020 81.460 1.280
-rect m1 81.200 144.850 82.440 145.110
+rect m1 81.200 147.890 82.440 148.150
 rect m1 82.180 1.020 83.420 1.280
-rect m1 83.160 144.850 84.400 145.110
+rect m1 83.160 147.890 84.400 148.150
 rect m1 84.140 1.020 85.380 1.280
-rect m1 85.120 144.850 86.360 145.110
+rect m1 85.120 147.890 86.360 148.150
 rect m1 86.100 1.020 87.340 1.280
-rect m1 87.080 144.850 88.320 145.110
+rect m1 87.080 147.890 88.320 148.150
 rect m1 88.060 1.020 89.300 1.280
-rect m1 89.040 144.850 90.280 145.110
-rect m1 90.020 1.020 91.260 1.280
-rect m1 91.000 144.850 92.240 145.110
-rect m1 91.980 1.020 93.220 1.280
-rect m1 92.960 144.850 94.200 145.110
-rect m1 93.940 1.020 95.180 1.280
-rect m1 94.920 144.850 96.160 145.110
-rect m1 95.900 1.020 97.140 1.280
-rect m1 96.880 144.850 98.120 145.110
-rect m1 97.860 1.020 99.100 1.280
-rect m1 98.840 144.850 100.080 145.110
-rect m1 24.340 1.005 24.640 1.295
-rect via1 24.390 1.050 24.590 1.250
-rect m2 24.390 1.005 24.590 1.755
-rect via2 24.390 1.050 24.590 1.250
-rect m3 24.345 -2.450 24.635 1.300
-rect via3 24.390 -2.400 24.590 -2.200
-rect m1 99.800 1.005 100.100 1.295
-rect via1 99.850 1.050 100.050 1.250
-rect m2 99.850 1.005 100.050 1.755
-rect via2 99.850 1.050 100.050 1.250
-rect m3 99.805 -1.850 100.095 1.300
-rect via3 99.850 -1.800 100.050 -1.600
+rect m1 89.040 147.890 90.280 148.150
+rect m1 20.420 1.005 20.720 1.295
+rect via1 20.470 1.050 20.670 1.250
+rect m2 20.470 1.005 20.670 1.755
+rect via2 20.470 1.050 20.670 1.250
+rect m3 20.425 -2.450 20.715 1.300
+rect via3 20.470 -2.400 20.670 -2.200
+rect m1 90.000 1.005 90.300 1.295
+rect via1 90.050 1.050 90.250 1.250
+rect m2 90.050 1.005 90.250 1.755
+rect via2 90.050 1.050 90.250 1.250
+rect m3 90.005 -1.850 90.295 1.300
+rect via3 90.050 -1.800 90.250 -1.600
 
 # Substrate tap
-rect psd 0.930 -3.750 110.160 -3.450
-rect psc 1.000 -3.680 110.090 -3.520
-rect m1 0.950 -3.680 110.140 -3.520
-rect m1 102.270 -3.680 102.530 -3.520
-rect m1 102.250 -3.745 102.550 -3.455
-rect via1 102.300 -3.700 102.500 -3.500
-rect m2 102.300 -3.745 102.500 -2.995
-rect via2 102.300 -3.700 102.500 -3.500
-rect m3 102.255 -3.750 102.545 -0.350
-rect via3 102.300 -0.600 102.500 -0.400
+rect psd 0.930 -3.750 111.630 -3.450
+rect psc 1.000 -3.680 111.560 -3.520
+rect m1 0.950 -3.680 111.610 -3.520
+rect m1 92.470 -3.680 92.730 -3.520
+rect m1 92.450 -3.745 92.750 -3.455
+rect via1 92.500 -3.700 92.700 -3.500
+rect m2 92.500 -3.745 92.700 -2.995
+rect via2 92.500 -3.700 92.700 -3.500
+rect m3 92.455 -3.750 92.745 -0.350
+rect via3 92.500 -0.600 92.700 -0.400
 
 # Channel
-rect m4 0.000 -0.650 102.650 -0.350
+rect m4 0.000 -0.650 94.250 -0.350
 rect m4 0.000 -1.250 1.700 -0.950
-rect m4 0.000 -1.850 114.160 -1.550
-rect m4 10.020 -2.450 24.740 -2.150
+rect m4 0.000 -1.850 115.630 -1.550
+rect m4 8.060 -2.450 20.820 -2.150
 
 # Ports
 pin VDDA m4 0.000 -1.250 0.300 -0.950
@@ -333,7 +313,7 @@ pin VSS m4 0.000 -0.650 0.300 -0.350
 pin AGND m4 0.000 -1.850 0.300 -1.550
 
 # Resistor implant block
-property MASKHINTS_EXTBLOCK "1.010 0.810 10.710 118.810 12.530 0.810 22.230 118.810 24.050 0.810 100.390 145.320"
+property MASKHINTS_EXTBLOCK "1.010 0.810 8.750 147.990 10.570 0.810 18.310 147.990 20.130 0.810 90.590 148.360"
 
 # Output
 select top cell

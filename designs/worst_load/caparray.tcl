@@ -726,4 +726,27 @@ pin SUM m6 -77.240 75.510 -75.600 77.150
 select top cell
 gds write ../gds/worst_load/caparray.gds
 fixed_dates ../gds/worst_load/caparray.gds
+
+# No-fill cover, in a GDS of its own
+cellname create caparray_nofill
+load caparray_nofill
+tech unlock obsm1
+tech unlock obsm2
+tech unlock obsm3
+tech unlock obsm4
+tech unlock obsm5
+tech unlock obsm6
+tech unlock obsm7
+tech unlock obsactive
+tech unlock obspoly
+rect obsm1 -78.240 -78.370 68.940 78.150
+rect obsm2 -78.240 -78.370 68.940 78.150
+rect obsm3 -78.240 -78.370 68.940 78.150
+rect obsm4 -78.240 -78.370 68.940 78.150
+rect obsm5 -78.240 -78.370 68.940 78.150
+rect obsm6 -78.240 -78.370 68.940 78.150
+rect obsm7 -78.240 -78.370 68.940 78.150
+select top cell
+gds write ../gds/worst_load/caparray_nofill.gds
+fixed_dates ../gds/worst_load/caparray_nofill.gds
 quit -noprompt

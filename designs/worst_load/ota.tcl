@@ -104,67 +104,6 @@ place $cell12 cc_2 41.400 -38.800
 place $cell12 cc_3 69.200 -38.800
 place $cell13 cc_4 97.000 -24.900
 
-# No-fill cover
-tech unlock obsm1
-tech unlock obsm2
-tech unlock obsm3
-tech unlock obsm4
-tech unlock obsm5
-tech unlock obsm6
-tech unlock obsm7
-tech unlock obsactive
-tech unlock obspoly
-rect obsm1 2.900 11.495 57.480 16.235
-rect obsm2 2.900 11.495 57.480 16.235
-rect obsm3 2.900 11.495 57.480 16.235
-rect obsm4 2.900 11.495 57.480 16.235
-rect obsm5 2.900 11.495 57.480 16.235
-rect obsm6 2.900 11.495 57.480 16.235
-rect obsm7 2.900 11.495 57.480 16.235
-rect obsm1 0.000 8.915 2.900 18.815
-rect obsm2 0.000 8.915 2.900 18.815
-rect obsm3 0.000 8.915 2.900 18.815
-rect obsm4 0.000 8.915 2.900 18.815
-rect obsm5 0.000 8.915 2.900 18.815
-rect obsm6 0.000 8.915 2.900 18.815
-rect obsm7 0.000 8.915 2.900 18.815
-rect obsactive 0.000 8.915 2.900 18.815
-rect obspoly 0.000 8.915 2.900 18.815
-rect obsm1 57.480 8.915 60.380 18.815
-rect obsm2 57.480 8.915 60.380 18.815
-rect obsm3 57.480 8.915 60.380 18.815
-rect obsm4 57.480 8.915 60.380 18.815
-rect obsm5 57.480 8.915 60.380 18.815
-rect obsm6 57.480 8.915 60.380 18.815
-rect obsm7 57.480 8.915 60.380 18.815
-rect obsactive 57.480 8.915 60.380 18.815
-rect obspoly 57.480 8.915 60.380 18.815
-rect obsm1 2.900 8.915 57.480 11.495
-rect obsm2 2.900 8.915 57.480 11.495
-rect obsm3 2.900 8.915 57.480 11.495
-rect obsm4 2.900 8.915 57.480 11.495
-rect obsm5 2.900 8.915 57.480 11.495
-rect obsm6 2.900 8.915 57.480 11.495
-rect obsm7 2.900 8.915 57.480 11.495
-rect obsactive 2.900 8.915 57.480 11.495
-rect obspoly 2.900 8.915 57.480 11.495
-rect obsm1 2.900 16.235 57.480 18.815
-rect obsm2 2.900 16.235 57.480 18.815
-rect obsm3 2.900 16.235 57.480 18.815
-rect obsm4 2.900 16.235 57.480 18.815
-rect obsm5 2.900 16.235 57.480 18.815
-rect obsm6 2.900 16.235 57.480 18.815
-rect obsm7 2.900 16.235 57.480 18.815
-rect obsactive 2.900 16.235 57.480 18.815
-rect obspoly 2.900 16.235 57.480 18.815
-rect obsm1 0.000 14.935 54.790 17.235
-rect obsm2 0.000 14.935 54.790 17.235
-rect obsm3 0.000 14.935 54.790 17.235
-rect obsm4 0.000 14.935 54.790 17.235
-rect obsm5 0.000 14.935 54.790 17.235
-rect obsm6 0.000 14.935 54.790 17.235
-rect obsm7 0.000 14.935 54.790 17.235
-
 # Input pair, A mp1 and B mp2 as ABBAABBAABBAABBAABBAAB
 
 # Pair columns
@@ -1155,4 +1094,70 @@ property MASKHINTS_EXTBLOCK "67.860 -1.480 88.000 -0.120"
 select top cell
 gds write ../gds/worst_load/ota.gds
 fixed_dates ../gds/worst_load/ota.gds
+
+# No-fill cover, in a GDS of its own
+cellname create ota_nofill
+load ota_nofill
+tech unlock obsm1
+tech unlock obsm2
+tech unlock obsm3
+tech unlock obsm4
+tech unlock obsm5
+tech unlock obsm6
+tech unlock obsm7
+tech unlock obsactive
+tech unlock obspoly
+rect obsm1 2.900 11.495 57.480 16.235
+rect obsm2 2.900 11.495 57.480 16.235
+rect obsm3 2.900 11.495 57.480 16.235
+rect obsm4 2.900 11.495 57.480 16.235
+rect obsm5 2.900 11.495 57.480 16.235
+rect obsm6 2.900 11.495 57.480 16.235
+rect obsm7 2.900 11.495 57.480 16.235
+rect obsm1 0.000 8.915 2.900 18.815
+rect obsm2 0.000 8.915 2.900 18.815
+rect obsm3 0.000 8.915 2.900 18.815
+rect obsm4 0.000 8.915 2.900 18.815
+rect obsm5 0.000 8.915 2.900 18.815
+rect obsm6 0.000 8.915 2.900 18.815
+rect obsm7 0.000 8.915 2.900 18.815
+rect obsactive 0.000 8.915 2.900 18.815
+rect obspoly 0.000 8.915 2.900 18.815
+rect obsm1 57.480 8.915 60.380 18.815
+rect obsm2 57.480 8.915 60.380 18.815
+rect obsm3 57.480 8.915 60.380 18.815
+rect obsm4 57.480 8.915 60.380 18.815
+rect obsm5 57.480 8.915 60.380 18.815
+rect obsm6 57.480 8.915 60.380 18.815
+rect obsm7 57.480 8.915 60.380 18.815
+rect obsactive 57.480 8.915 60.380 18.815
+rect obspoly 57.480 8.915 60.380 18.815
+rect obsm1 2.900 8.915 57.480 11.495
+rect obsm2 2.900 8.915 57.480 11.495
+rect obsm3 2.900 8.915 57.480 11.495
+rect obsm4 2.900 8.915 57.480 11.495
+rect obsm5 2.900 8.915 57.480 11.495
+rect obsm6 2.900 8.915 57.480 11.495
+rect obsm7 2.900 8.915 57.480 11.495
+rect obsactive 2.900 8.915 57.480 11.495
+rect obspoly 2.900 8.915 57.480 11.495
+rect obsm1 2.900 16.235 57.480 18.815
+rect obsm2 2.900 16.235 57.480 18.815
+rect obsm3 2.900 16.235 57.480 18.815
+rect obsm4 2.900 16.235 57.480 18.815
+rect obsm5 2.900 16.235 57.480 18.815
+rect obsm6 2.900 16.235 57.480 18.815
+rect obsm7 2.900 16.235 57.480 18.815
+rect obsactive 2.900 16.235 57.480 18.815
+rect obspoly 2.900 16.235 57.480 18.815
+rect obsm1 0.000 14.935 54.790 17.235
+rect obsm2 0.000 14.935 54.790 17.235
+rect obsm3 0.000 14.935 54.790 17.235
+rect obsm4 0.000 14.935 54.790 17.235
+rect obsm5 0.000 14.935 54.790 17.235
+rect obsm6 0.000 14.935 54.790 17.235
+rect obsm7 0.000 14.935 54.790 17.235
+select top cell
+gds write ../gds/worst_load/ota_nofill.gds
+fixed_dates ../gds/worst_load/ota_nofill.gds
 quit -noprompt

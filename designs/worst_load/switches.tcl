@@ -1754,4 +1754,29 @@ property MASKHINTS_EXTBLOCK "1.010 -1.565 24.430 25.835 26.050 -1.565 49.470 25.
 select top cell
 gds write ../gds/worst_load/switches.gds
 fixed_dates ../gds/worst_load/switches.gds
+
+# No-fill cover, in a GDS of its own
+cellname create switches_nofill
+load switches_nofill
+tech unlock obsm1
+tech unlock obsm2
+tech unlock obsm3
+tech unlock obsm4
+tech unlock obsm5
+tech unlock obsm6
+tech unlock obsm7
+tech unlock obsactive
+tech unlock obspoly
+rect obsm1 146.000 -2.180 163.080 2.465
+rect obsm2 146.000 -2.180 163.080 2.465
+rect obsm3 146.000 -2.180 163.080 2.465
+rect obsm4 146.000 -2.180 163.080 2.465
+rect obsm5 146.000 -2.180 163.080 2.465
+rect obsm6 146.000 -2.180 163.080 2.465
+rect obsm7 146.000 -2.180 163.080 2.465
+rect obsactive 146.000 -2.180 163.080 2.465
+rect obspoly 146.000 -2.180 163.080 2.465
+select top cell
+gds write ../gds/worst_load/switches_nofill.gds
+fixed_dates ../gds/worst_load/switches_nofill.gds
 quit -noprompt

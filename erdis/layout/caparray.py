@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from erdis.layout.primitives import (
-    DIFFUSION_END, END, IMPLANT_GROWTH, PLATE_SPACE, PLATE_SURROUND, SIDE, TOP_STRAP, TOP_VIA, VIA,
+    DIFFUSION_END, END, IMPLANT_GROWTH, NOFILL_MARGIN, PLATE_SPACE, PLATE_SURROUND, SIDE, TOP_STRAP, TOP_VIA, VIA,
     Cells, LayoutError, Piece, Script, cell_script, number, ring)
 
 
@@ -176,6 +176,10 @@ class Plan:
                      strap_top + RING_MARGIN)
         self.pin_x = self.ring[0] - PIN_REACH
         self.pin_y = self.ring[1] - PIN_REACH
+
+        # No-fill cover over the units, their tabs, the buses and the SUM strap and pin
+        self.nofill = (self.pin_x - NOFILL_MARGIN, self.pin_y - NOFILL_MARGIN,
+                       self.plates[2] + TAB_TOP + NOFILL_MARGIN, strap_top + NOFILL_MARGIN)
         edge = DIFFUSION_END + IMPLANT_GROWTH
         self.bounds = (self.pin_x, self.pin_y, self.ring[2] + edge, self.ring[3] + edge)
 
@@ -344,6 +348,7 @@ class Drawing:
         script.pin(SUM, "m6", plan.pin_x, plan.sum_y - half, plan.pin_x + TOP_STRAP, plan.sum_y + half)
 
     def draw(self):
+        self.script.nofill(*self.plan.nofill)
         self.units()
         self.bottom_plates()
         self.buses()

@@ -5,8 +5,8 @@
 from dataclasses import dataclass
 
 from erdis.layout.primitives import (
-    CONTACT_INSET, DEVICE_GAP, DIFFUSION_END, END, GATE_CONTACT, GATE_OFFSET, IMPLANT_GROWTH, PLATE_SURROUND,
-    RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_END,
+    CONTACT_INSET, DEVICE_GAP, DIFFUSION_END, END, GATE_CONTACT, GATE_EXTENSION, GATE_OFFSET, GATE_POLY,
+    IMPLANT_GROWTH, NOFILL_MARGIN, PLATE_SURROUND, RESISTOR_HEAD, RESISTOR_POLY, SALBLOCK_SURROUND, SIDE, STUB, TAP_OFFSET, TOP_STRAP, TOP_VIA, TRACK, TRACK_END,
     TRACK_PITCH, VIA, COLUMN_PAD, Cells, LayoutError, Piece, Row, Script, cell_script, channel, column_nets,
     extblock_hint, finger_width, head_via, meander, mim_parameters, number, pitch, ring, snap, tap_strip)
 
@@ -120,6 +120,7 @@ class Layout:
         self.blocks = []
         self.start = ROW_START
         self.drops = {}
+        self.sum_boxes = []
 
         self.channel_bottom = GATE_CONTACT + VIA / 2 + SIDE + END + 0.25 + CHANNEL_MARGIN
         self.track_y = {net: self.channel_bottom + TRACK + k * TRACK_PITCH for k, net in enumerate(self.nets)}
@@ -153,6 +154,10 @@ class Layout:
                 width = finger_width(device, device["ng"])
                 ties.extend((first + k * step, row.far_edge(width))
                             for k, net in enumerate(column_nets(device)) if net == GROUND)
+                if device in self.island:
+                    last = first + device["ng"] * step
+                    self.sum_boxes.append((first - DIFFUSION_END, row.far_edge(width) - GATE_EXTENSION,
+                                           last + DIFFUSION_END, row.edge + GATE_POLY))
                 first = row.device(device, first)
             return first
 
@@ -276,6 +281,9 @@ class Layout:
         missing = [net for net in self.nets if net not in ends]
         if missing:
             raise LayoutError(f"{self.part['cell']}: {', '.join(missing)} reach no track")
+        if at_right:
+            self.sum_nofill(ends[SUM], right)
+
         bottom = script.extent[1]
         if self.drops:
             script.section("Port drops")
@@ -294,6 +302,15 @@ class Layout:
                 script.pin(port, "m4", right - 0.3, y - TRACK, right, y + TRACK)
             else:
                 script.pin(port, "m4", left, y - TRACK, left + 0.3, y + TRACK)
+
+    def sum_nofill(self, track_left, right):
+        """No-fill cover of the devices on SUM, its track and its pin."""
+        y = self.track_y[SUM]
+        boxes = self.sum_boxes + [(track_left, y - TRACK, right, y + TRACK)]
+        left, bottom = min(box[0] for box in boxes), min(box[1] for box in boxes)
+        top = max(box[3] for box in boxes)
+        self.script.nofill(left - NOFILL_MARGIN, bottom - NOFILL_MARGIN, right + NOFILL_MARGIN, top + NOFILL_MARGIN,
+                           devices=True)
 
     def draw(self):
         if self.island:

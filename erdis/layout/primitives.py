@@ -165,12 +165,15 @@ proc fixed_dates {path} {
 
 # Magic's obstruction types write the kit's no-fill layers (Metal1.nofill to
 # TopMetal2.nofill on 8/23 to 134/23, Activ.nofill on 1/23, GatPoly.nofill
-# on 5/23). The tech file locks them, so the script unlocks them first. The
-# kit's paint table lets obsm6 replace TopMetal1, so the cover is painted
-# ahead of every other shape of the cell; metal drawn later takes its place,
-# and the filler keeps its own distance from that metal.
+# on 5/23); the tech file locks them, so the script unlocks them first. Read
+# back from a cell's GDS, the kit's Magic takes them for metal that shields
+# the cell's couplings in extraction (the array's SUM-to-OUT wiring read
+# 0.75 fF in place of 5.10 fF), and Activ.nofill cuts gate poly. The cover
+# is therefore written to a GDS of its own, CELL_nofill.gds, which the
+# extraction never reads and the top assembly merges.
 NOFILL_METALS  = ("obsm1", "obsm2", "obsm3", "obsm4", "obsm5", "obsm6", "obsm7")
 NOFILL_DEVICES = ("obsactive", "obspoly")
+NOFILL_MARGIN  = 1.0     # cover beyond the box of the shapes it covers
 
 
 class Script:
@@ -208,10 +211,9 @@ class Script:
 
     def nofill(self, left, bottom, right, top, devices=False):
         """No-fill cover of every metal over a box, and of Activ and GatPoly
-        where devices are."""
+        where devices are. It is written apart and leaves the cell's box."""
         left, right = sorted((left, right))
         bottom, top = sorted((bottom, top))
-        self.cover(left, bottom, right, top)
         for layer in NOFILL_METALS + (NOFILL_DEVICES if devices else ()):
             self.nofill_lines.append(f"rect {layer} {number(left)} {number(bottom)} {number(right)} {number(top)}")
 
@@ -220,11 +222,7 @@ class Script:
         self.rect(metal, x - VIA / 2 - END, y - VIA / 2 - SIDE, x + VIA / 2 + END, y + VIA / 2 + SIDE)
 
     def text(self):
-        lines = self.lines
-        if self.nofill_lines:
-            unlock = [f"tech unlock {layer}" for layer in NOFILL_METALS + NOFILL_DEVICES]
-            lines = ["", "# No-fill cover", *unlock, *self.nofill_lines] + lines
-        return "\n".join(lines) + "\n"
+        return "\n".join(self.lines) + "\n"
 
 
 class Cells:
@@ -508,5 +506,14 @@ def cell_script(cell, source, kit_name, profile, cells, instances, body):
     tail.add("select top cell")
     tail.add(f"gds write ../gds/{profile}/{cell}.gds")
     tail.add(f"fixed_dates ../gds/{profile}/{cell}.gds")
+    if body.nofill_lines:
+        tail.section("No-fill cover, in a GDS of its own")
+        tail.add(f"cellname create {cell}_nofill")
+        tail.add(f"load {cell}_nofill")
+        tail.lines += [f"tech unlock {layer}" for layer in NOFILL_METALS + NOFILL_DEVICES]
+        tail.lines += body.nofill_lines
+        tail.add("select top cell")
+        tail.add(f"gds write ../gds/{profile}/{cell}_nofill.gds")
+        tail.add(f"fixed_dates ../gds/{profile}/{cell}_nofill.gds")
     tail.add("quit -noprompt")
     return head.text() + body.text() + tail.text()

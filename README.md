@@ -663,7 +663,7 @@ input.
 |---|---|---|
 | Guard ring | `$PYTHON_EXE rules/guard_ring.py GDS CELL --sum NET` | The innermost p+ ring around every device on NET has a hole, no contact gap wider than its own contact pitch, and is on the net labelled VSS. Run on ota (NET = INN), caparray (SUM) and switches (SUM) |
 | Centroid | `$PYTHON_EXE rules/centroid.py GDS CELL --groups OUT,b1,b2,b3,refdrv` | Each group, found from the drawn bottom-plate connectivity, has its centroid within a quarter of the unit pitch of the centre of the active units |
-| No-fill cover | `$PYTHON_EXE rules/nofill.py GDS CELL --sum NET` | The bounding box of every shape and pin of NET from Metal1 to TopMetal2, of every MIM whose top plate is on NET with its Metal5 plate, and of the diffusion and poly of every MOS whose gate is on NET, grown by 1.0 um, lies inside the kit's no-fill layer or the drawn metal on every metal from Metal1 to TopMetal2. A metal shape on the cell's edge, where a pin is, needs the cover only up to that edge. Around the MOS the box also lies inside Activ.nofill or GatPoly.nofill, or within 0.42 um of drawn Activ, GatPoly or contacts, the least distance that the kit's filler keeps from them; Magic cuts its instances' Activ and GatPoly with a cover drawn over them, so none is drawn there. A cell without any no-fill shape fails. Run on caparray (SUM), switches (SUM) and ota (INN) |
+| No-fill cover | `$PYTHON_EXE rules/nofill.py GDS CELL --sum NET --cover CELL_nofill.gds` | The bounding box of every shape and pin of NET from Metal1 to TopMetal2, of every MIM whose top plate is on NET with its Metal5 plate, and of the diffusion and poly of every MOS whose gate is on NET, grown by 1.0 um, lies inside the kit's no-fill layer or the drawn metal on every metal from Metal1 to TopMetal2. A metal shape on the cell's edge, where a pin is, needs the cover only up to that edge. Around the MOS the box also lies inside Activ.nofill or GatPoly.nofill, or within 0.42 um of drawn Activ, GatPoly or contacts, the least distance that the kit's filler keeps from them; Magic cuts its instances' Activ and GatPoly with a cover drawn over them, so none is drawn there. A cell without any no-fill shape fails. The cover is read from the cell's GDS and from the cover GDS that the writer draws beside it (section 10.6). Run on caparray (SUM), switches (SUM) and ota (INN) |
 | Wiring | `python -m erdis.wiring build/extracted/caparray.spice` | Prints, for every net, the capacitance from SUM beyond the model's plate term: the model's perimeter term and the extracted capacitance, in all and per unit |
 | Resistors | `python -m erdis.resistors build/extracted/CELL.spice --part CELL --model-tolerance 2` | Every rppd of the part, followed through its segments in the extracted netlist, lies within 2 % of the sizer's value at tt twice: valued with the sizer's own table, so that only the drawing differs, and valued with the kit's model formula, as ngspice reads it. Run on switches, clockgen and agnd. On agnd it also prints the DC resistance from AGND to the divider at tt, ss_hot and ff_cold, and fails if the sizer's gate current through it moves AGND by more than 5 mV |
 | Wiring of switches | `python -m erdis.wiring build/extracted/switches.spice --no-plates --joined r0,r1,r2,r3` | Prints the capacitance from SUM to every net of the switches cell. The far sides of the reset switches, r0 to r3, sit at OUT through Rr while the charge is integrated, so they count with OUT |
@@ -800,12 +800,36 @@ below.
 | Figure | Area (um2) |
 |---|---|
 | `area_ota_um2` | 12689 |
-| `area_caparray_um2` | 22598 |
-| `area_switches_um2` | 4555 |
+| `area_caparray_um2` | 23091 |
+| `area_switches_um2` | 4667 |
 | `area_cfbank_um2` | 460 |
 | `area_drivers_um2` | 63 |
 | `area_clockgen_um2` | 2718 |
-| `area_agnd_um2` | 17753 |
-| `area_channels_um2` | 15646 |
-| `area_um2` | 76482, a box of 447.95 by 170.74 um |
+| `area_agnd_um2` | 18209 |
+| `area_channels_um2` | 16620 |
+| `area_um2` | 78516, a box of 454.64 by 172.70 um |
+
+The box is 1.9 % under the 80000 um2 limit. The column's width is the
+switches cell's, 162.08 um against the OTA's 144.02 um, because the four
+reset meanders lie in one row; the array's height, 156.70 um, sets the
+block's height.
+
+### 10.6 No-fill cover
+
+The caparray, the OTA's input pair with its INN pin and route, and the
+switches' devices on SUM with their SUM track and pin are covered by the
+kit's no-fill layers, Metal1.nofill to TopMetal2.nofill, and Activ.nofill and
+GatPoly.nofill where devices are, so that chip-level fill cannot add
+capacitance to SUM that no extraction of the block holds. The writer draws
+each cover through Magic's obstruction types, 1.0 um beyond the shapes it
+covers, and writes it to `build/gds/PROFILE/CELL_nofill.gds`, in a cell
+`CELL_nofill` in the cell's coordinates, and not into the cell's own GDS.
+Read back from a cell's GDS, the kit's Magic takes the no-fill layers for
+obstruction metal on the metal planes: with the cover inside the array's GDS
+its extracted SUM-to-OUT wiring read 0.75 fF in place of 5.10 fF and its
+SUM wiring to every other net 13.6 fF in place of 151 fF, and Activ.nofill
+cut the switches' gate poly so that LVS failed. The sign-off run therefore
+extracts the cells without the cover, `make checks` holds each cover to its
+cell with `rules/nofill.py`, and the top assembly merges the covers after
+extraction. This stands as a `tool:` row in `signoff/pending`.
 
