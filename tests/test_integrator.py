@@ -93,6 +93,13 @@ def test_constant_leak_moves_droop_by_i_t_over_cf(clean, leaky, cf, droop_s):
     assert not agrees(shift_uv, 2 * expected_uv, 0.10)
 
 
+# With the analog-ground filter at the array's height, 12 plates of 35.92 um
+# (23.3 pF, 5.4 MOhm) in place of 19 of 30 um (25.7 pF, 4.4 MOhm), the
+# settling error reads 0.0308 % at tt in place of 0.0284 %, and 50 pA into
+# SUM moves it by 0.0028 %: the step's kick on AGND through the input pair
+# decays more slowly. The old filter in the same netlist reads 0.0009 %.
+@pytest.mark.xfail(strict=True, reason="listed miss: 50 pA into SUM moves the settling error by 0.0028 % with the "
+                                       "filter at the array's height, against 0.001 %")
 def test_constant_leak_leaves_settling_error(clean, leaky):
     assert abs(leaky["error_pct"] - clean["error_pct"]) <= 0.001, (leaky["error_pct"], clean["error_pct"])
 

@@ -623,7 +623,7 @@ device's length and then the unit size (section 6). Each share is printed in
 | `gain_budget_perimeter_pct` | C_edge·4s·N over the plate C_area·s²·N | 0.92 % |
 | `gain_budget_array_pct` | Extracted SUM-to-OUT capacitance of the array over the plate | 0.29 % |
 | `gain_budget_switches_pct` | Extracted SUM-to-OUT and SUM-to-r0..r3 capacitance of the switches cell (section 6.1) over the plate | 0.24 % |
-| `gain_budget_ota_pct` | Extracted INN-to-OUT capacitance of the OTA over the plate | 0.00 % |
+| `gain_budget_ota_pct` | Extracted INN-to-OUT capacitance of the OTA over the plate | 0.00 % (0.0013 fF) |
 | `gain_budget_finite_gain_pct` | 1/(A·β), A the least of the loop and swing benches on the drawn OTA (72.52 dB) | 0.75 % |
 | `gain_budget_routing_pct` | 5 fF of top-level SUM-to-OUT wiring over the plate | 0.28 % |
 | `gain_budget_pct` | Their sum, at most 2.7 % | 2.47 % |
@@ -633,7 +633,7 @@ every extracted coupling and the routing allowance on Cf and takes A as the
 swing bench's slope gain, whose inverse is the mean of 1/A over OUT = AGND ±
 0.35 V (Simpson's rule on its three points), because the transfer slope
 follows that mean and not the least gain. The figures of this build and the
-transfer bench run on the schematic with the same 14.37 fF between SUM and
+transfer bench run on the schematic with the same 14.36 fF between SUM and
 OUT (`tests/test_transfer.py`) are listed below. The fast-hot crossing takes
 typical passives and the feedback factor at tt.
 
@@ -644,8 +644,9 @@ typical passives and the feedback factor at tt.
 | ff_cold | −2.26 % | −2.34 % |
 | ff_hot_low | −2.61 % | −2.68 % |
 
-The budget's least gain is the conservative bound that the specification
-asks for. At the fast-hot crossing the drawn OTA's gain falls from 69.8 dB at
+Both bench runs read about 0.08 % more negative than the prediction, which
+leaves out the settling residue at the sample. The budget's least gain is
+the conservative bound that the specification asks for. At the fast-hot crossing the drawn OTA's gain falls from 69.8 dB at
 AGND to 65.5 dB at OUT = 0.95 V, and the least-gain equation there would
 read −3.03 %. At 16 units of 9.08 um the array adds 8.5 fF between SUM and
 OUT (0.53 fF per unit), and 8 units of 12.86 um add 5.1 fF (0.64 fF per
