@@ -189,3 +189,53 @@ The three runs took about 10 minutes beside other runs on the same machine,
 so the comparison is run outside CI.
 ``tests/test_extracted_parts.py`` checks the gated set, the limits, the
 pre_layout edit and the inputs without ngspice.
+
+1.5 Run on the redrawn cell and the new filter
+----------------------------------------------
+
+The run was repeated on Thu Dec 24 00:55 UTC 2026 with the same command, on
+the switches cell redrawn with its SUM pin on the right edge, and with the
+integrator netlist whose analog-ground filter follows the capacitor array's
+height (12 plates of 35.92 um, 23.3 pF). Two gated figures fell outside 10 %,
+so the script exited with code 1. The gated figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 14 14 10 14 10
+
+   * - Figure
+     - Unit
+     - Schematic
+     - Extracted
+     - Ratio
+     - pre_layout=0
+     - Ratio
+   * - error_pct
+     - %
+     - 0.030842
+     - 0.0277577
+     - 0.9000
+     - 0.0278701
+     - 0.9960
+   * - error_full_pct
+     - %
+     - 0.0308885
+     - 0.0277205
+     - 0.8974
+     - 0.0279791
+     - 0.9908
+   * - droop_uv
+     - uV
+     - 60.9
+     - 61.9
+     - 1.0164
+     - 61.6
+     - 1.0049
+
+The extracted run agrees with the pre_layout=0 run within 1 %, as before, so
+the drawing does not move the figures. With the smaller filter the
+schematic run rose from 0.0284 % to 0.0308 %, and the extracted run from
+0.0267 % to 0.0278 %, so the model's pre-layout setting now weighs 10.0 %.
+The miss lies on the side where the extracted cell reads the better figure,
+and it is named in the closing note of the change. The run times were
+94.7 s, 344.2 s and 86.7 s.

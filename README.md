@@ -18,14 +18,16 @@ Two commands do all the work on a fresh machine.
 | Command | Does |
 |---|---|
 | `make` | Installs Erdis into `.venv`, writes the device tables and their charts into `build/gmid`, draws and extracts the candidate capacitor arrays of every profile into `build/array`, sizes the worst_load profile, renders its sizing, netlists, Tcl and benches into `build/render`, and draws the seven cells of section 10 into `build/gds/worst_load` with Magic |
-| `make checks` | Runs the own layout checks of section 10 on the drawn cells |
+| `make checks` | Measures the annotation of the drawn cells again (`make annotate`, section 6.1) and runs the own layout checks of section 10 on the drawn cells |
 | `make test` | Runs the own layout checks, the pytest tests on every core the run may use, and then `signoff run signoff/integrator.toml` |
 | `make compare` | Sizes the profile again and prints every predicted figure beside its ngspice figure |
 | `make timing` | Runs the whole characterisation with one worker and with all, and prints both times |
 
-`make views` copies the rendered sizing, netlists, Tcl and benches over the
-committed ones in `designs/` and `benches/`. The sign-off run compares the two,
-so run it after every change of a profile, the sizer or a template.
+`make views` copies the rendered sizing, netlists, Tcl, benches and annotation
+over the committed ones in `designs/` and `benches/`. The sign-off run compares
+the two, so run it after every change of a profile, the sizer, a template or a
+cell's drawing. A new annotation changes the sizing, so `make`, `make checks`
+and `make views` are repeated until `make views` copies nothing new.
 
 ## 2. Tools
 
@@ -51,10 +53,10 @@ prints at the end of every run.
 | `erdis/` | The Python package |
 | `templates/` | Jinja2 netlists and benches |
 | `profiles/` | The four sensor profiles |
-| `designs/worst_load/` | Generated sizing, netlist and Magic Tcl, committed |
+| `designs/worst_load/` | Generated sizing, netlist, Magic Tcl and the annotation of the drawn cells, committed |
 | `benches/worst_load/` | Generated benches that the sign-off run reads, committed |
 | `signoff/` | Sign-off configuration, the locked specification and the pending list |
-| `rules/` | Own layout checks in KLayout Python: guard ring and common centroid |
+| `rules/` | Own layout checks in KLayout Python: guard ring, common centroid and no-fill cover |
 | `tests/` | pytest tests, with own inputs in `tests/cases` and planted faults in `tests/faults` |
 | `scripts/` | The characterisation timing script and the settle bench on the extracted switches cell |
 | `doc/` | Design review table and the record of the extracted switches run |
