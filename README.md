@@ -570,14 +570,16 @@ The input pair with its dummies and guard ring, and INN's metal out to its pin,
 are covered by the kit's no-fill layers of Metal1 to TopMetal2 up to 1.0 um
 beyond the guard ring. The cover stops at the cell's left edge, where the top's
 cover of SUM goes on. Activ.nofill and GatPoly.nofill frame the pair's strip of
-fingers instead of covering it, because Magic's GDS input takes drawn Activ and
-GatPoly out of them within one cell only, and a cover over the generators'
-devices would cut their diffusion and gates in the flattened LVS netlist.
-Extracted, INN reads no capacitance to OUT and 8.60 fF to every other net
-(8.15 fF to tail), against 0.26 fF and 25.0 fF with Cc above the devices and
-INN on a channel track. INP reads no capacitance to OUT and 10.0 fF to every
-other net, against 0.16 fF and 27.3 fF with its track run out to a pin on the
-right edge four tracks above OUT's. `tests/test_caparray.py` holds the OTA's
+fingers; inside the strip the filler's own keep-out from drawn Activ, GatPoly
+and contacts holds, which `rules/nofill.py` counts (section 10.3).
+The cover is written to a GDS of its own (section 10.6). Extracted, INN
+reads 0.0013 fF to OUT and 23.3 fF to every other net (16.0 fF to tail),
+against 0.26 fF and 25.0 fF with Cc above the devices and INN on a channel
+track. INP reads 0.0048 fF to OUT and 28.0 fF to every other net, against
+0.16 fF and 27.3 fF with its track run out to a pin on the right edge four
+tracks above OUT's. Figures read with the cover inside the cell's GDS were
+lower (INN 8.6 fF to every other net), because the extraction took the cover
+for metal. `tests/test_caparray.py` holds the OTA's
 Tcl and GDS for a recorded sizing byte for byte.
 
 ### 10.1 Capacitor array
