@@ -122,7 +122,8 @@ $(GDS)/%.gds: $(BUILT)/$(DESIGN)/%.tcl
 # figure reads the capacitor array as signoff extracts it, and the resistor
 # check reads each drawn rppd from its cell's extracted netlist. The
 # annotation of the drawn cells is measured again into the build, where the
-# sign-off run compares it with the committed one that the sizer read.
+# sign-off run compares it with the committed one that the sizer read; its
+# extraction of the switches serves the resistor check too.
 
 RESISTIVE := switches clockgen agnd
 
@@ -134,7 +135,7 @@ checks: gds annotate
 	$(PYTHON_EXE) rules/nofill.py $(GDS)/caparray.gds caparray --sum SUM --cover $(GDS)/caparray_nofill.gds
 	$(PYTHON_EXE) rules/nofill.py $(GDS)/switches.gds switches --sum SUM --cover $(GDS)/switches_nofill.gds
 	$(PYTHON_EXE) rules/centroid.py $(GDS)/caparray.gds caparray --groups OUT,b1,b2,b3,refdrv
-	signoff extract signoff/integrator.toml caparray $(RESISTIVE)
+	signoff extract signoff/integrator.toml caparray clockgen agnd
 	$(VENV)/bin/python -m erdis.wiring build/extracted/caparray.spice --sizing $(DESIGN)/sizing.yaml
 	$(VENV)/bin/python -m erdis.wiring build/extracted/switches.spice --sizing $(DESIGN)/sizing.yaml \
 	    --no-plates --joined r0,r1,r2,r3

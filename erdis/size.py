@@ -615,6 +615,12 @@ def model_gains(ota):
     return {corner: float(min(gain_curve(ota, corner, swing))) for corner in ota.library.corners}
 
 
+def measured(annotation, ota):
+    """The annotation measured this OTA: its device lists give its digest."""
+    from erdis.annotate import ota_digest
+    return annotation["ota"]["digest"] == ota_digest(ota.devices(), ota.capacitors(), ota.resistors())
+
+
 def drawn_gains(annotation, ota, figure="least_db"):
     """Least gain over the swing at each corner, or with figure="slope_db"
     the gain that sets the transfer slope, with how it was found.
@@ -623,15 +629,13 @@ def drawn_gains(annotation, ota, figure="least_db"):
     one raised from it or one that a fault changed, takes the equation's
     gain times the measured over the equation's gain of the measured OTA.
     """
-    from erdis.annotate import ota_digest
-    measured = annotation["ota"]
-    gains = {corner: 10 ** (measured["gain"][corner][figure] / 20) for corner in ota.library.corners}
+    bench = annotation["ota"]["gain"]
+    gains = {corner: 10 ** (bench[corner][figure] / 20) for corner in ota.library.corners}
     what = "the least of the loop and swing benches" if figure == "least_db" else "the swing bench's slope gain"
-    if measured["digest"] == ota_digest(ota.devices(), ota.capacitors(), ota.resistors()):
+    if measured(annotation, ota):
         return gains, f"{what} on the drawn OTA"
     model = model_gains(ota)
-    return ({corner: model[corner] * 10 ** ((measured["gain"][corner][figure]
-                                             - measured["gain"][corner]["equation_db"]) / 20)
+    return ({corner: model[corner] * 10 ** ((bench[corner][figure] - bench[corner]["equation_db"]) / 20)
              for corner in gains},
             f"the equation's gain times {what} over the equation's gain of the drawn OTA")
 
@@ -674,12 +678,11 @@ def crossing_gain(annotation, ota, corner, reference, figure="slope_db"):
     """Measured gain at a crossing that the tables do not hold. Another OTA
     than the measured one scales it by its equation gain at the reference
     corner over the measured OTA's."""
-    from erdis.annotate import ota_digest
-    measured = annotation["ota"]
-    gain = 10 ** (measured["gain"][corner][figure] / 20)
-    if measured["digest"] == ota_digest(ota.devices(), ota.capacitors(), ota.resistors()):
+    bench = annotation["ota"]["gain"]
+    gain = 10 ** (bench[corner][figure] / 20)
+    if measured(annotation, ota):
         return gain
-    return gain * model_gains(ota)[reference] / 10 ** (measured["gain"][reference]["equation_db"] / 20)
+    return gain * model_gains(ota)[reference] / 10 ** (bench[reference]["equation_db"] / 20)
 
 
 def choose_array(library, sense, wiring, annotation, ota, betas):
@@ -1000,6 +1003,7 @@ def agnd_filter(library, sense, worst_beta, leak_a, allowance_ff, height_um=None
                         f"reaches {allowance_ff:.3g} fF"
                         + ("" if height_um is None else f" at the array's height of {height_um:.2f} um"))
     best["divider_ohm"] = 2 * divider_ohm
+    best["divider_l"] = divider_l
     best["shift_v"] = leak_a * (best["r_ohm"] + divider_ohm / 2)
     if best["shift_v"] > AGND_SHIFT_MAX_V:
         raise SizeError(f"AGND filter shifts AGND by {best['shift_v'] * 1e3:.1f} mV, over "
@@ -1392,9 +1396,7 @@ def record(sense, result):
             "switch": {"model": "sg13_lv_nmos", "w": result["switch_w"], "l": SWITCH_L,
                        "dummy_w": snap(result["switch_w"] / 2)},
             "drivers": {"nmos_w": driver_n, "pmos_w": driver_p, "l": SWITCH_L},
-            "agnd": {"divider": {"model": "rppd", "w": FILTER_W_UM,
-                                 "l": snap(result["library"].squares("tt", agnd["divider_ohm"] / 2)
-                                           * FILTER_W_UM)},
+            "agnd": {"divider": {"model": "rppd", "w": FILTER_W_UM, "l": agnd["divider_l"]},
                      "filter_r": {"model": "rppd", "w": FILTER_W_UM, "l": snap(agnd["squares"] * FILTER_W_UM)},
                      "filter_c": {"model": "cap_cmim", "w": agnd["side_um"], "l": agnd["side_um"],
                                   "units": agnd["units"], "rows": agnd["rows"]}},
